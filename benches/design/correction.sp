@@ -1,0 +1,192 @@
+* Correction circuit design deck
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include blocks/tspc_dff.spice
+.include blocks/selector.spice
+.include blocks/correction.spice
+
+.options method=trap
+.temp 27
+.param period=2n skew=0 stage={(period + skew) / 8}
+
+* supplies, the block on its own for the power figure
+vdd vdd 0 1.8
+vddc vddc 0 1.8
+
+* reference, stopped low for ten periods from 95.8 ns
+vref_pulse ref_pulse 0 pulse(0 1.8 0.2n 100p 100p {period / 2 - 100p} {period})
+vref_gate ref_gate 0 pwl(0 1 95.8n 1 95.81n 0 115.8n 0 115.81n 1)
+bref ref_src 0 v=v(ref_pulse) * v(ref_gate)
+rref ref_src ref 50
+
+* ideal line, one transmission line a stage
+* Faults are applied at tap 6 and travel on to taps 7 and 8 like a real gap.
+t1 ref_src 0 s1p 0 z0=50 td={stage}
+rt1 s1p 0 50
+e1 s1 0 s1p 0 1
+t2 s1 0 s2p 0 z0=50 td={stage}
+rt2 s2p 0 50
+e2 s2 0 s2p 0 1
+t3 s2 0 s3p 0 z0=50 td={stage}
+rt3 s3p 0 50
+e3 s3 0 s3p 0 1
+t4 s3 0 s4p 0 z0=50 td={stage}
+rt4 s4p 0 50
+e4 s4 0 s4p 0 1
+t5 s4 0 s5p 0 z0=50 td={stage}
+rt5 s5p 0 50
+e5 s5 0 s5p 0 1
+t6 s5 0 s6p 0 z0=50 td={stage}
+rt6 s6p 0 50
+t7 s6 0 s7p 0 z0=50 td={stage}
+rt7 s7p 0 50
+e7 s7 0 s7p 0 1
+t8 s7 0 s8p 0 z0=50 td={stage}
+rt8 s8p 0 50
+e8 s8 0 s8p 0 1
+
+* faults at tap 6: a missing pulse at 25.75 ns, an extra pulse at 50.9 ns and a
+* pulse cut short after its middle at 74.35 ns
+vmask mask 0 pwl(0 0 25.1n 0 25.2n 1.8 27.0n 1.8 27.1n 0 74.3n 0 74.4n 1.8 75.2n 1.8 75.3n 0)
+vextra extra 0 pwl(0 0 50.85n 0 50.95n 1.8 51.35n 1.8 51.45n 0)
+bfault s6 0 v=max(v(s6p) * (1 - v(mask) / 1.8), v(extra))
+
+* taps through 50 ohm, each with a tap buffer input
+rtap1 s1 tap1 50
+rtap2 s2 tap2 50
+rtap3 s3 tap3 50
+rtap4 s4 tap4 50
+rtap5 s5 tap5 50
+rtap6 s6 tap6 50
+rtap7 s7 tap7 50
+rtap8 s8 tap8 50
+xtb1 tap1 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_2
+xtb2 tap2 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_2
+xtb3 tap3 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_2
+xtb4 tap4 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_2
+xtb5 tap5 0 0 vdd vdd tb5 sky130_fd_sc_hd__inv_2
+xtb6 tap6 0 0 vdd vdd tb6 sky130_fd_sc_hd__inv_2
+xtb7 tap7 0 0 vdd vdd tb7 sky130_fd_sc_hd__inv_2
+xtb8 tap8 0 0 vdd vdd tb8 sky130_fd_sc_hd__inv_2
+xtbr ref 0 0 vdd vdd tbr sky130_fd_sc_hd__inv_2
+
+* tap buffer stand-ins for line and ref_buf, each with its hit register and wire
+xtb8o tb8 0 0 vdd vdd line sky130_fd_sc_hd__inv_4
+xhit8 ref_pulse line 0 0 vdd vdd hit8 sky130_fd_sc_hd__dfxtp_1
+cw_line line 0 20f
+xtbro tbr 0 0 vdd vdd ref_buf sky130_fd_sc_hd__inv_4
+xhitr ref_pulse ref_buf 0 0 vdd vdd hitr sky130_fd_sc_hd__dfxtp_1
+cw_ref_buf ref_buf 0 20f
+
+* sel_enable from the logic through its buffer, dropped after the reference is lost
+vse se_src 0 pwl(0 0 8n 0 8.1n 1.8 97.5n 1.8 97.6n 0)
+xbse se_src 0 0 vdd vdd sel_enable sky130_fd_sc_hd__buf_2
+
+* block under test and its loads
+xcorr ref ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 line sel_enable out
++ hold early late ref_miss switched vddc 0 correction
+cout out 0 15f
+chold hold 0 10f
+cearly early 0 5f
+clate late 0 5f
+cref_miss ref_miss 0 5f
+cswitched switched 0 5f
+
+.control
+set num_threads=1
+echo "correction: main run, faults at tap 6 and a lost reference"
+tran 5p 130n 0 40p
+
+echo "correction: lock, no fault"
+meas tran gap_lock_max_v max v(xcorr.gap) from=10n to=24n
+meas tran use_ref_lock_max_v max v(xcorr.use_ref) from=10n to=24n
+meas tran early_lock_v find v(early) at=24n
+meas tran late_lock_v find v(late) at=24n
+meas tran supply_ua avg i(vddc) from=12n to=24n
+let power_mw = -1.8 * supply_ua * 1e3
+print power_mw
+
+echo "correction: missing pulse at tap 6"
+meas tran set1 when v(xcorr.use_ref)=0.9 rise=1 td=24n
+meas tran clock1 when v(xcorr.ib3)=0.9 rise=1 td=25.8n
+meas tran edge1 when v(ref_buf)=0.9 rise=1 td=26n
+meas tran clear1 when v(xcorr.use_ref)=0.9 fall=1 td=26n
+let gap_latency_missing_ps = (set1 - clock1) * 1e12
+let switch_margin_ps = (edge1 - set1) * 1e12
+let return_missing_periods = (clear1 - set1) / 2n
+print gap_latency_missing_ps switch_margin_ps return_missing_periods
+
+echo "correction: extra pulse at tap 6"
+meas tran set2 when v(xcorr.use_ref)=0.9 rise=1 td=48n
+meas tran clock2 when v(tap6)=0.9 rise=1 td=50.8n
+meas tran edge2 when v(line)=0.9 rise=1 td=51.3n
+meas tran clear2 when v(xcorr.use_ref)=0.9 fall=1 td=51n
+let gap_latency_extra_ps = (set2 - clock2) * 1e12
+let switch_margin_extra_ps = (edge2 - set2) * 1e12
+let return_extra_periods = (clear2 - set2) / 2n
+print gap_latency_extra_ps switch_margin_extra_ps return_extra_periods
+
+echo "correction: pulse cut short at tap 6"
+meas tran set3 when v(xcorr.use_ref)=0.9 rise=1 td=72n
+meas tran clock3 when v(xcorr.ib5)=0.9 rise=1 td=74.3n
+meas tran edge3 when v(line)=0.9 fall=1 td=74.6n
+meas tran clear3 when v(xcorr.use_ref)=0.9 fall=1 td=75n
+let gap_latency_cut_ps = (set3 - clock3) * 1e12
+let switch_margin_cut_ps = (edge3 - set3) * 1e12
+let return_cut_periods = (clear3 - set3) / 2n
+print gap_latency_cut_ps switch_margin_cut_ps return_cut_periods
+
+echo "correction: lost reference"
+meas tran miss_rise when v(ref_miss)=0.9 rise=1 td=90n
+meas tran miss_fall when v(ref_miss)=0.9 fall=1 td=100n
+meas tran miss_low_v min v(ref_miss) from=97n to=116n
+meas tran hold_low_v min v(hold) from=97n to=116n
+meas tran use_ref_loss_max_v max v(xcorr.use_ref) from=90n to=130n
+let ref_miss_delay_ps = (miss_rise - 96.25n) * 1e12
+let ref_miss_clear_ns = (miss_fall - 116.25n) * 1e9
+print ref_miss_delay_ps ref_miss_clear_ns miss_low_v hold_low_v use_ref_loss_max_v
+
+echo "correction: switchover count"
+meas tran sw0 find v(switched) at=20n
+meas tran sw1 find v(switched) at=40n
+meas tran sw2 find v(switched) at=65n
+meas tran sw3 find v(switched) at=90n
+let toggles = abs(sw1 - sw0) / 1.8 + abs(sw2 - sw1) / 1.8 + abs(sw3 - sw2) / 1.8
+print toggles
+
+echo "correction: shortest out pulse"
+linearize v(out)
+let vout = v(out)
+let t = time
+let n = length(t)
+let i = 1
+let last = 0
+let min_high = 1
+let min_low = 1
+while i < n
+  let a = vout[i - 1] - 0.9
+  let b = vout[i] - 0.9
+  if a * b < 0
+    let tc = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+    if last > 10n
+      let width = tc - last
+      if b > 0
+        if width < min_low
+          let min_low = width
+        end
+      else
+        if width < min_high
+          let min_high = width
+        end
+      end
+    end
+    let last = tc
+  end
+  let i = i + 1
+end
+let min_out_pulse_pct = 100 * min(min_high, min_low) / 2n
+let min_high_pulse_pct = 100 * min_high / 2n
+print min_out_pulse_pct min_high_pulse_pct
+.endc
+.end

@@ -1,0 +1,103 @@
+* Phase-frequency detector design deck
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include blocks/pfd.spice
+.include blocks/pump.spice
+.temp 27
+.param supply=1.8
+.param period=2n
+.csparam supply={supply}
+.csparam half={supply/2}
+
+vdd vdd 0 {supply}
+vdd_dut vdd_dut 0 {supply}
+vss vss 0 0
+
+* Reference edges at 1, 3, 5 ns and on, 100 ps edges through 50 ohm.
+vref ref_src 0 pulse(0 {supply} 0.95n 100p 100p {period/2-100p} {period})
+rref ref_src ref 50
+
+* Feedback: one edge at 2.6 ns while start is low, the arming edge at 4.7 ns,
+* then a train from 6.9 ns offset from the reference by the value set below.
+vtrain fb_train 0 pulse(0 {supply} 6.95n 100p 100p {period/2-100p} {period})
+vextra fb_src fb_train pwl(0 0 2.55n 0 2.65n {supply} 3.55n {supply} 3.65n 0
++ 4.65n 0 4.75n {supply} 5.65n {supply} 5.75n 0)
+rfb fb_src fb 50
+
+* start rises at 3.9 ns, hold is high from 13.5 ns to 18.5 ns
+vstart start 0 pwl(0 0 3.85n 0 3.95n {supply})
+vhold hold 0 pwl(0 0 13.45n 0 13.55n {supply} 18.45n {supply} 18.55n 0)
+
+xpfd ref fb start hold up dn vdd_dut vss pfd
+
+* pump as the load, with its bias
+iref vdd nbias 20u
+xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vctrl vctrl 0 0.9
+xpump up dn vss vss vss vss vss nbias vctrl vdd vss pump
+
+.options method=trap
+
+.control
+set num_threads=1
+echo "pfd: start, arming and hold, feedback 100 ps late"
+alter @vtrain[pulse] = [ 0 $&supply 7.05n 100p 100p 900p 2n ]
+tran 2p 26n
+meas tran start_up_max max v(up) from=0 to=3.9n
+meas tran start_dn_max max v(dn) from=0 to=3.9n
+meas tran arm_fb when v(fb)=$&half rise=2
+meas tran arm_dn when v(dn)=$&half rise=1
+meas tran first_up when v(up)=$&half rise=1
+meas tran hold_up_max max v(up) from=13.7n to=18.5n
+meas tran hold_dn_max max v(dn) from=13.7n to=18.5n
+meas tran late_up trig v(up) val=$&half rise=6 targ v(up) val=$&half fall=6
+meas tran late_dn trig v(dn) val=$&half rise=6 targ v(dn) val=$&half fall=6
+meas tran resume_up trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+meas tran supply_current avg i(vdd_dut) from=8n to=12n
+let arm_delay_ps = (arm_dn - arm_fb)*1e12
+let first_up_ns = first_up*1e9
+let late_up_ps = late_up*1e12
+let late_dn_ps = late_dn*1e12
+let resume_up_ps = resume_up*1e12
+let power_uw = -supply_current*$&supply*1e6
+echo "start_up_max = $&start_up_max"
+echo "start_dn_max = $&start_dn_max"
+echo "arm_delay_ps = $&arm_delay_ps"
+echo "first_up_ns = $&first_up_ns"
+echo "hold_up_max = $&hold_up_max"
+echo "hold_dn_max = $&hold_dn_max"
+echo "late_up_ps = $&late_up_ps"
+echo "late_dn_ps = $&late_dn_ps"
+echo "resume_up_ps = $&resume_up_ps"
+echo "power_uw = $&power_uw"
+
+echo "pfd: feedback 100 ps early"
+alter @vtrain[pulse] = [ 0 $&supply 6.85n 100p 100p 900p 2n ]
+tran 2p 14n
+meas tran early_up trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+meas tran early_dn trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+let early_up_ps = early_up*1e12
+let early_dn_ps = early_dn*1e12
+echo "early_up_ps = $&early_up_ps"
+echo "early_dn_ps = $&early_dn_ps"
+
+echo "pfd: aligned inputs"
+alter @vtrain[pulse] = [ 0 $&supply 6.95n 100p 100p 900p 2n ]
+tran 2p 14n
+meas tran min_up trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+meas tran min_dn trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+meas tran up_rise when v(up)=$&half rise=4
+meas tran dn_rise when v(dn)=$&half rise=4
+let min_up_ps = min_up*1e12
+let min_dn_ps = min_dn*1e12
+let skew_ps = (up_rise - dn_rise)*1e12
+let min_pulse_ps = min_up_ps
+if min_dn_ps < min_pulse_ps
+  let min_pulse_ps = min_dn_ps
+end
+echo "min_up_ps = $&min_up_ps"
+echo "min_dn_ps = $&min_dn_ps"
+echo "min_pulse_ps = $&min_pulse_ps"
+echo "skew_ps = $&skew_ps"
+.endc
+.end

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# Loop bench figures
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+TAIL = 100e-9
+MARGIN = 300e-9
+PHASES = [f"ph{k}" for k in range(8)]
+
+
+def main():
+    folder, vdd = measure.environment()
+    level = vdd / 2
+
+    # read waveforms
+    path = folder / "loop.wr"
+    wave = measure.read_wr(path, ["ref", "fb", *PHASES, "ivdd"])
+    time = wave["time"]
+    end = time[-1]
+    measure.progress(f"loop_post: read {len(time)} points from {path}, run ends at {end * 1e9:.1f} ns")
+
+    # find settling
+    ref_rises = measure.edges(time, wave["ref"], level)
+    fb_rises = measure.edges(time, wave["fb"], level)
+    errors = measure.phase_errors(ref_rises, fb_rises)
+    settle = measure.settle_time(fb_rises, errors)
+    measure.progress(f"loop_post: {len(fb_rises)} fb edges, settled at {settle * 1e9:.2f} ns")
+    if end - settle < MARGIN * (1 - 1e-9):
+        raise MeasureError(
+            f"the run ends {(end - settle) * 1e9:.1f} ns after settling, "
+            f"{MARGIN * 1e9:.0f} ns are needed")
+
+    # average over the tail
+    start = end - TAIL
+    tail = fb_rises >= start
+    if not np.any(tail):
+        raise MeasureError("no fb edge in the last 100 ns")
+    phase_error = abs(np.mean(errors[tail]))
+    power = vdd * measure.window_mean(time, wave["ivdd"], start, end)
+    if power <= 0:
+        raise MeasureError("ivdd averages to zero or less; it must be the current drawn from the supply")
+
+    # measure the reference period
+    tail_ref = ref_rises[ref_rises >= start]
+    if len(tail_ref) < 2:
+        raise MeasureError("fewer than two ref edges in the last 100 ns")
+    period = (tail_ref[-1] - tail_ref[0]) / (len(tail_ref) - 1)
+
+    # measure intervals between adjacent phases
+    rises = [measure.edges(time, wave[name], level) for name in PHASES]
+    intervals = []
+    for k in range(1, 9):
+        first = rises[k - 1][rises[k - 1] >= start]
+        second = rises[k % 8]
+        index = np.searchsorted(second, first)
+        found = index < len(second)
+        if not np.any(found):
+            raise MeasureError(f"no {PHASES[k - 1]} to {PHASES[k % 8]} interval in the last 100 ns")
+        intervals.append(np.mean(second[index[found]] - first[found]))
+    interval_error = max(abs(interval - period / 8) for interval in intervals)
+
+    figures = [
+        ("settle_ns", settle * 1e9),
+        ("phase_error_ps", phase_error * 1e12),
+        ("power_mw", power * 1e3),
+        ("initial_phase_error_ps", errors[0] * 1e12),
+    ]
+    figures += [(f"interval_{k}_ps", interval * 1e12) for k, interval in enumerate(intervals, start=1)]
+    figures.append(("interval_error_ps", interval_error * 1e12))
+    measure.report(figures)
+
+
+if __name__ == "__main__":
+    measure.run("loop_post", main)

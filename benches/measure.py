@@ -1,0 +1,208 @@
+# Waveform measures for the loop and strike benches
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLED_PS = 50.0
+GOOD_HIGH_FRACTION = 0.4
+CYCLE_TOLERANCE = 0.25
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wr(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+
+    with path.open() as file:
+        header = file.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+        if len(set(header)) != len(header):
+            raise MeasureError(f"{path}: a column name is repeated in the header")
+
+        # read rows, rejecting short, long and non-numeric lines
+        rows = []
+        for number, line in enumerate(file, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(
+                    f"{path} line {number}: {len(fields)} fields where the header has {len(header)}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: a field is not a number") from None
+            if not all(np.isfinite(row)):
+                raise MeasureError(f"{path} line {number}: a field is not a finite number")
+            rows.append(row)
+
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+
+    # accept v(name) where a bench wrote the node voltage directly
+    columns = {"time": data[:, 0]}
+    for name in names:
+        for label in (name, f"v({name})"):
+            if label in header:
+                columns[name] = data[:, header.index(label)]
+                break
+        else:
+            raise MeasureError(f"{path}: no column named {name}")
+    return columns
+
+
+def read_times(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+
+    times = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            value = float(line)
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path} line {number}: not a finite number")
+        times.append(value)
+
+    if not times:
+        raise MeasureError(f"{path}: no times listed")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{path}: times must be listed in increasing order")
+    return np.array(times)
+
+
+def edges(time, values, level, rising=True):
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(ref_rises, fb_rises):
+    if len(ref_rises) == 0 or len(fb_rises) == 0:
+        raise MeasureError("no rising edges on ref or fb")
+
+    # pair each fb edge with the nearest ref edge
+    last = len(ref_rises) - 1
+    position = np.searchsorted(ref_rises, fb_rises)
+    before = ref_rises[np.clip(position - 1, 0, last)]
+    after = ref_rises[np.clip(position, 0, last)]
+    nearest = np.where(fb_rises - before <= after - fb_rises, before, after)
+    return fb_rises - nearest
+
+
+def settle_time(fb_rises, errors, limit=SETTLED_PS * 1e-12):
+    bad = np.flatnonzero(np.abs(errors) >= limit)
+    if len(bad) == 0:
+        return fb_rises[0]
+    if bad[-1] + 1 >= len(fb_rises):
+        raise MeasureError(
+            f"the phase error is still {errors[-1] * 1e12:.1f} ps at the last fb edge, so it never settles")
+    return fb_rises[bad[-1] + 1]
+
+
+def pulses(time, values, level):
+    rises = edges(time, values, level, rising=True)
+    falls = edges(time, values, level, rising=False)
+
+    # drop a pulse still high at the end of the run
+    index = np.searchsorted(falls, rises, side="right")
+    closed = index < len(falls)
+    return rises[closed], falls[index[closed]]
+
+
+def missed(ref_rises, rises, falls, period, start, stop):
+    ref_count = np.count_nonzero((ref_rises >= start) & (ref_rises < stop))
+    inside = (rises >= start) & (rises < stop)
+    good = (falls[inside] - rises[inside]) >= GOOD_HIGH_FRACTION * period
+    good_count = np.count_nonzero(good)
+    return abs(ref_count - good_count) + (len(good) - good_count)
+
+
+def duty_cycles(rises, falls, period, start, stop):
+    high = falls[:-1] - rises[:-1]
+    length = np.diff(rises)
+
+    # leave out cycles that hold a runt, lost or extra pulse
+    kept = ((rises[:-1] >= start) & (rises[:-1] < stop)
+            & (high >= GOOD_HIGH_FRACTION * period)
+            & (np.abs(length - period) <= CYCLE_TOLERANCE * period))
+    return high[kept] / length[kept]
+
+
+def boundary(target, rises, period):
+    # Take the longest gap between rising edges within half a period of the target,
+    # so a window never splits a pulse from the ref edge it answers, even after a phase step.
+    middles = (rises[1:] + rises[:-1]) / 2
+    gaps = np.diff(rises)
+    near = np.flatnonzero(np.abs(middles - target) <= period / 2)
+    if len(near) == 0:
+        raise MeasureError(f"no edges near {target * 1e9:.3f} ns to place a window boundary")
+    return middles[near[np.argmax(gaps[near])]]
+
+
+def window_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, values)
+    return np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start)
+
+
+def environment():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not 0 < vdd < 5:
+        raise MeasureError(f"SIGNOFF_VDD is out of range: {vdd}")
+    return Path(folder), vdd
+
+
+def report(figures):
+    # print nothing unless every figure is finite
+    lines = []
+    for name, value in figures:
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} = {int(value)}")
+        elif np.isfinite(value):
+            lines.append(f"{name} = {value:.6g}")
+        else:
+            raise MeasureError(f"{name} is not a finite number")
+    print("\n".join(lines), flush=True)
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def run(script, main):
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)

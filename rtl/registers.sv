@@ -1,0 +1,92 @@
+// Register file
+
+`timescale 1ns / 1ps
+
+module registers (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic [1:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_write,
+    input  logic       locked,
+    input  logic       lock_lost,
+    input  logic       freeze,
+    input  logic       cal_fail,
+    input  logic [1:0] band,
+    input  logic [7:0] switch_count,
+    output logic       enable,
+    output logic       restart,
+    output logic       override,
+    output logic [1:0] override_band,
+    output logic [3:0] lock_samples,
+    output logic [3:0] unlock_samples,
+    output logic       count_clear,
+    output logic [7:0] reg_rdata
+);
+
+    localparam logic [1:0] CONTROL = 2'd0;
+    localparam logic [1:0] STATUS  = 2'd1;
+    localparam logic [1:0] COUNT   = 2'd2;
+    localparam logic [1:0] SAMPLES = 2'd3;
+
+    logic lock_lost_flag, ref_lost_flag;
+    logic control_write, status_write;
+
+    assign control_write = reg_write && reg_addr == CONTROL;
+    assign status_write  = reg_write && reg_addr == STATUS;
+    assign count_clear   = reg_write && reg_addr == COUNT;
+
+    // control and lock counts
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            enable         <= 1'b1;
+            restart        <= 1'b0;
+            override       <= 1'b0;
+            override_band  <= 2'd0;
+            lock_samples   <= 4'd15;
+            unlock_samples <= 4'd3;
+        end else begin
+            restart <= 1'b0;
+
+            if (control_write) begin
+                enable        <= reg_wdata[0];
+                override      <= reg_wdata[2];
+                override_band <= reg_wdata[4:3];
+                // a new override re-runs the sequence like a restart
+                restart       <= reg_wdata[1] || reg_wdata[2] != override
+                                 || (reg_wdata[2] && reg_wdata[4:3] != override_band);
+            end
+
+            if (reg_write && reg_addr == SAMPLES) begin
+                lock_samples   <= reg_wdata[3:0];
+                unlock_samples <= reg_wdata[7:4];
+            end
+        end
+
+    // sticky flags, cleared by writing 1
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            lock_lost_flag <= 1'b0;
+            ref_lost_flag  <= 1'b0;
+        end else begin
+            if (lock_lost)
+                lock_lost_flag <= 1'b1;
+            else if (status_write && reg_wdata[1])
+                lock_lost_flag <= 1'b0;
+
+            if (freeze)
+                ref_lost_flag <= 1'b1;
+            else if (status_write && reg_wdata[2])
+                ref_lost_flag <= 1'b0;
+        end
+
+    // read back
+    always_comb
+        case (reg_addr)
+            CONTROL: reg_rdata = {3'b000, override_band, override, 1'b0, enable};
+            STATUS:  reg_rdata = {2'b00, band, cal_fail, ref_lost_flag, lock_lost_flag, locked};
+            COUNT:   reg_rdata = switch_count;
+            default: reg_rdata = {unlock_samples, lock_samples};
+        endcase
+
+endmodule

@@ -1,0 +1,359 @@
+# Loop and strike measure tests
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+LEVEL = VDD / 2
+RAMP = 50e-12
+T = 2e-9
+PS = 1e-12
+NS = 1e-9
+
+
+# synthetic waveforms
+
+def clock(stop, delay=0.0, high=0.5, period=T):
+    # Start one period in, so the first ramp lies inside the run.
+    count = int(np.floor((stop - delay) / period)) + 1
+    return [(delay + n * period, delay + n * period + high * period) for n in range(1, count)]
+
+
+def ramps(pulses):
+    # Start low and put a 50 ps ramp around each crossing, so every crossing is exact.
+    times, values = [0.0], [0.0]
+    for rise, fall in sorted(pulses):
+        times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.array(times), np.array(values)
+
+
+def level(value):
+    return np.array([0.0]), np.array([value])
+
+
+def steps(start, changes):
+    # Hold start, then move to each (time, value) over 1 ps.
+    times, values = [0.0], [start]
+    for time, value in changes:
+        times += [time, time + PS]
+        values += [values[-1], value]
+    return np.array(times), np.array(values)
+
+
+def write_wr(path, stop, signals):
+    grid = np.unique(np.concatenate([[0.0, stop]] + [times for times, _ in signals.values()]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+    columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
+    names = ["time", *signals]
+    with open(path, "w") as file:
+        file.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        for row in np.column_stack(columns):
+            file.write(" " + "".join(f"{value:.8e}".ljust(16) for value in row) + "\n")
+
+
+def rises_of(pulses):
+    times, values = ramps(pulses)
+    return measure.edges(times, values, LEVEL)
+
+
+def post(script, folder, vdd=VDD):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+# edges and phase error
+
+def test_edges_rising_and_falling():
+    times, values = ramps(clock(20 * NS, delay=0.3 * NS))
+    rises = measure.edges(times, values, LEVEL)
+    falls = measure.edges(times, values, LEVEL, rising=False)
+    assert rises == pytest.approx(0.3 * NS + T * np.arange(1, 10), abs=0.01 * PS)
+    assert falls == pytest.approx(1.3 * NS + T * np.arange(1, 10), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("shift, expected", [(37 * PS, 37.0), (-37 * PS, -37.0)])
+def test_phase_error_sign(shift, expected):
+    ref = rises_of(clock(40 * NS, delay=1 * NS))
+    fb = rises_of(clock(40 * NS, delay=1 * NS + shift))
+    errors = measure.phase_errors(ref, fb) / PS
+    assert errors == pytest.approx(np.full(len(fb), expected), abs=1.0)
+
+
+def test_phase_error_pairs_nearest_edge():
+    ref = np.array([0.0, 2.0, 4.0]) * NS
+    fb = np.array([1.2, 2.9, 4.4]) * NS
+    assert measure.phase_errors(ref, fb) / PS == pytest.approx([-800, 900, 400])
+
+
+# settling
+
+def test_settle_time_known():
+    fb = T * np.arange(20)
+    errors = np.array([500, -300, 200, 40, 60, 50, -49, 30, 10, 5] + [3] * 10) * PS
+    assert measure.settle_time(fb, errors) == pytest.approx(6 * T)
+
+
+def test_settle_time_never():
+    errors = np.array([500, 40, 30, 80]) * PS
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settle_time(T * np.arange(4), errors)
+
+
+# DR9 cases for missed pulses
+
+def window_count(ph0):
+    ref_rises = rises_of(clock(60 * NS))
+    ph0_times, ph0_values = ramps(ph0)
+    merged = np.sort(np.concatenate([ref_rises, measure.edges(ph0_times, ph0_values, LEVEL)]))
+    start, stop = measure.boundary(4 * NS, merged, T), measure.boundary(50 * NS, merged, T)
+    rises, falls = measure.pulses(ph0_times, ph0_values, LEVEL)
+    return measure.missed(ref_rises, rises, falls, T, start, stop)
+
+
+def test_missed_clean_clock_is_zero():
+    assert window_count(clock(60 * NS)) == 0
+
+
+def test_missed_extra_runt_pulse_counts_one():
+    extra = (20 * NS + 0.6 * T, 20 * NS + 0.89 * T)
+    assert window_count(clock(60 * NS) + [extra]) == 1
+
+
+def test_missed_extra_good_pulse_counts_one():
+    extra = (20 * NS + 0.54 * T, 20 * NS + 0.96 * T)
+    assert window_count(clock(60 * NS) + [extra]) == 1
+
+
+def test_missed_removed_pulse_counts_one():
+    pulses = clock(60 * NS)
+    del pulses[10]
+    assert window_count(pulses) == 1
+
+
+def test_missed_runt_pulse_counts_one():
+    runt = (20 * NS + 0.6 * T, 20 * NS + 0.9 * T)
+    assert window_count(clock(60 * NS) + [runt]) == 1
+
+
+def test_missed_cut_pulse_counts_two():
+    # A pulse cut to 30 % leaves its ref edge without a good pulse and adds a bad one.
+    pulses = clock(60 * NS)
+    pulses[10] = (pulses[10][0], pulses[10][0] + 0.3 * T)
+    assert window_count(pulses) == 2
+
+
+@pytest.mark.parametrize("shift", [0.3 * T, -0.3 * T])
+def test_missed_phase_step_counts_zero(shift):
+    pulses = [(rise + shift, fall + shift) if rise > 20 * NS else (rise, fall)
+              for rise, fall in clock(60 * NS)]
+    assert window_count(pulses) == 0
+
+
+def test_missed_shifted_clock_counts_zero():
+    assert window_count(clock(60 * NS, delay=0.3 * T)) == 0
+
+
+def test_duty_cycles_leave_out_missed_pulses():
+    pulses = clock(60 * NS)
+    pulses[8] = (pulses[8][0], pulses[8][0] + 0.45 * T)
+    pulses[12] = (pulses[12][0], pulses[12][0] + 0.3 * T)
+    del pulses[16]
+    times, values = ramps(pulses)
+    rises, falls = measure.pulses(times, values, LEVEL)
+    duty = measure.duty_cycles(rises, falls, T, 0.0, 50 * NS)
+    assert duty.min() == pytest.approx(0.45, abs=0.001)
+    assert duty.max() == pytest.approx(0.5, abs=0.001)
+
+    # expect 24 cycles less the removed pulse, the runt and the double-length cycle
+    assert len(duty) == 21
+
+
+# loop script
+
+def loop_run(folder, stop, errors_ps, skews_ps=None):
+    skews_ps = skews_ps or [0.0] * 8
+    ref = clock(stop)
+    fb = [(rise + error * PS, fall + error * PS)
+          for (rise, fall), error in zip(ref, errors_ps(len(ref)))]
+    signals = {"ref": ramps(ref), "fb": ramps(fb)}
+    for k in range(8):
+        offset = k * T / 8 + skews_ps[k] * PS
+        signals[f"ph{k}"] = ramps(clock(stop, delay=offset))
+    signals["ivdd"] = steps(1e-3, [(stop - 50 * NS, 3e-3)])
+    write_wr(folder / "loop.wr", stop, signals)
+
+
+def settling_errors(count):
+    return [500 - 50 * n if n < 9 else 60 if n == 9 else 37 for n in range(count)]
+
+
+def test_loop_figures(tmp_path):
+    loop_run(tmp_path, 340 * NS, settling_errors, skews_ps=[0, 0, 0, 20, 0, 0, 0, 0])
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(22.037, abs=0.001)
+    assert figures["phase_error_ps"] == pytest.approx(37, abs=1)
+    assert figures["initial_phase_error_ps"] == pytest.approx(500, abs=1)
+    assert figures["power_mw"] == pytest.approx(3.6, abs=0.01)
+    expected = [250, 250, 270, 230, 250, 250, 250, 250]
+    assert [figures[f"interval_{k}_ps"] for k in range(1, 9)] == pytest.approx(expected, abs=0.5)
+    assert figures["interval_error_ps"] == pytest.approx(20, abs=0.5)
+
+
+def test_loop_early_feedback_reads_negative_initial_error(tmp_path):
+    loop_run(tmp_path, 340 * NS, lambda count: [-error for error in settling_errors(count)])
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["initial_phase_error_ps"] == pytest.approx(-500, abs=1)
+    assert figures["phase_error_ps"] == pytest.approx(37, abs=1)
+
+
+def test_loop_too_short_after_settling_fails(tmp_path):
+    loop_run(tmp_path, 300 * NS, settling_errors)
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "300 ns are needed" in result.stderr
+    assert figures == {}
+
+
+def test_loop_never_settling_fails(tmp_path):
+    loop_run(tmp_path, 340 * NS, lambda count: [500] * count)
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "never settles" in result.stderr
+    assert figures == {}
+
+
+# strike script
+
+FIRST = {"removed": [5], "runts": [], "wide": 10, "duty": 0.45, "step": 0.01}
+SECOND = {"removed": [], "runts": [5, 10], "wide": 15, "duty": 0.55, "step": -0.03}
+
+
+def strike_run(folder, windows, final_error_ps=0.0):
+    stop = 121 * NS
+    strikes = [20.3 * NS, 70.3 * NS]
+    ref = clock(stop)
+
+    # shape ph0 per window, counting cycles from the strike
+    ph0 = list(ref)
+    removed, runts = [], []
+    for base, window in zip([10, 35], windows):
+        rise = ph0[base + window["wide"]][0]
+        ph0[base + window["wide"]] = (rise, rise + window["duty"] * T)
+        removed += [base + cycle for cycle in window["removed"]]
+        runts += [(ph0[base + cycle][0] + 0.6 * T, ph0[base + cycle][0] + 0.9 * T) for cycle in window["runts"]]
+    ph0 = [pulse for n, pulse in enumerate(ph0) if n not in removed] + runts
+
+    fb = [(rise + final_error_ps * PS, fall + final_error_ps * PS) if 60 * NS < rise < 70 * NS else (rise, fall)
+          for rise, fall in ref]
+    vctrl = steps(0.9, [(strikes[0] + 1 * NS, 0.9 + windows[0]["step"]), (strikes[0] + 5 * NS, 0.9),
+                        (strikes[1] + 1 * NS, 0.9 + windows[1]["step"]), (strikes[1] + 5 * NS, 0.9)])
+    signals = {
+        "ref": ramps(ref), "fb": ramps(fb), "ph0": ramps(ph0), "vctrl": vctrl,
+        "sel": ramps([(30 * NS, 31 * NS), (80 * NS, 200 * NS)]),
+        "sel_enable": ramps([(5 * NS, 50 * NS)]), "hold": level(0.0),
+    }
+    write_wr(folder / "strike.wr", stop, signals)
+    (folder / "strikes.txt").write_text("".join(f"{time:.6e}\n" for time in strikes))
+
+
+@pytest.mark.parametrize("order", ["worse_second", "worse_first"])
+def test_strike_worst_window_in_both_orders(tmp_path, order):
+    windows = [FIRST, SECOND] if order == "worse_second" else [SECOND, FIRST]
+    strike_run(tmp_path, windows)
+    result, figures = post("strike_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # expect the worst of both windows whichever comes first
+    assert figures["missed"] == 2
+    assert figures["duty_min_pct"] == pytest.approx(45, abs=0.1)
+    assert figures["duty_max_pct"] == pytest.approx(55, abs=0.1)
+    assert figures["vctrl_step_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["switchovers"] == 3
+    assert figures["sel_enable_at_strike_1"] == 1
+    assert figures["sel_enable_at_strike_2"] == 0
+
+    # check each window against its own contents
+    for k, window in enumerate(windows, start=1):
+        assert figures[f"missed_{k}"] == len(window["removed"]) + len(window["runts"])
+        assert figures[f"duty_min_{k}"] == pytest.approx(min(50, window["duty"] * 100), abs=0.1)
+        assert figures[f"duty_max_{k}"] == pytest.approx(max(50, window["duty"] * 100), abs=0.1)
+
+
+def test_strike_slow_recovery_fails(tmp_path):
+    strike_run(tmp_path, [FIRST, SECOND], final_error_ps=60)
+    result, figures = post("strike_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "window 1" in result.stderr and "not back under 50 ps" in result.stderr
+    assert figures == {}
+
+
+def test_strike_recovery_at_49_ps_passes(tmp_path):
+    strike_run(tmp_path, [FIRST, SECOND], final_error_ps=49)
+    result, _ = post("strike_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("script", ["loop_post.py", "strike_post.py"])
+def test_missing_file_fails(tmp_path, script):
+    result, figures = post(script, tmp_path)
+    assert result.returncode != 0
+    assert "file not found" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("case, target, message", [
+    ("loop_missing_column.wr", "loop.wr", "no column named fb"),
+    ("loop_garbled.wr", "loop.wr", "line 3: a field is not a number"),
+    ("loop_short_row.wr", "loop.wr", "line 3: 11 fields where the header has 12"),
+    ("strike_not_finite.wr", "strike.wr", "line 3: a field is not a finite number"),
+])
+def test_bad_waveform_fails(tmp_path, case, target, message):
+    shutil.copy(CASES / case, tmp_path / target)
+    (tmp_path / "strikes.txt").write_text("1e-12\n")
+    result, figures = post("loop_post.py" if target == "loop.wr" else "strike_post.py", tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}
+
+
+def test_garbled_strike_times_fail(tmp_path):
+    shutil.copy(CASES / "strike_small.wr", tmp_path / "strike.wr")
+    shutil.copy(CASES / "strikes_garbled.txt", tmp_path / "strikes.txt")
+    result, figures = post("strike_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "strikes.txt line 2: not a number" in result.stderr
+    assert figures == {}
+
+
+def test_missing_supply_fails(tmp_path):
+    loop_run(tmp_path, 340 * NS, settling_errors)
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD is not set" in result.stderr
