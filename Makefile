@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/llatik.toml
 
-.PHONY: all cosim loop check test signoff design clean
+.PHONY: all cosim loop check test signoff design scaffold clean
 
 all: cosim
 
@@ -32,6 +32,10 @@ design:
 	@for deck in benches/design/*.sp; do \
 		echo "== $$deck"; ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' || exit 1; \
 	done
+
+# close the loop on behavioural stand-ins, one block group at a time
+scaffold: cosim
+	benches/scaffold/run_swaps.sh
 
 clean:
 	rm -rf build

@@ -2,8 +2,8 @@ Llatik delay line range
 .include blocks/delay_line.spice
 .include blocks/correction.spice
 
-* Run at 400 MHz, the rate at which band 3 works near the lower threshold,
-* because the widest pulses give the lowest stop voltage a fair test.
+* Run at 400 MHz, the slowest reference, because band 3 near the lower
+* threshold is only used at that rate and its stop voltage is judged there.
 .param period=2.5n
 .csparam supply={vdd}
 .csparam period={period}
@@ -93,6 +93,10 @@ let half = supply/2
 let step = period/50
 let dv = 0.02
 
+* Follow the second reference edge tap by tap, because the first edge after
+* the operating point can die in band 3, which would shift a count of tap 8
+* edges by one period.
+
 * sweep bands 0 to 2 at both thresholds
 foreach band 0 1 2
   let bit1 = floor($band/2)
@@ -113,8 +117,15 @@ foreach band 0 1 2
     echo "line: band $band at the $name threshold"
     tran $&step $&tstop
     meas tran t_in when v(ref)=$&half rise=2
-    meas tran t_out when v(tap8)=$&half rise=2
-    let delay = (t_out - t_in)*1e9
+    meas tran t1 when v(tap1)=$&half rise=1 td=$&t_in
+    meas tran t2 when v(tap2)=$&half rise=1 td=$&t1
+    meas tran t3 when v(tap3)=$&half rise=1 td=$&t2
+    meas tran t4 when v(tap4)=$&half rise=1 td=$&t3
+    meas tran t5 when v(tap5)=$&half rise=1 td=$&t4
+    meas tran t6 when v(tap6)=$&half rise=1 td=$&t5
+    meas tran t7 when v(tap7)=$&half rise=1 td=$&t6
+    meas tran t8 when v(tap8)=$&half rise=1 td=$&t7
+    let delay = (t8 - t_in)*1e9
     set delay$band$name = $&delay
     destroy all
   end
@@ -136,18 +147,32 @@ foreach side 0 1
   let vc_plus = vc + dv
   alter vctrl dc=$&vc_minus
   echo "line: band 3 below the $name threshold"
-  tran $&step 10.6n
+  tran $&step 11.5n
   meas tran t_in when v(ref)=$&half rise=2
-  meas tran t_out when v(tap8)=$&half rise=2
-  let delay = (t_out - t_in)*1e9
+  meas tran t1 when v(tap1)=$&half rise=1 td=$&t_in
+  meas tran t2 when v(tap2)=$&half rise=1 td=$&t1
+  meas tran t3 when v(tap3)=$&half rise=1 td=$&t2
+  meas tran t4 when v(tap4)=$&half rise=1 td=$&t3
+  meas tran t5 when v(tap5)=$&half rise=1 td=$&t4
+  meas tran t6 when v(tap6)=$&half rise=1 td=$&t5
+  meas tran t7 when v(tap7)=$&half rise=1 td=$&t6
+  meas tran t8 when v(tap8)=$&half rise=1 td=$&t7
+  let delay = (t8 - t_in)*1e9
   set delay_minus = $&delay
   destroy all
   alter vctrl dc=$&vc_plus
   echo "line: band 3 above the $name threshold"
-  tran $&step 10.6n
+  tran $&step 11.5n
   meas tran t_in when v(ref)=$&half rise=2
-  meas tran t_out when v(tap8)=$&half rise=2
-  let delay_plus = (t_out - t_in)*1e9
+  meas tran t1 when v(tap1)=$&half rise=1 td=$&t_in
+  meas tran t2 when v(tap2)=$&half rise=1 td=$&t1
+  meas tran t3 when v(tap3)=$&half rise=1 td=$&t2
+  meas tran t4 when v(tap4)=$&half rise=1 td=$&t3
+  meas tran t5 when v(tap5)=$&half rise=1 td=$&t4
+  meas tran t6 when v(tap6)=$&half rise=1 td=$&t5
+  meas tran t7 when v(tap7)=$&half rise=1 td=$&t6
+  meas tran t8 when v(tap8)=$&half rise=1 td=$&t7
+  let delay_plus = (t8 - t_in)*1e9
   let delay = ($delay_minus + delay_plus)/2
   let gain = ($delay_minus - delay_plus)/(2*dv)
   set delay3$name = $&delay
@@ -155,8 +180,10 @@ foreach side 0 1
   destroy all
 end
 
-* Search the stop voltage in band 3, from vctrl = 0 first. A stop_rise or
-* stop_fall measure that fails leaves its start value, which reads as stopped.
+* Search the stop voltage in band 3, from vctrl = 0 first. The edge passes
+* if no stage holds it for half a period and it leaves tap 8 as a pulse of at
+* least a quarter period. Measures s1 to s8 and stop_fall fail where it does
+* not pass, and their start values then read as stopped.
 let stop_low = 0
 let stop_high = v_low
 let round = 0
@@ -169,11 +196,31 @@ while round < 7
   alter vctrl dc=$&trial
   echo "line: stop search at vctrl = $&trial V"
   tran $&step 12n
-  let stop_rise = 1
+  meas tran t_in when v(ref)=$&half rise=2
+  let s1 = 1
+  let s2 = 1
+  let s3 = 1
+  let s4 = 1
+  let s5 = 1
+  let s6 = 1
+  let s7 = 1
+  let s8 = 1
   let stop_fall = 0
-  meas tran stop_rise when v(tap8)=$&half rise=2
-  meas tran stop_fall when v(tap8)=$&half fall=2
-  let passes = (stop_fall - stop_rise) > 0.25*period
+  meas tran s1 when v(tap1)=$&half rise=1 td=$&t_in
+  meas tran s2 when v(tap2)=$&half rise=1 td=$&s1
+  meas tran s3 when v(tap3)=$&half rise=1 td=$&s2
+  meas tran s4 when v(tap4)=$&half rise=1 td=$&s3
+  meas tran s5 when v(tap5)=$&half rise=1 td=$&s4
+  meas tran s6 when v(tap6)=$&half rise=1 td=$&s5
+  meas tran s7 when v(tap7)=$&half rise=1 td=$&s6
+  meas tran s8 when v(tap8)=$&half rise=1 td=$&s7
+  meas tran stop_fall when v(tap8)=$&half fall=1 td=$&s8
+  let stage_max = 0.5*period
+  let passes = ((stop_fall - s8) gt 0.25*period) and ((s1 - t_in) lt stage_max)
+  let passes = passes and ((s2 - s1) lt stage_max) and ((s3 - s2) lt stage_max)
+  let passes = passes and ((s4 - s3) lt stage_max) and ((s5 - s4) lt stage_max)
+  let passes = passes and ((s6 - s5) lt stage_max) and ((s7 - s6) lt stage_max)
+  let passes = passes and ((s8 - s7) lt stage_max)
   if round = 0
     if passes
       let stop_high = 0

@@ -3,7 +3,7 @@
 .subckt correction ref ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 line sel_enable out
 + hold early late ref_miss switched vdd vss
 
-* tap wiring across the block
+* add tap wiring
 cw_tap1 tap1 vss 5f
 cw_tap2 tap2 vss 5f
 cw_tap3 tap3 vss 5f
@@ -14,8 +14,9 @@ cw_tap7 tap7 vss 5f
 cw_tap8 tap8 vss 5f
 cw_ref ref vss 3f
 
-* tap sense inverters, each clocking two flops
-* Sized above minimum because their delay adds to the flag path.
+* invert each tap
+* Wider than minimum because each clocks two flops and its delay is part of
+* the flag path.
 xpib1 ib1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnib1 ib1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpib2 ib2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -33,8 +34,7 @@ xnib7 ib7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xpib8 ib8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnib8 ib8 tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* window sense on tap 8 and its dummies on taps 1 to 7
-* The dummies give every tap the same load as tap 8.
+* sense tap 8 for the window, with dummies on the other taps
 xpt8s t8_s tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnt8s t8_s tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdum1 dum1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -52,9 +52,10 @@ xndum6 dum6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xpdum7 dum7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xndum7 dum7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sequence detector, q = 1 flags a wrong level
-* A samples the low phase and B the high phase T/8 after each edge of the
-* tap, C and D sample T/8 before the next edge. Clocks come from earlier taps.
+* sample every tap four times a period
+* A and B check the low and high phase T/8 after each edge, C and D check T/8
+* before the next edge. Each clock comes from an earlier tap, so a gap never
+* removes its own sample. A flop output of 1 flags a wrong level.
 xa1 tap1 tap6 qa1 vdd vss tspc_dff
 xb1 ib1 ib6 qb1 vdd vss tspc_dff
 xc1 tap1 tap8 qc1 vdd vss tspc_dff
@@ -88,9 +89,9 @@ xb8 ib8 ib5 qb8 vdd vss tspc_dff
 xc8 tap8 tap7 qc8 vdd vss tspc_dff
 xd8 ib8 ib7 qd8 vdd vss tspc_dff
 
-* gap, ratioed NORs of the flags, one for each pair of taps
-* Ratioed stages keep the flag-to-selector path short. Their loads draw
-* static current only while a flag is up.
+* merge the flags of each tap pair
+* Ratioed NORs keep the flag-to-selector path short. Their long loads draw
+* current only while a flag is up, and one pull-down easily overpowers its load.
 xpload1 flag1_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnga1 flag1_n qa1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xngb1 flag1_n qb1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
@@ -132,7 +133,7 @@ xngc8 flag4_n qc8 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 
 xngd8 flag4_n qd8 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 cw_flag4_n flag4_n vss 2f
 
-* gap = any flag
+* combine the pairs into gap
 xpgap1 gap flag1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgap2 gap flag2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgap3 gap flag3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -145,50 +146,52 @@ cw_gap gap vss 5f
 xpgapn gap_n gap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xngapn gap_n gap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* window delays
-* Three inverters on each side set the half-width w (about 90 ps at tt). The
-* last one on the ref side is wider because it clocks two flops.
+* delay ref and tap 8 by the window half-width
+* Three inverters set w (about 90 ps at tt). The long first stages trim w, and
+* the last stage on the ref side is wider because it clocks two flops.
 xprs ref_s ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnrs ref_s ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xprd1 ref_d1 ref_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnrd1 ref_d1 ref_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprd1 ref_d1 ref_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnrd1 ref_d1 ref_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xprd2 ref_d2 ref_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnrd2 ref_d2 ref_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xprd3 ref_dly ref_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xnrd3 ref_dly ref_d2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xptd1 t8_d1 t8_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xntd1 t8_d1 t8_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xptd1 t8_d1 t8_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xntd1 t8_d1 t8_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xptd2 t8_d2 t8_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xntd2 t8_d2 t8_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xptd3 t8_dly t8_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xntd3 t8_dly t8_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* window samplers
-* late: tap 8 still low at ref + w, early: ref still low at tap 8 + w
+* sample the lock window
+* late_w catches tap 8 still low at ref + w, early_w catches ref still low
+* at tap 8 + w.
 xlate t8_s ref_dly late_w vdd vss tspc_dff
-xearly ref_s t8_dly early vdd vss tspc_dff
+xearly ref_s t8_dly early_w vdd vss tspc_dff
 xgap_seen gap ref_dly gap_seen vdd vss tspc_dff
 
-* late also takes a gap seen in the last period, so a lock at 2T reads late
+* fold a recent gap into late
+* A lock at twice the period gives a gap every period, so it reads late.
 xplga lg_m late_w vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xplgb late_gap_n gap_seen lg_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnlga late_gap_n late_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnlgb late_gap_n gap_seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xplatea late_m early vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xplatea late_m early_w vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xplateb late late_gap_n late_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnlatea late early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnlatea late early_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnlateb late late_gap_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* missing reference samplers
-* early doubles as the check that tap 8 rising found ref high. The second
-* flop checks that tap 8 falling found ref low.
+* check ref at the falling edge of tap 8
+* The rising edge is already checked by early_w.
 xref_low ref_s t8_d2 ref_low vdd vss tspc_dff
 xprh ref_high ref_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnrh ref_high ref_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* missing reference latch
-* Raised only while armed, then held by its own feedback until both samplers
-* read good again, because sel_enable falls soon after ref_miss.
+* latch ref_miss
+* It is raised only while armed, then held by its own feedback until both
+* checks read good, because sel_enable falls soon after ref_miss rises. The
+* pull-down is wide because it starts hold on a lost reference.
 xpama arm_miss_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpamb arm_miss_n gap_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpamc arm_miss_n use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -197,23 +200,23 @@ xnamb am_m1 gap_n am_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xnamc am_m2 use_ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpam arm_miss arm_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnam arm_miss arm_miss_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpmea ref_miss_n early rm_p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpmea ref_miss_n early_w rm_p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpmrh rm_p1 ref_high vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpmam ref_miss_n arm_miss rm_p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpmrm rm_p2 ref_miss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnmea ref_miss_n early rm_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnmrh ref_miss_n ref_high rm_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnmam rm_n arm_miss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnmrm rm_n ref_miss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnmea ref_miss_n early_w rm_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnmrh ref_miss_n ref_high rm_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnmam rm_n arm_miss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnmrm rm_n ref_miss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xprm ref_miss ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnrm ref_miss ref_miss_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* clear condition, two clean periods in a row or sel_enable low
+* clear after two clean periods or while sel_enable is low
 * The clear acts only while line and ref_buf are both low, so the return to
 * the line is glitch-free.
-xpcla cl_m early vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpcla cl_m early_w vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpclb clean late cl_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xncla clean early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xncla clean early_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnclb clean late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclean_last clean ref_d2 clean_last vdd vss tspc_dff
 xpse sel_enable_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -231,9 +234,10 @@ xnccl cl_n1 clean_last cl_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 a
 xnccn cl_n2 clean vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xncse cl_n1 sel_enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* use_ref latch, set wins over clear
+* latch use_ref, set over clear
 * Each flag node drives the set pull-up directly. The clear path is a four-high
-* stack, which is slow but has a full half period to act.
+* stack, which is slow but has half a period to act. The set devices are wide
+* because use_ref drives the selector.
 xparma arm_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xparmb arm_n ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnarma arm_n sel_enable arm_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -258,29 +262,36 @@ cw_use_ref use_ref vss 3f
 xpur use_ref_n use_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnur use_ref_n use_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold = use_ref | gap & sel_enable | ref_miss
+* raise hold, W for 10 fF of pump and detector input
 xpgsea gap_enabled_n gap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpgseb gap_enabled_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xngsea gap_enabled_n gap gse_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xngseb gse_m sel_enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpholda hold use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xpholdb hold gap_enabled_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xpholdc hold ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnholda hold use_ref_n hold_m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnholdb hold_m1 gap_enabled_n hold_m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnholdc hold_m2 ref_miss_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpholda hold use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpholdb hold gap_enabled_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpholdc hold ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xnholda hold use_ref_n hold_m1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnholdb hold_m1 gap_enabled_n hold_m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnholdc hold_m2 ref_miss_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* switchover toggle
+* buffer early for the logic
+* It keeps the output load off early_w, which starts the ref_miss path.
+xpeb1 early_b early_w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xneb1 early_b early_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpeb2 early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xneb2 early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* toggle on each switchover
 xptc toggle_clk use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xntc toggle_clk use_ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpsw switched_n switched vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnsw switched_n switched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtoggle switched_n toggle_clk switched vdd vss tspc_dff
 
-* output selector
+* select the output clock
 xsel line ref_buf use_ref out vdd vss selector
 
-* block outputs
+* add output wiring
 cw_hold hold vss 3f
 cw_early early vss 3f
 cw_late late vss 3f

@@ -102,3 +102,64 @@ First review
      - minor
      - ``switched`` toggles at each switchover and the register counts toggles.
      - ``benches/design/logic_cosim.sp`` with two and three switchovers within one ``clk_div`` period.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave six more cases. Each is entered here with the
+state of the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - A filter strike makes the line fast enough to shorten a pulse. The selector moves to the reference
+       and ``hold`` stops the pump, so tap 8 never re-enters the lock window, the selector never returns and
+       ``locked`` stays high while ``ph1`` to ``ph7`` stay wrong.
+     - serious
+     - The lock detector drops ``locked`` when ``hold`` stays high for more than 16 samples, so the selector
+       returns and the loop reacquires. Steering the pump from ``early`` and ``late`` while the selector
+       passes the reference is not built.
+     - Still open: no filter-strike run exists yet (``filter_strike_recovery`` in the pending list).
+   * - SR2
+     - Sampling tap 6 in the middle of its half period leaves no time for the flip-flop, the selector and the
+       50 ps margin before the gap reaches tap 8 at 640 MHz and ss_hot.
+     - serious
+     - Each tap is sampled an eighth of a period after each edge, from tap k-3, so the gap is seen a quarter
+       period before it reaches tap 8.
+     - The stage 6 strike at 640 MHz and ss_hot is not run yet (``strike_640mhz``).
+   * - SR3
+     - After a long loss of reference ``vctrl`` has drifted to a rail and the loop restarts from there
+       without a preset, and may lock at twice the period or at the fast end.
+     - serious
+     - Preset and a fresh search from band 0 when the reference returns.
+     - Not built yet: it comes with the band search (``ref_return_preset``).
+   * - SR4
+     - The search can accept a lock point just above the clamp, so a later rise of the supply or a fall in
+       temperature moves the threshold past the lock point and the loop loses lock.
+     - serious
+     - Search thresholds inside the clamps, with room for the drift of supply and temperature, and a drift
+       run after lock.
+     - Not built yet: it comes with the band search (``search_thresholds``).
+   * - SR5
+     - One sample in the middle of each half period misses a pulse that a strike cuts short after its
+       middle, which reaches ``ph0`` as a 37.5 % pulse.
+     - serious
+     - Each tap is also sampled an eighth of a period before its next edge.
+     - ``strike_early`` strikes a quarter and three quarters into each half period. A sweep of the strike
+       time across the period is not run yet (``strike_time_sweep``).
+   * - SR6
+     - ``ref_miss`` takes an extra or early line edge after a strike for a lost reference, blocks the
+       selector when it is needed, freezes the pump and clears ``locked``. At cold start it fires on every
+       edge of a fast line.
+     - serious
+     - ``ref_miss`` is armed only while ``sel_enable`` is high, no gap is flagged and the selector passes
+       the line.
+     - ``benches/design/correction.sp``. Detecting a lost reference by a time-out while the loop is
+       unlocked is not built yet.

@@ -32,3 +32,19 @@ Band override written while the logic was still in reset
    The register write came on the first ``clk_div`` edge after ``rst_n`` rose, while the reset
    synchroniser still held the logic, so the sequencer never saw the override. The write now comes on the
    third edge. This was a testbench fault, shown by ``benches/scaffold/loop_scaffold.sp``.
+
+Logic
+-----
+
+``freeze`` unknown during reset
+   The reset test in Icarus (``make -C rtl reset``) finds ``freeze`` unknown from the assertion of
+   ``rst_n`` to the first ``clk_div`` edge. The pulse catcher that stretches ``ref_miss`` is set
+   asynchronously by its input and reset synchronously, because Yosys accepts one asynchronous control a
+   flip-flop, and the divider stops ``clk_div`` while ``rst_n`` is low. The catcher now toggles a flop on
+   each rising edge of its input and waits on the clock side until it has seen the toggle, so every flop
+   has one asynchronous reset.
+
+Lock count written while counting
+   With the old catcher, the lock detector had counted six samples inside the window when the bench wrote a
+   lock count of two, and the count compared for equality never met it again until it wrapped. The new
+   catcher's shorter stretch showed this in ``make -C rtl test``. The counts now compare for at least.

@@ -5,7 +5,7 @@ BUILD   := ../build/cosim
 TESTS   := ../tests/logic
 SOURCES := $(wildcard *.sv)
 
-.PHONY: all lint test clean
+.PHONY: all lint test reset clean
 
 all: $(BUILD)/$(TOP).so $(BUILD)/$(TOP).model
 
@@ -35,6 +35,11 @@ test: lint
 	iverilog -g2012 -Wall -o $(BUILD)/logic_test.vvp -s logic_test $(SOURCES) $(TESTS)/logic_test.sv
 	vvp -n $(BUILD)/logic_test.vvp | tee $(BUILD)/logic_test.log
 	grep -q " 0 failed" $(BUILD)/logic_test.log
+
+reset:
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $(BUILD)/reset_test.vvp -s reset_test $(SOURCES) $(TESTS)/reset_test.sv
+	vvp -n $(BUILD)/reset_test.vvp
 
 clean:
 	rm -rf $(BUILD)

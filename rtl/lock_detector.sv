@@ -58,7 +58,7 @@ module lock_detector (
                     // count samples inside the window
                     outside_count <= 4'd0;
                     if (!locked) begin
-                        if (inside_count == lock_samples) begin
+                        if (inside_count >= lock_samples) begin
                             locked       <= 1'b1;
                             inside_count <= 4'd0;
                         end else begin
@@ -69,7 +69,7 @@ module lock_detector (
                     // count samples outside the window
                     inside_count <= 4'd0;
                     if (locked) begin
-                        if (outside_count == unlock_samples) begin
+                        if (outside_count >= unlock_samples) begin
                             locked        <= 1'b0;
                             lock_lost     <= 1'b1;
                             outside_count <= 4'd0;

@@ -6,9 +6,10 @@
 .include blocks/selector.spice
 .include blocks/correction.spice
 
-.options method=trap
+* rshunt, and the 1k in series with sel_enable, avoid time-step stalls under trap
+.options method=trap rshunt=1e12
 .temp 27
-.param period=2n skew=0 stage={(period + skew) / 8}
+.param period=2n skew=0 stage={(period + skew) / 8} enable=1.8
 
 * supplies, the block on its own for the power figure
 vdd vdd 0 1.8
@@ -80,7 +81,8 @@ xhitr ref_pulse ref_buf 0 0 vdd vdd hitr sky130_fd_sc_hd__dfxtp_1
 cw_ref_buf ref_buf 0 20f
 
 * sel_enable from the logic through its buffer, dropped after the reference is lost
-vse se_src 0 pwl(0 0 8n 0 8.1n 1.8 97.5n 1.8 97.6n 0)
+vse se_drive 0 pwl(0 0 8n 0 8.1n {enable} 97.5n {enable} 97.6n 0)
+rse se_drive se_src 1k
 xbse se_src 0 0 vdd vdd sel_enable sky130_fd_sc_hd__buf_2
 
 * block under test and its loads
@@ -101,6 +103,7 @@ tran 5p 130n 0 40p
 echo "correction: lock, no fault"
 meas tran gap_lock_max_v max v(xcorr.gap) from=10n to=24n
 meas tran use_ref_lock_max_v max v(xcorr.use_ref) from=10n to=24n
+meas tran hold_lock_max_v max v(hold) from=10n to=24n
 meas tran early_lock_v find v(early) at=24n
 meas tran late_lock_v find v(late) at=24n
 meas tran supply_ua avg i(vddc) from=12n to=24n
@@ -129,7 +132,7 @@ print gap_latency_extra_ps switch_margin_extra_ps return_extra_periods
 
 echo "correction: pulse cut short at tap 6"
 meas tran set3 when v(xcorr.use_ref)=0.9 rise=1 td=72n
-meas tran clock3 when v(xcorr.ib5)=0.9 rise=1 td=74.3n
+meas tran clock3 when v(xcorr.ib6)=0.9 rise=1 td=74.3n
 meas tran edge3 when v(line)=0.9 fall=1 td=74.6n
 meas tran clear3 when v(xcorr.use_ref)=0.9 fall=1 td=75n
 let gap_latency_cut_ps = (set3 - clock3) * 1e12
@@ -143,6 +146,10 @@ meas tran miss_fall when v(ref_miss)=0.9 fall=1 td=100n
 meas tran miss_low_v min v(ref_miss) from=97n to=116n
 meas tran hold_low_v min v(hold) from=97n to=116n
 meas tran use_ref_loss_max_v max v(xcorr.use_ref) from=90n to=130n
+meas tran fb_alone when v(out)=0.9 rise=1 td=96.2n
+meas tran hold_rise when v(hold)=0.9 rise=1 td=96.2n
+let hold_after_fb_ps = (hold_rise - fb_alone) * 1e12
+print hold_after_fb_ps
 let ref_miss_delay_ps = (miss_rise - 96.25n) * 1e12
 let ref_miss_clear_ns = (miss_fall - 116.25n) * 1e9
 print ref_miss_delay_ps ref_miss_clear_ns miss_low_v hold_low_v use_ref_loss_max_v
@@ -188,5 +195,27 @@ end
 let min_out_pulse_pct = 100 * min(min_high, min_low) / 2n
 let min_high_pulse_pct = 100 * min_high / 2n
 print min_out_pulse_pct min_high_pulse_pct
+
+echo "correction: lock window, tap 8 moved against ref"
+foreach shift -150p -50p 50p 150p
+  alterparam skew=$shift
+  reset
+  tran 5p 8n 0 40p
+  meas tran early_v find v(early) at=7.9n
+  meas tran late_v find v(late) at=7.9n
+  echo "tap 8 shift $shift"
+  print early_v late_v
+end
+
+echo "correction: line locked at twice the period, sel_enable low"
+alterparam skew=2n
+alterparam enable=0
+reset
+* Trap stalls the time step on this waveform, so this run uses gear.
+option method=gear
+tran 5p 16n 0 40p
+meas tran early_2t_v find v(early) at=15.9n
+meas tran late_2t_v find v(late) at=15.9n
+print early_2t_v late_2t_v
 .endc
 .end

@@ -1,0 +1,60 @@
+# Llatik
+
+Llatik is a radiation-hardened delay-locked loop in SKY130. It gives eight evenly spaced phases of a 400 to
+640 MHz reference (500 MHz nominal) to the time-to-digital converter of a particle-detector readout chip on
+a space payload. Each of the eight stages delays by one eighth of the reference period, so the phases set
+250 ps bins at 500 MHz, and the 0° clock drives the converter's coarse counter. The supply is 1.8 V ± 5 %
+and the temperature range is −55 to 125 °C.
+
+The output clock is hardened against single-event transients. An overlapping sequence detector of
+true-single-phase flip-flops samples every tap an eighth of a period after each edge and an eighth before
+the next. When it finds a missing, extra or shortened pulse while the loop is locked, a glitch-free selector
+passes the reference in place of the last tap and holds the pump, until the line gives two good periods
+inside the lock window. The selector's output is both the 0° clock and the detector's feedback, so a
+switchover leaves the control voltage alone. The other seven taps recover through the loop.
+
+```
+ ref_in ─► receiver ─┬─► tap-buffer replicas ─► dummy selector ─────────────────► PFD ref
+                     │                                                             │ up/dn
+                     ├─► delay line (8 stages, band[1:0]) ◄─ vctrl ◄─ pump ◄───────┘
+                     │      │ tap1..tap8     ▲ pbias          ▲ hold, freeze, preset, clamps
+                     │      │                └ replica bias ──┤ nbias     filter (MIM, 5 pF)
+                     │      ▼                                 └ window comparator ─► v_low, v_high
+                     │   tap buffers ─► hit registers, dummy selectors ─► ph1..ph7
+                     │      │ tap 8 (buffered)
+                     ├──────┴─► correction circuit ─► ph0 ─► PFD fb
+                     │                 ▲ sel_enable      │ hold, early, late, ref_miss, switched
+                     └─► divide-by-8 (TSPC) ─► clk_div ─► logic (SystemVerilog, d_cosim in benches)
+```
+
+## Results
+
+RESULTS
+
+## Using the project
+
+You need the `signoff` command, which is the project's sign-off. It runs every bench at the typical, slow
+and fast corners and holds each figure to the specification. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. Until then it ends `SIGNOFF OPEN` and lists what is still open, which is kept
+in `signoff/pending`.
+
+The other tools are ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with NumPy and
+pytest, and the SKY130 PDK under `$PDK_ROOT`. Two commands do everything on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds the logic and runs the closed loop at typical, printing its figures |
+| `make check` | runs the unit tests and the RTL test, then `signoff run signoff/llatik.toml` |
+
+`make design` runs the block design decks in `benches/design/` at typical, outside CI.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one SPICE subcircuit for each block, and the top level `llatik.spice` |
+| `rtl/` | the logic: sequencer, lock detector, reference monitor, registers |
+| `benches/` | sign-off decks, their measurement scripts, design decks and the loop scaffold |
+| `tests/` | unit tests of the measurements and of the logic |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, failure notes |
