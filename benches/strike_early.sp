@@ -46,19 +46,19 @@ istrike3 xdut.xline.x3.mid 0 exp(0 {amplitude} {strike3} 10p {strike3} 200p)
 istrike4 0 xdut.xline.x3.mid exp(0 {amplitude} {strike4} 10p {strike4} 200p)
 
 .ic v(xdut.vctrl)={vctrl_start}
-* relaxed tolerances: a third fewer iterations, phase read to well under 1 ps
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
+* relaxed tolerances: half the iterations of the defaults
+.options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
 
 .control
 set num_threads=1
 
 * search the lock point and the node's phase, with no strike
-tran 10p 200n 0 40p
+tran 10p 160n 0 40p
 let vhalf = v(vdd)[0]/2
-meas tran vctrl_found avg v(xdut.vctrl) from=180n to=200n
+meas tran vctrl_found avg v(xdut.vctrl) from=150n to=160n
 meas tran node_rise when v(xdut.xline.x3.mid)=$&vhalf rise=last
 let phase = node_rise - 2n*floor(node_rise/2n)
-let first = 200n + phase
+let first = 170n + phase
 
 * strike a quarter and three quarters into each half period
 let s1 = first + 0.25n
@@ -72,7 +72,7 @@ alterparam strike2 = $&s2
 alterparam strike3 = $&s3
 alterparam strike4 = $&s4
 reset
-tran 10p 325n 0 40p
+tran 10p 295n 0 40p
 
 * record
 let ref = v(xdut.pfd_ref)

@@ -21,6 +21,55 @@ Detector never armed, and no pulses at ff and -55 °C
    capacitance. The keepers are now W = 0.42 µm with L = 0.5 µm (PMOS) and L = 1 µm (NMOS), the load devices
    are wider, and the two reset-delay inverters were removed. Shown by ``benches/design/pfd.sp``.
 
+Delay line
+----------
+
+``pbias`` collapsed to 0.35 V
+   The regular PMOS has a threshold near 1 V, so a regular-PMOS mirror pulled ``pbias`` far down and left
+   no headroom. The PMOS starving devices and the replica diode are now ``pfet_01v8_lvt`` with L = 0.35 µm.
+   Shown by ``benches/line.sp`` at tt.
+
+Rise and fall skew in band 3
+   The first inverter of each stage is 0.7 times the second, but both carried equal band capacitors, so
+   band 3 had about 0.36 ns of skew and the pulses shrank along the line. The first inverter's capacitors
+   are now scaled to 0.67 times the area.
+
+Replica current that moved with the corner
+   The first replica kept the stage's W/L but not its L, so the mirror ratio changed across corners. The
+   replica is now an exact 0.14 times copy of the pull-down with the stage's own lengths.
+
+Band 3 stops passing pulses at ss_hot (open)
+   The slow end of each stage is set by an always-on NMOS with its gate at vdd. Its current spreads about
+   2.8 times between ss_hot and ff_cold, so no size keeps band 3 alive at the lower threshold at ss_hot
+   while reaching 2.8 ns at ff_cold. Driving that device from a resistor-referenced bias is the planned
+   fix. The rows of the line stay in the pending list.
+
+Correction circuit and selector
+-------------------------------
+
+Consensus term skewed the selector
+   The consensus devices of the selector made the real selector 10 to 20 ps off its dummies, because a
+   dummy with its reference input at vss never used them. They were removed. Every branch of the pull-up
+   holds a ``line`` or ``ref`` device, so the output still cannot glitch while both inputs are equal.
+
+Unselected input shared charge with the output
+   With the data devices on the output side, the unselected input's node shared charge with the output,
+   for 29 ps of skew. The select devices now sit on the output side.
+
+Switch to the reference too late
+   One 32-input ratioed NOR fell too slowly and gave a switch margin of -54 ps for a gap at tap 6. Four
+   NORs, one for each pair of taps, now drive the set of ``use_ref`` directly, and the tap inverters are
+   wider. The margin is now 77 ps at tt and 500 MHz, and -14 ps at ss_hot and 640 MHz, where the output
+   pulse still stays at 50 %. Shown by ``benches/design/correction.sp``.
+
+Lock window three times too wide
+   Inverters of 0.3 µm length made the window about 300 ps wide. The window now uses 0.15 µm inverters with
+   first stages of 0.18 µm and 0.22 µm, for about 85 ps early and 95 ps late.
+
+``hold`` late on a lost reference
+   The ``early`` output load slowed the ``ref_miss`` path, so ``hold`` came 286 ps after the unmatched
+   feedback edge. Buffering ``early`` brought it to 204 ps.
+
 Closing the first loop
 ----------------------
 
@@ -48,3 +97,10 @@ Lock count written while counting
    With the old catcher, the lock detector had counted six samples inside the window when the bench wrote a
    lock count of two, and the count compared for equality never met it again until it wrapped. The new
    catcher's shorter stretch showed this in ``make -C rtl test``. The counts now compare for at least.
+
+Preset overwrote the starting control voltage
+   The logic left reset with the loop enabled, so the sequencer asserted ``preset`` before the testbench
+   could write the band override, and ``vctrl`` was pulled to the fast end. The behavioural scaffold then
+   settled late or not at all (``benches/scaffold/run_swaps.sh``, groups ``none`` and ``pump``). The
+   enable bit now resets to 0, so the loop waits for its first write, and a single write of the control
+   register sets the override and enables the loop.

@@ -39,7 +39,7 @@ module registers (
     // control and lock counts
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            enable         <= 1'b1;
+            enable         <= 1'b0;
             restart        <= 1'b0;
             override       <= 1'b0;
             override_band  <= 2'd0;

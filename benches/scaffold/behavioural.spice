@@ -16,9 +16,9 @@
 bout out vss v = v(vdd)/2*(1+tanh((v(in)-v(vdd)/2)/0.03))
 .ends ref_rx_beh
 
-* one starved stage: slew-limited node then a sharp threshold
+* one starved stage, fitted to the transistor line at tt
 .subckt stage_beh in out vctrl b0 b1 vdd vss
-bstarve vss slew i = 180u*max(0.2, 1+1.6*(v(vctrl)-0.9))/(1+0.35*(v(b0)/v(vdd))+0.7*(v(b1)/v(vdd)))*tanh((v(in)-v(slew))/0.05)
+bstarve vss slew i = 184u*max(0.2, 1+1.61*(v(vctrl)-0.66))/(1+0.37*(v(b0)/v(vdd))+0.8*(v(b1)/v(vdd)))*tanh((v(in)-v(slew))/0.05)
 cslew slew vss 50f
 bout out vss v = v(vdd)/2*(1+tanh((v(slew)-v(vdd)/2)/0.03))
 .ends stage_beh

@@ -37,8 +37,8 @@ xlogic clk_div rst_n v_low v_high early late hold ref_miss switched
 + band1_in band0_in preset_in start_in freeze_in sel_enable_in locked cal_fail vdd 0 logic_harness
 
 .ic v(xdut.vctrl)={vctrl_start}
-* relaxed tolerances: a third fewer iterations, phase read to well under 1 ps
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
+* relaxed tolerances: half the iterations of the defaults
+.options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
 .tran 10p {tstop} 0 40p
 
 .control

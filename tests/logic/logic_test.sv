@@ -76,12 +76,15 @@ module logic_test;
         rst_n = 1'b1;
         cycles(2);
         read_register(2'd0, value);
-        check("control resets to enable", value == 8'h01);
+        check("control resets to disabled", value == 8'h00);
         read_register(2'd3, value);
         check("lock counts reset to 16 and 4", value == 8'h3f);
         check("start low after reset", !start && !locked && !freeze && !cal_fail);
+        cycles(4);
+        check("no preset while disabled", !preset && !start);
 
-        // preset in band 0, then start
+        // enable, then preset in band 0 and start
+        write_register(2'd0, 8'h01);
         wait (preset);
         #1;
         check("preset in band 0", band == 2'd0 && !start);
