@@ -159,6 +159,10 @@ foreach side 0 1
   meas tran t8 when v(tap8)=$&half rise=1 td=$&t7
   let delay = (t8 - t_in)*1e9
   set delay_minus = $&delay
+  let f8 = t8
+  meas tran f8 when v(tap8)=$&half fall=1 td=$&t8
+  let width = (f8 - t8)/period
+  set width_minus = $&width
   destroy all
   alter vctrl dc=$&vc_plus
   echo "line: band 3 above the $name threshold"
@@ -173,6 +177,14 @@ foreach side 0 1
   meas tran t7 when v(tap7)=$&half rise=1 td=$&t6
   meas tran t8 when v(tap8)=$&half rise=1 td=$&t7
   let delay_plus = (t8 - t_in)*1e9
+  let f8 = t8
+  meas tran f8 when v(tap8)=$&half fall=1 td=$&t8
+  let width_plus = (f8 - t8)/period
+  let width = $width_minus
+  if width_plus lt width
+    let width = width_plus
+  end
+  set width$name = $&width
   let delay = ($delay_minus + delay_plus)/2
   let gain = ($delay_minus - delay_plus)/(2*dv)
   set delay3$name = $&delay
@@ -280,7 +292,17 @@ let power_mw = line_current*supply*1e3
 let pbias_ripple_mv = pbias_pp*1e3
 let nbias_ua = mirror_current/6*1e6
 echo "period_min_ns = $&period_min_ns"
-echo "period_max_ns = $&period_max_ns"
+* A band 3 pulse that dies before tap 8 leaves no usable delay at the lower
+* threshold, so period_max_ns is then left unprinted and the row fails.
+let pulse_low_pct = 100*$widthlow
+let pulse_high_pct = 100*$widthhigh
+echo "pulse_low_pct = $&pulse_low_pct"
+echo "pulse_high_pct = $&pulse_high_pct"
+if pulse_low_pct gt 25
+  echo "period_max_ns = $&period_max_ns"
+else
+  echo "line: band 3 passes no pulse at the lower threshold"
+end
 echo "overlap_pct = $&overlap_pct"
 echo "stop_v = $&stop_v"
 echo "gain_low_ns_per_v = $&gain_low_ns_per_v"

@@ -31,6 +31,30 @@ switchover leaves the control voltage alone. The other seven taps recover throug
 
 RESULTS
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V ± 5 % |
+| `ref_in` | input | reference, 400 to 640 MHz, CMOS levels from the pad |
+| `ph0` | output | 0° clock, corrected, for the coarse counter |
+| `ph1` to `ph7` | output | taps 1 to 7, 45° apart |
+| `rst_n` | input | asynchronous reset, released synchronously |
+| `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_write` | input | register port, sampled on `clk_div` |
+| `reg_rdata[7:0]`, `locked` | output | register read data and lock status |
+
+## Registers
+
+The loop leaves reset disabled. Write the control register to start it, either with the band override
+set (no preset and no search, as the benches do) or without.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | control | read, write | 0 enable (reset 0), 1 restart (self-clearing), 2 band override, 4:3 override band |
+| 1 | status | read, write 1 to clear a sticky bit | 0 locked, 1 loss of lock (sticky), 2 loss of reference (sticky), 3 `cal_fail`, 5:4 band |
+| 2 | switchovers | read, any write clears | count of moves to the reference, saturating at 255 |
+| 3 | lock counts | read, write | 3:0 samples to lock minus 1 (reset 15), 7:4 samples to unlock minus 1 (reset 3) |
+
 ## Using the project
 
 You need the `signoff` command, which is the project's sign-off. It runs every bench at the typical, slow
