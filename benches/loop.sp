@@ -37,7 +37,7 @@ xlogic clk_div rst_n v_low v_high early late hold ref_miss switched
 .ic v(xdut.vctrl)={vctrl_start}
 * relaxed tolerances: half the iterations of the defaults
 .options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
-.tran 10p 500n 0 40p
+.tran 10p 560n 0 40p
 
 .control
 set num_threads=1
@@ -51,6 +51,6 @@ set wr_vecnames
 wrdata loop.wr ref fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl ivdd
 meas tran start_s when v(start_in)=0.9 rise=1
 meas tran locked_s when v(locked)=0.9 rise=1
-meas tran vctrl_end_v find v(xdut.vctrl) at=499n
+meas tran vctrl_end_v find v(xdut.vctrl) at=559n
 .endc
 .end

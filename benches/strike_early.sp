@@ -7,7 +7,7 @@ Llatik strikes in stage 3 at 500 MHz
 .model logic d_cosim simulation="$ROOT/build/cosim/llatik_logic_cosim.so" delay=300p
 
 * lock point of the search, and 1 pC in a 10 ps / 200 ps double exponential
-.param vctrl_start=0.94
+.param vctrl_start=0.88
 .param period=2n
 .param charge=0
 .param amplitude={charge/190p}
@@ -65,6 +65,11 @@ let s1 = first + 0.25n
 let s2 = first + 30n + 1n + 0.25n
 let s3 = first + 60n + 0.75n
 let s4 = first + 90n + 1n + 0.75n
+set vhalf = $&vhalf
+set s1 = $&s1
+set s2 = $&s2
+set s3 = $&s3
+set s4 = $&s4
 alterparam vctrl_start = $&vctrl_found
 alterparam charge = 1p
 alterparam strike1 = $&s1
@@ -74,7 +79,7 @@ alterparam strike4 = $&s4
 reset
 tran 10p 295n 0 40p
 
-* record
+* record, with the strike times kept as variables across the new plot
 let ref = v(xdut.pfd_ref)
 let fb = v(ph0)
 let vctrl = v(xdut.vctrl)
@@ -83,10 +88,10 @@ let sel_enable = v(xdut.sel_enable)
 set wr_singlescale
 set wr_vecnames
 wrdata strike.wr ref fb ph0 vctrl sel sel_enable hold
-echo "$&s1" > strikes.txt
-echo "$&s2" >> strikes.txt
-echo "$&s3" >> strikes.txt
-echo "$&s4" >> strikes.txt
-meas tran locked_s when v(locked)=$&vhalf rise=1
+echo "$s1" > strikes.txt
+echo "$s2" >> strikes.txt
+echo "$s3" >> strikes.txt
+echo "$s4" >> strikes.txt
+meas tran locked_s when v(locked)=$vhalf rise=1
 .endc
 .end

@@ -190,8 +190,11 @@ xnrh ref_high ref_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 
 * latch ref_miss
 * It is raised only while armed, then held by its own feedback until both
-* checks read good, because sel_enable falls soon after ref_miss rises. The
-* pull-down is wide because it starts hold on a lost reference.
+* checks read good or sel_enable falls. The logic's freeze holds the pump
+* from then on. Dropping the hold with sel_enable also clears a latch that
+* powers up set, which would otherwise hold the pump for good while the
+* line is out of the window. The pull-down is wide because it starts hold on
+* a lost reference.
 xpama arm_miss_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpamb arm_miss_n gap_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpamc arm_miss_n use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -204,10 +207,12 @@ xpmea ref_miss_n early_w rm_p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49
 xpmrh rm_p1 ref_high vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpmam ref_miss_n arm_miss rm_p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpmrm rm_p2 ref_miss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpmse rm_p2 sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnmea ref_miss_n early_w rm_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnmrh ref_miss_n ref_high rm_n vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnmam rm_n arm_miss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnmrm rm_n ref_miss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnmrm rm_n ref_miss rm_se vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnmse rm_se sel_enable vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xprm ref_miss ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnrm ref_miss ref_miss_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

@@ -70,6 +70,15 @@ Lock window three times too wide
    The ``early`` output load slowed the ``ref_miss`` path, so ``hold`` came 286 ps after the unmatched
    feedback edge. Buffering ``early`` brought it to 204 ps.
 
+Pump held for good by a ``ref_miss`` latch that powered up set
+   In the first whole transistor loop (``loop`` at tt) ``vctrl`` moved by 8 mV in 500 ns and the phase
+   error stayed at 557 ps. The ``ref_miss`` latch in the correction circuit held itself through its own
+   feedback until both reference checks read good, and those checks compare the reference with tap 8
+   within the lock window. A latch that powered up set therefore held ``hold``, and with it the pump,
+   for as long as the loop was out of the window, which is for good. The feedback now also needs
+   ``sel_enable``, so the latch clears while the loop is unlocked. On a real loss of reference the logic's
+   ``freeze`` holds the pump once ``sel_enable`` has fallen.
+
 Closing the first loop
 ----------------------
 

@@ -29,7 +29,29 @@ switchover leaves the control voltage alone. The other seven taps recover throug
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic, simulated in ngspice with the SKY130 models at the corner named,
+by the bench named. The sign-off runs all of them at tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff,
+1.89 V, −55 °C). Rows that are not met yet are listed, with their reasons, in `signoff/pending`.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Band 0 delay at the upper threshold | ≤ 1.5625 ns | 1.10 ns | 1.555 ns | 0.727 ns | `line` |
+| Band 3 delay at the lower threshold | ≥ 2.5 ns | 4.33 ns | no pulse passes | 2.68 ns | `line` |
+| Least band overlap | ≥ 10 % | 53 % | 58 % | 49 % | `line` |
+| Stop voltage of band 3 | | none down to 0 V | 0.627 V | none down to 0 V | `line` |
+| Gain of band 3 at the thresholds | | 1.78, 1.80 ns/V | 4.56, 2.70 ns/V | 0.81, 1.16 ns/V | `line` |
+| Settling from a quarter period | ≤ 1000 ns | LOOP_SETTLE | not locked | not locked | `loop` |
+| Static phase error | ≤ 50 ps | LOOP_PHASE | not locked | not locked | `loop` |
+| Power at 500 MHz | ≤ 6 mW | LOOP_POWER | | | `loop` |
+| Missed pulses, stage 3 strikes | 0 | STRIKE_MISSED | not run in lock | not run in lock | `strike_early` |
+| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset` |
+
+The loop is not yet locked at ss_hot and ff_cold because its benches start in band 1, which covers
+500 MHz only at tt. The band search of the sequencer, which picks the band at each corner, is not built
+yet. At ss_hot band 3 passes no pulse at the lower threshold of the window, so the line misses its
+range there.
+
+Transistor counts: 1350 in the whole loop, of which the correction circuit holds 610.
 
 ## Ports
 
