@@ -62,6 +62,13 @@ def main():
         intervals.append(np.mean(second[index[found]] - first[found]))
     interval_error = max(abs(interval - period / 8) for interval in intervals)
 
+    # reject a line locked at a multiple of the period
+    # Nearest-edge pairing reads such a lock as settled, but the eight phase
+    # intervals then add up to two or more periods.
+    span = sum(intervals) / period
+    if abs(span - 1) > 0.25:
+        raise MeasureError(f"the eight phase intervals span {span:.2f} periods: the line is locked at a harmonic")
+
     figures = [
         ("settle_ns", settle * 1e9),
         ("phase_error_ps", phase_error * 1e12),

@@ -79,6 +79,14 @@ Pump held for good by a ``ref_miss`` latch that powered up set
    ``sel_enable``, so the latch clears while the loop is unlocked. On a real loss of reference the logic's
    ``freeze`` holds the pump once ``sel_enable`` has fallen.
 
+Lock at twice the period read as settled
+   At ss_hot the ``loop`` bench starts band 1 at the typical corner's ``vctrl``, where the line is 1.8
+   periods long, and the loop locked at two periods with every phase interval near 500 ps. Pairing
+   each feedback edge with the nearest reference edge read this as settled at 180 ns with 30 ps of phase
+   error. The loop script now fails when the eight phase intervals do not add up to one period, and a
+   test covers it. The correction circuit's window already reads such a lock as late, so ``locked`` never
+   rose.
+
 Closing the first loop
 ----------------------
 

@@ -190,14 +190,14 @@ def test_duty_cycles_leave_out_missed_pulses():
 
 # loop script
 
-def loop_run(folder, stop, errors_ps, skews_ps=None):
+def loop_run(folder, stop, errors_ps, skews_ps=None, spacing=T / 8):
     skews_ps = skews_ps or [0.0] * 8
     ref = clock(stop)
     fb = [(rise + error * PS, fall + error * PS)
           for (rise, fall), error in zip(ref, errors_ps(len(ref)))]
     signals = {"ref": ramps(ref), "fb": ramps(fb)}
     for k in range(8):
-        offset = k * T / 8 + skews_ps[k] * PS
+        offset = (k * spacing) % T + skews_ps[k] * PS
         signals[f"ph{k}"] = ramps(clock(stop, delay=offset))
     signals["ivdd"] = steps(1e-3, [(stop - 50 * NS, 3e-3)])
     write_wr(folder / "loop.wr", stop, signals)
@@ -241,6 +241,14 @@ def test_loop_never_settling_fails(tmp_path):
     result, figures = post("loop_post.py", tmp_path)
     assert result.returncode != 0
     assert "never settles" in result.stderr
+    assert figures == {}
+
+
+def test_loop_harmonic_lock_fails(tmp_path):
+    loop_run(tmp_path, 340 * NS, settling_errors, spacing=T / 4)
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "span 2.00 periods" in result.stderr
     assert figures == {}
 
 

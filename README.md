@@ -40,14 +40,20 @@ by the bench named. The sign-off runs all of them at tt, ss_hot (ss, 1.71 V, 125
 | Least band overlap | ≥ 10 % | 53 % | 58 % | 49 % | `line` |
 | Stop voltage of band 3 | | none down to 0 V | 0.627 V | none down to 0 V | `line` |
 | Gain of band 3 at the thresholds | | 1.78, 1.80 ns/V | 4.56, 2.70 ns/V | 0.81, 1.16 ns/V | `line` |
-| Settling from a quarter period | ≤ 1000 ns | LOOP_SETTLE | not locked | not locked | `loop` |
-| Static phase error | ≤ 50 ps | LOOP_PHASE | not locked | not locked | `loop` |
-| Power at 500 MHz | ≤ 6 mW | LOOP_POWER | | | `loop` |
-| Missed pulses, stage 3 strikes | 0 | STRIKE_MISSED | not run in lock | not run in lock | `strike_early` |
+| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | see below | `loop` |
+| Static phase error | ≤ 50 ps | 2.8 ps | | | `loop` |
+| Adjacent phase intervals in lock | 250 ps | 241 to 268 ps | | | `loop` |
+| Power in lock at 500 MHz | ≤ 6 mW | 5.03 mW | | | `loop` |
+| Missed pulses, four 1 pC strikes in stage 3 | 0 | 0 | not in lock | not in lock | `strike_early` |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.7 % | | | `strike_early` |
+| Selector switchovers in the strike run | | 9 | | | `strike_early` |
+| `vctrl` step in a strike window | | 9.3 mV | | | `strike_early` |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset` |
 
-The loop is not yet locked at ss_hot and ff_cold because its benches start in band 1, which covers
-500 MHz only at tt. The band search of the sequencer, which picks the band at each corner, is not built
+The `loop` run starts the whole transistor loop in band 1 with `start` raised at 112 ns and the line
+about a quarter period late, and simulates 560 ns. The loop is not yet locked at ss_hot and ff_cold
+because its benches start in band 1, which covers 500 MHz only at tt. At ss_hot the line starts 1.8
+periods long and the loop locks at two periods, which the bench now rejects. The band search of the sequencer, which picks the band at each corner, is not built
 yet. At ss_hot band 3 passes no pulse at the lower threshold of the window, so the line misses its
 range there.
 
