@@ -160,6 +160,8 @@ state of the design as it now stands.
        edge of a fast line.
      - serious
      - ``ref_miss`` is armed only while ``sel_enable`` is high, no gap is flagged and the selector passes
-       the line.
-     - ``benches/design/correction.sp``. Detecting a lost reference by a time-out while the loop is
-       unlocked is not built yet.
+       the line, and its latch clears when ``sel_enable`` falls. The logic's ``freeze`` then holds the
+       pump.
+     - ``benches/design/correction.sp``, and ``strike_early``, where ``sel_enable`` is high at
+       each strike at tt. Detecting a lost reference by a time-out while the loop is unlocked is not
+       built yet.

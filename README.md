@@ -40,7 +40,7 @@ by the bench named. The sign-off runs all of them at tt, ss_hot (ss, 1.71 V, 125
 | Least band overlap | ≥ 10 % | 53 % | 58 % | 49 % | `line` |
 | Stop voltage of band 3 | | none down to 0 V | 0.627 V | none down to 0 V | `line` |
 | Gain of band 3 at the thresholds | | 1.78, 1.80 ns/V | 4.56, 2.70 ns/V | 0.81, 1.16 ns/V | `line` |
-| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | see below | `loop` |
+| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | not locked in band 1 | `loop` |
 | Static phase error | ≤ 50 ps | 2.8 ps | | | `loop` |
 | Adjacent phase intervals in lock | 250 ps | 241 to 268 ps | | | `loop` |
 | Power in lock at 500 MHz | ≤ 6 mW | 5.03 mW | | | `loop` |
@@ -98,7 +98,27 @@ pytest, and the SKY130 PDK under `$PDK_ROOT`. Two commands do everything on a fr
 | `make loop` | builds the logic and runs the closed loop at typical, printing its figures |
 | `make check` | runs the unit tests and the RTL test, then `signoff run signoff/llatik.toml` |
 
-`make design` runs the block design decks in `benches/design/` at typical, outside CI.
+`make design` runs the block design decks in `benches/design/` at typical, outside CI. `make scaffold`
+closes the loop on behavioural stand-ins (`benches/scaffold/`) and then swaps one block group at a time
+to transistors. In its last run every group locked at tt, settling in 86 to 223 ns of a 320 ns run. That
+run used the correction circuit from before the change to its `ref_miss` latch described in
+`doc/failures.rst`.
+
+## Simulation time
+
+Each run takes one core. The times below are wall-clock times of the runs in one CI run of
+`signoff run` on an 8-core machine, with up to seven runs sharing it, read from the run folders.
+
+| Bench | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| `line` | 6.0 min | 6.6 min | 13.0 min | |
+| `loop` | 37.5 min | 25.8 min | over 55 min, not finished when this table was written | 15 min on one core |
+| `strike_early` | 22.8 min | 17.2 min | 34.3 min | |
+| `reset` | under 1 s | | | |
+
+The loop run misses its budget of 15 minutes by a factor of 2.5, and the runs add up to about
+over 210 CPU-minutes against the plan's 180. The whole loop holds about 1350 transistors, and ngspice
+takes about 100 time points a nanosecond because edges fall every 30 ps somewhere in the line.
 
 ## Files
 
