@@ -40,7 +40,7 @@ by the bench named. The sign-off runs all of them at tt, ss_hot (ss, 1.71 V, 125
 | Least band overlap | ≥ 10 % | 53 % | 58 % | 49 % | `line` |
 | Stop voltage of band 3 | | none down to 0 V | 0.627 V | none down to 0 V | `line` |
 | Gain of band 3 at the thresholds | | 1.78, 1.80 ns/V | 4.56, 2.70 ns/V | 0.81, 1.16 ns/V | `line` |
-| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | not locked in band 1 | `loop` |
+| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | not locked in band 1 (`strike_early` search) | `loop` |
 | Static phase error | ≤ 50 ps | 2.8 ps | | | `loop` |
 | Adjacent phase intervals in lock | 250 ps | 241 to 268 ps | | | `loop` |
 | Power in lock at 500 MHz | ≤ 6 mW | 5.03 mW | | | `loop` |
