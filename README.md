@@ -112,12 +112,12 @@ Each run takes one core. The times below are wall-clock times of the runs in one
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
 | `line` | 6.0 min | 6.6 min | 13.0 min | |
-| `loop` | 37.5 min | 25.8 min | over 55 min, not finished when this table was written | 15 min on one core |
+| `loop` | 37.5 min | 25.8 min | 60.2 min | 15 min on one core |
 | `strike_early` | 22.8 min | 17.2 min | 34.3 min | |
 | `reset` | under 1 s | | | |
 
 The loop run misses its budget of 15 minutes by a factor of 2.5, and the runs add up to about
-over 210 CPU-minutes against the plan's 180. The whole loop holds about 1350 transistors, and ngspice
+223 CPU-minutes against the plan's 180, and the CI run took 61 minutes. The whole loop holds about 1350 transistors, and ngspice
 takes about 100 time points a nanosecond because edges fall every 30 ps somewhere in the line.
 
 ## Files
