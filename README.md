@@ -116,9 +116,10 @@ Each run takes one core. The times below are wall-clock times of the runs in one
 | `strike_early` | 22.8 min | 17.2 min | 34.3 min | |
 | `reset` | under 1 s | | | |
 
-The loop run misses its budget of 15 minutes by a factor of 2.5, and the runs add up to about
-223 CPU-minutes against the plan's 180, and the CI run took 61 minutes. The whole loop holds about 1350 transistors, and ngspice
-takes about 100 time points a nanosecond because edges fall every 30 ps somewhere in the line.
+The loop run misses its budget of 15 minutes by a factor of 2.5 at tt. The runs add up to about
+223 CPU-minutes against the plan's 180, and the whole CI run took 61 minutes. The loop holds about 1350
+transistors, and ngspice takes about 100 time points a nanosecond because an edge falls every 30 ps
+somewhere in the line.
 
 ## Files
 
