@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print whether a scaffold run locked, and its last phase error."""
+"""Scaffold lock report"""
 import sys
 from pathlib import Path
 
