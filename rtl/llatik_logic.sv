@@ -7,11 +7,16 @@ module llatik_logic (
     input  logic       rst_n,
     input  logic       v_low,
     input  logic       v_high,
+    input  logic       s_low,
+    input  logic       s_high,
+    input  logic       present,
     input  logic       early,
     input  logic       late,
     input  logic       hold,
     input  logic       ref_miss,
     input  logic       switched,
+    input  logic [1:0] strap_band,
+    input  logic       strap_override,
     input  logic [1:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_write,
@@ -26,19 +31,71 @@ module llatik_logic (
 );
 
     logic       reset_n, detector_clear_n;
-    logic       early_synced, late_synced, hold_caught;
+    logic       early_synced, late_synced, hold_synced, hold_seen, hold_pending, masked;
+    logic       v_low_synced, v_high_synced, s_low_synced, s_high_synced;
+    logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
+    logic       miss_seen, miss_pending;
+    logic       frozen, ref_lost, track;
     logic       lock_lost, count_clear;
     logic       enable, restart, override;
     logic [1:0] override_band;
+    logic       strap_override_held, strap_override_used;
+    logic [1:0] strap_band_held, strap_band_used;
+    logic [3:0] hold_steps;
+    logic [1:0] miss_steps;
     logic [3:0] lock_samples, unlock_samples;
     logic [7:0] switch_count;
 
     reset_sync reset_sync (.clk(clk_div), .rst_n, .reset_n);
 
+    // Capture the straps on the release of rst_n, because clk_div does not
+    // run in reset. While rst_n is low the pins themselves are used.
+    always_ff @(posedge rst_n) begin
+        strap_override_held <= strap_override;
+        strap_band_held     <= strap_band;
+    end
+
+    assign strap_override_used = rst_n ? strap_override_held : strap_override;
+    assign strap_band_used     = rst_n ? strap_band_held : strap_band;
+
     // bring the correction circuit's outputs into clk_div
     sync_bit early_sync (.clk(clk_div), .reset_n, .d(early), .q(early_synced));
     sync_bit late_sync  (.clk(clk_div), .reset_n, .d(late),  .q(late_synced));
-    pulse_catch hold_catch (.clk(clk_div), .reset_n, .d(hold), .q(hold_caught));
+    sync_bit hold_sync  (.clk(clk_div), .reset_n, .d(hold),  .q(hold_synced));
+
+    // Eight hold pulses can come in one clk_div period, one a reference
+    // period, so the count has sixteen states.
+    pulse_count #(.WIDTH(4)) hold_count (
+        .clk(clk_div),
+        .reset_n,
+        .d(hold),
+        .steps(hold_steps),
+        .seen(hold_seen),
+        .pending(hold_pending)
+    );
+
+    // mask a sample when hold was high at its edge or rose since the last one
+    assign masked = hold_synced || hold_seen;
+
+    pulse_count #(.WIDTH(2)) miss_count (
+        .clk(clk_div),
+        .reset_n,
+        .d(ref_miss),
+        .steps(miss_steps),
+        .seen(miss_seen),
+        .pending(miss_pending)
+    );
+
+    // bring the window comparator's flags into clk_div and filter them
+    sync_bit v_low_sync  (.clk(clk_div), .reset_n, .d(v_low),  .q(v_low_synced));
+    sync_bit v_high_sync (.clk(clk_div), .reset_n, .d(v_high), .q(v_high_synced));
+    sync_bit s_low_sync  (.clk(clk_div), .reset_n, .d(s_low),  .q(s_low_synced));
+    sync_bit s_high_sync (.clk(clk_div), .reset_n, .d(s_high), .q(s_high_synced));
+
+    flag_filter v_low_filter  (.clk(clk_div), .reset_n, .d(v_low_synced),  .q(v_low_filtered));
+    flag_filter v_high_filter (.clk(clk_div), .reset_n, .d(v_high_synced), .q(v_high_filtered));
+    flag_filter s_low_filter  (.clk(clk_div), .reset_n, .d(s_low_synced),  .q(s_low_filtered));
+    flag_filter s_high_filter (.clk(clk_div), .reset_n, .d(s_high_synced), .q(s_high_filtered));
 
     switch_counter switch_counter (
         .clk(clk_div),
@@ -48,18 +105,25 @@ module llatik_logic (
         .count(switch_count)
     );
 
-    ref_monitor ref_monitor (.clk(clk_div), .reset_n, .ref_miss, .freeze);
+    ref_monitor ref_monitor (
+        .clk(clk_div),
+        .reset_n,
+        .present,
+        .freeze,
+        .frozen,
+        .ref_lost
+    );
 
-    // freeze clears the lock detector at once and holds it clear until released
-    assign detector_clear_n = reset_n && !freeze;
+    // freeze or ref_miss clears the lock detector at once
+    assign detector_clear_n = reset_n && !freeze && !ref_miss && !miss_pending;
 
     lock_detector lock_detector (
         .clk(clk_div),
         .clear_n(detector_clear_n),
-        .active(start),
+        .active(track),
         .early(early_synced),
         .late(late_synced),
-        .hold(hold_caught),
+        .masked,
         .lock_samples,
         .unlock_samples,
         .locked,
@@ -71,11 +135,26 @@ module llatik_logic (
         .reset_n,
         .enable,
         .restart,
+        .frozen,
         .override,
         .override_band,
+        .strap_override(strap_override_used),
+        .strap_band(strap_band_used),
+        .locked,
+        .early(early_synced),
+        .late(late_synced),
+        .masked,
+        .v_low(v_low_synced),
+        .v_high(v_high_synced),
+        .v_low_filtered,
+        .v_high_filtered,
+        .s_low_filtered,
+        .s_high_filtered,
         .band,
         .preset,
-        .start
+        .start,
+        .track,
+        .cal_fail
     );
 
     registers registers (
@@ -86,7 +165,8 @@ module llatik_logic (
         .reg_write,
         .locked,
         .lock_lost,
-        .freeze,
+        .ref_lost,
+        .ref_missed(miss_seen),
         .cal_fail,
         .band,
         .switch_count,
@@ -101,6 +181,5 @@ module llatik_logic (
     );
 
     assign sel_enable = locked && !freeze;
-    assign cal_fail   = 1'b0;
 
 endmodule

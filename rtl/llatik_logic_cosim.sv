@@ -6,53 +6,57 @@
 // input vector and one output vector. Bits land MSB first on the instance's
 // node lists:
 //
-//   position  input         output
-//   1         clk_div       band[1]
-//   2         rst_n         band[0]
-//   3         v_low         preset
-//   4         v_high        start
-//   5         early         freeze
-//   6         late          sel_enable
-//   7         hold          locked
-//   8         ref_miss      cal_fail
-//   9         switched      reg_rdata[7]
-//   10        reg_addr[1]   reg_rdata[6]
-//   11        reg_addr[0]   reg_rdata[5]
-//   12        reg_write     reg_rdata[4]
-//   13        reg_wdata[7]  reg_rdata[3]
-//   14        reg_wdata[6]  reg_rdata[2]
-//   15        reg_wdata[5]  reg_rdata[1]
-//   16        reg_wdata[4]  reg_rdata[0]
-//   17        reg_wdata[3]
-//   18        reg_wdata[2]
-//   19        reg_wdata[1]
-//   20        reg_wdata[0]
+//   position  input            output
+//   1         clk_div          band[1]
+//   2         rst_n            band[0]
+//   3         v_low            preset
+//   4         v_high           start
+//   5         s_low            freeze
+//   6         s_high           sel_enable
+//   7         present          locked
+//   8         early            cal_fail
+//   9         late             reg_rdata[7]
+//   10        hold             reg_rdata[6]
+//   11        ref_miss         reg_rdata[5]
+//   12        switched         reg_rdata[4]
+//   13        strap_band[1]    reg_rdata[3]
+//   14        strap_band[0]    reg_rdata[2]
+//   15        strap_override   reg_rdata[1]
+//   16        reg_addr[1]      reg_rdata[0]
+//   17        reg_addr[0]
+//   18        reg_write
+//   19..26    reg_wdata[7..0]
 module llatik_logic_cosim (
-    input  logic [19:0] pins_in,
+    input  logic [25:0] pins_in,
     output logic [15:0] pins_out
 );
 
     llatik_logic logic_core (
-        .clk_div  (pins_in[19]),
-        .rst_n    (pins_in[18]),
-        .v_low    (pins_in[17]),
-        .v_high   (pins_in[16]),
-        .early    (pins_in[15]),
-        .late     (pins_in[14]),
-        .hold     (pins_in[13]),
-        .ref_miss (pins_in[12]),
-        .switched (pins_in[11]),
-        .reg_addr (pins_in[10:9]),
-        .reg_write(pins_in[8]),
-        .reg_wdata(pins_in[7:0]),
-        .band     (pins_out[15:14]),
-        .preset   (pins_out[13]),
-        .start    (pins_out[12]),
-        .freeze   (pins_out[11]),
-        .sel_enable(pins_out[10]),
-        .locked   (pins_out[9]),
-        .cal_fail (pins_out[8]),
-        .reg_rdata(pins_out[7:0])
+        .clk_div       (pins_in[25]),
+        .rst_n         (pins_in[24]),
+        .v_low         (pins_in[23]),
+        .v_high        (pins_in[22]),
+        .s_low         (pins_in[21]),
+        .s_high        (pins_in[20]),
+        .present       (pins_in[19]),
+        .early         (pins_in[18]),
+        .late          (pins_in[17]),
+        .hold          (pins_in[16]),
+        .ref_miss      (pins_in[15]),
+        .switched      (pins_in[14]),
+        .strap_band    (pins_in[13:12]),
+        .strap_override(pins_in[11]),
+        .reg_addr      (pins_in[10:9]),
+        .reg_write     (pins_in[8]),
+        .reg_wdata     (pins_in[7:0]),
+        .band          (pins_out[15:14]),
+        .preset        (pins_out[13]),
+        .start         (pins_out[12]),
+        .freeze        (pins_out[11]),
+        .sel_enable    (pins_out[10]),
+        .locked        (pins_out[9]),
+        .cal_fail      (pins_out[8]),
+        .reg_rdata     (pins_out[7:0])
     );
 
 endmodule

@@ -8,19 +8,19 @@ module lock_detector (
     input  logic       active,
     input  logic       early,
     input  logic       late,
-    input  logic       hold,
+    input  logic       masked,
     input  logic [3:0] lock_samples,
     input  logic [3:0] unlock_samples,
     output logic       locked,
     output logic       lock_lost
 );
 
-    // A selector parked on the reference for longer than this drops lock,
-    // so the loop reacquires after a filter strike instead of staying there.
-    localparam logic [4:0] HOLD_LIMIT = 5'd16;
+    // A hold that sticks must not keep locked high for good, so only this
+    // many samples in a row are masked and the next one drops lock.
+    localparam logic [4:0] MASK_LIMIT = 5'd16;
 
     logic [3:0] inside_count, outside_count;
-    logic [4:0] hold_count;
+    logic [4:0] mask_count;
     logic       in_window;
 
     assign in_window = !early && !late;
@@ -31,7 +31,7 @@ module lock_detector (
             lock_lost     <= 1'b0;
             inside_count  <= 4'd0;
             outside_count <= 4'd0;
-            hold_count    <= 5'd0;
+            mask_count    <= 5'd0;
         end else begin
             lock_lost <= 1'b0;
 
@@ -40,19 +40,19 @@ module lock_detector (
                 locked        <= 1'b0;
                 inside_count  <= 4'd0;
                 outside_count <= 4'd0;
-                hold_count    <= 5'd0;
-            end else if (hold) begin
-                // skip held samples, drop lock on a long hold
-                if (hold_count == HOLD_LIMIT) begin
+                mask_count    <= 5'd0;
+            end else if (masked) begin
+                // skip masked samples, drop lock on a long hold
+                if (mask_count == MASK_LIMIT) begin
                     locked        <= 1'b0;
                     lock_lost     <= locked;
                     inside_count  <= 4'd0;
                     outside_count <= 4'd0;
                 end else begin
-                    hold_count <= hold_count + 5'd1;
+                    mask_count <= mask_count + 5'd1;
                 end
             end else begin
-                hold_count <= 5'd0;
+                mask_count <= 5'd0;
 
                 if (in_window) begin
                     // count samples inside the window

@@ -5,34 +5,55 @@
 module ref_monitor (
     input  logic clk,
     input  logic reset_n,
-    input  logic ref_miss,
-    output logic freeze
+    input  logic present,
+    output logic freeze,
+    output logic frozen,
+    output logic ref_lost
 );
 
-    localparam logic [4:0] QUIET_LAST = 5'd31;
+    localparam logic [4:0] RETURN_LAST = 5'd31;
 
-    logic       miss_held, release_wait;
-    logic [4:0] quiet_count;
+    logic present_synced, waiting, thawed;
+    logic fall_pending;
+    logic [2:0] fall_steps;
+    logic [4:0] return_count;
 
-    // catch ref_miss while clk_div is stopped
-    pulse_catch miss_catch (.clk, .reset_n, .d(ref_miss), .q(miss_held));
+    // Count falls of present on its own edge, because clk_div stops with the
+    // reference. Eight states cover repeated short bursts between clock edges.
+    pulse_count #(.WIDTH(3)) present_falls (
+        .clk,
+        .reset_n,
+        .d(!present),
+        .steps(fall_steps),
+        .seen(ref_lost),
+        .pending(fall_pending)
+    );
 
-    // wait 32 cycles of clk_div with the reference back
+    sync_bit present_sync (.clk, .reset_n, .d(present), .q(present_synced));
+
+    // wait for 32 cycles of clk_div with the reference back
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            release_wait <= 1'b0;
-            quiet_count  <= 5'd0;
-        end else if (miss_held) begin
-            release_wait <= 1'b1;
-            quiet_count  <= 5'd0;
-        end else if (release_wait) begin
-            quiet_count <= quiet_count + 5'd1;
-            if (quiet_count == QUIET_LAST)
-                release_wait <= 1'b0;
+            waiting      <= 1'b0;
+            return_count <= 5'd0;
+        end else if (ref_lost) begin
+            waiting      <= 1'b1;
+            return_count <= 5'd0;
+        end else if (waiting) begin
+            if (!present_synced)
+                return_count <= 5'd0;
+            else if (return_count == RETURN_LAST)
+                waiting <= 1'b0;
+            else
+                return_count <= return_count + 5'd1;
         end
 
-    // Pass ref_miss straight through to avoid a flop delay at the strike of an
-    // outage. The three terms overlap, so freeze has no gap on release.
-    assign freeze = ref_miss || miss_held || release_wait;
+    // Take present straight into freeze so the pump is held without a clock.
+    // The terms overlap, so freeze has no gap before the wait starts.
+    assign freeze = !present || fall_pending || waiting;
+
+    // set at once, released on clk_div, held through reset for the sequencer
+    reset_sync freeze_sync (.clk, .rst_n(reset_n && !freeze), .reset_n(thawed));
+    assign frozen = !thawed;
 
 endmodule

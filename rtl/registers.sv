@@ -10,7 +10,8 @@ module registers (
     input  logic       reg_write,
     input  logic       locked,
     input  logic       lock_lost,
-    input  logic       freeze,
+    input  logic       ref_lost,
+    input  logic       ref_missed,
     input  logic       cal_fail,
     input  logic [1:0] band,
     input  logic [7:0] switch_count,
@@ -29,7 +30,7 @@ module registers (
     localparam logic [1:0] COUNT   = 2'd2;
     localparam logic [1:0] SAMPLES = 2'd3;
 
-    logic lock_lost_flag, ref_lost_flag;
+    logic lock_lost_flag, ref_lost_flag, ref_miss_flag;
     logic control_write, status_write;
 
     assign control_write = reg_write && reg_addr == CONTROL;
@@ -39,7 +40,7 @@ module registers (
     // control and lock counts
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            enable         <= 1'b0;
+            enable         <= 1'b1;
             restart        <= 1'b0;
             override       <= 1'b0;
             override_band  <= 2'd0;
@@ -68,23 +69,29 @@ module registers (
         if (!reset_n) begin
             lock_lost_flag <= 1'b0;
             ref_lost_flag  <= 1'b0;
+            ref_miss_flag  <= 1'b0;
         end else begin
             if (lock_lost)
                 lock_lost_flag <= 1'b1;
             else if (status_write && reg_wdata[1])
                 lock_lost_flag <= 1'b0;
 
-            if (freeze)
+            if (ref_lost)
                 ref_lost_flag <= 1'b1;
             else if (status_write && reg_wdata[2])
                 ref_lost_flag <= 1'b0;
+
+            if (ref_missed)
+                ref_miss_flag <= 1'b1;
+            else if (status_write && reg_wdata[6])
+                ref_miss_flag <= 1'b0;
         end
 
     // read back
     always_comb
         case (reg_addr)
             CONTROL: reg_rdata = {3'b000, override_band, override, 1'b0, enable};
-            STATUS:  reg_rdata = {2'b00, band, cal_fail, ref_lost_flag, lock_lost_flag, locked};
+            STATUS:  reg_rdata = {1'b0, ref_miss_flag, band, cal_fail, ref_lost_flag, lock_lost_flag, locked};
             COUNT:   reg_rdata = switch_count;
             default: reg_rdata = {unlock_samples, lock_samples};
         endcase

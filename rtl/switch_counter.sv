@@ -2,9 +2,9 @@
 
 `timescale 1ns / 1ps
 
-// Each edge of switched is one switchover. Rising and falling edges toggle
-// their own flop, so the pair steps through a Gray code that is safe to
-// synchronise, and up to three switchovers within one clk_div period count.
+// Each edge of switched is one switchover. Rises and falls are counted apart,
+// so the count does not depend on the level of switched when reset ends, and
+// up to three of each within one clk_div period count.
 module switch_counter (
     input  logic       clk,
     input  logic       reset_n,
@@ -13,45 +13,39 @@ module switch_counter (
     output logic [7:0] count
 );
 
-    logic rise_toggle, fall_toggle;
-    logic rise_synced, fall_synced;
-    logic [1:0] phase, last_phase, step;
+    logic [1:0] rise_steps, fall_steps;
+    logic       rise_seen, rise_pending, fall_seen, fall_pending;
     logic [8:0] sum;
 
-    // toggle on each edge
-    always_ff @(posedge switched or negedge reset_n)
-        if (!reset_n)
-            rise_toggle <= 1'b0;
-        else
-            rise_toggle <= ~rise_toggle;
+    pulse_count #(.WIDTH(2)) rises (
+        .clk,
+        .reset_n,
+        .d(switched),
+        .steps(rise_steps),
+        .seen(rise_seen),
+        .pending(rise_pending)
+    );
 
-    always_ff @(negedge switched or negedge reset_n)
-        if (!reset_n)
-            fall_toggle <= 1'b0;
-        else
-            fall_toggle <= ~fall_toggle;
+    pulse_count #(.WIDTH(2)) falls (
+        .clk,
+        .reset_n,
+        .d(!switched),
+        .steps(fall_steps),
+        .seen(fall_seen),
+        .pending(fall_pending)
+    );
 
-    sync_bit rise_sync (.clk, .reset_n, .d(rise_toggle), .q(rise_synced));
-    sync_bit fall_sync (.clk, .reset_n, .d(fall_toggle), .q(fall_synced));
-
-    // convert Gray to binary and take the difference
-    assign phase = {fall_synced, fall_synced ^ rise_synced};
-    assign step  = phase - last_phase;
-    assign sum   = {1'b0, count} + {7'b0, step};
+    assign sum = {1'b0, count} + {7'b0, rise_steps} + {7'b0, fall_steps};
 
     // accumulate, saturating at 255
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            last_phase <= 2'b00;
-            count      <= 8'd0;
-        end else begin
-            last_phase <= phase;
-            if (clear)
-                count <= 8'd0;
-            else if (sum[8])
-                count <= 8'hff;
-            else
-                count <= sum[7:0];
-        end
+        if (!reset_n)
+            count <= 8'd0;
+        else if (clear)
+            count <= 8'd0;
+        else if (sum[8])
+            count <= 8'hff;
+        else
+            count <= sum[7:0];
 
 endmodule

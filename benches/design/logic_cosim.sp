@@ -1,75 +1,54 @@
 * Logic cosimulation design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/logic_harness.spice
 .include build/cosim/llatik_logic_cosim.model
 .temp 27
-.param supply=1.8
+.param vdd=1.8
 .param edge=100p
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clk_div at 62.5 MHz, stopped from 632 to 715 ns with the reference
-vclk clk_src 0 pulse(0 {supply} 0 {edge} {edge} {8n-edge} 16n)
-vrun clk_run 0 pwl(0 {supply} 631.9n {supply} 632n 0 715n 0 715.1n {supply})
+* clk_div at 62.5 MHz, stopped from 1400 to 1500 ns with the reference
+vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {8n-edge} 16n)
+vrun clk_run 0 pwl(0 {vdd} 1399.9n {vdd} 1400n 0 1500n 0 1500.1n {vdd})
+vpresent present 0 pwl(0 {vdd} 1404.9n {vdd} 1405n 0 1500n 0 1500.1n {vdd})
 
-* reset and analog flags
-vrst rst_n 0 pwl(0 0 40n 0 40.1n {supply})
-vlow v_low 0 0
+* reset with no straps, then again at 3 us with band 2 strapped
+vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd} 3000n {vdd} 3000.1n 0 3040n 0 3040.1n {vdd})
+vstrap_band1 strap_band1 0 pwl(0 0 2990n 0 2990.1n {vdd} 3060n {vdd} 3060.1n 0)
+vstrap_band0 strap_band0 0 0
+vstrap_override strap_override 0 pwl(0 0 2990n 0 2990.1n {vdd} 3060n {vdd} 3060.1n 0)
+vreg_idle reg_idle 0 0
+
+* Every band is too fast until 1380 ns: the line stays early at v_low, so the
+* search steps through bands 0 to 3 and fails. The line then sits mid-window.
+vlow v_low 0 pwl(0 {vdd} 1380n {vdd} 1380.1n 0)
+vslow s_low 0 pwl(0 {vdd} 1380n {vdd} 1380.1n 0)
 vhigh v_high 0 0
-
-* lock-window samples, out of window until 200 ns and again under hold
-vearly early 0 pwl(0 {supply} 200n {supply} 200.1n 0 488n 0 488.1n {supply} 552n {supply} 552.1n 0)
+vshigh s_high 0 0
+vearly early 0 pwl(0 {vdd} 1380n {vdd} 1380.1n 0)
 vlate late 0 0
-vhold hold 0 pwl(0 0 480n 0 480.1n {supply} 560n {supply} 560.1n 0)
-vmiss ref_miss 0 pwl(0 0 620n 0 620.1n {supply} 716n {supply} 716.1n 0)
+vhold hold 0 0
+vswitch switched 0 0
 
-* six switchovers, two and three of them within one clk_div period
-vswitch switched 0 pwl(0 0
-+ 280n 0 280.1n {supply}
-+ 322n {supply} 322.1n 0 330n 0 330.1n {supply}
-+ 370n {supply} 370.1n 0 374n 0 374.1n {supply} 378n {supply} 378.1n 0)
-
-* register port: lock counts 0x11, then control 0x15 (band 2 override)
-vwrite reg_write 0 pwl(0 0 72n 0 72.1n {supply} 104n {supply} 104.1n 0)
-va1 reg_addr1 0 pwl(0 0 72n 0 72.1n {supply} 88n {supply} 88.1n 0 440n 0 440.1n {supply} 470n {supply} 470.1n 0)
-va0 reg_addr0 0 pwl(0 0 72n 0 72.1n {supply} 88n {supply} 88.1n 0 104n 0 104.1n {supply} 440n {supply} 440.1n 0 470n 0 470.1n {supply})
-vw7 reg_wdata7 0 0
-vw6 reg_wdata6 0 0
-vw5 reg_wdata5 0 0
-vw4 reg_wdata4 0 pwl(0 0 72n 0 72.1n {supply} 104n {supply} 104.1n 0)
-vw3 reg_wdata3 0 0
-vw2 reg_wdata2 0 pwl(0 0 88n 0 88.1n {supply} 104n {supply} 104.1n 0)
-vw1 reg_wdata1 0 0
-vw0 reg_wdata0 0 pwl(0 0 72n 0 72.1n {supply} 104n {supply} 104.1n 0)
-
-* input bridges
-abridge_in [clk_src clk_run rst_n v_low v_high early late hold ref_miss switched
-+ reg_addr1 reg_addr0 reg_write reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4
-+ reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [d_clk_src d_clk_run d_rst_n d_v_low d_v_high d_early d_late d_hold d_ref_miss d_switched
-+ d_reg_addr1 d_reg_addr0 d_reg_write d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4
-+ d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0] adc
-.model adc adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=10p fall_delay=10p
+* one missing reference edge in lock
+vmiss ref_miss 0 pwl(0 0 2600n 0 2600.1n {vdd} 2603n {vdd} 2603.1n 0)
 
 * gate the clock while the reference is missing
-aclock_gate [d_clk_src d_clk_run] d_clk_div gate
-.model gate d_and rise_delay=10p fall_delay=10p input_load=1f
+abridge_clock [clk_src clk_run] [d_clk_src d_clk_run] clock_adc
+.model clock_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aclock_gate [d_clk_src d_clk_run] d_clk_div clock_gate
+.model clock_gate d_and rise_delay=10p fall_delay=10p input_load=1f
+abridge_clock_out [d_clk_div] [clk_div] clock_dac
+.model clock_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
-* logic under test, inputs and outputs MSB first
-alogic [d_clk_div d_rst_n d_v_low d_v_high d_early d_late d_hold d_ref_miss d_switched
-+ d_reg_addr1 d_reg_addr0 d_reg_write d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4
-+ d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0]
-+ [d_band1 d_band0 d_preset d_start d_freeze d_sel_enable d_locked d_cal_fail
-+ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0] logic
-
-* output bridges
-abridge_out [d_band1 d_band0 d_preset d_start d_freeze d_sel_enable d_locked d_cal_fail
-+ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
-+ [a_band1 a_band0 a_preset a_start a_freeze a_sel_enable a_locked a_cal_fail
-+ a_rdata7 a_rdata6 a_rdata5 a_rdata4 a_rdata3 a_rdata2 a_rdata1 a_rdata0] dac
-.model dac dac_bridge out_low=0 out_high={supply} out_undef={supply/2} input_load=1f t_rise=100p t_fall=100p
+xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss switched
++ strap_band1 strap_band0 strap_override reg_idle reg_idle reg_idle
++ reg_idle reg_idle reg_idle reg_idle reg_idle reg_idle reg_idle reg_idle
++ a_band1 a_band0 a_preset a_start a_freeze a_sel_enable a_locked a_cal_fail vdd vss logic_harness
 
 * kit buffers into the analog blocks
 xbuf_band1 a_band1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
@@ -80,14 +59,6 @@ xbuf_freeze a_freeze vss vss vdd vdd freeze sky130_fd_sc_hd__buf_2
 xbuf_sel_enable a_sel_enable vss vss vdd vdd sel_enable sky130_fd_sc_hd__buf_2
 xbuf_locked a_locked vss vss vdd vdd locked sky130_fd_sc_hd__buf_2
 xbuf_cal_fail a_cal_fail vss vss vdd vdd cal_fail sky130_fd_sc_hd__buf_2
-xbuf_rdata7 a_rdata7 vss vss vdd vdd rdata7 sky130_fd_sc_hd__buf_2
-xbuf_rdata6 a_rdata6 vss vss vdd vdd rdata6 sky130_fd_sc_hd__buf_2
-xbuf_rdata5 a_rdata5 vss vss vdd vdd rdata5 sky130_fd_sc_hd__buf_2
-xbuf_rdata4 a_rdata4 vss vss vdd vdd rdata4 sky130_fd_sc_hd__buf_2
-xbuf_rdata3 a_rdata3 vss vss vdd vdd rdata3 sky130_fd_sc_hd__buf_2
-xbuf_rdata2 a_rdata2 vss vss vdd vdd rdata2 sky130_fd_sc_hd__buf_2
-xbuf_rdata1 a_rdata1 vss vss vdd vdd rdata1 sky130_fd_sc_hd__buf_2
-xbuf_rdata0 a_rdata0 vss vss vdd vdd rdata0 sky130_fd_sc_hd__buf_2
 
 * wire and pin loads
 cw_band1 band1 0 10f
@@ -98,95 +69,78 @@ cw_freeze freeze 0 10f
 cw_sel_enable sel_enable 0 10f
 cw_locked locked 0 10f
 cw_cal_fail cal_fail 0 10f
-cw_rdata7 rdata7 0 5f
-cw_rdata6 rdata6 0 5f
-cw_rdata5 rdata5 0 5f
-cw_rdata4 rdata4 0 5f
-cw_rdata3 rdata3 0 5f
-cw_rdata2 rdata2 0 5f
-cw_rdata1 rdata1 0 5f
-cw_rdata0 rdata0 0 5f
 
 .options method=trap
 
 .control
 set num_threads=1
-echo "running 1.32 us of the logic"
-tran 20p 1320n 0 500p
+echo "running 3.4 us of the logic"
+tran 20p 3400n 0 500p
 
-* sequence after reset and the override write
-meas tran preset_rise when v(preset)=0.9 rise=1
-meas tran preset_fall when v(preset)=0.9 fall=1
-meas tran start_rise when v(start)=0.9 rise=1
-meas tran band1_at_start find v(band1) at=200n
-meas tran band0_at_start find v(band0) at=200n
-
-* lock after two in-window samples
-meas tran locked_rise when v(locked)=0.9 rise=1
-meas tran sel_enable_rise when v(sel_enable)=0.9 rise=1
-
-* switchover count on address 2
-let switchovers = 0
+* band at each rise of start, read as a two-bit count
+let half = 0.9
+let bands = 0
 let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
-  meas tran bit_value find v(rdata$bit) at=460n
-  let switchovers = switchovers + (bit_value gt 0.9)*weight
-  let weight = 2*weight
+foreach rise 1 2 3 4 5
+  meas tran start_at when v(start)=0.9 rise=$rise
+  meas tran band1_at find v(band1) at=$&start_at
+  meas tran band0_at find v(band0) at=$&start_at
+  let bands = bands + (2*(band1_at gt half) + (band0_at gt half))*weight
+  let weight = 4*weight
+  echo "start $rise at $&start_at s"
 end
+meas tran cal_fail_rise when v(cal_fail)=0.9 rise=1
+meas tran cal_fail_fall when v(cal_fail)=0.9 fall=1
 
-* lock kept through hold
-meas tran locked_hold find v(locked) at=600n
-
-* loss of reference
-meas tran miss_rise when v(ref_miss)=0.9 rise=1
-meas tran miss_fall when v(ref_miss)=0.9 fall=1
-meas tran locked_fall when v(locked)=0.9 fall=1
-meas tran sel_enable_fall when v(sel_enable)=0.9 fall=1
+* loss and return of the reference
+meas tran present_fall when v(present)=0.9 fall=1
+meas tran present_rise when v(present)=0.9 rise=1
 meas tran freeze_rise when v(freeze)=0.9 rise=1
 meas tran freeze_fall when v(freeze)=0.9 fall=1
+meas tran preset_return when v(preset)=0.9 rise=5
+meas tran locked_rise when v(locked)=0.9 rise=1
+
+* ref_miss in lock
+meas tran miss_rise when v(ref_miss)=0.9 rise=1
+meas tran locked_fall when v(locked)=0.9 fall=1
+meas tran sel_enable_fall when v(sel_enable)=0.9 fall=1
+meas tran freeze_miss max v(freeze) from=2590n to=3000n
+meas tran preset_miss max v(preset) from=2590n to=3000n
 meas tran relock when v(locked)=0.9 rise=2
 
-* status register at the end
-let status = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
-  meas tran bit_value find v(rdata$bit) at=1310n
-  let status = status + (bit_value gt 0.9)*weight
-  let weight = 2*weight
-end
-meas tran cal_fail_max max v(cal_fail)
+* strapped start, no preset
+meas tran strap_start when v(start)=0.9 rise=6
+meas tran strap_band1 find v(band1) at=$&strap_start
+meas tran strap_band0 find v(band0) at=$&strap_start
+meas tran strap_preset max v(preset) from=3000n to=3400n
+meas tran strap_cal_fail max v(cal_fail) from=3000n to=3400n
 
 * figures
-let half = 0.9
-let preset_ns = (preset_fall - preset_rise)*1e9
-let start_ns = start_rise*1e9
-let band = 2*(band1_at_start gt half) + (band0_at_start gt half)
+let expected_bands = 0 + 1*4 + 2*16 + 3*64 + 0*256
+let cal_fail_ns = cal_fail_rise*1e9
+let freeze_set_ps = (freeze_rise - present_fall)*1e12
+let freeze_release_cycles = (freeze_fall - present_rise)/16e-9
+let return_preset_ns = (preset_return - freeze_fall)*1e9
 let locked_ns = locked_rise*1e9
-let locked_after_hold = locked_hold gt half
 let locked_clear_ps = (locked_fall - miss_rise)*1e12
 let sel_enable_clear_ps = (sel_enable_fall - miss_rise)*1e12
-let freeze_set_ps = (freeze_rise - miss_rise)*1e12
-let freeze_release_cycles = (freeze_fall - miss_fall)/16e-9
-let relock_ns = (relock - freeze_fall)*1e9
-let cal_fail = cal_fail_max gt half
+let relock_cycles = (relock - miss_rise)/16e-9
+let strap_band = 2*(strap_band1 gt half) + (strap_band0 gt half)
+let strap_start_cycles = (strap_start - 3040n)/16e-9
+let failures = (bands ne expected_bands) + (cal_fail_rise gt present_fall) + (cal_fail_fall lt present_rise) + (freeze_set_ps gt 1000) + (freeze_release_cycles lt 32) + (freeze_release_cycles gt 36) + (return_preset_ns gt 100) + (locked_rise lt freeze_fall) + (locked_clear_ps gt 1000) + (sel_enable_clear_ps gt 1000) + (freeze_miss gt half) + (preset_miss gt half) + (relock_cycles lt 16) + (relock_cycles gt 21) + (strap_band ne 2) + (strap_start_cycles gt 8) + (strap_preset gt half) + (strap_cal_fail gt half)
 
-* The override write at 96 ns cuts the first preset short and restarts the
-* sequence, so start rises four cycles later at 160 ns.
-let failures = (abs(start_ns - 160.5) gt 1) + (band ne 2) + (abs(locked_ns - 256.5) gt 1) + (switchovers ne 6) + (locked_after_hold ne 1) + (locked_clear_ps gt 1000) + (sel_enable_clear_ps gt 1000) + (freeze_release_cycles lt 32) + (freeze_release_cycles gt 36) + (relock_ns gt 40) + (status ne 37) + (cal_fail ne 0)
-
-echo "preset_ns = $&preset_ns"
-echo "start_ns = $&start_ns"
-echo "band = $&band"
-echo "locked_ns = $&locked_ns"
-echo "switchovers = $&switchovers"
-echo "locked_after_hold = $&locked_after_hold"
-echo "locked_clear_ps = $&locked_clear_ps"
-echo "sel_enable_clear_ps = $&sel_enable_clear_ps"
+echo "bands = $&bands (expected $&expected_bands, band at starts 1 to 5 in base 4)"
+echo "cal_fail_ns = $&cal_fail_ns"
 echo "freeze_set_ps = $&freeze_set_ps"
 echo "freeze_release_cycles = $&freeze_release_cycles"
-echo "relock_ns = $&relock_ns"
-echo "status = $&status"
-echo "cal_fail = $&cal_fail"
+echo "return_preset_ns = $&return_preset_ns"
+echo "locked_ns = $&locked_ns"
+echo "locked_clear_ps = $&locked_clear_ps"
+echo "sel_enable_clear_ps = $&sel_enable_clear_ps"
+echo "relock_cycles = $&relock_cycles"
+echo "strap_band = $&strap_band"
+echo "strap_start_cycles = $&strap_start_cycles"
+echo "strap_preset_max = $&strap_preset"
 echo "failures = $&failures"
 .endc
 
