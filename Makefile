@@ -5,17 +5,21 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/llatik.toml
 
-.PHONY: all cosim loop check test signoff design scaffold clean
+.PHONY: all tools cosim loop check test signoff design scaffold clean
 
 all: cosim
 
+# install what the checks use
+tools:
+	tools/install.sh
+
 # build the logic for d_cosim
-cosim:
+cosim: tools
 	$(MAKE) -C rtl
 
 # run the closed loop at typical
 loop: cosim
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop
 
 # run the unit tests, then the whole sign-off
 check: test signoff

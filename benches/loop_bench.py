@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# Closed loop at 500 MHz from a searched start
+
+import math
+import re
+
+import numpy as np
+
+import lock_search
+import loop_post
+import measure
+from measure import MeasureError
+
+PERIOD = 2e-9
+START_ERROR = PERIOD / 4
+
+# run length: a first-order estimate until the model gives the settling time
+START_NS = 120
+PUMP_LOW = 96e-6
+FILTER = 5e-12
+MARGIN_NS = 350
+SHORTEST_NS = 500
+LONGEST_NS = 1300
+
+
+def start_point(levels, errors):
+    # Prefer a line a quarter period late, and take the early side where the
+    # band cannot reach that inside the window.
+    for target in (START_ERROR, -START_ERROR):
+        value = lock_search.crossing(levels, errors, target)
+        if value is not None:
+            return value, target
+    raise MeasureError("the band reaches neither a quarter period late nor early inside the window")
+
+
+def run_length(gain):
+    # Each period removes the share Icp*K/C of the error.
+    share = PUMP_LOW * gain / FILTER
+    if not 0 < share < 1:
+        raise MeasureError(f"a loop gain of {share:.3f} a period is outside (0, 1)")
+    periods = math.log(START_ERROR / 40e-12) / share
+    length = START_NS + 1.5 * periods * PERIOD * 1e9 + MARGIN_NS
+    return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
+
+
+def fill(template, includes, vctrl, band, stop_ns):
+    lines = []
+    for line in template.splitlines():
+        if line.startswith(".include blocks/delay_line.spice"):
+            lines.append(includes)
+            continue
+        if line.startswith(".include blocks/") or line.startswith("* benches/loop_bench.py") \
+                or line.startswith("* starting vctrl"):
+            continue
+        if line.startswith(".include benches/"):
+            line = f".include {lock_search.ROOT / line.split()[1]}"
+        line = line.replace("$ROOT", str(lock_search.ROOT))
+        line = re.sub(r"^\.param vctrl_start=.*", f".param vctrl_start={vctrl:.5f}", line)
+        line = re.sub(r"^\.param strap1=.*", f".param strap1={band >> 1}", line)
+        line = re.sub(r"^\.param strap0=.*", f".param strap0={band & 1}", line)
+        line = re.sub(r"^\.tran 10p \S+ ", f".tran 10p {stop_ns:.0f}n ", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder, vdd = measure.environment()
+
+    # search the band and the starting vctrl
+    targets = [0.0, START_ERROR, -START_ERROR]
+    band, levels, errors, search_seconds = lock_search.search(folder, PERIOD, vdd, targets)
+    lock = lock_search.crossing(levels, errors, 0.0)
+    if lock is None:
+        raise MeasureError(f"band {band} has no lock point between the clamps")
+    gain = lock_search.slope(levels, errors, lock)
+    vctrl, target = start_point(levels, errors)
+    stop_ns = run_length(gain)
+    measure.progress(
+        f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "
+        f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, {stop_ns:.0f} ns run")
+
+    # run the whole loop
+    template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
+    deck = fill(template, lock_search.includes(), vctrl, band, stop_ns)
+    _, loop_seconds = lock_search.run_ngspice(deck, folder, "loop")
+
+    # check the strap kept the preset off
+    wave = measure.read_wr(folder / "loop.wr", ["preset", "start"])
+    if np.max(wave["preset"]) > vdd / 2:
+        raise MeasureError("preset rose in a run that starts from the strapped band")
+    starts = measure.edges(wave["time"], wave["start"], vdd / 2)
+    if len(starts) == 0:
+        raise MeasureError("start never rose")
+
+    measure.report([
+        ("search_band", band),
+        ("lock_vctrl_v", lock),
+        ("start_vctrl_v", vctrl),
+        ("gain_ns_per_v", gain * 1e9),
+        ("start_ns", starts[0] * 1e9),
+        ("run_ns", stop_ns),
+        ("search_wall_s", search_seconds),
+        ("loop_wall_s", loop_seconds),
+    ])
+    loop_post.main()
+
+
+if __name__ == "__main__":
+    measure.run("loop_bench", main)

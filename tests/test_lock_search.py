@@ -1,0 +1,189 @@
+# Lock search and loop bench tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lock_search  # noqa: E402
+import loop_bench  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+T = 2e-9
+VDD = 1.8
+LEVELS = [share * VDD for share in lock_search.THRESHOLDS]
+
+
+# band choice, errors at v_low, s_low, s_high and v_high
+
+def test_band_inside_search_thresholds():
+    errors = {0: [-100 * PS] * 4, 1: [300 * PS, 100 * PS, -100 * PS, -300 * PS],
+              2: [900 * PS] * 4, 3: [1500 * PS] * 4}
+    assert lock_search.choose_band(errors)[0] == 1
+
+
+def test_band_early_at_slow_clamp_moves_on():
+    errors = {0: [-10 * PS, -50 * PS, -80 * PS, -90 * PS], 1: [-5 * PS] * 4,
+              2: [200 * PS, 50 * PS, -50 * PS, -200 * PS], 3: [800 * PS] * 4}
+    assert lock_search.choose_band(errors)[0] == 2
+
+
+def test_fast_side_lock_tries_next_band_and_keeps_it_above_s_high():
+    errors = {0: [-1 * PS] * 4, 1: [100 * PS, -20 * PS, -100 * PS, -200 * PS],
+              2: [400 * PS, 200 * PS, 30 * PS, -40 * PS], 3: [900 * PS] * 4}
+    band, reason = lock_search.choose_band(errors)
+    assert band == 2
+    assert "above s_high" in reason
+
+
+def test_fast_side_lock_kept_when_next_band_is_late():
+    errors = {0: [-1 * PS] * 4, 1: [100 * PS, -20 * PS, -100 * PS, -200 * PS],
+              2: [900 * PS, 700 * PS, 500 * PS, 300 * PS], 3: [np.inf] * 4}
+    assert lock_search.choose_band(errors)[0] == 1
+
+
+def test_no_band_when_band_zero_is_late():
+    errors = {band: [500 * PS] * 4 for band in range(4)}
+    assert lock_search.choose_band(errors)[0] is None
+
+
+def test_no_band_when_every_band_is_early():
+    errors = {band: [-500 * PS] * 4 for band in range(4)}
+    assert lock_search.choose_band(errors)[0] is None
+
+
+def test_band_three_fast_side_lock_is_accepted():
+    errors = {0: [-1 * PS] * 4, 1: [-1 * PS] * 4, 2: [-1 * PS] * 4,
+              3: [100 * PS, -20 * PS, -100 * PS, -200 * PS]}
+    assert lock_search.choose_band(errors)[0] == 3
+
+
+# interpolation
+
+def test_crossing_known_answer_in_either_order():
+    voltages = [0.66, 0.78, 1.02, 1.14]
+    errors = [400 * PS, 200 * PS, -200 * PS, -400 * PS]
+    assert lock_search.crossing(voltages, errors, 0.0) == pytest.approx(0.90)
+    assert lock_search.crossing(voltages[::-1], errors[::-1], 0.0) == pytest.approx(0.90)
+    assert lock_search.crossing(voltages, errors, 300 * PS) == pytest.approx(0.72)
+
+
+def test_crossing_outside_points_is_none():
+    voltages = [0.66, 0.78, 1.02, 1.14]
+    errors = [100 * PS, 50 * PS, -50 * PS, -100 * PS]
+    assert lock_search.crossing(voltages, errors, 500 * PS) is None
+    assert lock_search.crossing(voltages, errors, -500 * PS) is None
+
+
+def test_slope_known_answer_and_sign():
+    voltages = [0.66, 0.78, 1.02, 1.14]
+    errors = [400 * PS, 200 * PS, -200 * PS, -400 * PS]
+    assert lock_search.slope(voltages, errors, 0.9) == pytest.approx(400 * PS / 0.24)
+    with pytest.raises(MeasureError):
+        lock_search.slope(voltages, errors[::-1], 0.9)
+
+
+def test_run_length_grows_as_the_gain_falls():
+    fast = loop_bench.run_length(3.1e-9)
+    slow = loop_bench.run_length(0.8e-9)
+    assert loop_bench.SHORTEST_NS <= fast < slow <= loop_bench.LONGEST_NS
+    with pytest.raises(MeasureError):
+        loop_bench.run_length(-1e-9)
+
+
+# edge following on a synthetic line
+
+def line_waves(delays, hold_periods=lock_search.HOLD_PERIODS, stage_share=1 / 8):
+    # One point per entry of delays: the line delay is T plus the entry.
+    step = 1 * PS
+    stop = len(delays) * hold_periods * T
+    time = np.arange(0, stop, step)
+    waves = {"time": time}
+
+    def square(offset):
+        phase = np.mod(time - offset, T)
+        return np.where(phase < T / 2, VDD, 0.0)
+
+    base = 0.3e-9
+    waves["pfd_ref"] = square(base + 150 * PS)
+    for tap in range(9):
+        values = np.zeros_like(time)
+        for k, extra in enumerate(delays):
+            begin, end = k * hold_periods * T, (k + 1) * hold_periods * T
+            inside = (time >= begin) & (time < end)
+            values[inside] = square(base + tap * (T + extra) * stage_share)[inside]
+        waves[f"tap{tap}"] = values
+    values = np.zeros_like(time)
+    for k, extra in enumerate(delays):
+        begin, end = k * hold_periods * T, (k + 1) * hold_periods * T
+        inside = (time >= begin) & (time < end)
+        values[inside] = square(base + T + extra + 150 * PS)[inside]
+    waves["fb"] = values
+    return waves
+
+
+def test_point_errors_known_answer_and_sign():
+    delays = [120 * PS, -80 * PS]
+    waves = line_waves(delays)
+    results = lock_search.point_errors(waves, [(0, 0.7), (0, 0.9)], T, VDD)
+    assert results[0] == pytest.approx(120 * PS, abs=3 * PS)
+    assert results[1] == pytest.approx(-80 * PS, abs=3 * PS)
+
+
+def test_point_errors_fail_without_reference_edges():
+    waves = line_waves([0.0])
+    waves["pfd_ref"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        lock_search.point_errors(waves, [(0, 0.9)], T, VDD)
+
+
+def test_point_errors_read_a_stopped_line_as_late():
+    waves = line_waves([0.0, 50 * PS])
+    hold = lock_search.HOLD_PERIODS * T
+    first = waves["time"] < hold
+    waves["tap0"][first] = 0.0
+    results = lock_search.point_errors(waves, [(0, 0.5), (0, 0.9)], T, VDD)
+    assert results[0] == np.inf
+    assert results[1] == pytest.approx(50 * PS, abs=3 * PS)
+
+
+def test_search_wave_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wr(CASES / "loop_garbled.wr", ["pfd_ref", "fb", *lock_search.TAPS])
+
+
+def test_bracket_takes_a_late_point_as_late():
+    samples = [(0.66, np.inf), (0.78, np.inf), (1.02, -159 * PS), (1.14, -305 * PS)]
+    assert lock_search.bracket(samples, 0.0) == (0.78, 1.02)
+    assert lock_search.bracket(samples, -200 * PS) == (1.02, 1.14)
+    assert lock_search.bracket(samples, -400 * PS) is None
+
+
+# decks filled from the search
+
+def test_strike_times_follow_the_node_phase():
+    import strike_bench
+    phases = [0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9, 1.5e-9, 1.75e-9, 0.0]
+    times = strike_bench.strike_times(phases, 3)
+    node_rise = 0.5e-9 + T / 2 + T / 16
+    first = strike_bench.FIRST_NS * 1e-9 + node_rise
+    assert times[0] == pytest.approx(first + T / 8)
+    assert times[1] - times[0] == pytest.approx(30e-9 + T / 2)
+    assert times[2] - times[0] == pytest.approx(60e-9 + T / 4)
+    assert np.all(np.diff(times) > T)
+
+
+def test_loop_deck_takes_the_search_result():
+    template = (ROOT / "benches" / "loop.sp").read_text()
+    deck = loop_bench.fill(template, "* includes", 0.8123, 2, 640)
+    assert ".param vctrl_start=0.81230" in deck
+    assert ".param strap1=1" in deck and ".param strap0=0" in deck
+    assert ".tran 10p 640n 0 40p" in deck
+    assert "$ROOT" not in deck and ".include blocks/" not in deck
