@@ -12,7 +12,7 @@ cw_tap5 tap5 vss 5f
 cw_tap6 tap6 vss 5f
 cw_tap7 tap7 vss 5f
 cw_tap8 tap8 vss 5f
-cw_ref ref vss 3f
+cw_ref ref vss 5f
 
 * invert each tap
 * Wider than minimum because each clocks two flops and its delay is part of
@@ -51,6 +51,16 @@ xpdum6 dum6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xndum6 dum6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdum7 dum7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xndum7 dum7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* load ref like a tap
+* ref is tap 0, which drives stage 1 and the reference replica, so it gets
+* the inverter and the four flop pins of each polarity that every tap carries.
+xpib0 ib0 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnib0 ib0 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdum_a0 ref ib0 dum_qa0 vdd vss tspc_dff
+xdum_b0 ib0 ref dum_qb0 vdd vss tspc_dff
+xdum_c0 ref ib0 dum_qc0 vdd vss tspc_dff
+xdum_d0 ib0 ref dum_qd0 vdd vss tspc_dff
 
 * sample every tap four times a period
 * A and B check the low and high phase T/8 after each edge, C and D check T/8

@@ -1,22 +1,27 @@
 * Correction circuit design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
 .include blocks/correction.spice
 
 * rshunt, and the 1k in series with sel_enable, avoid time-step stalls under trap
 .options method=trap rshunt=1e12
-.temp 27
-.param period=2n skew=0 stage={(period + skew) / 8} enable=1.8
+.csparam supply={vdd}
+.csparam half={vdd/2}
+.param period=2n skew=0 stage={(period + skew) / 8} enable={vdd}
 
 * supplies, the block on its own for the power figure
-vdd vdd 0 1.8
-vddc vddc 0 1.8
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
 
 * reference, stopped low for ten periods from 95.8 ns
-vref_pulse ref_pulse 0 pulse(0 1.8 0.2n 100p 100p {period / 2 - 100p} {period})
+vref_pulse ref_pulse 0 pulse(0 {vdd} 0.2n 100p 100p {period / 2 - 100p} {period})
 vref_gate ref_gate 0 pwl(0 1 95.8n 1 95.81n 0 115.8n 0 115.81n 1)
 bref ref_src 0 v=v(ref_pulse) * v(ref_gate)
 rref ref_src ref 50
@@ -49,9 +54,9 @@ e8 s8 0 s8p 0 1
 
 * faults at tap 6: a missing pulse at 25.75 ns, an extra pulse at 50.9 ns and a
 * pulse cut short after its middle at 74.35 ns
-vmask mask 0 pwl(0 0 25.1n 0 25.2n 1.8 27.0n 1.8 27.1n 0 74.3n 0 74.4n 1.8 75.2n 1.8 75.3n 0)
-vextra extra 0 pwl(0 0 50.85n 0 50.95n 1.8 51.35n 1.8 51.45n 0)
-bfault s6 0 v=max(v(s6p) * (1 - v(mask) / 1.8), v(extra))
+vmask mask 0 pwl(0 0 25.1n 0 25.2n {vdd} 27.0n {vdd} 27.1n 0 74.3n 0 74.4n {vdd} 75.2n {vdd} 75.3n 0)
+vextra extra 0 pwl(0 0 50.85n 0 50.95n {vdd} 51.35n {vdd} 51.45n 0)
+bfault s6 0 v=max(v(s6p) * (1 - v(mask) / {vdd}), v(extra))
 
 * taps through 50 ohm, each with a tap buffer input
 rtap1 s1 tap1 50
@@ -107,59 +112,59 @@ meas tran hold_lock_max_v max v(hold) from=10n to=24n
 meas tran early_lock_v find v(early) at=24n
 meas tran late_lock_v find v(late) at=24n
 meas tran supply_ua avg i(vddc) from=12n to=24n
-let power_mw = -1.8 * supply_ua * 1e3
+let power_mw = -$&supply * supply_ua * 1e3
 print power_mw
 
 echo "correction: missing pulse at tap 6"
-meas tran set1 when v(xcorr.use_ref)=0.9 rise=1 td=24n
-meas tran clock1 when v(xcorr.ib3)=0.9 rise=1 td=25.8n
-meas tran edge1 when v(ref_buf)=0.9 rise=1 td=26n
-meas tran clear1 when v(xcorr.use_ref)=0.9 fall=1 td=26n
+meas tran set1 when v(xcorr.use_ref)=$&half rise=1 td=24n
+meas tran clock1 when v(xcorr.ib3)=$&half rise=1 td=25.8n
+meas tran edge1 when v(ref_buf)=$&half rise=1 td=26n
+meas tran clear1 when v(xcorr.use_ref)=$&half fall=1 td=26n
 let gap_latency_missing_ps = (set1 - clock1) * 1e12
 let switch_margin_ps = (edge1 - set1) * 1e12
 let return_missing_periods = (clear1 - set1) / 2n
 print gap_latency_missing_ps switch_margin_ps return_missing_periods
 
 echo "correction: extra pulse at tap 6"
-meas tran set2 when v(xcorr.use_ref)=0.9 rise=1 td=48n
-meas tran clock2 when v(tap6)=0.9 rise=1 td=50.8n
-meas tran edge2 when v(line)=0.9 rise=1 td=51.3n
-meas tran clear2 when v(xcorr.use_ref)=0.9 fall=1 td=51n
+meas tran set2 when v(xcorr.use_ref)=$&half rise=1 td=48n
+meas tran clock2 when v(tap6)=$&half rise=1 td=50.8n
+meas tran edge2 when v(line)=$&half rise=1 td=51.3n
+meas tran clear2 when v(xcorr.use_ref)=$&half fall=1 td=51n
 let gap_latency_extra_ps = (set2 - clock2) * 1e12
 let switch_margin_extra_ps = (edge2 - set2) * 1e12
 let return_extra_periods = (clear2 - set2) / 2n
 print gap_latency_extra_ps switch_margin_extra_ps return_extra_periods
 
 echo "correction: pulse cut short at tap 6"
-meas tran set3 when v(xcorr.use_ref)=0.9 rise=1 td=72n
-meas tran clock3 when v(xcorr.ib6)=0.9 rise=1 td=74.3n
-meas tran edge3 when v(line)=0.9 fall=1 td=74.6n
-meas tran clear3 when v(xcorr.use_ref)=0.9 fall=1 td=75n
+meas tran set3 when v(xcorr.use_ref)=$&half rise=1 td=72n
+meas tran clock3 when v(xcorr.ib6)=$&half rise=1 td=74.3n
+meas tran edge3 when v(line)=$&half fall=1 td=74.6n
+meas tran clear3 when v(xcorr.use_ref)=$&half fall=1 td=75n
 let gap_latency_cut_ps = (set3 - clock3) * 1e12
 let switch_margin_cut_ps = (edge3 - set3) * 1e12
 let return_cut_periods = (clear3 - set3) / 2n
 print gap_latency_cut_ps switch_margin_cut_ps return_cut_periods
 
+* ref_miss holds the pump until sel_enable falls, after which the logic's freeze holds it
 echo "correction: lost reference"
-meas tran miss_rise when v(ref_miss)=0.9 rise=1 td=90n
-meas tran miss_fall when v(ref_miss)=0.9 fall=1 td=100n
-meas tran miss_low_v min v(ref_miss) from=97n to=116n
-meas tran hold_low_v min v(hold) from=97n to=116n
+meas tran miss_rise when v(ref_miss)=$&half rise=1 td=90n
+meas tran se_fall when v(sel_enable)=$&half fall=1 td=96n
+meas tran miss_fall when v(ref_miss)=$&half fall=1 td=96.8n
+meas tran hold_low_v min v(hold) from=96.9n to=97.5n
 meas tran use_ref_loss_max_v max v(xcorr.use_ref) from=90n to=130n
-meas tran fb_alone when v(out)=0.9 rise=1 td=96.2n
-meas tran hold_rise when v(hold)=0.9 rise=1 td=96.2n
+meas tran fb_alone when v(out)=$&half rise=1 td=96.2n
+meas tran hold_rise when v(hold)=$&half rise=1 td=96.2n
 let hold_after_fb_ps = (hold_rise - fb_alone) * 1e12
-print hold_after_fb_ps
 let ref_miss_delay_ps = (miss_rise - 96.25n) * 1e12
-let ref_miss_clear_ns = (miss_fall - 116.25n) * 1e9
-print ref_miss_delay_ps ref_miss_clear_ns miss_low_v hold_low_v use_ref_loss_max_v
+let ref_miss_clear_ps = (miss_fall - se_fall) * 1e12
+print hold_after_fb_ps ref_miss_delay_ps ref_miss_clear_ps hold_low_v use_ref_loss_max_v
 
 echo "correction: switchover count"
 meas tran sw0 find v(switched) at=20n
 meas tran sw1 find v(switched) at=40n
 meas tran sw2 find v(switched) at=65n
 meas tran sw3 find v(switched) at=90n
-let toggles = abs(sw1 - sw0) / 1.8 + abs(sw2 - sw1) / 1.8 + abs(sw3 - sw2) / 1.8
+let toggles = abs(sw1 - sw0) / $&supply + abs(sw2 - sw1) / $&supply + abs(sw3 - sw2) / $&supply
 print toggles
 
 echo "correction: shortest out pulse"
@@ -172,8 +177,8 @@ let last = 0
 let min_high = 1
 let min_low = 1
 while i < n
-  let a = vout[i - 1] - 0.9
-  let b = vout[i] - 0.9
+  let a = vout[i - 1] - $&half
+  let b = vout[i] - $&half
   if a * b < 0
     let tc = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
     if last > 10n

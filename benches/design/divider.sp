@@ -1,12 +1,15 @@
 * Divide-by-eight design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/ref_rx.spice
 .include blocks/tspc_dff.spice
 .include blocks/divider.spice
-.temp 27
-.param supply=1.8
+.param supply={vdd}
 .param period=2n
 .param release=20n
 .csparam half={supply/2}

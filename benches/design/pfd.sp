@@ -1,10 +1,13 @@
 * Phase-frequency detector design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
+
 .include blocks/pfd.spice
 .include blocks/pump.spice
-.temp 27
-.param supply=1.8
+.param supply={vdd}
 .param period=2n
 .csparam supply={supply}
 .csparam half={supply/2}

@@ -1,9 +1,12 @@
 * Charge pump design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
+
 .include blocks/pump.spice
-.temp 27
-.param supply=1.8
+.param supply={vdd}
 .csparam supply={supply}
 
 vdd vdd 0 {supply}

@@ -1,12 +1,15 @@
 * Reference receiver design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/ref_rx.spice
 .include blocks/tap_buffer.spice
 .include blocks/tspc_dff.spice
-.temp 27
-.param supply=1.8
+.param supply={vdd}
 .param period=2n
 .csparam half={supply/2}
 .csparam low={0.2*supply}

@@ -1,25 +1,34 @@
 * Window comparator design deck
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include blocks/window_comparator.spice
-.temp 27
-.param supply=1.8
-.csparam supply={supply}
-.csparam half={supply/2}
-.csparam low_ideal={0.3667*supply}
-.csparam high_ideal={0.6333*supply}
+* corner
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+.param vdd=1.8
 
-vdd vdd 0 {supply}
-vdd_dut vdd_dut 0 {supply}
+.include blocks/window_comparator.spice
+.param bottom=0.3 top={vdd-0.3}
+.csparam supply={vdd}
+.csparam half={vdd/2}
+.csparam bottom={bottom}
+.csparam top={top}
+.csparam low_t={11/30*vdd}
+.csparam slow_t={13/30*vdd}
+.csparam shigh_t={17/30*vdd}
+.csparam high_t={19/30*vdd}
+
+vdd vdd 0 {vdd}
+vdd_dut vdd_dut 0 {vdd}
 vss vss 0 0
 
-* slow ramp up to 1.5 V over 10 us and back
-vctrl vctrl 0 pwl(0 0.3 10u 1.5 20u 0.3)
-xcomparator vctrl v_low v_high vdd_dut vss window_comparator
+* slow ramp up over 10 us and back
+vctrl vctrl 0 pwl(0 {bottom} 10u {top} 20u {bottom})
+xcomparator vctrl v_low v_high s_low s_high vdd_dut vss window_comparator
 
-* pump gates and the bridge input
+* pump gates and the bridge inputs
 cload_low v_low 0 5f
 cload_high v_high 0 5f
+cload_search_low s_low 0 5f
+cload_search_high s_high 0 5f
 
 .options method=trap
 
@@ -27,44 +36,74 @@ cload_high v_high 0 5f
 set num_threads=1
 echo "window_comparator: slow ramp"
 tran 2n 20u
+let rate = ($&top - $&bottom)/10u
+
+* find each output's crossings on the way up and down
 meas tran t_low_up when v(v_low)=$&half fall=1
+meas tran t_low_down when v(v_low)=$&half rise=1
+meas tran t_slow_up when v(s_low)=$&half fall=1
+meas tran t_slow_down when v(s_low)=$&half rise=1
+meas tran t_shigh_up when v(s_high)=$&half rise=1
+meas tran t_shigh_down when v(s_high)=$&half fall=1
 meas tran t_high_up when v(v_high)=$&half rise=1
 meas tran t_high_down when v(v_high)=$&half fall=1
-meas tran t_low_down when v(v_low)=$&half rise=1
 meas tran supply_current avg i(vdd_dut) from=0.5u to=19.5u
-let low_rising_v = 0.3 + 0.12*t_low_up/1u
-let high_rising_v = 0.3 + 0.12*t_high_up/1u
-let high_falling_v = 1.5 - 0.12*(t_high_down - 10u)/1u
-let low_falling_v = 1.5 - 0.12*(t_low_down - 10u)/1u
-let low_error_mv = 1e3*((low_rising_v + low_falling_v)/2 - $&low_ideal)
-let high_error_mv = 1e3*((high_rising_v + high_falling_v)/2 - $&high_ideal)
-let low_split_mv = 1e3*(low_rising_v - low_falling_v)
-let high_split_mv = 1e3*(high_rising_v - high_falling_v)
+
+* convert crossings to thresholds, errors and hysteresis
+let low_up_v = $&bottom + rate*t_low_up
+let low_down_v = $&top - rate*(t_low_down - 10u)
+let slow_up_v = $&bottom + rate*t_slow_up
+let slow_down_v = $&top - rate*(t_slow_down - 10u)
+let shigh_up_v = $&bottom + rate*t_shigh_up
+let shigh_down_v = $&top - rate*(t_shigh_down - 10u)
+let high_up_v = $&bottom + rate*t_high_up
+let high_down_v = $&top - rate*(t_high_down - 10u)
+let v_low_threshold_v = (low_up_v + low_down_v)/2
+let s_low_threshold_v = (slow_up_v + slow_down_v)/2
+let s_high_threshold_v = (shigh_up_v + shigh_down_v)/2
+let v_high_threshold_v = (high_up_v + high_down_v)/2
+let v_low_error_mv = 1e3*(v_low_threshold_v - 11/30*$&supply)
+let s_low_error_mv = 1e3*(s_low_threshold_v - 13/30*$&supply)
+let s_high_error_mv = 1e3*(s_high_threshold_v - 17/30*$&supply)
+let v_high_error_mv = 1e3*(v_high_threshold_v - 19/30*$&supply)
+let v_low_split_mv = 1e3*(low_up_v - low_down_v)
+let s_low_split_mv = 1e3*(slow_up_v - slow_down_v)
+let s_high_split_mv = 1e3*(shigh_up_v - shigh_down_v)
+let v_high_split_mv = 1e3*(high_up_v - high_down_v)
 let power_uw = -supply_current*$&supply*1e6
-echo "low_rising_v = $&low_rising_v"
-echo "low_falling_v = $&low_falling_v"
-echo "high_rising_v = $&high_rising_v"
-echo "high_falling_v = $&high_falling_v"
-echo "low_error_mv = $&low_error_mv"
-echo "high_error_mv = $&high_error_mv"
-echo "low_split_mv = $&low_split_mv"
-echo "high_split_mv = $&high_split_mv"
-echo "power_uw = $&power_uw"
+print v_low_threshold_v s_low_threshold_v s_high_threshold_v v_high_threshold_v
+print v_low_error_mv s_low_error_mv s_high_error_mv v_high_error_mv
+print v_low_split_mv s_low_split_mv s_high_split_mv v_high_split_mv
+print power_uw
 
 echo "window_comparator: response to 50 mV steps past each threshold"
-alter @vctrl[pwl] = [ 0 0.6 20n 0.6 21n 0.71 120n 0.71 121n 0.61 220n 0.61 221n 1.19 320n 1.19 321n 1.09 ]
-tran 0.2n 420n
-meas tran low_release trig v(vctrl) val=0.65 rise=1 targ v(v_low) val=$&half fall=1
-meas tran low_assert trig v(vctrl) val=0.65 fall=1 targ v(v_low) val=$&half rise=1
-meas tran high_assert trig v(vctrl) val=1.15 rise=1 targ v(v_high) val=$&half rise=1
-meas tran high_release trig v(vctrl) val=1.15 fall=1 targ v(v_high) val=$&half fall=1
+let a = $&low_t - 0.05
+let b = $&low_t + 0.05
+let c = $&slow_t - 0.05
+let d = $&slow_t + 0.05
+let e = $&shigh_t - 0.05
+let f = $&shigh_t + 0.05
+let g = $&high_t - 0.05
+let h = $&high_t + 0.05
+alter @vctrl[pwl] = [ 0 $&a 20n $&a 21n $&b 220n $&b 221n $&a 420n $&a 421n $&c 620n $&c 621n $&d 820n $&d 821n $&c 1020n $&c 1021n $&f 1220n $&f 1221n $&e 1420n $&e 1421n $&h 1620n $&h 1621n $&g ]
+tran 0.5n 1820n
+meas tran low_release trig v(vctrl) val=$&low_t rise=1 targ v(v_low) val=$&half fall=1
+meas tran low_assert trig v(vctrl) val=$&low_t fall=1 targ v(v_low) val=$&half rise=1
+meas tran slow_release trig v(vctrl) val=$&slow_t rise=1 targ v(s_low) val=$&half fall=1
+meas tran slow_assert trig v(vctrl) val=$&slow_t fall=1 targ v(s_low) val=$&half rise=1
+meas tran shigh_assert trig v(vctrl) val=$&shigh_t rise=1 targ v(s_high) val=$&half rise=1
+meas tran shigh_release trig v(vctrl) val=$&shigh_t fall=1 targ v(s_high) val=$&half fall=1
+meas tran high_assert trig v(vctrl) val=$&high_t rise=1 targ v(v_high) val=$&half rise=1
+meas tran high_release trig v(vctrl) val=$&high_t fall=1 targ v(v_high) val=$&half fall=1
 let low_release_ns = low_release*1e9
 let low_assert_ns = low_assert*1e9
+let slow_release_ns = slow_release*1e9
+let slow_assert_ns = slow_assert*1e9
+let shigh_assert_ns = shigh_assert*1e9
+let shigh_release_ns = shigh_release*1e9
 let high_assert_ns = high_assert*1e9
 let high_release_ns = high_release*1e9
-echo "low_release_ns = $&low_release_ns"
-echo "low_assert_ns = $&low_assert_ns"
-echo "high_assert_ns = $&high_assert_ns"
-echo "high_release_ns = $&high_release_ns"
+print low_release_ns low_assert_ns slow_release_ns slow_assert_ns
+print shigh_assert_ns shigh_release_ns high_assert_ns high_release_ns
 .endc
 .end
