@@ -91,7 +91,7 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 * control voltage stepped through the points
 vforce xdut.vctrl 0 {pwl(changes, vctrl)}
 
-.options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
+.options method=trap
 
 .control
 set num_threads=1

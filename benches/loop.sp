@@ -37,8 +37,9 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 + band1_in band0_in preset_in start_in freeze_in sel_enable_in locked cal_fail vdd 0 logic_harness
 
 .ic v(xdut.vctrl)={vctrl_start}
-* relaxed tolerances: half the iterations of the defaults
-.options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
+* Keep the default tolerances, because reltol=5e-3 let the operating point
+* settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
+.options method=trap
 .tran 10p 560n 0 40p
 
 .control

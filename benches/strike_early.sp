@@ -51,8 +51,9 @@ istrike3 xdut.xline.x3.mid 0 exp(0 {amplitude} {strike3} 10p {strike3} 200p)
 istrike4 0 xdut.xline.x3.mid exp(0 {amplitude} {strike4} 10p {strike4} 200p)
 
 .ic v(xdut.vctrl)={vctrl_start}
-* relaxed tolerances: half the iterations of the defaults
-.options method=trap reltol=5e-3 abstol=1e-10 vntol=1e-5 bypass=1
+* Keep the default tolerances, because reltol=5e-3 let the operating point
+* settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
+.options method=trap
 .tran 10p 295n 0 40p
 
 .control

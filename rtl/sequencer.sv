@@ -33,6 +33,7 @@ module sequencer (
     localparam logic [6:0] SETTLE_LAST = 7'd1;
     localparam logic [6:0] BAND_LAST   = 7'd63;
     localparam logic [2:0] CLAMP_COUNT = 3'd4;
+    localparam logic [6:0] GRACE_LAST  = 7'd15;
 
     typedef enum logic [3:0] {
         INIT,
@@ -53,6 +54,7 @@ module sequencer (
     logic       has_candidate, has_candidate_next;
     logic       overridden, overridden_next;
     logic       run_locked, run_locked_next;
+    logic       left_high, left_high_next;
     logic       preset_next, start_next, cal_fail_next;
     logic       early_at_low, late_at_high, band_timeout;
 
@@ -81,6 +83,7 @@ module sequencer (
         cal_fail_next      = cal_fail;
         early_count_next   = early_count;
         late_count_next    = late_count;
+        left_high_next     = left_high;
 
         // count unmasked samples at a clamp, line early at v_low or late at v_high
         if (!masked) begin
@@ -89,7 +92,13 @@ module sequencer (
             else if (!early_at_low)
                 early_count_next = early_count + 3'd1;
 
-            if (!(late && v_high))
+            // A line shorter than half the period reads late straight after the
+            // preset, so late at v_high counts only once vctrl has left the clamp
+            // or 16 samples have passed, time enough to pump down from the preset.
+            if (!v_high)
+                left_high_next = 1'b1;
+
+            if (!(late && v_high && (left_high || timer > GRACE_LAST)))
                 late_count_next = 3'd0;
             else if (!late_at_high)
                 late_count_next = late_count + 3'd1;
@@ -162,6 +171,7 @@ module sequencer (
                         run_locked_next  = 1'b0;
                         early_count_next = 3'd0;
                         late_count_next  = 3'd0;
+                        left_high_next   = 1'b0;
                         start_next       = 1'b1;
                         state_next       = after_settle;
                     end
@@ -253,6 +263,7 @@ module sequencer (
             cal_fail      <= 1'b0;
             early_count   <= 3'd0;
             late_count    <= 3'd0;
+            left_high     <= 1'b0;
         end else begin
             state         <= state_next;
             after_settle  <= after_settle_next;
@@ -267,6 +278,7 @@ module sequencer (
             cal_fail      <= cal_fail_next;
             early_count   <= early_count_next;
             late_count    <= late_count_next;
+            left_high     <= left_high_next;
         end
 
 endmodule

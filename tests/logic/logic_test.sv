@@ -63,12 +63,21 @@ module logic_test;
         endcase
     endfunction
 
+    // A line shorter than half the period reads late to the window samplers
+    // while the detector pumps it down, for the first samples after a preset.
+    int alias_samples = 0;
+    int alias_left = 0;
+    always @(posedge preset) alias_left = alias_samples;
+
     always @(negedge clk_div or posedge preset)
         if (model_on) begin
             real error;
             if (preset)
                 vctrl = PRESET_LEVEL;
-            else if (start && !hold && !freeze) begin
+            else if (start && alias_left > 0) begin
+                vctrl -= PUMP_STEP;
+                alias_left--;
+            end else if (start && !hold && !freeze) begin
                 if (early && !v_low)
                     vctrl -= PUMP_STEP;
                 else if (late && !v_high)
@@ -79,7 +88,10 @@ module logic_test;
             s_low  = vctrl < SEARCH_LOW;
             s_high = vctrl > SEARCH_HIGH;
             v_high = vctrl > CLAMP_HIGH;
-            if (lockable[band] && error <= LOCK_WINDOW && error >= -LOCK_WINDOW) begin
+            if (start && alias_left > 0) begin
+                early = 1'b0;
+                late  = 1'b1;
+            end else if (lockable[band] && error <= LOCK_WINDOW && error >= -LOCK_WINDOW) begin
                 early = 1'b0;
                 late  = 1'b0;
             end else begin
@@ -289,7 +301,18 @@ module logic_test;
         check("cal_fail in band 0 late at v_high", cal_fail && band == 2'd0 && band_trace == "0");
         check("cal_fail before band 0's time-out", count < 40);
 
+        // a short line reads late at v_high straight after the preset
+        $display("-- band 0 read late at v_high after the preset");
+        alias_samples = 6;
+        reset_with(0.5, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_locked(200, count);
+        cycles(80);
+        check("late at v_high after the preset keeps band 0", locked && band == 2'd0 && band_trace == "0" && !cal_fail);
+        alias_samples = 0;
+
         // restart clears cal_fail and searches again
+        reset_with(1.2, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_cal_fail(200, count);
         lock0 = 0.5;
         write_register(2'd0, 8'h03);
         cycles(1);
