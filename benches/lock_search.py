@@ -239,8 +239,8 @@ def bracket(samples, target):
 
 
 def refine(folder, band, samples, targets, period, vdd, rounds=2, count=3):
-    # Add evenly spaced points inside each bracket until every target lies
-    # between two finite errors.
+    # Add evenly spaced points inside each bracket whose late end passed no
+    # edge, until every target lies between two finite errors.
     seconds = 0.0
     for round_number in range(rounds):
         points = []
@@ -248,9 +248,8 @@ def refine(folder, band, samples, targets, period, vdd, rounds=2, count=3):
             pair = bracket(samples, target)
             if pair is None:
                 continue
-            inside = [value for value, error in samples if pair[0] <= value <= pair[1]]
             known = [error for value, error in samples if value in pair]
-            if all(np.isfinite(known)) and len(inside) > 2:
+            if all(np.isfinite(known)):
                 continue
             step = (pair[1] - pair[0]) / (count + 1)
             points += [(band, pair[0] + step * (k + 1)) for k in range(count)]

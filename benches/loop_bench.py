@@ -73,7 +73,21 @@ def main():
     if lock is None:
         raise MeasureError(f"band {band} has no lock point between the clamps")
     gain = lock_search.slope(levels, errors, lock)
-    vctrl, target = start_point(levels, errors)
+
+    # Look beyond the clamps where the window holds no quarter-period error.
+    # The slow end keeps every band passing edges far below the lower clamp.
+    try:
+        vctrl, target = start_point(levels, errors)
+    except MeasureError:
+        low = lock_search.V_LOW * vdd
+        extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, vdd - 0.5), (band, vdd - 0.2)]
+        results, spent, _ = lock_search.evaluate(folder, "extend", extra, PERIOD, vdd)
+        shown = ", ".join(f"{value:.2f} V: {error * 1e12:.0f} ps" for (_, value), error in zip(extra, results))
+        measure.progress(f"loop_bench: beyond the clamps {shown}")
+        levels = [*levels, *(value for _, value in extra)]
+        errors = [*errors, *results]
+        search_seconds += spent
+        vctrl, target = start_point(levels, errors)
     stop_ns = run_length(gain)
     measure.progress(
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "

@@ -42,12 +42,13 @@ xfollow_replica vdd gate replica vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2
 xsink_replica replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drive the line's pbias
-* A follower eight times the replica's drives the gates of ten stages
+* A follower five times the replica's drives the gates of ten stages
 * (about 6 pF), because on the 1:10 diode alone they set a pole of tens of ns
-* inside the loop. Its gm and gmb give a pole near 2 ns.
-xfollow_line vdd gate pbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 nbias units, at the replica follower current density
-xsink_line pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inside the loop. Its gm and gmb give a pole near 2 ns. Eight times gave
+* 1.9 ns against 2.0 ns at tt for 0.1 mW more.
+xfollow_line vdd gate pbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 5 nbias units, at the replica follower current density
+xsink_line pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Take the pump bias from a poly resistor, not from the replica leg, because
 * the replica current at lock changes about 2x with the band.

@@ -165,3 +165,156 @@ state of the design as it now stands.
      - ``benches/design/correction.sp``, and ``strike_early``, where ``sel_enable`` is high at
        each strike at tt. Detecting a lost reference by a time-out while the loop is unlocked is not
        built yet.
+
+Review of the first loop
+------------------------
+
+The first transistor loop, locked at tt in band 1, was read block by block and checked with short block
+simulations at single corners. The cases below are the ones that held, each with the state of the design
+as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - Band 0 gives 1.555 ns at the upper threshold at ss_hot, against 1.5625 ns at 640 MHz and a 1.25 ns
+       budget, so comparator offset can clamp the up current in lock and an extracted line misses the row.
+     - serious
+     - Band 0 made faster, so that it gives at most 1.25 ns on the schematic at ss_hot.
+     - ``line`` at every corner, with the project row ``line_budget_fast``. RESULT_FR1
+   * - FR2
+     - The slow end is set by an always-on NMOS with its gate at vdd. Band 3 passes no pulse at the lower
+       threshold at ss_hot, bands 2 and 3 swallow the first edge up to 0.8 V there, and band 3 gives only
+       2.68 ns at ff_cold.
+     - serious
+     - A slow-end current referenced to a poly resistor, shared as ``nslow`` and filtered in every stage.
+       Every band must pass pulses of at least 40 % of the period from 0.23 V below the lower clamp up.
+     - ``line`` at every corner, with the project rows ``line_budget_slow``, ``line_pulse`` and
+       ``line_stop_margin``. RESULT_FR2
+   * - FR3
+     - The ``ph7`` to ``ph0`` interval is 14 ps long, because only the ``ph0`` path carries the detector's
+       feedback input and a correction-circuit gate, and stage 1 and the reference replica see the
+       receiver's sharper edges.
+     - serious
+     - Dummy copies of every ``ph0``-path load on the other phases and the replica, one replica buffer on
+       ``tap0``, and a dummy stage ahead of stage 1 inside the line.
+     - ``benches/design/phases.sp`` (open loop, worst interval error 1.34 ps at tt, 0.66 ps at ss_hot and
+       1.13 ps at ff_cold), and ``loop`` in lock with the project row ``phase_intervals``. RESULT_FR3
+   * - FR4
+     - One 1 pC strike on the shared ``pbias`` stalls the whole line, losing three output pulses and
+       leaving tap 8 690 ps late.
+     - serious
+     - RESULT_FR4_FIX
+     - ``benches/design/bias_strike.sp`` (open loop, vctrl held). ``strike_bias`` is not built yet.
+   * - FR5
+     - A filter strike moves the line by 0.30 to 0.38 of a period, and the switchover then holds the pump
+       with tap 8 outside the lock window, so the selector never returns until the lock detector times out.
+     - serious
+     - Steering the pump from ``early`` and ``late`` while the selector passes the reference.
+     - Not built yet. The lock detector drops ``locked`` after 16 masked samples, so the loop reacquires.
+       ``strike_filter`` is not built yet.
+   * - FR6
+     - The sequencer has no band search and no ``cal_fail``, so the loop sits in band 0 at ss_hot and
+       ff_cold, and a calibration that cannot succeed goes unreported.
+     - serious
+     - Band search from band 0 with search thresholds inside the clamps, a 64-sample time-out a band, and
+       ``cal_fail``.
+     - ``make -C rtl test`` (cases for each exit of the search, and for ``cal_fail`` by band 3's time-out
+       and by band 0 late at ``v_high``); ``loop`` starts in the band that the same rule picks from an
+       open-loop search. The model's cold start at three rates is not built yet.
+   * - FR7
+     - A lost reference is not handled while unlocked, because ``clk_div`` stops with it and ``ref_miss``
+       is armed only in lock, and nothing restarts on its return.
+     - serious
+     - The reference activity detector ``ref_detect`` gives ``present`` without ``clk_div``. A fall of
+       ``present`` freezes the pump and clears ``locked``, and the return presets and searches again.
+     - ``benches/design/ref_detect.sp`` (time-out 5.3 ns at tt, 7.5 ns at ss_hot, 3.7 ns at ff_cold, no
+       fall at 400 or 640 MHz) and ``make -C rtl test``. The model scenario is not built yet.
+   * - FR8
+     - The ``hold`` mask is two cycles out of step with the synchronised ``early`` and ``late``, raw ``hold``
+       reaches flip-flop data pins, and two ``hold`` pulses in one ``clk_div`` period cancel.
+     - serious
+     - ``hold`` is counted by a Gray counter that it clocks, and the count passes the same synchroniser as
+       ``early`` and ``late``.
+     - ``make -C rtl test``: ``hold`` and ``late`` together, two pulses in one period, and ``hold`` stuck.
+   * - FR9
+     - The switchover count triples when ``switched`` is high at reset release.
+     - serious
+     - Rises and falls of ``switched`` are counted apart and added, so the level at reset does not count.
+     - ``make -C rtl test``: reset released with ``switched`` high, and back-to-back switchovers.
+   * - FR10
+     - The logic leaves reset disabled, so a cold start needs a register write, and the reset test sees only
+       an idle block.
+     - serious
+     - The logic leaves reset enabled and presets and searches at once.
+     - ``make -C rtl reset`` runs preset, search and lock and finds no unknown output (16 bits checked).
+   * - FR11
+     - CI took 61 minutes with three benches, and each loop run 37.5 to 60 minutes.
+     - serious
+     - KLU, and loop and strike runs that start from an open-loop search in the same bench, with the band
+       strapped and ``vctrl`` set by ``.ic``.
+     - The per-bench times in the README, from one CI run. RESULT_FR11
+
+Review of the changed plan
+--------------------------
+
+The fixes above changed the plan, and the changed parts were read once more by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - A ``ref_miss`` that freezes and restarts the loop whether locked or not stops every cold start,
+       because tap 8 rises three stages before the next reference edge after a preset.
+     - serious
+     - Only a fall of ``present`` freezes the pump and starts a new search. A ``ref_miss`` in lock clears
+       ``locked`` and the loop resumes in its band and ``vctrl``.
+     - ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no preset). Blocking the
+       selector only when no reference edge comes within half a period of tap 8 is not built yet.
+   * - PR2
+     - A +1 pC filter strike speeds every stage, and the narrowest pulse appears only at taps 7 and 8, too
+       late for the sequence detector.
+     - serious
+     - A control step detector on ``vctrl`` that moves the selector to the reference.
+     - Not built yet, nor ``strike_filter``.
+   * - PR3
+     - Search thresholds that reject a lock outside them leave no accepted span at the fast end and gaps at
+       the band boundaries, and a -1 pC filter strike lands up to 0.18 V below ``v_low``.
+     - serious
+     - A lock anywhere between the clamps is accepted. Below ``s_low`` the next band is tried, and the
+       first band found at or above ``s_low`` is kept, or the earlier one if the next is late at
+       ``v_high``. The narrowest-pulse budget starts 0.23 V below ``v_low``.
+     - ``make -C rtl test``; ``line`` prints the narrowest pulse (project row ``line_pulse``). The model's
+       sweep from 400 to 640 MHz is not built yet.
+   * - PR4
+     - A 0.4 µs cap on the loop run leaves no room to settle at a 1 MHz bandwidth and then hold for 300 ns.
+     - serious
+     - The run lasts the estimated settling time plus at least 350 ns, up to 1.3 µs.
+     - ``loop`` prints its simulated length and wall time at each corner. Until the model exists, the
+       settling time is estimated from the searched line gain with the low pump current.
+   * - PR5
+     - With the logic leaving reset enabled, the first preset pulls ``vctrl`` off every bench's ``.ic``.
+     - serious
+     - Strap inputs sampled while ``rst_n`` is low force a band and skip the first preset.
+     - ``make -C rtl test`` (``preset`` never rises with the strap set), and ``loop`` and
+       ``strike_early``, which fail if ``preset`` rises.
+   * - PR6
+     - A ``hold`` that sticks keeps ``locked`` high for good, the shared slow-end bias is a second
+       ``pbias``, and the pump has no input for the steered charge.
+     - minor
+     - At most 16 masked samples in a row, ``nslow`` filtered in every stage like ``pbias``. The pump's
+       steering inputs are not built yet.
+     - ``make -C rtl test`` (``hold`` stuck drops ``locked``); ``benches/design/bias_strike.sp`` strikes
+       ``nslow``.
