@@ -32,9 +32,15 @@ signoff: cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # run the block design decks at typical, outside CI
-design:
+# Decks of the line take their corner from the header that LINE_CORNER names.
+design: tools
+	mkdir -p build/design
+	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n.temp 25\n.param vdd=1.8\n' > build/design/tt.spice
 	@for deck in benches/design/*.sp; do \
-		echo "== $$deck"; ngspice -b $$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' || exit 1; \
+		echo "== $$deck"; \
+		LINE_CORNER=$(CURDIR)/build/design/tt.spice ngspice -b $$deck > build/design/$$(basename $$deck .sp).log 2>&1 \
+			|| { tail -5 build/design/$$(basename $$deck .sp).log; exit 1; }; \
+		grep -E '^[a-z_0-9]+ += ' build/design/$$(basename $$deck .sp).log || true; \
 	done
 
 # close the loop on behavioural stand-ins, one block group at a time

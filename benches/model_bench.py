@@ -1,0 +1,1035 @@
+#!/usr/bin/env python3
+# Loop model bench
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = 4
+LINE_RISE_NS = 0.3
+LINE_PERIOD_NS = 4.0
+LINE_PULSES = 2
+LINE_LIMIT_NS = 5.0
+FMAX_RATES_MHZ = [560, 640, 720, 800]
+COLD_RATES_MHZ = [400, 500, 640]
+GAIN_SPAN = 0.05
+CORRECTION_SPAN = 0.2
+CORRECTION_FLAT = 3
+CORRECTION_RAMP = 24
+CORRECTION_RUN = 3
+OUTSIDE_MARGIN = 0.2
+NGSPICE_TIMEOUT_S = 1500
+MODEL_TIMEOUT_S = 600
+
+
+class BenchError(Exception):
+    pass
+
+
+# Environment and netlists
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+        env["temp"] = float(env["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names no file: {env[name]}")
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    env["cells"] = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not env["cells"].is_file():
+        raise BenchError(f"standard cell netlist not found: {env['cells']}")
+    return env
+
+
+def subckt_ports(text, name):
+    # join continuation lines before looking for the definition
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    return None
+
+
+class Netlists:
+    def __init__(self, env):
+        self.texts = [Path(env["SIGNOFF_NETLIST"]).read_text()]
+        for level in ["delay_line", "correction", "divider"]:
+            self.texts.append((ROOT / "blocks" / f"{level}.spice").read_text())
+
+    def ports(self, name):
+        for text in self.texts:
+            ports = subckt_ports(text, name)
+            if ports is not None:
+                return ports
+        raise BenchError(f"no subcircuit {name} in the netlist or in blocks/")
+
+
+def instance(netlists, label, name, nodes, spare=False):
+    # map each port by name; spare ports (unknown outputs) get their own node and a high-value tie
+    line = [label]
+    extra = []
+    for port in netlists.ports(name):
+        if port in nodes:
+            line.append(nodes[port])
+        elif spare:
+            node = f"{label}_{port}"
+            line.append(node)
+            extra.append(f"r{label}_{port} {node} 0 1meg")
+            print(f"model: {name} port {port} is not known to the bench, tied to 0 V through 1 Mohm")
+        else:
+            raise BenchError(f"{name} has port {port}, which the bench does not know how to connect")
+    line.append(name)
+    return "\n".join([" ".join(line)] + extra)
+
+
+def standard_cells(env, names):
+    # copy only the cells that the decks use, because reading the whole library costs 15 s a deck
+    text = env["cells"].read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if match is None:
+            raise BenchError(f"standard cell {name} not found in {env['cells']}")
+        found.append(match.group(0))
+    path = env["dir"] / "standard_cells.spice"
+    path.write_text("* Standard cells used by the model bench\n" + "\n".join(found) + "\n")
+    return path
+
+
+def deck_head(env, title, temp=None):
+    lines = [title,
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {env['standard_cells']}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(env, name, deck):
+    path = env["dir"] / f"{name}.cir"
+    path.write_text(deck)
+    log = env["dir"] / f"{name}.log"
+    start = time.time()
+    print(f"model: running {name}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
+    log.write_text(result.stdout + result.stderr)
+    print(f"model: {name} took {time.time() - start:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{name}: ngspice reported '{line.strip()}', see {log}")
+    return result.stdout
+
+
+# Waveform files and edges
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: file not found")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise BenchError(f"{path} line {number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path} line {number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path} line {number}: a field is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    columns = {}
+    for name in names:
+        for label in (name, f"v({name})", f"{name}#branch", f"i({name})"):
+            if label in header:
+                columns[name] = data[:, header.index(label)]
+                break
+        else:
+            raise BenchError(f"{path}: no column {name}")
+    return columns
+
+
+def crossings(t, v, level, direction):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def first_after(times, start, stop):
+    chosen = [x for x in times if start <= x < stop]
+    return chosen[0] if chosen else None
+
+
+def pulse_widths(t, v, level):
+    rises = crossings(t, v, level, +1)
+    falls = crossings(t, v, level, -1)
+    high = [f - r for r in rises for f in [first_after(falls, r, math.inf)] if f is not None]
+    low = [r - f for f in falls for r in [first_after(rises, f, math.inf)] if r is not None]
+    return high, low
+
+
+# Delay line
+
+def line_levels(vdd):
+    # 100 mV steps where the loop locks, and a point just below the lowest v_low. Each level
+    # costs an operating point and a transient of some 20 s at tt, so the table is kept short.
+    return [0.55, 0.62, 0.7, 0.8, 0.9, 1.0, 1.15, round(vdd - 0.1, 3)]
+
+
+def pulse_train(vdd):
+    points = ["0 0"]
+    for index in range(LINE_PULSES):
+        rise = LINE_RISE_NS + index * LINE_PERIOD_NS
+        fall = rise + LINE_PERIOD_NS / 2
+        points += [f"{rise:.3f}n 0", f"{rise + 0.1:.3f}n {vdd}", f"{fall:.3f}n {vdd}", f"{fall + 0.1:.3f}n 0"]
+    return points
+
+
+def receiver_loads(netlists):
+    # the receiver output drives the line, the activity detector and the divider, as in the top level
+    return [instance(netlists, "xdetect", "ref_detect", {"ref": "ref", "present": "present", "vdd": "vdd", "vss": "0"}),
+            instance(netlists, "xdiv", "divider", {"clk": "ref", "out": "clk_div", "rst_n": "vdd",
+                                                   "vdd": "vdd", "vss": "0"}),
+            "cw_ref ref 0 30f",
+            "cw_clk_div clk_div 0 10f"]
+
+
+def tap_loads(netlists, sel_enable):
+    # Copy the load structure of blocks/llatik.spice: tap 0 feeds the reference replica buffer,
+    # whose output reaches the dummy detector selector and the correction circuit's selector.
+    deck = ["* tap buffers, hit registers and the reference replica"]
+    for k in range(9):
+        out = "ref_buf" if k == 0 else f"tb{k}"
+        deck.append(instance(netlists, f"xtb{k}", "tap_buffer", {"in": f"tap{k}", "out": out, "vdd": "vdd", "vss": "0"}))
+        deck.append(f"xhit{k} 0 {out} 0 0 vdd vdd hit_q{k} sky130_fd_sc_hd__dfxtp_1")
+        deck.append(f"cw_{out} {out} 0 20f")
+
+    deck.append("* dummy selectors on the phases and the detector reference")
+    for k in range(1, 8):
+        deck.append(instance(netlists, f"xsel{k}", "selector",
+                             {"line": f"tb{k}", "ref": f"tb{k}", "sel": "0", "out": f"ph{k}", "vdd": "vdd", "vss": "0"}))
+        deck.append(f"cw_ph{k} ph{k} 0 20f")
+    deck.append(instance(netlists, "xsel_pfd", "selector",
+                         {"line": "ref_buf", "ref": "tb8", "sel": "0", "out": "pfd_ref", "vdd": "vdd", "vss": "0"}))
+    deck.append("cw_pfd_ref pfd_ref 0 20f")
+
+    deck.append("* correction circuit and the detector on ph0")
+    correction = {"ref": "tap0", "ref_buf": "ref_buf", "line": "tb8", "sel_enable": sel_enable,
+                  "out": "ph0", "hold": "hold", "early": "early", "late": "late",
+                  "ref_miss": "ref_miss", "switched": "switched", "vdd": "vdd", "vss": "0"}
+    correction.update({f"tap{k}": f"tap{k}" for k in range(1, 9)})
+    deck.append(instance(netlists, "xcorr", "correction", correction, spare=True))
+    deck.append(instance(netlists, "xpfd", "pfd", {"ref": "pfd_ref", "fb": "ph0", "start": "0", "hold": "0",
+                                                   "up": "up", "dn": "dn", "vdd": "vdd", "vss": "0"}, spare=True))
+    deck.append("cw_ph0 ph0 0 20f")
+
+    deck.append("* copies of the both-low gate on tap buffers 1 to 7")
+    for k in range(1, 8):
+        deck += [f"xp_bl{k} bl_m{k} tb{k} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+                 f"xp_bl{k}b bl_out{k} 0 bl_m{k} vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+                 f"xn_bl{k} bl_out{k} tb{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"]
+    return deck
+
+
+def line_deck(env, netlists, levels):
+    vdd = env["vdd"]
+    if "tap0" not in netlists.ports("delay_line"):
+        raise BenchError("delay_line has no tap0, so the bench has no line input to time from")
+    nodes = {"in": "ref", "vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow",
+             "b0": "b0", "b1": "b1", "vdd": "vdd", "vss": "0"}
+    nodes.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    bias_nodes = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias",
+                  "vdd": "vdd", "vss": "0"}
+
+    deck = [deck_head(env, "Llatik model bench, line delay against vctrl"),
+            f".include {ROOT}/blocks/delay_line.spice",
+            f".include {ROOT}/blocks/correction.spice",
+            f".include {ROOT}/blocks/divider.spice",
+            f"vdd vdd 0 {vdd}",
+            "* two pulses through the pad and the receiver, the second measured",
+            "vref source 0 pwl(" + " ".join(pulse_train(vdd)) + ")",
+            "rref source pad 50",
+            "cpad pad 0 1p",
+            instance(netlists, "xrx", "ref_rx", {"in": "pad", "out": "ref", "vdd": "vdd", "vss": "0"}),
+            *receiver_loads(netlists),
+            "* line and bias",
+            instance(netlists, "xline", "delay_line", nodes),
+            instance(netlists, "xbias", "replica_bias", bias_nodes),
+            "vvctrl vctrl 0 0.9",
+            "vb0 b0 0 0",
+            "vb1 b1 0 0",
+            *tap_loads(netlists, "0")]
+
+    # Each level starts from its own operating point, so the bias nodes have settled.
+    deck += [".options method=trap",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    for band in range(BANDS):
+        deck.append(f"alter vb0 dc={vdd if band & 1 else 0}")
+        deck.append(f"alter vb1 dc={vdd if band & 2 else 0}")
+        for index, level in enumerate(levels):
+            deck += [f"alter vvctrl dc={level}",
+                     f"tran 5p {LINE_RISE_NS + (LINE_PULSES - 0.5) * LINE_PERIOD_NS + LINE_LIMIT_NS}n 0 100p",
+                     f"wrdata line_{band}_{index}.wr v(tap0) v(tap8)"]
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck), "tap0"
+
+
+def line_delays(t, start, tap8, level, limit, pulses):
+    # a train of pulses: the last rise and fall of the input against the last of tap 8
+    rises0 = crossings(t, start, level, +1)
+    falls0 = crossings(t, start, level, -1)
+    if len(rises0) == 0 and len(falls0) == 0:
+        return math.nan, math.nan
+    if len(rises0) != pulses or len(falls0) != pulses:
+        raise BenchError(f"line: the line input carries {len(rises0)} pulses where {pulses} were sent")
+    rises8 = crossings(t, tap8, level, +1)
+    falls8 = crossings(t, tap8, level, -1)
+    if len(rises8) != pulses or len(falls8) != pulses:
+        return math.nan, math.nan
+    r0, f0, r8, f8 = rises0[-1], falls0[-1], rises8[-1], falls8[-1]
+    if not (r0 < r8 < r0 + limit and f0 < f8 < f0 + limit):
+        return math.nan, math.nan
+    return r8 - r0, f8 - f0
+
+
+def measure_line(env, netlists):
+    levels = line_levels(env["vdd"])
+    deck, start_node = line_deck(env, netlists, levels)
+    run_ngspice(env, "line", deck)
+    rise = np.full((BANDS, len(levels)), np.nan)
+    fall = np.full((BANDS, len(levels)), np.nan)
+    for band in range(BANDS):
+        for index in range(len(levels)):
+            data = read_table(env["dir"] / f"line_{band}_{index}.wr", ["time", start_node, "tap8"])
+            rise[band][index], fall[band][index] = line_delays(
+                data["time"] * 1e9, data[start_node], data["tap8"], env["vdd"] / 2, LINE_LIMIT_NS, LINE_PULSES)
+    if np.all(np.isnan(rise)):
+        raise BenchError("line: no pulse passes in any band at any vctrl")
+    for band in range(BANDS):
+        window = [i for i, v in enumerate(levels) if 0.5 <= v <= env["vdd"] - 0.5]
+        if np.all(np.isnan(rise[band][window])):
+            print(f"model: line band {band} passes no pulse anywhere in the control window")
+        text = " ".join("-" if math.isnan(x) else f"{x:.3f}" for x in (rise[band] + fall[band]) / 2)
+        print(f"model: band {band} delay (ns) at {levels[0]}..{levels[-1]} V: {text}")
+    return {"vctrl": np.array(levels), "rise": rise, "fall": fall}
+
+
+def line_gain(table, band, v, span=GAIN_SPAN):
+    # Secant of the rising-edge delay over v +- span, as a positive delay per volt. The
+    # detector compares rising edges only, so the loop sees this gain. The secant spans two
+    # table steps because a single step carries the measurement's scatter of some 30 ps.
+    grid = table["vctrl"]
+    delay = table["rise"][band]
+    low, high = np.interp([v - span, v + span], grid, delay)
+    slope = (high - low) / (2 * span)
+    if not math.isfinite(slope):
+        raise BenchError(f"band {band}: no line gain at {v:.3f} V, a neighbouring point passes no pulse")
+    return -slope
+
+
+def vctrl_for_delay(table, band, target):
+    # first crossing of the mean delay, from the slow end up
+    grid = table["vctrl"]
+    delay = (table["rise"][band] + table["fall"][band]) / 2
+    for i in range(len(grid) - 1):
+        d0, d1 = delay[i], delay[i + 1]
+        if math.isnan(d0) or math.isnan(d1):
+            continue
+        if (d0 - target) * (d1 - target) <= 0 and d0 != d1:
+            return grid[i] + (target - d0) / (d1 - d0) * (grid[i + 1] - grid[i])
+    return None
+
+
+def outside_rates(table, thresholds, margin=OUTSIDE_MARGIN):
+    # Rates that no band can lock: below band 3 at the lower clamp and above band 0 at the
+    # upper clamp, by the margin. The detector compares rising edges, so the rising delay counts.
+    grid = table["vctrl"]
+    slowest = float(np.interp(thresholds["v_low"], grid, table["rise"][BANDS - 1]))
+    fastest = float(np.interp(thresholds["v_high"], grid, table["rise"][0]))
+    if not (math.isfinite(slowest) and math.isfinite(fastest)):
+        raise BenchError("line: no delay at a clamp, so the rates outside the range are not known")
+    if not 0 < fastest < slowest:
+        raise BenchError(f"line: band 0 at the upper clamp ({fastest:.3f} ns) is not faster than "
+                         f"band 3 at the lower clamp ({slowest:.3f} ns)")
+    return {"low": (1 - margin) * 1e3 / slowest, "high": (1 + margin) * 1e3 / fastest,
+            "lowest": 1e3 / slowest, "highest": 1e3 / fastest}
+
+
+# Pump, filter, comparator, detector and leakage
+
+def pump_deck(env, netlists, temp=None, title="Llatik model bench, pump current against vctrl"):
+    vdd = env["vdd"]
+    nodes = {"up": "up", "dn": "dn", "hold": "hold", "freeze": "freeze", "preset": "preset",
+             "v_low": "0", "v_high": "0", "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias",
+            "vdd": "vdd", "vss": "0"}
+    deck = [deck_head(env, title, temp),
+            f"vdd vdd 0 {vdd}",
+            instance(netlists, "xbias", "replica_bias", bias),
+            instance(netlists, "xpump", "pump", nodes, spare=True),
+            "vvctrl vctrl 0 0.9",
+            "vup up 0 0", "vdn dn 0 0", "vhold hold 0 0", "vfreeze freeze 0 0", "vpreset preset 0 0"]
+    return deck
+
+
+def measure_pump(env, netlists, levels):
+    vdd = env["vdd"]
+    low, high = 0.2, round(vdd - 0.1, 3)
+    deck = pump_deck(env, netlists)
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"alter vup dc={vdd}",
+             f"dc vvctrl {low} {high} 0.01",
+             "let source = i(vvctrl)",
+             "wrdata pump_up.wr source",
+             "alter vup dc=0",
+             f"alter vdn dc={vdd}",
+             f"dc vvctrl {low} {high} 0.01",
+             "let source = i(vvctrl)",
+             "wrdata pump_down.wr source",
+             "alter vdn dc=0",
+             f"alter vpreset dc={vdd}",
+             f"dc vvctrl {low} {high} 0.01",
+             "let source = i(vvctrl)",
+             "wrdata pump_preset.wr source",
+             ".endc", ".end", ""]
+    run_ngspice(env, "pump", "\n".join(deck))
+    result = {}
+    for name in ["up", "down", "preset"]:
+        data = read_table(env["dir"] / f"pump_{name}.wr", ["v-sweep", "source"])
+        # current into the source is current that the pump pushes into vctrl
+        current = data["source"]
+        result[name] = np.interp(levels, data["v-sweep"], current)
+    return pump_currents(result)
+
+
+def pump_currents(result):
+    up = np.asarray(result["up"], dtype=float)
+    down = -np.asarray(result["down"], dtype=float)
+    preset = np.asarray(result["preset"], dtype=float)
+    if np.median(up) <= 0:
+        raise BenchError("pump: the up current does not raise vctrl")
+    if np.median(down) <= 0:
+        raise BenchError("pump: the down current does not lower vctrl")
+    if np.median(preset) <= 0:
+        raise BenchError("pump: preset does not raise vctrl")
+    return {"up": up, "down": down, "preset": preset}
+
+
+def measure_capacitance(env, netlists):
+    vdd = env["vdd"]
+    frequency = 10e6
+    line = {"in": "0", "vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "b0": "0", "b1": "0",
+            "vdd": "vdd", "vss": "0"}
+    line.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
+    pump = {"up": "0", "dn": "0", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+    window = {"vctrl": "vctrl", "v_low": "v_low", "v_high": "v_high", "s_low": "s_low", "s_high": "s_high",
+              "vdd": "vdd", "vss": "0"}
+    deck = [deck_head(env, "Llatik model bench, capacitance on vctrl"),
+            f".include {ROOT}/blocks/delay_line.spice",
+            f"vdd vdd 0 {vdd}",
+            "* filter alone",
+            instance(netlists, "xfilter_alone", "filter", {"vctrl": "alone", "vss": "0"}),
+            "vset_alone set_alone 0 0.9",
+            "rset_alone set_alone alone 1g",
+            "iac_alone 0 alone dc 0 ac 1",
+            "* vctrl with every block on it",
+            instance(netlists, "xfilter", "filter", {"vctrl": "vctrl", "vss": "0"}),
+            instance(netlists, "xline", "delay_line", line),
+            instance(netlists, "xbias", "replica_bias", bias),
+            instance(netlists, "xpump", "pump", pump, spare=True),
+            instance(netlists, "xwindow", "window_comparator", window),
+            "cw_vctrl vctrl 0 10f",
+            "vset set 0 0.9",
+            "rset set vctrl 1g",
+            "iac 0 vctrl dc 0 ac 1",
+            ".control", "set num_threads=1",
+            f"ac lin 1 {frequency} {frequency}",
+            f"let c_filter = -1/(2*pi*{frequency}*imag(v(alone)))",
+            f"let c_total = -1/(2*pi*{frequency}*imag(v(vctrl)))",
+            "print c_filter c_total",
+            ".endc", ".end", ""]
+    output = run_ngspice(env, "capacitance", "\n".join(deck))
+    return {"filter": printed(output, "c_filter"), "total": printed(output, "c_total")}
+
+
+def printed(output, name):
+    match = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    if len(match) != 1:
+        raise BenchError(f"{name} was printed {len(match)} times, expected once")
+    value = float(match[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def measure_thresholds(env, netlists):
+    vdd = env["vdd"]
+    window = {"vctrl": "vctrl", "v_low": "v_low", "v_high": "v_high", "s_low": "s_low", "s_high": "s_high",
+              "vdd": "vdd", "vss": "0"}
+    ports = netlists.ports("window_comparator")
+    for name in ["v_low", "s_low", "s_high", "v_high"]:
+        if name not in ports:
+            raise BenchError(f"window_comparator has no {name} output, so the model has no {name} threshold")
+    deck = [deck_head(env, "Llatik model bench, window comparator thresholds"),
+            f"vdd vdd 0 {vdd}",
+            instance(netlists, "xwindow", "window_comparator", window),
+            "vvctrl vctrl 0 0.9",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"dc vvctrl 0.2 {vdd - 0.2:.3f} 0.001",
+            "wrdata window.wr v(v_low) v(s_low) v(s_high) v(v_high)",
+            ".endc", ".end", ""]
+    run_ngspice(env, "window", "\n".join(deck))
+    data = read_table(env["dir"] / "window.wr", ["v-sweep", "v_low", "s_low", "s_high", "v_high"])
+    return window_thresholds(data, vdd)
+
+
+def window_thresholds(data, vdd):
+    # low flags fall as vctrl rises, high flags rise, each exactly once
+    result = {}
+    for name, direction in [("v_low", -1), ("s_low", -1), ("s_high", +1), ("v_high", +1)]:
+        found = crossings(data["v-sweep"], data[name], vdd / 2, direction)
+        other = crossings(data["v-sweep"], data[name], vdd / 2, -direction)
+        if len(found) != 1 or len(other) != 0:
+            raise BenchError(f"window comparator: {name} does not switch exactly once the right way")
+        result[name] = float(found[0])
+    if not result["v_low"] < result["s_low"] < result["s_high"] < result["v_high"]:
+        raise BenchError("window comparator: thresholds out of order")
+    return result
+
+
+def measure_detector(env, netlists):
+    vdd = env["vdd"]
+    period = 2.0
+    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
+           "vdd": "vdd", "vss": "0"}
+    pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
+    deck = [deck_head(env, "Llatik model bench, detector minimum pulse"),
+            f"vdd vdd 0 {vdd}",
+            f"vclock clock 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 0.05}n {period}n)",
+            "rclock clock clock_r 50",
+            instance(netlists, "xbuf_ref", "tap_buffer", {"in": "clock_r", "out": "ref_in", "vdd": "vdd", "vss": "0"}),
+            instance(netlists, "xbuf_fb", "tap_buffer", {"in": "clock_r", "out": "fb_in", "vdd": "vdd", "vss": "0"}),
+            f"vstart start 0 pwl(0 0 3.5n 0 3.6n {vdd})",
+            instance(netlists, "xpfd", "pfd", pfd, spare=True),
+            instance(netlists, "xpump", "pump", pump, spare=True),
+            instance(netlists, "xbias", "replica_bias", bias),
+            "vvctrl vctrl 0 0.9",
+            ".options method=trap",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {4 + 8 * period}n 0 10p",
+            "wrdata detector.wr v(up) v(dn)",
+            ".endc", ".end", ""]
+    run_ngspice(env, "detector", "\n".join(deck))
+    data = read_table(env["dir"] / "detector.wr", ["time", "up", "dn"])
+    return minimum_pulse(data["time"] * 1e9, data["up"], data["dn"], vdd / 2, 6.0)
+
+
+def minimum_pulse(t, up, down, level, after):
+    keep = t >= after
+    up_high, _ = pulse_widths(t[keep], up[keep], level)
+    down_high, _ = pulse_widths(t[keep], down[keep], level)
+    if len(up_high) < 3 or len(down_high) < 3:
+        raise BenchError("detector: fewer than three up or down pulses with equal inputs")
+    return {"up": float(np.mean(up_high)), "down": float(np.mean(down_high)),
+            "pulse": float(np.mean(up_high + down_high))}
+
+
+def measure_leakage(env, netlists):
+    # pump frozen, every block on vctrl, at 125 C and the corner's process and supply
+    vdd = env["vdd"]
+    line = {"in": "0", "vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "b0": "0", "b1": "0",
+            "vdd": "vdd", "vss": "0"}
+    line.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    window = {"vctrl": "vctrl", "v_low": "v_low", "v_high": "v_high", "s_low": "s_low", "s_high": "s_high",
+              "vdd": "vdd", "vss": "0"}
+    deck = pump_deck(env, netlists, temp=125, title="Llatik model bench, leakage on vctrl at 125 C")
+    deck += [f".include {ROOT}/blocks/delay_line.spice",
+             instance(netlists, "xfilter", "filter", {"vctrl": "vctrl", "vss": "0"}),
+             instance(netlists, "xline", "delay_line", line),
+             instance(netlists, "xwindow", "window_comparator", window),
+             ".control", "set num_threads=1",
+             f"alter vfreeze dc={vdd}",
+             f"alter vhold dc={vdd}",
+             "op",
+             "let leak_mid = i(vvctrl)",
+             "print leak_mid",
+             "alter vvctrl dc=0.66",
+             "op",
+             "let leak_low = i(vvctrl)",
+             "print leak_low",
+             ".endc", ".end", ""]
+    output = run_ngspice(env, "leakage", "\n".join(deck))
+    # a positive source current means the blocks push charge into vctrl
+    return {"mid": printed(output, "leak_mid"), "low": printed(output, "leak_low")}
+
+
+# Highest rate
+
+def fmax_divider_detector_deck(env, netlists):
+    vdd = env["vdd"]
+    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
+           "vdd": "vdd", "vss": "0"}
+    pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
+    deck = [deck_head(env, "Llatik model bench, divider and detector rate"),
+            f".include {ROOT}/blocks/divider.spice",
+            ".param period=2n",
+            f"vdd vdd 0 {vdd}",
+            "* divider clocked through the pad and the receiver",
+            f"vclock clock 0 pulse(0 {vdd} 1n 100p 100p {{period/2-100p}} {{period}})",
+            "rclock clock pad 50",
+            "cpad pad 0 1p",
+            instance(netlists, "xrx", "ref_rx", {"in": "pad", "out": "clock_rx", "vdd": "vdd", "vss": "0"}),
+            f"vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+            instance(netlists, "xdiv", "divider", {"clk": "clock_rx", "out": "clk_div", "rst_n": "rst_n",
+                                                   "vdd": "vdd", "vss": "0"}),
+            "cw_clk_div clk_div 0 10f",
+            "* detector with feedback a quarter period late",
+            f"vref_d ref_d 0 pulse(0 {vdd} 1n 50p 50p {{period/2-50p}} {{period}})",
+            f"vfb_d fb_d 0 pulse(0 {vdd} {{1n+period/4}} 50p 50p {{period/2-50p}} {{period}})",
+            "rref_d ref_d ref_r 50",
+            "rfb_d fb_d fb_r 50",
+            instance(netlists, "xbuf_ref", "tap_buffer", {"in": "ref_r", "out": "ref_in", "vdd": "vdd", "vss": "0"}),
+            instance(netlists, "xbuf_fb", "tap_buffer", {"in": "fb_r", "out": "fb_in", "vdd": "vdd", "vss": "0"}),
+            f"vstart start 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+            instance(netlists, "xpfd", "pfd", pfd, spare=True),
+            instance(netlists, "xpump", "pump", pump, spare=True),
+            instance(netlists, "xbias", "replica_bias", bias),
+            "vvctrl vctrl 0 0.9",
+            ".options method=trap",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for rate in FMAX_RATES_MHZ:
+        period = 1e3 / rate
+        deck += [f"alterparam period={period:.5f}n", "reset",
+                 f"tran 1p {1 + 34 * period:.4f}n 0 {period / 50:.5f}n",
+                 f"wrdata rate_{rate}.wr v(clock_rx) v(clk_div) v(ref_in) v(fb_in) v(up) v(dn)"]
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def divider_works(t, divided, level, period, after):
+    # every clk_div period must be eight clock periods, and at least two of them
+    rises = [x for x in crossings(t, divided, level, +1) if x >= after]
+    if len(rises) < 3:
+        return False
+    spans = np.diff(rises)
+    return bool(np.all(np.abs(spans - 8 * period) < 0.05 * period))
+
+
+def detector_works(t, up, down, level, period, lag, after):
+    # up must last the lag longer than down in every cycle
+    keep = t >= after
+    up_high, _ = pulse_widths(t[keep], up[keep], level)
+    down_high, _ = pulse_widths(t[keep], down[keep], level)
+    cycles = int((t[-1] - after) / period) - 1
+    if len(up_high) < cycles or len(down_high) < cycles or cycles < 4:
+        return False
+    count = min(len(up_high), len(down_high))
+    difference = np.array(up_high[:count]) - np.array(down_high[:count])
+    return bool(np.all(np.abs(difference - lag) < 0.2 * lag))
+
+
+def ramp_setting(table, period, middle):
+    # Band whose lock point lies nearest the middle, preferring bands that reach both ends of
+    # the ramp. The ramp is made symmetric about the lock point on its shorter side, because a
+    # ramp out to the flat end of the table would pass the lock point too fast to settle.
+    candidates = []
+    for band in range(BANDS):
+        lock = vctrl_for_delay(table, band, period)
+        if lock is None:
+            continue
+        slow = vctrl_for_delay(table, band, (1 + CORRECTION_SPAN) * period)
+        fast = vctrl_for_delay(table, band, (1 - CORRECTION_SPAN) * period)
+        candidates.append((slow is None or fast is None, abs(lock - middle), band, lock, slow, fast))
+    if not candidates:
+        return None
+    _, _, band, lock, slow, fast = min(candidates)
+    passing = table["vctrl"][~np.isnan(table["rise"][band])]
+    sides = [lock - slow if slow is not None else None, fast - lock if fast is not None else None]
+    sides = [side for side in sides if side is not None] or [lock - passing[0], passing[-1] - lock]
+    half = min(sides)
+    return (band, max(passing[0], lock - half), min(passing[-1], lock + half))
+
+
+def correction_deck(env, netlists, table, rates):
+    # vctrl ramps the line from slow to fast through its lock point at each rate
+    vdd = env["vdd"]
+    nodes = {"in": "ref", "vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow",
+             "b0": "b0", "b1": "b1", "vdd": "vdd", "vss": "0"}
+    nodes.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
+    deck = [deck_head(env, "Llatik model bench, correction circuit rate"),
+            f".include {ROOT}/blocks/delay_line.spice",
+            f".include {ROOT}/blocks/correction.spice",
+            f".include {ROOT}/blocks/divider.spice",
+            ".param period=2n slow=0.8 fast=1.0 flat=5n ramp=30n bit0=0 bit1=0",
+            f"vdd vdd 0 {vdd}",
+            f"vclock clock 0 pulse(0 {vdd} 1n 100p 100p {{period/2-100p}} {{period}})",
+            "rclock clock pad 50",
+            "cpad pad 0 1p",
+            instance(netlists, "xrx", "ref_rx", {"in": "pad", "out": "ref", "vdd": "vdd", "vss": "0"}),
+            *receiver_loads(netlists),
+            instance(netlists, "xline", "delay_line", nodes),
+            instance(netlists, "xbias", "replica_bias", bias),
+            "vvctrl vctrl 0 pwl(0 {slow} {flat} {slow} {ramp} {fast})",
+            "vb0 b0 0 {bit0}",
+            "vb1 b1 0 {bit1}",
+            f"vsel sel_enable 0 {vdd}",
+            *tap_loads(netlists, "sel_enable")]
+    deck += [".options method=trap",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for rate, (band, slow, fast) in rates.items():
+        period = 1e3 / rate
+        flat = 1 + CORRECTION_FLAT * period
+        ramp = flat + CORRECTION_RAMP * period
+        deck += [f"alterparam period={period:.5f}n", f"alterparam slow={slow:.4f}", f"alterparam fast={fast:.4f}",
+                 f"alterparam flat={flat:.4f}n", f"alterparam ramp={ramp:.4f}n",
+                 f"alterparam bit0={vdd if band & 1 else 0}", f"alterparam bit1={vdd if band & 2 else 0}",
+                 "reset",
+                 f"tran 1p {ramp:.4f}n 0 {period / 50:.5f}n",
+                 f"wrdata correction_{rate}.wr v(tap0) v(ph0) v(xcorr.gap) v(hold) v(early) v(late)"]
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck), "tap0"
+
+
+def correction_works(t, columns, start, level, period, after, needed):
+    # Some run of periods, each from one input rise to the next, must hold no gap, early or
+    # late flag, and one ph0 pulse whose high and low parts last at least 40% of the period.
+    rises = [x for x in crossings(t, columns[start], level, +1) if x >= after]
+    ph0_rises = crossings(t, columns["ph0"], level, +1)
+    ph0_falls = crossings(t, columns["ph0"], level, -1)
+    best = run = 0
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = (t >= begin) & (t < end)
+        flagged = any(np.any(columns[name][inside] > level) for name in ["xcorr.gap", "early", "late"])
+        edges = [x for x in ph0_rises if begin - period / 4 <= x < end - period / 4]
+        good = not flagged and len(edges) == 1
+        if good:
+            fall = first_after(ph0_falls, edges[0], math.inf)
+            following = None if fall is None else first_after(ph0_rises, fall, math.inf)
+            good = (following is not None and fall - edges[0] >= 0.4 * period
+                    and following - fall >= 0.4 * period)
+        run = run + 1 if good else 0
+        best = max(best, run)
+    return best >= needed
+
+
+def highest_working(results):
+    # the highest rate with every lower rate working too
+    best = None
+    for rate in sorted(results):
+        if not results[rate]:
+            break
+        best = rate
+    return best
+
+
+def measure_fmax(env, netlists, table):
+    vdd = env["vdd"]
+    level = vdd / 2
+    run_ngspice(env, "rate", fmax_divider_detector_deck(env, netlists))
+    divider, detector, correction = {}, {}, {}
+    for rate in FMAX_RATES_MHZ:
+        period = 1e3 / rate
+        data = read_table(env["dir"] / f"rate_{rate}.wr", ["time", "clock_rx", "clk_div", "ref_in", "fb_in", "up", "dn"])
+        t = data["time"] * 1e9
+        divider[rate] = divider_works(t, data["clk_div"], level, period, 1 + 8 * period)
+        detector[rate] = detector_works(t, data["up"], data["dn"], level, period, period / 4, 1 + 4 * period)
+
+    # Drive the correction circuit from the band that reaches the period nearest mid-window,
+    # with a ramp wide enough to pass the lock point even where the table is off by 10%.
+    settings = {}
+    for rate in FMAX_RATES_MHZ:
+        period = 1e3 / rate
+        choice = ramp_setting(table, period, vdd / 2)
+        if choice is None:
+            correction[rate] = False
+            print(f"model: no band of the line reaches {rate} MHz, so the correction circuit is not run there")
+        else:
+            settings[rate] = choice
+    if settings:
+        deck, start_node = correction_deck(env, netlists, table, settings)
+        run_ngspice(env, "correction", deck)
+    for rate, (band, slow, fast) in settings.items():
+        period = 1e3 / rate
+        data = read_table(env["dir"] / f"correction_{rate}.wr",
+                          ["time", start_node, "ph0", "xcorr.gap", "hold", "early", "late"])
+        t = data["time"] * 1e9
+        correction[rate] = correction_works(t, data, start_node, level, period, 1 + 2 * period, CORRECTION_RUN)
+        print(f"model: correction at {rate} MHz, band {band}, vctrl {slow:.3f} to {fast:.3f} V: "
+              f"{'works' if correction[rate] else 'fails'}")
+    print("model: rate (MHz) divider detector correction")
+    for rate in FMAX_RATES_MHZ:
+        print(f"model: {rate} {int(divider[rate])} {int(detector[rate])} {int(correction[rate])}")
+    together = {rate: divider[rate] and detector[rate] and correction[rate] for rate in FMAX_RATES_MHZ}
+    best = highest_working(together)
+    if best is None:
+        print(f"model: the divider, detector and correction circuit do not all work at {FMAX_RATES_MHZ[0]} MHz, "
+              "so fmax has no value")
+    if best == FMAX_RATES_MHZ[-1]:
+        print(f"model: every rate up to {best} MHz works; fmax is at least that")
+    return best
+
+
+# Model parameters and run
+
+def write_parameters(env, path, table, pump, capacitance, thresholds, detector, leakage, outside):
+    grid = table["vctrl"]
+
+    def array(values):
+        return "'{" + ", ".join("0.0" if math.isnan(x) else f"{x:.6g}" for x in values) + "}"
+
+    lines = ["// Loop model parameters",
+             f"// Generated by benches/model_bench.py from block simulations at {env['SIGNOFF_CORNER']}.",
+             "// Do not edit; the bench writes it anew on every run. A delay of 0 means no pulse passes.",
+             "",
+             "package model_parameters;",
+             "",
+             f"    localparam string CORNER = \"{env['SIGNOFF_CORNER']}\";",
+             f"    localparam real VDD = {env['vdd']};",
+             f"    localparam int POINTS = {len(grid)};",
+             f"    real vctrl_point [0:POINTS-1] = {array(grid)};",
+             "    real delay_rise [0:3][0:POINTS-1] = '{" +
+             ", ".join(array(table["rise"][band]) for band in range(BANDS)) + "};",
+             "    real delay_fall [0:3][0:POINTS-1] = '{" +
+             ", ".join(array(table["fall"][band]) for band in range(BANDS)) + "};",
+             f"    real pump_up [0:POINTS-1] = {array(pump['up'])};",
+             f"    real pump_down [0:POINTS-1] = {array(pump['down'])};",
+             f"    real preset_current [0:POINTS-1] = {array(pump['preset'])};",
+             f"    localparam real CAPACITANCE = {capacitance['total']:.6g};",
+             f"    localparam real V_LOW = {thresholds['v_low']:.6g};",
+             f"    localparam real S_LOW = {thresholds['s_low']:.6g};",
+             f"    localparam real S_HIGH = {thresholds['s_high']:.6g};",
+             f"    localparam real V_HIGH = {thresholds['v_high']:.6g};",
+             f"    localparam real MIN_PULSE = {detector['pulse']:.6g};",
+             f"    localparam real LEAKAGE_HOT = {leakage['mid']:.6g};",
+             f"    localparam real FAIL_LOW_MHZ = {outside['low']:.6g};",
+             f"    localparam real FAIL_HIGH_MHZ = {outside['high']:.6g};",
+             "",
+             "endpackage", ""]
+    path.write_text("\n".join(lines))
+
+
+def run_model(env, parameters):
+    build = env["dir"] / "model"
+    command = ["make", "-s", "-C", str(ROOT / "model"), "run", f"PARAMETERS={parameters}", f"BUILD={build}"]
+    print("model: building and running the loop model", flush=True)
+    start = time.time()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"model run went past {MODEL_TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    (env["dir"] / "model_run.log").write_text(output)
+    print(f"model: model run took {time.time() - start:.0f} s", flush=True)
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise BenchError(f"model run failed with {result.returncode}:\n{tail}")
+    return output
+
+
+def parse_model(text):
+    scenarios = []
+    summary = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["scenario"]:
+            if len(fields) < 3:
+                raise BenchError(f"model: short scenario line '{line}'")
+            record = {"name": fields[1]}
+            for field in fields[2:]:
+                if "=" not in field:
+                    raise BenchError(f"model: field '{field}' in '{line}' has no value")
+                key, value = field.split("=", 1)
+                record[key] = value
+            if record.get("expectation") not in ("held", "missed"):
+                raise BenchError(f"model: scenario {record['name']} has no expectation")
+            scenarios.append(record)
+        elif fields[:1] == ["summary"] and len(fields) == 3:
+            try:
+                summary[fields[1]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"model: summary {fields[1]} is not a number") from None
+    for name in ["assertion_failures", "scenarios"]:
+        if name not in summary:
+            raise BenchError(f"model: no summary {name}; the model did not finish")
+    if int(summary["scenarios"]) != len(scenarios):
+        raise BenchError(f"model: {len(scenarios)} scenario lines but a count of {int(summary['scenarios'])}")
+    return scenarios, summary
+
+
+def number(record, key):
+    if key not in record:
+        raise BenchError(f"model: scenario {record['name']} has no {key}")
+    try:
+        value = float(record[key])
+    except ValueError:
+        raise BenchError(f"model: scenario {record['name']} {key} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"model: scenario {record['name']} {key} is not finite")
+    return value
+
+
+def loop_bandwidth(table, pump, capacitance, band, vctrl, rate):
+    # first-order loop: each cycle removes a = Icp K / C of the error
+    period = 1e-6 / rate
+    gain = line_gain(table, band, vctrl) * 1e-9
+    current = (np.interp(vctrl, table["vctrl"], pump["up"]) + np.interp(vctrl, table["vctrl"], pump["down"])) / 2
+    share = current * gain / capacitance
+    return share / (2 * math.pi * period) / 1e6, share
+
+
+def figures(scenarios, summary, table, pump, capacitance):
+    # A figure that a failed scenario leaves without a value is left out, with a note,
+    # so that its row reads as not measured.
+    by_name = {record["name"]: record for record in scenarios}
+    notes = []
+    cold = {}
+    formula = {}
+    step = {}
+    for rate in COLD_RATES_MHZ:
+        record = by_name.get(f"cold_{rate}")
+        if record is None:
+            raise BenchError(f"model: no cold start at {rate} MHz")
+        if record["expectation"] != "held":
+            notes.append(f"no lock from a cold start at {rate} MHz")
+            continue
+        cold[rate] = number(record, "lock_us")
+        band = int(number(record, "band"))
+        vctrl = number(record, "vctrl")
+        try:
+            formula[rate], _ = loop_bandwidth(table, pump, capacitance, band, vctrl, rate)
+        except BenchError as error:
+            notes.append(f"no bandwidth from Icp K / C at {rate} MHz: {error}")
+        stepped = by_name.get(f"step_{rate}")
+        if stepped is None:
+            raise BenchError(f"model: no step response at {rate} MHz")
+        if stepped["expectation"] != "held":
+            notes.append(f"no step response fit at {rate} MHz")
+            continue
+        step[rate] = number(stepped, "bandwidth_mhz")
+    result = {"assertion_failures": int(summary["assertion_failures"]),
+              "scenarios": int(summary["scenarios"])}
+    if len(cold) == len(COLD_RATES_MHZ):
+        result["cold_lock_us"] = max(cold.values())
+    if len(step) == len(COLD_RATES_MHZ) and len(formula) == len(COLD_RATES_MHZ):
+        values = list(formula.values()) + list(step.values())
+        result["bandwidth_min_mhz"] = min(values)
+        result["bandwidth_max_mhz"] = max(values)
+    if 500 in formula:
+        result["bandwidth_mhz"] = formula[500]
+    if 500 in step:
+        result["bandwidth_step_mhz"] = step[500]
+    for rate in sorted(formula):
+        notes.append(f"bandwidth at {rate} MHz: {formula[rate]:.3f} MHz from Icp K / C"
+                     + (f", {step[rate]:.3f} MHz from the step response" if rate in step else ""))
+    return result, notes
+
+
+def main():
+    started = time.time()
+    env = environment()
+    env["standard_cells"] = standard_cells(env, ["sky130_fd_sc_hd__dfxtp_1"])
+    netlists = Netlists(env)
+    print(f"model: corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V, {env['temp']} C", flush=True)
+
+    # block measurements
+    table = measure_line(env, netlists)
+    pump = measure_pump(env, netlists, table["vctrl"])
+    capacitance = measure_capacitance(env, netlists)
+    thresholds = measure_thresholds(env, netlists)
+    detector = measure_detector(env, netlists)
+    leakage = measure_leakage(env, netlists)
+    print(f"model: pump at 0.9 V up {np.interp(0.9, table['vctrl'], pump['up']) * 1e6:.1f} uA, "
+          f"down {np.interp(0.9, table['vctrl'], pump['down']) * 1e6:.1f} uA")
+    print(f"model: capacitance filter {capacitance['filter'] * 1e12:.3f} pF, "
+          f"on vctrl {capacitance['total'] * 1e12:.3f} pF")
+    print("model: thresholds " + " ".join(f"{name} {value:.3f} V" for name, value in thresholds.items()))
+    print(f"model: detector pulses with equal inputs up {detector['up'] * 1e3:.0f} ps, "
+          f"down {detector['down'] * 1e3:.0f} ps")
+    print(f"model: leakage into vctrl at 125 C: {leakage['mid'] * 1e12:.2f} pA at 0.9 V, "
+          f"{leakage['low'] * 1e12:.2f} pA at 0.66 V")
+    outside = outside_rates(table, thresholds)
+    print(f"model: the line locks from {outside['lowest']:.0f} MHz (band 3 at v_low) to {outside['highest']:.0f} MHz "
+          f"(band 0 at v_high); calibration must fail at {outside['low']:.0f} and {outside['high']:.0f} MHz")
+    fmax = measure_fmax(env, netlists, table)
+
+    # model
+    parameters = env["dir"] / "model_parameters.sv"
+    write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside)
+    output = run_model(env, parameters)
+    scenarios, summary = parse_model(output)
+    for record in scenarios:
+        details = " ".join(f"{key}={value}" for key, value in record.items() if key not in ("name",))
+        print(f"model: scenario {record['name']} {details}")
+    missed = [record["name"] for record in scenarios if record["expectation"] != "held"]
+    if missed:
+        print("model: scenarios that missed their expectation: " + ", ".join(missed))
+    result, notes = figures(scenarios, summary, table, pump, capacitance["total"])
+    for note in notes:
+        print(f"model: {note}")
+    if fmax is not None:
+        result["fmax_mhz"] = fmax
+
+    print(f"model: bench took {time.time() - started:.0f} s")
+    for name in ["cold_lock_us", "bandwidth_min_mhz", "bandwidth_max_mhz", "bandwidth_mhz",
+                 "bandwidth_step_mhz", "fmax_mhz", "assertion_failures", "scenarios"]:
+        if name not in result:
+            print(f"model: {name} has no value, see the notes above")
+            continue
+        value = result[name]
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

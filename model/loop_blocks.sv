@@ -1,0 +1,388 @@
+// Loop block models
+
+`timescale 1ns / 1fs
+
+// Line delay from the measured table
+package line_table;
+    import model_parameters::*;
+
+    // delay of the whole line for one edge, 0 where no pulse passes
+    function automatic real line_delay(input logic [1:0] band, input real vctrl, input logic rising);
+        real low, high, share;
+        int i;
+        if (vctrl <= vctrl_point[0])
+            return rising ? delay_rise[band][0] : delay_fall[band][0];
+        if (vctrl >= vctrl_point[POINTS-1])
+            return rising ? delay_rise[band][POINTS-1] : delay_fall[band][POINTS-1];
+        i = 0;
+        while (vctrl_point[i+1] < vctrl)
+            i++;
+        low  = rising ? delay_rise[band][i] : delay_fall[band][i];
+        high = rising ? delay_rise[band][i+1] : delay_fall[band][i+1];
+        if (low <= 0.0 || high <= 0.0)
+            return 0.0;
+        share = (vctrl - vctrl_point[i]) / (vctrl_point[i+1] - vctrl_point[i]);
+        return low + share * (high - low);
+    endfunction
+
+    typedef enum int {UP, DOWN, PRESET} current_t;
+
+    // pump and preset currents against vctrl, linear between points
+    function automatic real pump_current(input current_t which, input real vctrl);
+        real share, low, high;
+        int i;
+        if (vctrl <= vctrl_point[0]) begin
+            i = 0;
+            share = 0.0;
+        end else if (vctrl >= vctrl_point[POINTS-1]) begin
+            i = POINTS - 2;
+            share = 1.0;
+        end else begin
+            i = 0;
+            while (vctrl_point[i+1] < vctrl)
+                i++;
+            share = (vctrl - vctrl_point[i]) / (vctrl_point[i+1] - vctrl_point[i]);
+        end
+        case (which)
+            UP:      begin low = pump_up[i];        high = pump_up[i+1];        end
+            DOWN:    begin low = pump_down[i];      high = pump_down[i+1];      end
+            default: begin low = preset_current[i]; high = preset_current[i+1]; end
+        endcase
+        return low + share * (high - low);
+    endfunction
+endpackage
+
+
+// Eight-stage line
+// Each stage passes an edge after an eighth of the line delay taken at the
+// moment the edge reaches it. A strike overrides one tap for a while, and the
+// stages after it follow the overridden level.
+module delay_line_model (
+    input  logic       line_in,
+    input  real        vctrl,
+    input  real        delay_scale,
+    input  logic [1:0] band,
+    input  logic [8:1] strike,
+    input  logic [8:1] strike_level,
+    output logic [8:0] tap
+);
+    import line_table::*;
+
+    logic [8:1] free = '0;
+
+    assign tap[0] = line_in;
+
+    for (genvar k = 1; k <= 8; k++) begin : stage
+        assign tap[k] = strike[k] ? strike_level[k] : free[k];
+
+        always @(tap[k-1]) begin : propagate
+            real delay;
+            delay = delay_scale * line_delay(band, vctrl, tap[k-1]) / 8.0;
+            if (delay > 0.0)
+                free[k] <= #(delay) tap[k-1];
+        end
+    end
+endmodule
+
+
+// Phase-frequency detector
+// The first feedback edge after start arms it and sets down itself, so the
+// first comparison pairs a reference edge with the line's copy of the edge
+// before it.
+module phase_detector_model (
+    input  logic reference,
+    input  logic feedback,
+    input  logic start,
+    input  logic hold,
+    input  real  min_pulse,
+    output logic up,
+    output logic down
+);
+    logic armed = 1'b0;
+
+    initial begin
+        up = 1'b0;
+        down = 1'b0;
+    end
+
+    always @(posedge feedback)
+        if (start) begin
+            armed = 1'b1;
+            if (!hold)
+                down = 1'b1;
+        end
+
+    always @(posedge reference)
+        if (start && !hold && armed)
+            up = 1'b1;
+
+    // hold in reset; only start clears the arming
+    always @(start, hold) begin
+        if (!start)
+            armed = 1'b0;
+        if (!start || hold) begin
+            up = 1'b0;
+            down = 1'b0;
+        end
+    end
+
+    // clear both after the reset path delay
+    always @(posedge (up && down)) begin
+        #(min_pulse);
+        up = 1'b0;
+        down = 1'b0;
+    end
+endmodule
+
+
+// Charge pump and filter
+// vctrl integrates piecewise-constant currents, updated at every input change
+// and on a tick while a current flows.
+module pump_filter_model (
+    input  logic up,
+    input  logic down,
+    input  logic hold,
+    input  logic freeze,
+    input  logic preset,
+    input  logic v_low,
+    input  logic v_high,
+    input  real  leakage,
+    output real  vctrl
+);
+    import model_parameters::*;
+    import line_table::*;
+
+    real current = 0.0;
+    real last = 0.0;
+
+    initial vctrl = 0.0;
+
+    function automatic real net_current();
+        real total;
+        total = leakage;
+        if (!hold && !freeze) begin
+            if (up && !v_high)
+                total += pump_current(UP, vctrl);
+            if (down && !v_low)
+                total -= pump_current(DOWN, vctrl);
+        end
+        if (preset)
+            total += pump_current(PRESET, vctrl);
+        return total;
+    endfunction
+
+    task automatic update();
+        vctrl = vctrl + current * ($realtime - last) * 1e-9 / CAPACITANCE;
+        if (vctrl < 0.0)
+            vctrl = 0.0;
+        if (vctrl > VDD)
+            vctrl = VDD;
+        last = $realtime;
+        current = net_current();
+    endtask
+
+    // add charge at once, as a strike on the filter does
+    task automatic inject(input real charge);
+        update();
+        vctrl = vctrl + charge / CAPACITANCE;
+        update();
+    endtask
+
+    // set vctrl, for a power-up or a bench that starts in lock
+    task automatic set(input real level);
+        update();
+        vctrl = level;
+        update();
+    endtask
+
+    always @(up, down, hold, freeze, preset, v_low, v_high, leakage)
+        update();
+
+    // Tick often enough that vctrl moves at most 5 mV between updates.
+    always begin
+        #(current == 0.0 ? 1.0 : step_time(current));
+        update();
+    end
+
+    function automatic real step_time(input real flowing);
+        real limit;
+        limit = 0.005 * CAPACITANCE / (flowing < 0.0 ? -flowing : flowing) * 1.0e9;
+        return limit < 0.02 ? 0.02 : (limit > 1.0 ? 1.0 : limit);
+    endfunction
+endmodule
+
+
+// Window comparator
+module window_comparator_model (
+    input  real  vctrl,
+    output logic v_low,
+    output logic s_low,
+    output logic s_high,
+    output logic v_high
+);
+    import model_parameters::*;
+
+    assign v_low  = vctrl < V_LOW;
+    assign s_low  = vctrl < S_LOW;
+    assign s_high = vctrl > S_HIGH;
+    assign v_high = vctrl > V_HIGH;
+endmodule
+
+
+// Correction circuit
+// Thirty-two samplers check every tap an eighth of a period after each edge
+// and an eighth before the next, clocked by earlier taps as in the circuit.
+module correction_model #(
+    parameter real WINDOW = 0.09,
+    parameter real SAMPLE_DELAY = 0.08
+) (
+    input  logic       reference,
+    input  logic [8:0] tap,
+    input  logic       sel_enable,
+    input  logic       clear,
+    output logic       ph0,
+    output logic       use_ref,
+    output logic       hold,
+    output logic       early,
+    output logic       late,
+    output logic       ref_miss,
+    output logic       switched
+);
+    logic [8:1] flag_a = '0, flag_b = '0, flag_c = '0, flag_d = '0;
+    logic gap, early_w = 1'b0, late_w = 1'b0, gap_seen = 1'b0;
+    logic clean, clean_last = 1'b0, both_low;
+    logic reference_delayed, tap8_delayed;
+    real  last_reference = -1.0e9, reference_period = 2.0;
+
+    // sample every tap four times a period
+    for (genvar k = 1; k <= 8; k++) begin : sampler
+        localparam int LATE_CLOCK = (k + 4) % 8 + 1;
+        localparam int EARLY_CLOCK = (k == 1) ? 8 : k - 1;
+
+        always @(posedge tap[LATE_CLOCK] or posedge clear)
+            if (clear) flag_a[k] <= 1'b0;
+            else flag_a[k] <= #(SAMPLE_DELAY) tap[k];
+        always @(negedge tap[LATE_CLOCK] or posedge clear)
+            if (clear) flag_b[k] <= 1'b0;
+            else flag_b[k] <= #(SAMPLE_DELAY) !tap[k];
+        always @(posedge tap[EARLY_CLOCK] or posedge clear)
+            if (clear) flag_c[k] <= 1'b0;
+            else flag_c[k] <= #(SAMPLE_DELAY) tap[k];
+        always @(negedge tap[EARLY_CLOCK] or posedge clear)
+            if (clear) flag_d[k] <= 1'b0;
+            else flag_d[k] <= #(SAMPLE_DELAY) !tap[k];
+    end
+
+    assign gap = |{flag_a, flag_b, flag_c, flag_d};
+
+    // lock window
+    assign #(WINDOW) reference_delayed = reference;
+    assign #(WINDOW) tap8_delayed = tap[8];
+
+    always @(posedge tap8_delayed or posedge clear)
+        if (clear) early_w <= 1'b0;
+        else early_w <= #(SAMPLE_DELAY) !reference;
+
+    always @(posedge reference_delayed or posedge clear)
+        if (clear) begin
+            late_w <= 1'b0;
+            gap_seen <= 1'b0;
+            clean_last <= 1'b0;
+        end else begin
+            late_w <= #(SAMPLE_DELAY) !tap[8];
+            gap_seen <= #(SAMPLE_DELAY) gap;
+            clean_last <= #(SAMPLE_DELAY) clean;
+        end
+
+    assign early = early_w;
+    assign late = !early_w && (late_w || gap_seen);
+    assign clean = !early && !late;
+
+    // missing reference: tap 8 finds no reference edge within half a period
+    always @(posedge reference) begin
+        if (last_reference > 0.0)
+            reference_period = $realtime - last_reference;
+        last_reference = $realtime;
+    end
+
+    always @(posedge tap[8]) begin : miss_check
+        real edge_time;
+        edge_time = $realtime;
+        if (sel_enable && !use_ref && !gap && edge_time - last_reference > reference_period / 2.0) begin
+            #(reference_period / 2.0);
+            if (last_reference < edge_time && sel_enable)
+                ref_miss = 1'b1;
+        end
+    end
+
+    // selector latch, set over clear
+    assign both_low = !tap[8] && !reference;
+
+    always @(gap, sel_enable, ref_miss, both_low, clean, clean_last, clear)
+        if (clear)
+            use_ref = 1'b0;
+        else if (gap && sel_enable && !ref_miss)
+            use_ref = 1'b1;
+        else if (both_low && ((clean && clean_last) || !sel_enable))
+            use_ref = 1'b0;
+
+    always @(sel_enable, clean, clean_last, clear)
+        if (clear || !sel_enable || (clean && clean_last))
+            ref_miss = 1'b0;
+
+    always @(posedge use_ref)
+        switched = !switched;
+
+    initial begin
+        use_ref = 1'b0;
+        ref_miss = 1'b0;
+        switched = 1'b0;
+    end
+
+    assign hold = use_ref || (gap && sel_enable) || ref_miss;
+    assign ph0 = use_ref ? reference : tap[8];
+endmodule
+
+
+// Reference activity detector
+// A poll every 0.25 ns stands in for the one-shot's own timing.
+module activity_model #(
+    parameter real TIMEOUT = 5.0
+) (
+    input  logic reference,
+    output logic present
+);
+    real last_edge = -1.0e9;
+
+    initial present = 1'b0;
+
+    always @(reference) begin
+        last_edge = $realtime;
+        present = 1'b1;
+    end
+
+    always begin
+        #0.25;
+        if (present && $realtime - last_edge >= TIMEOUT)
+            present = 1'b0;
+    end
+endmodule
+
+
+// Divide-by-eight
+// The count parks at zero while rst_n is low, as the circuit does.
+module divider_model (
+    input  logic reference,
+    input  logic rst_n,
+    output logic clk_div
+);
+    logic [2:0] count = 3'd0;
+
+    always @(posedge reference)
+        if (!rst_n && count == 3'd0)
+            count <= 3'd0;
+        else
+            count <= count + 3'd1;
+
+    assign clk_div = count[2];
+endmodule

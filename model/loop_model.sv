@@ -1,0 +1,101 @@
+// Loop model
+
+`timescale 1ns / 1fs
+
+module loop_model (
+    input logic       reference,
+    input logic       rst_n,
+    input logic [1:0] strap_band,
+    input logic       strap_override,
+    input logic       power_on,
+    input real        period
+);
+    import model_parameters::*;
+
+    real        vctrl;
+    real        leakage = 0.0;
+    real        delay_scale = 1.0;
+    logic [8:1] strike = '0;
+    logic [8:1] strike_level = '0;
+
+    logic [8:0] tap;
+    logic [1:0] band;
+    logic       up, down, hold, freeze, preset, start, sel_enable, locked, cal_fail;
+    logic       v_low, s_low, s_high, v_high, present, clk_div;
+    logic       ph0, use_ref, early, late, ref_miss, switched;
+    logic [7:0] reg_rdata;
+
+    delay_line_model line (
+        .line_in(reference), .vctrl, .delay_scale, .band, .strike, .strike_level, .tap
+    );
+
+    phase_detector_model detector (
+        .reference, .feedback(ph0), .start, .hold, .min_pulse(MIN_PULSE), .up, .down
+    );
+
+    pump_filter_model pump (
+        .up, .down, .hold, .freeze, .preset, .v_low, .v_high, .leakage, .vctrl
+    );
+
+    window_comparator_model window (.vctrl, .v_low, .s_low, .s_high, .v_high);
+
+    correction_model correction (
+        .reference, .tap, .sel_enable, .clear(power_on),
+        .ph0, .use_ref, .hold, .early, .late, .ref_miss, .switched
+    );
+
+    activity_model activity (.reference, .present);
+
+    divider_model divider (.reference, .rst_n, .clk_div);
+
+    llatik_logic control (
+        .clk_div, .rst_n,
+        .v_low, .v_high, .s_low, .s_high, .present,
+        .early, .late, .hold, .ref_miss, .switched,
+        .strap_band, .strap_override,
+        .reg_addr(2'd0), .reg_wdata(8'd0), .reg_write(1'b0),
+        .band, .preset, .start, .freeze, .sel_enable, .locked, .cal_fail, .reg_rdata
+    );
+
+    // Assertions
+    int  assertion_failures = 0;
+    int  pulse_failures = 0;
+    int  selector_failures = 0;
+    real last_ph0_edge = 0.0;
+    int  short_pulses_searching = 0;
+    bit  in_use_at_last_edge = 1'b0;
+
+    task automatic fail(input string message);
+        assertion_failures++;
+        if (assertion_failures <= 20)
+            $display("assertion failed at %0.3f ns: %s", $realtime, message);
+    endtask
+
+    always @(posedge power_on) begin
+        last_ph0_edge = $realtime;
+        in_use_at_last_edge = 1'b0;
+    end
+
+    // No ph0 pulse, high or low, under 40% of the period while the clock is in use.
+    // Pulses during the search are counted apart, because the preset sweeps the
+    // line through its whole range and nothing uses ph0 before lock.
+    always @(ph0) begin
+        if (!power_on && $realtime - last_ph0_edge < 0.4 * period) begin
+            if (locked || use_ref || in_use_at_last_edge) begin
+                pulse_failures++;
+                fail($sformatf("ph0 %s pulse of %0.3f ns, period %0.3f ns", ph0 ? "low" : "high",
+                               $realtime - last_ph0_edge, period));
+            end else
+                short_pulses_searching++;
+        end
+        last_ph0_edge = $realtime;
+        in_use_at_last_edge = locked || use_ref;
+    end
+
+    // the selector passes the reference only while locked and present
+    always @(posedge ph0)
+        if (use_ref && (!locked || !present)) begin
+            selector_failures++;
+            fail($sformatf("selector passed the reference with locked %b, present %b", locked, present));
+        end
+endmodule

@@ -1,0 +1,463 @@
+// Loop model scenarios
+
+`timescale 1ns / 1fs
+
+module model_tb;
+    import model_parameters::*;
+    import line_table::*;
+
+    localparam real LOCK_LIMIT_US = 10.0;
+    localparam real LOCK_CONFIRM = 1000.0;
+    localparam real STRIKE_WIDTH = 0.6;
+    localparam real FILTER_CHARGE = 1.0e-12;
+
+    logic       reference = 1'b0;
+    logic       reference_on = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       power_on = 1'b0;
+    logic [1:0] strap_band = 2'd0;
+    logic       strap_override = 1'b0;
+    real        period = 2.0;
+
+    int  scenarios = 0;
+    int  reference_edges = 0, ph0_edges = 0, presets = 0, switchovers = 0;
+    real released = 0.0, last_reference_rise = 0.0;
+    real phase_error [0:199];
+    int  phase_count = 0;
+    bit  record_phase = 1'b0;
+
+    loop_model loop (.reference, .rst_n, .strap_band, .strap_override, .power_on, .period);
+
+    // Reference, which stops only after a whole period
+    always begin
+        if (reference_on) begin
+            reference = 1'b1;
+            #(period / 2.0);
+            reference = 1'b0;
+            #(period / 2.0);
+        end else
+            #0.5;
+    end
+
+    // Edge counts and phase error
+    always @(posedge reference) begin
+        reference_edges++;
+        last_reference_rise = $realtime;
+    end
+
+    always @(posedge loop.ph0)
+        ph0_edges++;
+
+    always @(posedge loop.preset)
+        presets++;
+
+    always @(posedge loop.use_ref)
+        switchovers++;
+
+    always @(posedge loop.tap[8]) begin : phase
+        real error;
+        error = $realtime - last_reference_rise;
+        if (error > period / 2.0)
+            error -= period;
+        if (record_phase && phase_count < 200) begin
+            phase_error[phase_count] = error;
+            phase_count++;
+        end
+    end
+
+    // Power up with the filter empty and the logic in reset
+    task automatic power_up(input real rate_mhz);
+        power_on = 1'b1;
+        reference_on = 1'b0;
+        #(1.0);
+        rst_n = 1'b0;
+        #(50.0);
+        period = 1000.0 / rate_mhz;
+        loop.leakage = 0.0;
+        loop.delay_scale = 1.0;
+        loop.strike = '0;
+        loop.pump.set(0.0);
+        #(1.0);
+        power_on = 1'b0;
+        reference_on = 1'b1;
+        #(20.0 * period);
+        rst_n = 1'b1;
+        released = $realtime;
+        presets = 0;
+    endtask
+
+    // wait for a lock that lasts LOCK_CONFIRM, or for cal_fail, bounded by a count of 10 ns steps
+    task automatic wait_lock(input real limit_us, output bit locked, output real began);
+        int steady;
+        steady = 0;
+        began = $realtime;
+        for (int step = 0; step < int'(limit_us * 100.0) && steady < int'(LOCK_CONFIRM / 10.0)
+                           && !loop.cal_fail; step++) begin
+            #(10.0);
+            if (loop.locked) begin
+                if (steady == 0)
+                    began = $realtime;
+                steady++;
+            end else
+                steady = 0;
+        end
+        locked = steady >= int'(LOCK_CONFIRM / 10.0);
+    endtask
+
+    // stay in lock for a while and say whether lock held throughout
+    task automatic stay(input real time_ns, output bit held);
+        held = 1'b1;
+        for (int step = 0; step < int'(time_ns / 10.0); step++) begin
+            #(10.0);
+            if (!loop.locked)
+                held = 1'b0;
+        end
+    endtask
+
+    // wait for a rising edge of a tap, for at most ten periods, since a stopped line has none
+    task automatic wait_rise(input int k, output bit seen);
+        seen = 1'b0;
+        fork
+            begin
+                @(posedge loop.tap[k]);
+                seen = 1'b1;
+            end
+            #(10.0 * period);
+        join_any
+        disable fork;
+    endtask
+
+    // rising-edge gain over +-50 mV, as the bench takes it
+    function automatic real gain(input logic [1:0] band, input real vctrl);
+        return (line_delay(band, vctrl - 0.05, 1'b1) - line_delay(band, vctrl + 0.05, 1'b1)) / 0.1;
+    endfunction
+
+    function automatic string verdict(input bit held);
+        return held ? "held" : "missed";
+    endfunction
+
+    function automatic bit inside_clamps(input real vctrl);
+        return vctrl > V_LOW && vctrl < V_HIGH;
+    endfunction
+
+    task automatic report(input string line);
+        scenarios++;
+        $display("scenario %s", line);
+    endtask
+
+    // Cold start from reset
+    task automatic cold_start(input string name, input real rate_mhz, output bit ok);
+        real began;
+        bit locked;
+        real lock_us, vctrl;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        lock_us = (began - released) / 1000.0;
+        vctrl = loop.vctrl;
+        ok = locked && lock_us <= LOCK_LIMIT_US && inside_clamps(vctrl) && !loop.cal_fail;
+        report($sformatf("%s rate_mhz=%0.1f band=%0d vctrl=%0.4f lock_us=%0.3f cal_fail=%0d assertions=%0d expectation=%s",
+                         name, rate_mhz, loop.band, vctrl, lock_us, loop.cal_fail,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Step response in lock: move vctrl for a 1% delay step and fit the decay
+    task automatic step_response(input real rate_mhz);
+        real began;
+        bit locked, ok;
+        real vctrl, k, base, first, share, bandwidth, slope;
+        int used, failures;
+        bit seen;
+        real sum_x, sum_y, sum_xx, sum_xy;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(1000.0);
+        vctrl = loop.vctrl;
+        k = gain(loop.band, vctrl);
+
+        // baseline error, then the step
+        phase_count = 0;
+        record_phase = 1'b1;
+        #(20.0 * period);
+        record_phase = 1'b0;
+        base = 0.0;
+        for (int i = 0; i < phase_count; i++)
+            base += phase_error[i];
+        base = phase_count > 0 ? base / phase_count : 0.0;
+        wait_rise(8, seen);
+        #(period / 4.0);
+        loop.pump.inject(-0.01 * period / k * CAPACITANCE);
+        phase_count = 0;
+        record_phase = 1'b1;
+        #(150.0 * period);
+        record_phase = 1'b0;
+
+        // fit ln(error) against the cycle count between 80% and 20% of the first error
+        first = phase_error[1] - base;
+        used = 0;
+        sum_x = 0.0; sum_y = 0.0; sum_xx = 0.0; sum_xy = 0.0;
+        for (int i = 1; i < phase_count; i++) begin
+            real x;
+            x = (phase_error[i] - base) / first;
+            if (x <= 0.8 && x >= 0.2) begin
+                used++;
+                sum_x += i;
+                sum_y += $ln(x);
+                sum_xx += i * i;
+                sum_xy += i * $ln(x);
+            end
+        end
+        if (used >= 4) begin
+            slope = (used * sum_xy - sum_x * sum_y) / (used * sum_xx - sum_x * sum_x);
+            share = 1.0 - $exp(slope);
+        end else
+            share = 0.0;
+        bandwidth = share / (2.0 * 3.14159265358979 * period) * 1000.0;
+        // a step that stopped the line or moved the wrong way gives no fit
+        ok = locked && seen && used >= 4 && share > 0.0 && loop.locked && first > 0.005 * period
+             && loop.assertion_failures == failures;
+        report($sformatf("step_%0d rate_mhz=%0.1f band=%0d vctrl=%0.4f gain_ns_per_v=%0.4f first_ps=%0.1f points=%0d share=%0.5f bandwidth_mhz=%0.4f assertions=%0d expectation=%s",
+                         int'(rate_mhz), rate_mhz, loop.band, vctrl, k, first * 1000.0, used, share, bandwidth,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Calibration that must fail
+    task automatic must_fail(input string name, input real rate_mhz);
+        bit locked, ok;
+        real fail_us;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        for (int step = 0; step < 2000 && !loop.cal_fail; step++)
+            #(10.0);
+        fail_us = ($realtime - released) / 1000.0;
+        ok = loop.cal_fail && fail_us <= LOCK_LIMIT_US && !loop.locked;
+        report($sformatf("%s rate_mhz=%0.1f cal_fail=%0d fail_us=%0.3f band=%0d locked=%0d assertions=%0d expectation=%s",
+                         name, rate_mhz, loop.cal_fail, fail_us, loop.band, loop.locked,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Strike on one tap in lock, holding it low across its rising edge
+    task automatic tap_strike(input string name, input int tap);
+        real began;
+        bit locked, held, ok, seen;
+        int failures, missed;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        switchovers = 0;
+        reference_edges = 0;
+        ph0_edges = 0;
+        wait_rise(tap, seen);
+        #(period - 0.1);
+        loop.strike_level[tap] = 1'b0;
+        loop.strike[tap] = 1'b1;
+        #(STRIKE_WIDTH);
+        loop.strike[tap] = 1'b0;
+        stay(1000.0, held);
+        missed = reference_edges - ph0_edges;
+        if (missed < 0)
+            missed = -missed;
+        ok = locked && seen && held && !loop.use_ref && (tap <= 6 ? missed == 0 : missed <= 1)
+             && loop.assertion_failures == failures;
+        report($sformatf("%s tap=%0d switchovers=%0d missed=%0d selector_back=%0d locked=%0d assertions=%0d expectation=%s",
+                         name, tap, switchovers, missed, !loop.use_ref, loop.locked,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Loss of the reference for 20 periods, in lock or while searching
+    task automatic reference_loss(input string name, input bit in_lock);
+        real began;
+        bit locked, relocked;
+        bit present_fell, freeze_rose, unlocked;
+        real back, relock_us, vctrl_before, vctrl_after;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        if (in_lock) begin
+            wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+            #(300.0);
+        end else begin
+            #(300.0);
+            locked = !loop.locked;
+        end
+        vctrl_before = loop.vctrl;
+        reference_on = 1'b0;
+        present_fell = 1'b0;
+        freeze_rose = 1'b0;
+        unlocked = 1'b0;
+        for (int step = 0; step < int'(20.0 * period / 0.5); step++) begin
+            #(0.5);
+            if (!loop.present) present_fell = 1'b1;
+            if (loop.freeze) freeze_rose = 1'b1;
+            if (!loop.locked) unlocked = 1'b1;
+        end
+        vctrl_after = loop.vctrl;
+        presets = 0;
+        reference_on = 1'b1;
+        back = $realtime;
+        #(2.0 * period);
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        relock_us = (began - back) / 1000.0;
+        report($sformatf("%s present_fell=%0d freeze=%0d unlocked=%0d presets_after_return=%0d relock_us=%0.3f band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
+                         name, present_fell, freeze_rose, unlocked, presets, relock_us, loop.band, loop.vctrl,
+                         loop.assertion_failures - failures,
+                         verdict(locked && present_fell && freeze_rose && unlocked && presets > 0
+                                 && relocked && relock_us <= LOCK_LIMIT_US)));
+    endtask
+
+    // Leakage through a 30 us outage
+    task automatic leakage_outage();
+        real began;
+        bit locked, relocked;
+        real vctrl_before, vctrl_after, back, relock_us;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        loop.leakage = LEAKAGE_HOT;
+        vctrl_before = loop.vctrl;
+        reference_on = 1'b0;
+        #(30000.0);
+        vctrl_after = loop.vctrl;
+        presets = 0;
+        reference_on = 1'b1;
+        back = $realtime;
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        relock_us = (began - back) / 1000.0;
+        report($sformatf("leakage_125c leakage_pa=%0.3f leakage_drift_mv=%0.3f drift_mv=%0.3f presets_after_return=%0d relock_us=%0.3f assertions=%0d expectation=%s",
+                         LEAKAGE_HOT * 1.0e12, LEAKAGE_HOT * 30.0e-6 / CAPACITANCE * 1000.0,
+                         (vctrl_after - vctrl_before) * 1000.0, presets, relock_us,
+                         loop.assertion_failures - failures,
+                         verdict(locked && relocked && relock_us <= LOCK_LIMIT_US)));
+    endtask
+
+    // Supply or temperature drift after lock, as a scaled delay table
+    task automatic drift(input string name, input real scale);
+        real began;
+        bit locked, held;
+        int failures, searches;
+        real vctrl_before;
+        logic [1:0] band_before;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        vctrl_before = loop.vctrl;
+        band_before = loop.band;
+        presets = 0;
+        held = 1'b1;
+        for (int step = 1; step <= 500; step++) begin
+            loop.delay_scale = 1.0 + (scale - 1.0) * step / 500.0;
+            #(10.0);
+            if (!loop.locked)
+                held = 1'b0;
+        end
+        searches = presets;
+        if (!held)
+            wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(2000.0);
+        report($sformatf("%s scale=%0.3f held=%0d presets=%0d band=%0d->%0d vctrl=%0.4f->%0.4f locked=%0d assertions=%0d expectation=%s",
+                         name, scale, held, searches, band_before, loop.band, vctrl_before, loop.vctrl, loop.locked,
+                         loop.assertion_failures - failures,
+                         verdict(locked && loop.locked && (held || searches > 0))));
+    endtask
+
+    // Filter strike at 640 MHz
+    task automatic filter_strike(input string name, input real charge);
+        real began;
+        bit locked, held;
+        int failures, missed;
+        real vctrl_before;
+        failures = loop.assertion_failures;
+        power_up(640.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        vctrl_before = loop.vctrl;
+        reference_edges = 0;
+        ph0_edges = 0;
+        switchovers = 0;
+        @(posedge reference);
+        #(period / 3.0);
+        loop.pump.inject(charge);
+        stay(2000.0, held);
+        missed = reference_edges - ph0_edges;
+        if (missed < 0)
+            missed = -missed;
+        report($sformatf("%s charge_pc=%0.2f step_mv=%0.1f switchovers=%0d missed=%0d lock_held=%0d locked=%0d selector_back=%0d steering=none assertions=%0d expectation=%s",
+                         name, charge * 1.0e12, charge / CAPACITANCE * 1000.0, switchovers, missed, held, loop.locked,
+                         !loop.use_ref, loop.assertion_failures - failures,
+                         verdict(locked && held && missed == 0 && loop.assertion_failures == failures)));
+    endtask
+
+    // Logic cases, a short set for the logic bench
+    task automatic logic_cases();
+        bit ok;
+        cold_start("cold_400", 400.0, ok);
+        cold_start("cold_500", 500.0, ok);
+        cold_start("cold_640", 640.0, ok);
+        must_fail("fail_low", FAIL_LOW_MHZ);
+        must_fail("fail_high", FAIL_HIGH_MHZ);
+        reference_loss("reference_loss_searching", 1'b0);
+        reference_loss("reference_loss_locked", 1'b1);
+        drift("drift_slow", 1.10);
+        drift("drift_fast", 0.90);
+    endtask
+
+    initial begin : scenarios_run
+        bit ok;
+        real rate;
+        $display("model: corner %s", CORNER);
+
+        if ($test$plusargs("logic")) begin
+            logic_cases();
+            $display("summary assertion_failures %0d", loop.assertion_failures);
+            $display("summary scenarios %0d", scenarios);
+            $finish;
+        end
+
+        cold_start("cold_400", 400.0, ok);
+        cold_start("cold_500", 500.0, ok);
+        cold_start("cold_640", 640.0, ok);
+
+        step_response(400.0);
+        step_response(500.0);
+        step_response(640.0);
+
+        // sweep in 2% steps, ending at 640 MHz
+        rate = 400.0;
+        for (int step = 0; step < 30 && rate < 640.0; step++) begin
+            cold_start($sformatf("sweep_%0d", int'(rate)), rate, ok);
+            rate = rate * 1.02;
+        end
+        cold_start("sweep_640", 640.0, ok);
+
+        must_fail("fail_low", FAIL_LOW_MHZ);
+        must_fail("fail_high", FAIL_HIGH_MHZ);
+
+        tap_strike("strike_early", 3);
+        tap_strike("strike_late", 8);
+
+        reference_loss("reference_loss_locked", 1'b1);
+        reference_loss("reference_loss_searching", 1'b0);
+
+        leakage_outage();
+
+        drift("drift_slow", 1.10);
+        drift("drift_fast", 0.90);
+
+        filter_strike("filter_strike_640_down", -FILTER_CHARGE);
+        filter_strike("filter_strike_640_up", FILTER_CHARGE);
+
+        $display("summary pulse_failures %0d", loop.pulse_failures);
+        $display("summary selector_failures %0d", loop.selector_failures);
+        $display("summary short_pulses_searching %0d", loop.short_pulses_searching);
+        $display("summary assertion_failures %0d", loop.assertion_failures);
+        $display("summary scenarios %0d", scenarios);
+        $finish;
+    end
+endmodule

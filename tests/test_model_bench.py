@@ -1,0 +1,437 @@
+# Model bench measurement tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_bench as bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(t, edges, high=1.8):
+    # level high between each (rise, fall) pair, with 10 ps linear edges
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v += high * np.clip((t - rise) / 0.01, 0, 1) * np.clip((fall - t) / 0.01 + 1, 0, 1)
+    return np.clip(v, 0, high)
+
+
+# Edges
+
+def test_crossings_find_each_direction():
+    print("crossings of a triangle wave")
+    t = np.linspace(0, 4, 401)
+    v = np.abs(((t + 1) % 2) - 1) * 1.8
+    rising = bench.crossings(t, v, 0.9, +1)
+    falling = bench.crossings(t, v, 0.9, -1)
+    assert np.allclose(rising, [0.5, 2.5], atol=1e-9)
+    assert np.allclose(falling, [1.5, 3.5], atol=1e-9)
+
+
+def test_pulse_widths_unequal_high_and_low():
+    t = np.linspace(0, 10, 10001)
+    v = square(t, [(1.0, 1.3), (4.0, 4.3), (7.0, 7.3)])
+    high, low = bench.pulse_widths(t, v, 0.9)
+    assert np.allclose(high, 0.3, atol=2e-3)
+    assert np.allclose(low, 2.7, atol=2e-3)
+
+
+# Line delay
+
+def line_pulse(rise_delay, fall_delay, passes=2, pulses=2):
+    t = np.linspace(0, 12, 12001)
+    start_edges = [(0.3 + 2.0 * n, 1.3 + 2.0 * n) for n in range(pulses)]
+    tap8_edges = [(0.3 + 2.0 * n + rise_delay, 1.3 + 2.0 * n + fall_delay) for n in range(passes)]
+    return t, square(t, start_edges), square(t, tap8_edges)
+
+
+def test_line_delays_keep_rise_and_fall_apart():
+    print("line delay with a 2.0 ns rise and a 2.4 ns fall")
+    t, start, tap8 = line_pulse(2.0, 2.4)
+    rise, fall = bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
+    assert rise == pytest.approx(2.0, abs=0.01)
+    assert fall == pytest.approx(2.4, abs=0.01)
+
+
+def test_line_delays_match_pulses_longer_than_the_period():
+    t, start, tap8 = line_pulse(3.1, 2.9)
+    rise, fall = bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
+    assert rise == pytest.approx(3.1, abs=0.01)
+    assert fall == pytest.approx(2.9, abs=0.01)
+
+
+def test_line_delays_mark_a_stopped_line():
+    t, start, tap8 = line_pulse(1.0, 1.0, passes=0)
+    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 6.0, 2))
+    t, start, tap8 = line_pulse(1.0, 1.0, passes=1)
+    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 6.0, 2))
+    t, start, tap8 = line_pulse(5.0, 5.0)
+    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 4.0, 2))
+    flat = np.zeros_like(t)
+    assert all(math.isnan(x) for x in bench.line_delays(t, flat, flat, 0.9, 6.0, 2))
+
+
+def test_line_delays_fail_on_a_wrong_input_count():
+    t, start, tap8 = line_pulse(1.0, 1.0, pulses=3)
+    with pytest.raises(bench.BenchError):
+        bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
+
+
+def table(slope=-2.0):
+    grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    delay = 3.0 + slope * (grid - 0.5)
+    rows = np.vstack([delay + band for band in range(4)])
+    return {"vctrl": grid, "rise": rows - 0.05, "fall": rows + 0.05}
+
+
+def test_line_gain_is_positive_delay_per_volt():
+    print("gain of a line whose delay falls 2 ns/V")
+    assert bench.line_gain(table(), 1, 0.8) == pytest.approx(2.0)
+    assert bench.line_gain(table(-1.0), 1, 0.8) == pytest.approx(1.0)
+
+
+def test_line_gain_follows_the_rising_edge():
+    skewed = table()
+    skewed["fall"] = skewed["fall"] + 0.5 * (skewed["vctrl"] - 0.5)
+    assert bench.line_gain(skewed, 1, 0.8) == pytest.approx(2.0)
+
+
+def test_vctrl_for_delay_on_a_falling_table():
+    assert bench.vctrl_for_delay(table(), 0, 2.0) == pytest.approx(1.0)
+    assert bench.vctrl_for_delay(table(), 0, 5.0) is None
+
+
+def test_ramp_setting_picks_the_band_nearest_mid_window():
+    print("a 3.4 ns period lies at 0.8 V in band 1 and 1.3 V in band 2")
+    choice = bench.ramp_setting(table(), 3.4, 0.9)
+    assert choice[0] == 1
+    assert choice[1] < choice[2]
+    assert bench.ramp_setting(table(), 2.0, 0.9)[0] == 0
+    assert bench.ramp_setting(table(), 20.0, 0.9) is None
+
+
+def test_ramp_setting_mirrors_an_end_out_of_reach():
+    print("a 2.0 ns period locks at 0.9 V, 2.4 ns lies at 0.7 V, 1.6 ns is out of reach")
+    grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    flat = np.array([3.0, 2.4, 2.0, 1.9, 1.85])
+    rows = np.vstack([flat + 2 * band for band in range(4)])
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    assert band == 0
+    assert slow == pytest.approx(0.7)
+    assert fast == pytest.approx(1.1)
+
+
+def test_ramp_setting_prefers_a_band_that_reaches_both_ends():
+    grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    rows = np.vstack([[2.6, 2.3, 2.0, 1.9, 1.85], [3.0, 2.6, 2.2, 1.8, 1.4], [9, 9, 9, 9, 9], [9, 9, 9, 9, 9]])
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    assert band == 1
+    assert slow == pytest.approx(0.8)
+    assert fast == pytest.approx(1.2)
+
+
+def test_ramp_setting_keeps_the_ramp_symmetric():
+    print("a 2.0 ns period locks at 0.9 V, with 2.4 ns at 0.8 V and 1.6 ns at 1.3 V")
+    grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    steep = np.array([3.2, 2.8, 2.0, 1.8, 1.6])
+    rows = np.vstack([steep + 2 * band for band in range(4)])
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    assert band == 0
+    assert slow == pytest.approx(0.8)
+    assert fast == pytest.approx(1.0)
+
+
+def test_outside_rates_lie_beyond_the_clamps():
+    print("band 3 at 0.7 V gives 5.55 ns and band 0 at 1.1 V gives 1.75 ns")
+    rates = bench.outside_rates(table(), {"v_low": 0.7, "v_high": 1.1})
+    assert rates["lowest"] == pytest.approx(1e3 / 5.55)
+    assert rates["highest"] == pytest.approx(1e3 / 1.75)
+    assert rates["low"] == pytest.approx(0.8 * 1e3 / 5.55)
+    assert rates["high"] == pytest.approx(1.2 * 1e3 / 1.75)
+
+
+def test_outside_rates_reject_reversed_bands_and_a_stopped_clamp():
+    reversed_bands = table()
+    reversed_bands["rise"] = reversed_bands["rise"][::-1]
+    with pytest.raises(bench.BenchError):
+        bench.outside_rates(reversed_bands, {"v_low": 0.7, "v_high": 1.1})
+    stopped = table()
+    stopped["rise"][3][1] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.outside_rates(stopped, {"v_low": 0.7, "v_high": 1.1})
+
+
+def test_line_gain_fails_next_to_a_stopped_point():
+    stopped = table()
+    stopped["rise"][0][0] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.line_gain(stopped, 0, 0.6)
+
+
+# Window comparator
+
+def window_sweep(points):
+    v = np.linspace(0.2, 1.6, 1401)
+    data = {"v-sweep": v}
+    for name, (threshold, direction) in points.items():
+        data[name] = np.where((v > threshold) == (direction > 0), 1.8, 0.0)
+    return data
+
+
+def test_window_thresholds_read_each_flag():
+    data = window_sweep({"v_low": (0.66, -1), "s_low": (0.78, -1), "s_high": (1.02, +1), "v_high": (1.14, +1)})
+    result = bench.window_thresholds(data, 1.8)
+    assert result["v_low"] == pytest.approx(0.66, abs=2e-3)
+    assert result["s_low"] == pytest.approx(0.78, abs=2e-3)
+    assert result["s_high"] == pytest.approx(1.02, abs=2e-3)
+    assert result["v_high"] == pytest.approx(1.14, abs=2e-3)
+
+
+def test_window_thresholds_reject_an_inverted_flag():
+    data = window_sweep({"v_low": (0.66, +1), "s_low": (0.78, -1), "s_high": (1.02, +1), "v_high": (1.14, +1)})
+    with pytest.raises(bench.BenchError):
+        bench.window_thresholds(data, 1.8)
+
+
+def test_window_thresholds_reject_swapped_search_thresholds():
+    data = window_sweep({"v_low": (0.66, -1), "s_low": (1.02, -1), "s_high": (0.78, +1), "v_high": (1.14, +1)})
+    with pytest.raises(bench.BenchError):
+        bench.window_thresholds(data, 1.8)
+
+
+# Pump and detector
+
+def test_pump_currents_take_down_as_a_positive_magnitude():
+    result = bench.pump_currents({"up": [118e-6, 120e-6], "down": [-125e-6, -121e-6], "preset": [1e-3, 0.9e-3]})
+    assert np.allclose(result["up"], [118e-6, 120e-6])
+    assert np.allclose(result["down"], [125e-6, 121e-6])
+
+
+def test_pump_currents_reject_a_swapped_sign():
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents({"up": [-120e-6], "down": [-120e-6], "preset": [1e-3]})
+    with pytest.raises(bench.BenchError):
+        bench.pump_currents({"up": [120e-6], "down": [120e-6], "preset": [1e-3]})
+
+
+def test_minimum_pulse_averages_up_and_down():
+    print("detector pulses of 150 and 170 ps")
+    t = np.linspace(0, 20, 20001)
+    up = square(t, [(2.0 * n, 2.0 * n + 0.15) for n in range(1, 10)])
+    down = square(t, [(2.0 * n, 2.0 * n + 0.17) for n in range(1, 10)])
+    result = bench.minimum_pulse(t, up, down, 0.9, 1.0)
+    assert result["up"] == pytest.approx(0.15, abs=2e-3)
+    assert result["down"] == pytest.approx(0.17, abs=2e-3)
+    assert result["pulse"] == pytest.approx(0.16, abs=2e-3)
+
+
+def test_minimum_pulse_fails_without_pulses():
+    t = np.linspace(0, 20, 2001)
+    with pytest.raises(bench.BenchError):
+        bench.minimum_pulse(t, np.zeros_like(t), np.zeros_like(t), 0.9, 1.0)
+
+
+# Highest rate
+
+def test_divider_works_only_at_eight_periods():
+    t = np.linspace(0, 40, 40001)
+    good = square(t, [(1.0 + 8 * n, 5.0 + 8 * n) for n in range(5)])
+    half = square(t, [(1.0 + 4 * n, 3.0 + 4 * n) for n in range(10)])
+    assert bench.divider_works(t, good, 0.9, 1.0, 0.5)
+    assert not bench.divider_works(t, half, 0.9, 1.0, 0.5)
+
+
+def test_detector_works_needs_up_longer_by_the_lag():
+    period, lag = 2.0, 0.5
+    t = np.linspace(0, 20, 20001)
+    short = [(period * n + 1.0, period * n + 1.15) for n in range(10)]
+    long = [(period * n + 1.0 - lag, period * n + 1.15) for n in range(10)]
+    assert bench.detector_works(t, square(t, long), square(t, short), 0.9, period, lag, 0.4)
+    assert not bench.detector_works(t, square(t, short), square(t, long), 0.9, period, lag, 0.4)
+
+
+def correction_columns(bad_periods, runt_period=None):
+    period = 2.0
+    t = np.linspace(0, 24, 24001)
+    start = square(t, [(period * n + 0.5, period * n + 1.5) for n in range(12)])
+    ph0 = square(t, [(period * n + 0.5, period * n + (1.0 if n == runt_period else 1.5)) for n in range(12)])
+    gap = square(t, [(period * n + 0.8, period * n + 1.2) for n in bad_periods])
+    quiet = np.zeros_like(t)
+    return t, {"tap0": start, "ph0": ph0, "xcorr.gap": gap, "early": quiet, "late": quiet}
+
+
+def test_correction_works_needs_a_clean_run():
+    print("four clean periods in a row pass, three do not")
+    t, columns = correction_columns([1, 2, 7, 8, 9, 10])
+    assert bench.correction_works(t, columns, "tap0", 0.9, 2.0, 0.0, 4)
+    t, columns = correction_columns([1, 2, 6, 9, 10])
+    assert not bench.correction_works(t, columns, "tap0", 0.9, 2.0, 0.0, 4)
+
+
+def test_correction_works_fails_on_a_runt():
+    t, columns = correction_columns([], runt_period=5)
+    assert bench.correction_works(t, columns, "tap0", 0.9, 2.0, 0.0, 4)
+    t, columns = correction_columns([1, 2, 3, 8, 9, 10], runt_period=5)
+    assert not bench.correction_works(t, columns, "tap0", 0.9, 2.0, 0.0, 4)
+
+
+def test_highest_working_stops_at_the_first_failure():
+    assert bench.highest_working({400: True, 480: True, 560: False, 640: True}) == 480
+    assert bench.highest_working({640: True, 560: False, 480: True, 400: True}) == 480
+    assert bench.highest_working({400: False, 480: True}) is None
+
+
+# Bandwidth and figures
+
+def test_loop_bandwidth_at_typical():
+    print("120 uA, 3.1 ns/V and 5 pF at 500 MHz give about 5.9 MHz")
+    grid = np.array([0.5, 1.3])
+    line = {"vctrl": grid, "rise": np.tile([5.0, 2.52], (4, 1)), "fall": np.tile([5.0, 2.52], (4, 1))}
+    pump = {"up": np.array([120e-6, 120e-6]), "down": np.array([120e-6, 120e-6])}
+    bandwidth, share = bench.loop_bandwidth(line, pump, 5e-12, 1, 0.9, 500)
+    assert share == pytest.approx(0.0744, rel=1e-3)
+    assert bandwidth == pytest.approx(5.92, rel=2e-3)
+    doubled, _ = bench.loop_bandwidth(line, pump, 5e-12, 1, 0.9, 1000)
+    assert doubled == pytest.approx(2 * bandwidth)
+
+
+def test_figures_pick_the_worst_in_either_order():
+    line = table()
+    pump = {"up": np.full(5, 120e-6), "down": np.full(5, 120e-6)}
+    scenarios, summary = bench.parse_model((CASES / "model_run.txt").read_text())
+    result, _ = bench.figures(scenarios, summary, line, pump, 5e-12)
+    slowest = 120e-6 * 2e-9 / 5e-12 / (2 * math.pi * 2.5e-9) / 1e6
+    assert result["cold_lock_us"] == pytest.approx(4.25)
+    assert result["bandwidth_max_mhz"] == pytest.approx(7.5)
+    assert result["bandwidth_min_mhz"] == pytest.approx(slowest)
+    assert result["bandwidth_mhz"] == pytest.approx(slowest * 500 / 400)
+    assert result["assertion_failures"] == 1
+    assert result["scenarios"] == 7
+
+    reordered = list(reversed(scenarios))
+    again, _ = bench.figures(reordered, summary, line, pump, 5e-12)
+    assert again["cold_lock_us"] == pytest.approx(4.25)
+    assert again["bandwidth_min_mhz"] == pytest.approx(slowest)
+
+
+def test_figures_leave_out_a_gain_next_to_a_stopped_point():
+    stopped = table()
+    stopped["rise"][2][0] = np.nan
+    scenarios, summary = bench.parse_model((CASES / "model_run.txt").read_text().replace(
+        "band=2 vctrl=0.9000 lock_us=3.500", "band=2 vctrl=0.5200 lock_us=3.500"))
+    result, notes = bench.figures(scenarios, summary, stopped, {"up": np.full(5, 1e-4), "down": np.full(5, 1e-4)},
+                                  5e-12)
+    assert result["cold_lock_us"] == pytest.approx(4.25)
+    assert "bandwidth_min_mhz" not in result and "bandwidth_max_mhz" not in result
+    assert any("400 MHz" in note for note in notes)
+
+
+def test_figures_leave_out_what_an_unlocked_cold_start_cannot_give():
+    text = (CASES / "model_run.txt").read_text().replace(
+        "lock_us=2.000 cal_fail=0 assertions=0 expectation=held",
+        "lock_us=20.000 cal_fail=0 assertions=0 expectation=missed")
+    scenarios, summary = bench.parse_model(text)
+    result, notes = bench.figures(scenarios, summary, table(), {"up": np.full(5, 1e-4), "down": np.full(5, 1e-4)},
+                                  5e-12)
+    assert "cold_lock_us" not in result
+    assert "bandwidth_min_mhz" not in result and "bandwidth_mhz" not in result
+    assert result["assertion_failures"] == 1
+    assert any("500 MHz" in note for note in notes)
+
+
+# Parsing
+
+def test_parse_model_reads_scenarios_and_summary():
+    scenarios, summary = bench.parse_model((CASES / "model_run.txt").read_text())
+    assert [record["name"] for record in scenarios][:2] == ["cold_400", "cold_500"]
+    assert scenarios[-1]["expectation"] == "missed"
+    assert summary["assertion_failures"] == 1
+
+
+def test_parse_model_fails_on_a_truncated_run():
+    with pytest.raises(bench.BenchError):
+        bench.parse_model((CASES / "model_run_truncated.txt").read_text())
+
+
+def test_parse_model_fails_on_a_garbled_field():
+    with pytest.raises(bench.BenchError):
+        bench.parse_model((CASES / "model_run_garbled.txt").read_text())
+
+
+def test_read_table_fails_on_garbled_and_missing_input():
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / "model_garbled.wr", ["time", "tap0", "tap8"])
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / "model_missing_column.wr", ["time", "tap0", "tap8"])
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / "model_absent.wr", ["time"])
+
+
+def test_printed_needs_exactly_one_value():
+    assert bench.printed("c_total = 5.2e-12\n", "c_total") == pytest.approx(5.2e-12)
+    with pytest.raises(bench.BenchError):
+        bench.printed("c_filter = 5e-12\n", "c_total")
+
+
+def test_subckt_ports_follow_continuation_lines():
+    text = (CASES / "model_continued.spice").read_text()
+    assert bench.subckt_ports(text, "delay_line") == ["in", "tap0", "tap1", "tap2", "tap3", "vctrl", "vdd", "vss"]
+    assert bench.subckt_ports(text, "pump") is None
+
+
+def test_tap_loads_follow_the_top_level():
+    print("the correction circuit times from tap 0 and selects ref_buf")
+    blocks = Path(bench.ROOT) / "blocks"
+
+    class Blocks:
+        def ports(self, name):
+            return bench.subckt_ports((blocks / f"{name}.spice").read_text(), name)
+
+    lines = bench.tap_loads(Blocks(), "sel_enable")
+    correction = next(line for line in lines if line.startswith("xcorr "))
+    assert correction.split()[1:3] == ["tap0", "ref_buf"]
+    assert correction.split()[11] == "tb8"
+    assert any(line.split()[:3] == ["xtb0", "tap0", "ref_buf"] for line in lines)
+    assert any(line.split()[:3] == ["xsel_pfd", "ref_buf", "tb8"] for line in lines)
+    assert not any("refb" in line for line in lines)
+
+
+def test_instance_refuses_an_unknown_port():
+    class Fixed:
+        def ports(self, name):
+            return ["in", "out", "steer", "vdd", "vss"]
+
+    nodes = {"in": "a", "out": "b", "vdd": "vdd", "vss": "0"}
+    with pytest.raises(bench.BenchError):
+        bench.instance(Fixed(), "x1", "block", nodes)
+    line = bench.instance(Fixed(), "x1", "block", nodes, spare=True)
+    assert line.splitlines()[0] == "x1 a b x1_steer vdd 0 block"
+
+
+# Logic bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic_bench  # noqa: E402
+
+
+def test_logic_cases_fail_on_a_miss_or_an_assertion():
+    print("one clean case, one missed, one held with an assertion")
+    scenarios, _ = bench.parse_model(
+        "scenario cold_500 assertions=0 expectation=held\n"
+        "scenario fail_low assertions=0 expectation=missed\n"
+        "scenario drift_slow assertions=2 expectation=held\n"
+        "summary assertion_failures 2\nsummary scenarios 3\n")
+    assert logic_bench.failed_cases(scenarios) == ["fail_low", "drift_slow"]
+    assert logic_bench.failed_cases(list(reversed(scenarios))) == ["drift_slow", "fail_low"]
+
+
+def test_logic_cases_need_an_assertion_count():
+    scenarios, _ = bench.parse_model("scenario cold_500 expectation=held\nsummary assertion_failures 0\n"
+                                     "summary scenarios 1\n")
+    with pytest.raises(bench.BenchError):
+        logic_bench.failed_cases(scenarios)
