@@ -14,11 +14,12 @@ from measure import MeasureError
 PERIOD = 2e-9
 START_ERROR = PERIOD / 4
 
-# run length: a first-order estimate until the model gives the settling time
+# run length: an estimate from the searched error curve until the model
+# gives the settling time
 START_NS = 120
 PUMP_LOW = 96e-6
 FILTER = 5e-12
-MARGIN_NS = 350
+MARGIN_NS = 330
 SHORTEST_NS = 500
 LONGEST_NS = 1300
 
@@ -33,13 +34,26 @@ def start_point(levels, errors):
     raise MeasureError("the band reaches neither a quarter period late nor early inside the window")
 
 
-def run_length(gain):
-    # Each period removes the share Icp*K/C of the error.
-    share = PUMP_LOW * gain / FILTER
-    if not 0 < share < 1:
-        raise MeasureError(f"a loop gain of {share:.3f} a period is outside (0, 1)")
-    periods = math.log(START_ERROR / 40e-12) / share
-    length = START_NS + 1.5 * periods * PERIOD * 1e9 + MARGIN_NS
+def settle_periods(levels, errors, vctrl, limit=4000):
+    # Step vctrl once a period by the charge Icp*error on C, through the
+    # searched error curve, until the error is under 40 ps.
+    order = np.argsort(levels)
+    voltages = np.asarray(levels, dtype=float)[order]
+    values = np.asarray(errors, dtype=float)[order]
+    if not np.all(np.isfinite(values)):
+        keep = np.isfinite(values)
+        voltages, values = voltages[keep], values[keep]
+    for period in range(limit):
+        error = float(np.interp(vctrl, voltages, values))
+        if abs(error) < 40e-12:
+            return period
+        # a late line needs less delay, which is a higher vctrl
+        vctrl += PUMP_LOW * error / FILTER
+    raise MeasureError(f"the searched error curve does not settle in {limit} periods")
+
+
+def run_length(periods):
+    length = START_NS + 1.2 * periods * PERIOD * 1e9 + MARGIN_NS
     return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
 
 
@@ -88,7 +102,7 @@ def main():
         errors = [*errors, *results]
         search_seconds += spent
         vctrl, target = start_point(levels, errors)
-    stop_ns = run_length(gain)
+    stop_ns = run_length(settle_periods(levels, errors, vctrl))
     measure.progress(
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "
         f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, {stop_ns:.0f} ns run")

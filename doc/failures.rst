@@ -22,6 +22,12 @@ Detector never armed, and no pulses at ff and -55 °C
    are wider, and the two reset-delay inverters were removed. Shown by ``benches/design/pfd.sp`` at ff,
    1.89 V and -55 °C.
 
+Detector minimum pulse three times the budget (open)
+   The detector's minimum pulse is 348 ps at tt, 446 ps at ss_hot and 294 ps at ff_cold (block runs of the
+   ``model`` bench), against the 150 ps that the static phase error budget assumes. The pump mismatch term
+   of that budget grows two to three times. The static phase error in lock is 2.4 to 2.8 ps in ``loop`` at
+   tt and ff_cold, so no fix has been made yet.
+
 Delay line
 ----------
 
@@ -39,11 +45,71 @@ Replica current that moved with the corner
    The first replica kept the stage's W/L but not its L, so the mirror ratio changed across corners. The
    replica is now an exact 0.14 times copy of the pull-down with the stage's own lengths.
 
-Band 3 stops passing pulses at ss_hot (open)
-   The slow end of each stage is set by an always-on NMOS with its gate at vdd. Its current spreads about
-   2.8 times between ss_hot and ff_cold (``line`` at both corners), so no size keeps band 3 alive at the lower threshold at ss_hot
-   while reaching 2.8 ns at ff_cold. Driving that device from a resistor-referenced bias is the planned
-   fix. The rows of the line stay in the pending list.
+Band 3 stops passing pulses at ss_hot
+   The slow end of each stage was set by an always-on NMOS with its gate at vdd. Its current spreads about
+   2.8 times between ss_hot and ff_cold (``line`` at both corners), so no size kept band 3 alive at the
+   lower threshold at ss_hot while reaching 2.8 ns at ff_cold. The slow-end devices now take ``nslow``, a
+   current referenced to a poly resistor, and every band passes pulses down to 0 V at tt, ss_hot and
+   ff_cold (``line``). The same failure remains at ff, 1.71 V and 125 °C, where band 3 loses an edge at the
+   lower threshold (``line`` at ff_hot), because the replica does not sit at the stage's own operating
+   point there.
+
+No pulse below the lower threshold
+   The first referenced slow end was a 49 µm resistor into a 3/0.5 diode, and its current was far too
+   small, so no band passed a pulse at ``v_low`` at tt, ss_hot or ff_cold (``benches/design/line_range.sp``).
+   The slow-end devices are now L = 0.3 µm on a 1:20 mirror and carry about the vctrl device's current
+   at mid-window.
+
+Delay fixed by the switches
+   With P4/N2 switches about 1.06 ns of the 1.33 ns band 0 delay at tt did not depend on vctrl, and band 0
+   gave 1.77 ns at ss_hot (``benches/design/line_quick.sp`` at tt and ss_hot). The switches are now P8/N4
+   with a 14 µm vctrl device, for 1.24 ns at ss_hot (``line``).
+
+Pulses collapsing in band 3 below the lower threshold
+   At ss_hot the tap widths grew about 20 ps a stage until the pulse died (``line_quick.sp``). The first
+   inverter was 0.35 times the second with 0.33 times the band capacitors, and the PMOS was weak at the
+   slow end. The first inverter is now exactly half of the second, the replica copies the switch PMOS,
+   and the replica diode is 0.65 of the scaled PMOS.
+
+Four pulses lost to a strike on ``pbias``
+   With 8 ns stage filters and 3.2 pF on the shared node, an upward 1 pC strike lost four tap-8 pulses
+   (``benches/design/bias_strike.sp`` at tt). Larger filters (40 ns a stage, 7.2 pF shared) cured the
+   strike, but made the next failure.
+
+Bias too slow for the loop
+   With the 40 ns stage filters and 7.2 pF on ``pbias`` the line delay reached 63 % of a 20 mV vctrl step
+   at once through the NMOS side and then crawled, missing 90 % after 30 ns at tt, ss_hot and ff_cold
+   (``benches/design/bias_step.sp``). That is a pole inside a loop of about 6 MHz bandwidth. ``pbias`` now
+   comes from an NMOS follower matched to a follower that closes the 1:10 replica through a level shift,
+   with a 2 µm resistor in each stage. With eight units of follower current the step reached 90 % in
+   2.9 to 5.4 ns at the three corners, and with the five units now used it reaches 90 % in 5.1 ns at tt,
+   where ``pbias`` itself reaches 63 % in 1.9 ns (``bias_step.sp``). A 5-transistor amplifier was tried first and lost its tail current at
+   ``pbias`` near 0.4 V, and a follower closed straight from the replica drain compressed the
+   ``pbias`` curve by 110 mV (scratch decks at tt).
+
+Band 3 pulses narrowed without the stage resistor
+   Without a series resistor in each stage the band 3 pulses at ss_hot fell from 47 % to 42 to 44 % of the
+   period and the first pulse after start-up was lost (``line_range.sp`` at ss_hot), because every stage's
+   switching kick spread over the shared node. A 2 µm resistor in each stage restored 47 to 48 %.
+
+Strike on ``nslow`` reaching ``pbias``
+   The replica saw the unfiltered ``nslow`` while the stages see a filtered copy, so a strike on ``nslow``
+   pulled ``pbias`` to 0.5 V (``bias_strike.sp`` at tt). The replica now filters ``nslow`` as each stage
+   does.
+
+Loop run from a false operating point
+   The first loop and search decks of this line used ``reltol=5e-3`` with loose ``abstol`` and
+   ``vntol``. ngspice then settled the operating point with ``nslow`` at 0.05 V and ``pbias`` at 0.12 V,
+   and the slow bias nodes took microseconds to recover, so the search read stopped bands and the loop at
+   tt drifted for 400 ns (``loop`` at tt, and a scratch deck of the search at tt). With the default
+   tolerances, or ``reltol=2e-3``, the same deck starts with ``nslow`` at 0.97 V and ``pbias`` at 0.88 V.
+   Every bench now keeps the default tolerances, at about 25 % more run time.
+
+Power over the budget
+   The line and its bias draw 2.45 mW at tt and 500 MHz in its lock band (``bias_step.sp``), against the
+   1.6 mW of the budget, and the whole loop drew 6.04 mW with the first follower (``loop`` at tt, before
+   the change), over the 6 mW limit. The follower now carries five units of bias current instead of
+   eight, which saves 0.1 mW.
 
 Correction circuit and selector
 -------------------------------
@@ -93,6 +159,31 @@ Lock at twice the period read as settled
    test covers it. The correction circuit's window already reads such a lock as late, so ``locked`` never
    rose.
 
+Window comparator and activity detector
+---------------------------------------
+
+No current in the ``s_low`` comparator at ff_cold
+   The first ``s_low`` comparator was a PMOS pair with its tail biased from its own threshold. At ff and
+   -55 °C the tail carried 29 nA and the comparator took over 200 ns to answer
+   (``benches/design/window_comparator.sp`` at ff_cold), because the PMOS threshold near 1 V leaves no
+   headroom at 0.82 V. It is now an NMOS pair with its tail biased from the upper clamp's node.
+
+Comparator offset against the 60 mV spacing
+   With 0.35 µm divider units and 1/1 pairs, ``v_low`` had a standard deviation of 15.5 mV over 12 seeds
+   at tt (a scratch sweep, not a project deck). The divider now uses 1.41 µm units, the pairs are 4/2 and
+   8/2 and the loads 2/2, for 5.1 mV at most. The larger devices answer a 50 mV step in 23 to 56 ns
+   instead of 10 to 19 ns, which is listed in ``signoff/pending``.
+
+Search of the phases deck
+   ``benches/design/phases.sp`` first started its search at 0.45 V, where tap 8 never arrived, then
+   converged slowly on a fixed gain guess, and at ff_cold repeated one point four times. It now starts
+   mid-window and takes a bounded secant step, counting a failed run as slow (tt and ff_cold).
+
+Lost-reference measure of the correction deck
+   ``benches/design/correction.sp`` expected ``ref_miss`` to stay high until the reference returned, but
+   the latch clears when ``sel_enable`` falls. The clear is now measured from the fall of ``sel_enable``
+   (tt). This was a testbench fault.
+
 Closing the first loop
 ----------------------
 
@@ -104,6 +195,12 @@ Band override written while the logic was still in reset
    The register write came on the first ``clk_div`` edge after ``rst_n`` rose, while the reset
    synchroniser still held the logic, so the sequencer never saw the override. The write now comes on the
    third edge. This was a testbench fault, shown by ``benches/scaffold/loop_scaffold.sp``.
+
+Start search beyond the clamps
+   At ss_hot the 500 MHz lock lies in band 1 near ``s_low``, and no ``vctrl`` between the clamps makes the
+   line a quarter period late or early (``loop`` at ss_hot). The search now also tries points below the
+   lower clamp and above the upper one, where the slow end keeps the line passing edges, and starts the
+   loop a quarter period early from 1.51 V.
 
 Logic
 -----
@@ -127,3 +224,42 @@ Preset overwrote the starting control voltage
    settled late or not at all (``benches/scaffold/run_swaps.sh``, groups ``none`` and ``pump``). The
    enable bit now resets to 0, so the loop waits for its first write, and a single write of the control
    register sets the override and enables the loop.
+
+Switchover count running backwards
+   With ``switched`` high at reset release, one switchover read as 3 (``make -C rtl test``), because the
+   rise and fall toggles were decoded as one Gray count that assumes a rise first. Rises and falls now
+   have their own counters, which are added.
+
+Strap band dropped for a cycle
+   When the strap pins changed after ``rst_n`` rose, the band fell to 0 for one cycle
+   (``make -C rtl test``), because the choice between pins and captured straps used the synchronised
+   reset. It now switches on ``rst_n`` itself.
+
+Strapped band preset again and again
+   After a return of the reference, the strapped band was preset every 12 cycles (``make -C rtl test``),
+   because ``vctrl`` sits above ``v_high`` after a preset and the sequencer read that as a lost lock at a
+   clamp. A restart at a clamp now needs a lock held in that run.
+
+Band search failing from 400 to 469 MHz
+   After the preset, band 0's shortest delay is under half the period below 470 MHz, so the window
+   samplers read late while ``v_high`` was still set, and the sequencer took four such samples as a band
+   too slow and set ``cal_fail`` (``model`` bench at tt, scenarios ``cold_400`` to ``sweep_469``). Late at
+   ``v_high`` now counts only after ``vctrl`` has left the clamp, or after 16 samples. A case in
+   ``make -C rtl test`` covers it, and fails with the old rule.
+
+Open findings of the model
+--------------------------
+
+These come from the ``model`` bench at tt, ss_hot and ff_cold, and are listed in ``signoff/pending``.
+
+Stopped line read as locked
+   With no tap-8 edges the window samplers and the sequence detector get no clock and keep in-window
+   values, so a line that passes no pulse reads as locked.
+
+Runt after a tap-8 gap
+   A gap at tap 8 is found an eighth of a period after the missing edge, while the reference is high, and
+   the selector switches at once, which leaves a pulse of 38 % of the period on ``ph0``.
+
+Last pulse cut by a lost reference
+   When the reference stops in lock, the draining line reads as a gap while ``sel_enable`` is still high,
+   and the selector switches to the dead reference.

@@ -90,12 +90,33 @@ def test_slope_known_answer_and_sign():
         lock_search.slope(voltages, errors[::-1], 0.9)
 
 
-def test_run_length_grows_as_the_gain_falls():
-    fast = loop_bench.run_length(3.1e-9)
-    slow = loop_bench.run_length(0.8e-9)
-    assert loop_bench.SHORTEST_NS <= fast < slow <= loop_bench.LONGEST_NS
+def test_settling_follows_the_error_curve():
+    # a straight curve of 3.1 ns/V: each period keeps 1 - Icp*K/C of the error
+    levels = [0.5, 1.3]
+    errors = [3.1e-9 * 0.4, -3.1e-9 * 0.4]
+    share = loop_bench.PUMP_LOW * 3.1e-9 / loop_bench.FILTER
+    start = 0.9 - 500 * PS / 3.1e-9
+    expected = np.ceil(np.log(500 / 40) / -np.log(1 - share))
+    assert loop_bench.settle_periods(levels, errors, start) == pytest.approx(expected, abs=1)
+    # the same from the early side
+    assert loop_bench.settle_periods(levels, errors, 0.9 + 500 * PS / 3.1e-9) == pytest.approx(expected, abs=1)
+
+
+def test_settling_is_slower_on_a_flat_curve():
+    steep = loop_bench.settle_periods([0.5, 1.3], [1.2e-9, -1.2e-9], 0.7)
+    flat = loop_bench.settle_periods([0.5, 1.3], [0.6e-9, -0.6e-9], 0.7)
+    assert flat > steep
+
+
+def test_settling_fails_on_a_curve_of_the_wrong_sign():
     with pytest.raises(MeasureError):
-        loop_bench.run_length(-1e-9)
+        loop_bench.settle_periods([0.5, 1.3], [-1.2e-9, 1.2e-9], 0.7)
+
+
+def test_run_length_grows_with_the_settling_time():
+    short = loop_bench.run_length(20)
+    long = loop_bench.run_length(200)
+    assert loop_bench.SHORTEST_NS <= short < long <= loop_bench.LONGEST_NS
 
 
 # edge following on a synthetic line
