@@ -1,6 +1,7 @@
 # Lock point search on the open loop
 
 import os
+import re
 import subprocess
 import time as clock
 from pathlib import Path
@@ -48,6 +49,35 @@ def includes():
     for level in ("delay_line", "divider", "correction", "llatik"):
         lines.append(f".include {ROOT / 'blocks' / (level + '.spice')}")
     return "\n".join(lines)
+
+
+def fill_deck(template, vctrl, band, lines=None):
+    # Put the corner's includes in place of the levels, drop the note under
+    # the title, and set the strapped band and the starting vctrl. Each entry
+    # of lines replaces the template line that starts with its key.
+    lines = lines or {}
+    filled = []
+    source = template.splitlines()
+    for index, line in enumerate(source):
+        if index > 0 and line.startswith("*") and not any(
+                earlier.startswith(".") for earlier in source[1:index]):
+            continue
+        if line.startswith(".include blocks/delay_line.spice"):
+            filled.append(includes())
+            continue
+        if line.startswith(".include blocks/"):
+            continue
+        if line.startswith(".include benches/"):
+            line = f".include {ROOT / line.split()[1]}"
+        line = line.replace("$ROOT", str(ROOT))
+        line = re.sub(r"^\.param vctrl_start=.*", f".param vctrl_start={vctrl:.5f}", line)
+        line = re.sub(r"^\.param strap1=.*", f".param strap1={band >> 1}", line)
+        line = re.sub(r"^\.param strap0=.*", f".param strap0={band & 1}", line)
+        for key, replacement in lines.items():
+            if line.startswith(key):
+                line = replacement
+        filled.append(line)
+    return "\n".join(filled) + "\n"
 
 
 def pwl(times, values):

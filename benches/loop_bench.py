@@ -2,7 +2,6 @@
 # Closed loop at 500 MHz from a searched start
 
 import math
-import re
 
 import numpy as np
 
@@ -57,26 +56,6 @@ def run_length(periods):
     return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
 
 
-def fill(template, includes, vctrl, band, stop_ns):
-    lines = []
-    for line in template.splitlines():
-        if line.startswith(".include blocks/delay_line.spice"):
-            lines.append(includes)
-            continue
-        if line.startswith(".include blocks/") or line.startswith("* benches/loop_bench.py") \
-                or line.startswith("* starting vctrl"):
-            continue
-        if line.startswith(".include benches/"):
-            line = f".include {lock_search.ROOT / line.split()[1]}"
-        line = line.replace("$ROOT", str(lock_search.ROOT))
-        line = re.sub(r"^\.param vctrl_start=.*", f".param vctrl_start={vctrl:.5f}", line)
-        line = re.sub(r"^\.param strap1=.*", f".param strap1={band >> 1}", line)
-        line = re.sub(r"^\.param strap0=.*", f".param strap0={band & 1}", line)
-        line = re.sub(r"^\.tran 10p \S+ ", f".tran 10p {stop_ns:.0f}n ", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def main():
     folder, vdd = measure.environment()
 
@@ -109,7 +88,7 @@ def main():
 
     # run the whole loop
     template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
-    deck = fill(template, lock_search.includes(), vctrl, band, stop_ns)
+    deck = lock_search.fill_deck(template, vctrl, band, {".tran 10p ": f".tran 10p {stop_ns:.0f}n 0 40p"})
     _, loop_seconds = lock_search.run_ngspice(deck, folder, "loop")
 
     # check the strap kept the preset off

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Strike run started in lock
 
-import re
 import sys
 
 import numpy as np
@@ -36,27 +35,6 @@ def strike_times(phases, stage):
     ]
 
 
-def fill(template, includes, vctrl, band, strikes):
-    lines = []
-    for line in template.splitlines():
-        if line.startswith(".include blocks/delay_line.spice"):
-            lines.append(includes)
-            continue
-        if line.startswith(".include blocks/") or line.startswith("* benches/strike_bench.py") \
-                or line.startswith("* lock vctrl"):
-            continue
-        if line.startswith(".include benches/"):
-            line = f".include {lock_search.ROOT / line.split()[1]}"
-        line = line.replace("$ROOT", str(lock_search.ROOT))
-        line = re.sub(r"^\.param vctrl_start=.*", f".param vctrl_start={vctrl:.5f}", line)
-        line = re.sub(r"^\.param strap1=.*", f".param strap1={band >> 1}", line)
-        line = re.sub(r"^\.param strap0=.*", f".param strap0={band & 1}", line)
-        if line.startswith(".param strike1="):
-            line = ".param " + " ".join(f"strike{k}={value:.6g}" for k, value in enumerate(strikes, start=1))
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise MeasureError(f"give one bench name of {', '.join(BENCHES)}")
@@ -72,7 +50,8 @@ def main():
 
     # run the strikes
     template = (lock_search.ROOT / "benches" / f"{name}.sp").read_text()
-    deck = fill(template, lock_search.includes(), lock, band, strikes)
+    times = " ".join(f"strike{k}={value:.6g}" for k, value in enumerate(strikes, start=1))
+    deck = lock_search.fill_deck(template, lock, band, {".param strike1=": f".param {times}"})
     _, run_seconds = lock_search.run_ngspice(deck, folder, name)
     (folder / "strikes.txt").write_text("".join(f"{value:.6e}\n" for value in strikes))
 

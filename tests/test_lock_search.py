@@ -201,9 +201,10 @@ def test_strike_times_follow_the_node_phase():
     assert np.all(np.diff(times) > T)
 
 
-def test_loop_deck_takes_the_search_result():
+def test_loop_deck_takes_the_search_result(monkeypatch):
+    monkeypatch.setattr(lock_search, "includes", lambda: "* includes")
     template = (ROOT / "benches" / "loop.sp").read_text()
-    deck = loop_bench.fill(template, "* includes", 0.8123, 2, 640)
+    deck = lock_search.fill_deck(template, 0.8123, 2, {".tran 10p ": ".tran 10p 640n 0 40p"})
     assert ".param vctrl_start=0.81230" in deck
     assert ".param strap1=1" in deck and ".param strap0=0" in deck
     assert ".tran 10p 640n 0 40p" in deck
