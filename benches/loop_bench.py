@@ -33,6 +33,16 @@ def start_point(levels, errors):
     raise MeasureError("the band reaches neither a quarter period late nor early inside the window")
 
 
+def largest_error(levels, errors):
+    # A band whose delay flattens at both ends may reach no quarter-period
+    # error at any vctrl. Start it from the largest error it does reach.
+    finite = [(abs(error), value, error) for value, error in zip(levels, errors) if np.isfinite(error)]
+    if not finite:
+        raise MeasureError("no searched point passed an edge")
+    _, value, error = max(finite)
+    return value, error
+
+
 def settle_periods(levels, errors, vctrl, limit=4000):
     # Step vctrl once a period by the charge Icp*error on C, through the
     # searched error curve, until the error is under 40 ps.
@@ -80,7 +90,12 @@ def main():
         levels = [*levels, *(value for _, value in extra)]
         errors = [*errors, *results]
         search_seconds += spent
-        vctrl, target = start_point(levels, errors)
+        try:
+            vctrl, target = start_point(levels, errors)
+        except MeasureError:
+            vctrl, target = largest_error(levels, errors)
+            measure.progress(f"loop_bench: no quarter-period error in band {band}, "
+                             f"starting from {target * 1e12:.0f} ps")
     stop_ns = run_length(settle_periods(levels, errors, vctrl))
     measure.progress(
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "

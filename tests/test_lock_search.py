@@ -209,3 +209,12 @@ def test_loop_deck_takes_the_search_result(monkeypatch):
     assert ".param strap1=1" in deck and ".param strap0=0" in deck
     assert ".tran 10p 640n 0 40p" in deck
     assert "$ROOT" not in deck and ".include blocks/" not in deck
+
+
+def test_largest_error_picks_the_biggest_magnitude_either_side():
+    levels = [0.2, 0.4, 1.2, 1.5]
+    assert loop_bench.largest_error(levels, [455 * PS, 450 * PS, -300 * PS, -460 * PS]) == (1.5, -460 * PS)
+    assert loop_bench.largest_error(levels, [470 * PS, 450 * PS, -300 * PS, -460 * PS]) == (0.2, 470 * PS)
+    assert loop_bench.largest_error(levels, [np.inf, 450 * PS, -300 * PS, -20 * PS]) == (0.4, 450 * PS)
+    with pytest.raises(MeasureError):
+        loop_bench.largest_error(levels, [np.inf] * 4)
