@@ -22,6 +22,10 @@ THRESHOLDS = (V_LOW, S_LOW, S_HIGH, V_HIGH)
 HOLD_PERIODS = 4
 SETTLE_PERIODS = 1
 
+# widest bracket that interpolation may bridge; a start 125 ps off its
+# quarter period made the first comparisons of the loop pump the wrong way
+BRACKET_V = 0.07
+
 
 def kit_cells():
     pdk = os.environ.get("PDK_ROOT")
@@ -269,8 +273,8 @@ def bracket(samples, target):
 
 
 def refine(folder, band, samples, targets, period, vdd, rounds=2, count=3):
-    # Add evenly spaced points inside each bracket whose late end passed no
-    # edge, until every target lies between two finite errors.
+    # Add evenly spaced points inside each bracket that is wide or whose late
+    # end passed no edge, until every target lies between two close finite errors.
     seconds = 0.0
     for round_number in range(rounds):
         points = []
@@ -279,7 +283,7 @@ def refine(folder, band, samples, targets, period, vdd, rounds=2, count=3):
             if pair is None:
                 continue
             known = [error for value, error in samples if value in pair]
-            if all(np.isfinite(known)):
+            if all(np.isfinite(known)) and pair[1] - pair[0] <= BRACKET_V:
                 continue
             step = (pair[1] - pair[0]) / (count + 1)
             points += [(band, pair[0] + step * (k + 1)) for k in range(count)]
