@@ -41,7 +41,10 @@ First review
      - serious
      - Range taken at the comparator thresholds, with schematic budgets of 1.25 ns (band 0, ss_hot) and
        2.8 ns (band 3, ff_cold), and the lower threshold 0.3 V above the stop voltage.
-     - ``line`` at every corner. The crossings and the extracted line are not run yet.
+     - ``line`` at every corner, with the project rows ``line_budget_fast``, ``line_budget_slow`` and
+       ``line_stop_margin``. The budgets were not met by the first line (1.555 ns at ss_hot, 2.68 ns at
+       ff_cold) and are met by the present one (1.237 ns at ss_hot and 3.02 ns at ff_cold, 0.63 V or more above a stop voltage of 0 V). At the ff_hot crossing band 3 loses an edge
+       at the lower threshold, which is listed in ``signoff/pending``. The extracted line is not drawn yet.
    * - DR4
      - A filter or pump strike of 1 pC moves the line by more than a period at the gain the plan allowed, so
        the loop relocks at twice the period.
@@ -96,7 +99,9 @@ First review
      - CI exceeded its CPU budget with strike runs that had to reach lock first.
      - serious
      - Strike runs start in lock and last at most 250 ns; the loop run lasts at most 0.8 µs.
-     - The per-bench times in the README, from the CI log.
+     - The per-bench times in the README, from one CI run. The strike run lasts 295 ns, over the 250 ns of
+       the fix, and the loop runs 540 to 620 ns, within 0.8 µs. Each
+       search costs 12 to 17 % of a loop run and 27 to 36 % of a strike run.
    * - DR13
      - The switchover count sampled a 6 ns event on a 16 ns clock.
      - minor
@@ -126,27 +131,30 @@ state of the design as it now stands.
      - The lock detector drops ``locked`` when ``hold`` stays high for more than 16 samples, so the selector
        returns and the loop reacquires. Steering the pump from ``early`` and ``late`` while the selector
        passes the reference is not built.
-     - Still open: no filter-strike run exists yet (``filter_strike_recovery`` in the pending list).
+     - Still open: no filter-strike run exists yet (``strike_recovery`` in the pending list). The model's
+       filter strikes at 640 MHz lose lock.
    * - SR2
      - Sampling tap 6 in the middle of its half period leaves no time for the flip-flop, the selector and the
        50 ps margin before the gap reaches tap 8 at 640 MHz and ss_hot.
      - serious
      - Each tap is sampled an eighth of a period after each edge, from tap k-3, so the gap is seen a quarter
        period before it reaches tap 8.
-     - The stage 6 strike at 640 MHz and ss_hot is not run yet (``strike_640mhz``).
+     - The stage 6 strike at 640 MHz and ss_hot is not run yet (``strike_640mhz`` in the pending list).
    * - SR3
      - After a long loss of reference ``vctrl`` has drifted to a rail and the loop restarts from there
        without a preset, and may lock at twice the period or at the fast end.
      - serious
      - Preset and a fresh search from band 0 when the reference returns.
-     - Not built yet: it comes with the band search (``ref_return_preset``).
+     - ``make -C rtl test`` (reference lost while locked and while searching, each followed by a preset
+       and a new search), and the model's ``reference_loss_*`` scenarios.
    * - SR4
      - The search can accept a lock point just above the clamp, so a later rise of the supply or a fall in
        temperature moves the threshold past the lock point and the loop loses lock.
      - serious
      - Search thresholds inside the clamps, with room for the drift of supply and temperature, and a drift
        run after lock.
-     - Not built yet: it comes with the band search (``search_thresholds``).
+     - The window comparator has ``s_low`` and ``s_high`` at 13/30 and 17/30 of vdd; ``make -C rtl test``;
+       the model's ``drift_slow`` and ``drift_fast`` scenarios hold lock or search again.
    * - SR5
      - One sample in the middle of each half period misses a pulse that a strike cuts short after its
        middle, which reaches ``ph0`` as a 37.5 % pulse.
@@ -160,11 +168,10 @@ state of the design as it now stands.
        edge of a fast line.
      - serious
      - ``ref_miss`` is armed only while ``sel_enable`` is high, no gap is flagged and the selector passes
-       the line, and its latch clears when ``sel_enable`` falls. The logic's ``freeze`` then holds the
-       pump.
-     - ``benches/design/correction.sp``, and ``strike_early``, where ``sel_enable`` is high at
-       each strike at tt. Detecting a lost reference by a time-out while the loop is unlocked is not
-       built yet.
+       the line, and its latch clears when ``sel_enable`` falls. A lost reference is judged by the
+       activity detector's ``present``, which works without ``clk_div``.
+     - ``benches/design/correction.sp``, ``benches/design/ref_detect.sp``, and ``strike_early``, where
+       ``sel_enable`` is high at each strike at every corner.
 
 Review of the first loop
 ------------------------
@@ -187,7 +194,7 @@ as it now stands.
        budget, so comparator offset can clamp the up current in lock and an extracted line misses the row.
      - serious
      - Band 0 made faster, so that it gives at most 1.25 ns on the schematic at ss_hot.
-     - ``line`` at every corner, with the project row ``line_budget_fast``. RESULT_FR1
+     - ``line`` at every corner, with the project row ``line_budget_fast``. Band 0 gives 0.929, 1.237 and 0.687 ns at tt, ss_hot and ff_cold.
    * - FR2
      - The slow end is set by an always-on NMOS with its gate at vdd. Band 3 passes no pulse at the lower
        threshold at ss_hot, bands 2 and 3 swallow the first edge up to 0.8 V there, and band 3 gives only
@@ -196,7 +203,8 @@ as it now stands.
      - A slow-end current referenced to a poly resistor, shared as ``nslow`` and filtered in every stage.
        Every band must pass pulses of at least 40 % of the period from 0.23 V below the lower clamp up.
      - ``line`` at every corner, with the project rows ``line_budget_slow``, ``line_pulse`` and
-       ``line_stop_margin``. RESULT_FR2
+       ``line_stop_margin``. Every band passes pulses down to 0 V, the narrowest pulse is 45.4 % or more, and band 3 gives
+       3.02 ns at ff_cold. At the ff_hot crossing band 3 still loses an edge (``signoff/pending``).
    * - FR3
      - The ``ph7`` to ``ph0`` interval is 14 ps long, because only the ``ph0`` path carries the detector's
        feedback input and a correction-circuit gate, and stage 1 and the reference replica see the
@@ -205,12 +213,14 @@ as it now stands.
      - Dummy copies of every ``ph0``-path load on the other phases and the replica, one replica buffer on
        ``tap0``, and a dummy stage ahead of stage 1 inside the line.
      - ``benches/design/phases.sp`` (open loop, worst interval error 1.34 ps at tt, 0.66 ps at ss_hot and
-       1.13 ps at ff_cold), and ``loop`` in lock with the project row ``phase_intervals``. RESULT_FR3
+       1.13 ps at ff_cold), and ``loop`` in lock with the project row ``phase_intervals``. In lock the worst interval error is 4.0 ps at tt.
    * - FR4
      - One 1 pC strike on the shared ``pbias`` stalls the whole line, losing three output pulses and
        leaving tap 8 690 ps late.
      - serious
-     - RESULT_FR4_FIX
+     - ``pbias`` from an NMOS follower matched to the replica's own, with a short resistor in each stage, so
+       the shared node has a low impedance. ``nslow`` carries 3 pF and a 40 ns filter in each stage and in
+       the replica.
      - ``benches/design/bias_strike.sp`` (open loop, vctrl held). ``strike_bias`` is not built yet.
    * - FR5
      - A filter strike moves the line by 0.30 to 0.38 of a period, and the switchover then holds the pump
@@ -259,7 +269,9 @@ as it now stands.
      - serious
      - KLU, and loop and strike runs that start from an open-loop search in the same bench, with the band
        strapped and ``vctrl`` set by ``.ic``.
-     - The per-bench times in the README, from one CI run. RESULT_FR11
+     - The per-bench times in the README, from one CI run. One CI run took about 50 minutes, and the loop runs 35 and 48
+       minutes at tt and ff_cold, over the 30 minutes a corner of the specification (``two_run_scheme`` in
+       ``signoff/pending``).
 
 Review of the changed plan
 --------------------------

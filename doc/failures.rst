@@ -202,6 +202,19 @@ Start search beyond the clamps
    lower clamp and above the upper one, where the slow end keeps the line passing edges, and starts the
    loop a quarter period early from 1.51 V.
 
+No quarter period in reach at ss_hot
+   With the smaller follower, band 1 at ss_hot is at most 455 ps late (below the lower clamp, where the
+   slow end flattens the delay) and 450 ps early (at 1.51 V) anywhere, so the ``loop`` run of one CI run
+   stopped after its search. The bench now starts such a band from the largest error it reaches.
+
+Wrong-way start at ff_cold
+   In the same CI run the ff_cold ``loop`` started 625 ps late instead of 500 ps, because the search
+   interpolated the start across a 0.24 V bracket. The first comparisons after ``start`` then pumped
+   down for about 70 ns, ``vctrl`` fell from 0.78 V to 0.53 V and the loop settled only at 268 ns, 28 ns
+   too late for its 540 ns run. The search now refines every bracket wider than 70 mV, and the run lasts
+   at least 600 ns. Why the detector's first comparisons go the wrong way for a start 0.31 of a period
+   late has not been found yet, and is listed in ``signoff/pending``.
+
 Logic
 -----
 

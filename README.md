@@ -14,50 +14,68 @@ inside the lock window. The selector's output is both the 0° clock and the dete
 switchover leaves the control voltage alone. The other seven taps recover through the loop.
 
 ```
- ref_in ─► receiver ─┬─► tap-buffer replicas ─► dummy selector ─────────────────► PFD ref
-                     │                                                             │ up/dn
-                     ├─► delay line (8 stages, band[1:0]) ◄─ vctrl ◄─ pump ◄───────┘
-                     │      │ tap1..tap8     ▲ pbias          ▲ hold, freeze, preset, clamps
-                     │      │                └ replica bias ──┤ nbias     filter (MIM, 5 pF)
-                     │      ▼                                 └ window comparator ─► v_low, v_high
-                     │   tap buffers ─► hit registers, dummy selectors ─► ph1..ph7
-                     │      │ tap 8 (buffered)
-                     ├──────┴─► correction circuit ─► ph0 ─► PFD fb
-                     │                 ▲ sel_enable      │ hold, early, late, ref_miss, switched
+ ref_in ─► receiver ─┬─► lead stage ─ tap0 ─► replica tap buffer ─► dummy selector ──► PFD ref
+                     │                 │                                              │ up/dn
+                     │                 └─► delay line (8 stages, band[1:0]) ◄─ vctrl ◄─ pump ◄┘
+                     │                        │ tap1..tap8   ▲ pbias, nslow   ▲ hold, freeze, preset, clamps
+                     │                        │              └ replica bias ──┤ nbias   filter (MIM, 5 pF)
+                     │                        ▼                               └ window comparator
+                     │                     tap buffers ─► dummy selectors ─► ph1..ph7     ─► v_low, s_low,
+                     │                        │ tap 8 (buffered)                             s_high, v_high
+                     │                        └─► correction circuit ─► ph0 ─► PFD fb
+                     │                                  ▲ sel_enable   │ hold, early, late, ref_miss, switched
+                     ├─► reference activity detector ─► present
                      └─► divide-by-8 (TSPC) ─► clk_div ─► logic (SystemVerilog, d_cosim in benches)
 ```
 
+After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. A band is
+left when the line is still early at the lower clamp, when the lock lies below the lower search threshold
+(the band is then kept as a candidate), or after 64 `clk_div` samples without lock. The search ends in the
+first band that locks at or above the lower search threshold, or returns to the candidate, and sets
+`cal_fail` when no band can lock. A loss of the reference (`present` low for about 5 ns) freezes the pump
+and starts a new search when the reference returns.
+
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the SKY130 models at the corner named,
-by the bench named. The sign-off runs all of them at tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff,
-1.89 V, −55 °C). Rows that are not met yet are listed, with their reasons, in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/llatik.toml` (one CI run of `.ci/run` on a clean clone, with separate `signoff sim` runs of the `loop` bench at ss_hot and ff_cold, as described under Simulation time). The `line`, `loop`
+and `strike_early` figures are from the schematic, simulated in ngspice with the SKY130 models, and the
+`model` figures are from the real-number model fed by block simulations of the schematic at the same
+corner. The corners are tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are
+not met yet are listed, with their reasons, in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Band 0 delay at the upper threshold | ≤ 1.5625 ns | 1.10 ns | 1.555 ns | 0.727 ns | `line` |
-| Band 3 delay at the lower threshold | ≥ 2.5 ns | 4.33 ns | no pulse passes | 2.68 ns | `line` |
-| Least band overlap | ≥ 10 % | 53 % | 58 % | 49 % | `line` |
-| Stop voltage of band 3 | | none down to 0 V | 0.627 V | none down to 0 V | `line` |
-| Gain of band 3 at the thresholds | | 1.78, 1.80 ns/V | 4.56, 2.70 ns/V | 0.81, 1.16 ns/V | `line` |
-| Lock time (time after which the phase error stays under 50 ps) | ≤ 1000 ns | 190 ns | locked at two periods | not locked in band 1 (`strike_early` search) | `loop` |
-| Static phase error | ≤ 50 ps | 2.8 ps | | | `loop` |
-| Adjacent phase intervals in lock | 250 ps | 241 to 268 ps | | | `loop` |
-| Power in lock at 500 MHz | ≤ 6 mW | 5.03 mW | | | `loop` |
-| Missed pulses, four 1 pC strikes in stage 3 | 0 | 0 | not in lock | not in lock | `strike_early` |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.7 % | | | `strike_early` |
-| Selector switchovers in the strike run | | 9 | | | `strike_early` |
-| `vctrl` step in a strike window | | 9.3 mV | | | `strike_early` |
+| Band 0 delay at the upper threshold | ≤ 1.5625 ns (budget 1.25) | 0.929 ns | 1.237 ns | 0.687 ns | `line` |
+| Band 3 delay at the lower threshold | ≥ 2.5 ns (budget 2.8) | 3.49 ns | 3.93 ns | 3.02 ns | `line` |
+| Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line` |
+| Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 46.8 % | 46.1 % | 45.4 % | `line` |
+| Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V (passes to 0 V) | 0.63 V (passes to 0 V) | 0.69 V (passes to 0 V) | `line` |
+| Line gain at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.96 ns/V (1.98 T) | 2.97 ns/V (1.48 T) | 5.49 ns/V (2.74 T) | `line` |
+| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop` |
+| Lock time from reset of the strapped loop | ≤ 1000 ns | 164 ns | SS_SETTLE | FF_SETTLE | `loop` |
+| Static phase error | ≤ 50 ps | 2.8 ps | SS_PHASE | FF_PHASE | `loop` |
+| Worst phase interval error in lock | ≤ 5 ps | 4.0 ps | | FF_INTERVAL | `loop` |
+| Power in lock at 500 MHz | ≤ 6 mW | 5.94 mW | | FF_POWER | `loop` |
+| Missed pulses, four 1 pC strikes in stage 3 | 0 | 0 | 0 | 0 | `strike_early` |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 48.3 to 52.5 % | 46.4 to 52.4 % | 47.6 to 50.3 % | `strike_early` |
+| Selector switchovers in the strike run | | 8 | 8 | 8 | `strike_early` |
+| `vctrl` step in a strike window | | 1.2 mV | 4.8 mV | 1.5 mV | `strike_early` |
+| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.51 µs | 2.13 µs | 2.23 µs | `model` |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.6 MHz | 2.6 to 3.3 MHz | 10.0 to 14.1 MHz | `model` |
+| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.7 MHz | 3.0 MHz | 11.6 MHz | `model` |
+| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 800 MHz | 800 MHz | `model` (block runs) |
+| Model assertion failures | 0 | 5 | 4 | 6 | `model` |
+| Model scenarios run | ≥ 6 | 42 | 42 | 42 | `model` |
+| Logic bench failures, of 9 cases | 0 | 1 | | | `logic` |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset` |
 
-The `loop` run starts the whole transistor loop in band 1 with `start` raised at 112 ns and the line
-about a quarter period late, and simulates 560 ns. The loop is not yet locked at ss_hot and ff_cold
-because its benches start in band 1, which covers 500 MHz only at tt. At ss_hot the line starts 1.8
-periods long and the loop locks at two periods, which the bench now rejects. The band search of the sequencer, which picks the band at each corner, is not built
-yet. At ss_hot band 3 passes no pulse at the lower threshold of the window, so the line misses its
-range there.
+The `loop` bench first searches the band and the lock point on the open loop at the corner, applying the
+sequencer's own rule, then starts the whole transistor loop with the band strapped and `vctrl` set a
+quarter period away from lock, and runs for the settling time estimated from the searched error curve plus
+at least 330 ns. `strike_early` starts in lock the same way and strikes stage 3 with 1 pC in both halves of
+the period and in both polarities.
 
-Transistor counts: 1350 in the whole loop, of which the correction circuit holds 610.
+Transistor counts: 1749 in the top level with the kit cells, of which the correction circuit holds 656.
 
 ## Ports
 
@@ -68,20 +86,22 @@ Transistor counts: 1350 in the whole loop, of which the correction circuit holds
 | `ph0` | output | 0° clock, corrected, for the coarse counter |
 | `ph1` to `ph7` | output | taps 1 to 7, 45° apart |
 | `rst_n` | input | asynchronous reset, released synchronously |
+| `strap_band[1:0]`, `strap_override` | input | sampled while `rst_n` is low; the override starts the loop in the strapped band with no preset and no search |
 | `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_write` | input | register port, sampled on `clk_div` |
-| `reg_rdata[7:0]`, `locked` | output | register read data and lock status |
+| `reg_rdata[7:0]`, `locked`, `cal_fail` | output | register read data, lock status and failed calibration |
+
+The register port works only while the reference is present, because `clk_div` stops with it.
 
 ## Registers
 
-The loop leaves reset disabled. Write the control register to start it, either with the band override
-set (no preset and no search, as the benches do) or without.
+The loop leaves reset enabled, so a cold start needs no register write.
 
-| Address | Name | Access | Bits |
-|---|---|---|---|
-| 0 | control | read, write | 0 enable (reset 0), 1 restart (self-clearing), 2 band override, 4:3 override band |
-| 1 | status | read, write 1 to clear a sticky bit | 0 locked, 1 loss of lock (sticky), 2 loss of reference (sticky), 3 `cal_fail`, 5:4 band |
-| 2 | switchovers | read, any write clears | count of moves to the reference, saturating at 255 |
-| 3 | lock counts | read, write | 3:0 samples to lock minus 1 (reset 15), 7:4 samples to unlock minus 1 (reset 3) |
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | control | read, write | 0 enable, 1 restart (reads 0), 2 band override, 4:3 override band | 0x01 |
+| 1 | status | read, write 1 to clear a sticky bit | 0 locked, 1 loss of lock (sticky), 2 loss of reference (sticky), 3 `cal_fail`, 5:4 band, 6 `ref_miss` seen (sticky) | 0x00 |
+| 2 | switchovers | read, any write clears | count of moves to the reference, saturating at 255 | 0x00 |
+| 3 | lock counts | read, write | 3:0 samples to lock minus 1, 7:4 samples to unlock minus 1 | 0x3F |
 
 ## Using the project
 
@@ -91,35 +111,41 @@ and fast corners and holds each figure to the specification. Only a run whose la
 in `signoff/pending`.
 
 The other tools are ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with NumPy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. Two commands do everything on a fresh machine:
+pytest, and the SKY130 PDK under `$PDK_ROOT`. `tools/install.sh` installs the Debian and Python packages
+that are missing, and stops if `signoff` or the PDK is absent. Both commands below call it first.
 
-| Command | What it does |
-|---|---|
-| `make loop` | builds the logic and runs the closed loop at typical, printing its figures |
-| `make check` | runs the unit tests and the RTL test, then `signoff run signoff/llatik.toml` |
+| Command | What it does | Results | Time on 8 cores |
+|---|---|---|---|
+| `make loop` | builds the logic and runs the closed loop at typical | printed, and kept in `build/loop/` | about 39 min at tt with the machine loaded, less alone |
+| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | about 50 min |
 
-`make design` runs the block design decks in `benches/design/` at typical, outside CI. `make scaffold`
-closes the loop on behavioural stand-ins (`benches/scaffold/`) and then swaps one block group at a time
-to transistors. In its last run every group locked at tt, settling in 86 to 223 ns of a 320 ns run. That
-run used the correction circuit from before the change to its `ref_miss` latch described in
-`doc/failures.rst`.
+`make design` runs the block design decks in `benches/design/` at typical, outside CI. Decks of the line
+take their corner header from `LINE_CORNER`, which the target writes for tt. The target was changed in
+this revision and has not been run as a whole since. `make scaffold` closes the loop on behavioural
+stand-ins (`benches/scaffold/`) for an older port list and was not run for this revision.
 
 ## Simulation time
 
-Each run takes one core. The times below are wall-clock times of the runs in one CI run of
-`signoff run` on an 8-core machine, with up to seven runs sharing it, read from the run folders.
+Each run takes one core. The times below are wall-clock times from the CI run named above, with up to
+eight runs sharing the 8-core machine, read from the run folders.
 
-| Bench | tt | ss_hot | ff_cold | Budget |
+| Bench | tt | ss_hot | ff_cold | Simulated |
 |---|---|---|---|---|
-| `line` | 6.0 min | 6.6 min | 13.0 min | |
-| `loop` | 37.5 min | 25.8 min | 60.2 min | 15 min on one core |
-| `strike_early` | 22.8 min | 17.2 min | 34.3 min | |
-| `reset` | under 1 s | | | |
+| `loop` | 35 min (search 3.8 min) | not in this run | 48 min (search 7.0 min) | 540 to 600 ns of the whole loop, after the search |
+| `strike_early` | 22 min (search 4.7 min) | 18 min (search 4.3 min) | 31 min (search 8.3 min) | 295 ns, after the search |
+| `line` | 10 min | 9 min | 16 min | |
+| `model` | 15 min | 18 min | 19 min | block runs, then the model |
+| `logic`, `reset` | under 10 s | | | |
 
-The loop run misses its budget of 15 minutes by a factor of 2.5 at tt. The runs add up to about
-223 CPU-minutes against the plan's 180, and the whole CI run took 61 minutes. The loop holds about 1350
-transistors, and ngspice takes about 100 time points a nanosecond because an edge falls every 30 ps
-somewhere in the line.
+The whole `.ci/run` took about 50 minutes, with the ff_cold loop run as its longest path. Every loop and
+strike run above took its wall time with eight runs sharing the machine. The loop runs at tt and ff_cold
+are over the 30 minutes a corner beyond which the specification asks for its two-run scheme, which is not
+built yet and is listed in `signoff/pending`. The ss_hot loop run of this CI run stopped after its search,
+because band 1 reaches no quarter-period error there. The bench now starts such a band from the largest
+error it reaches, and the ss_hot figures in the results table come from a separate `signoff sim` run of
+the same bench (SS_RUN_NOTE). After this CI run the loop bench was also changed to refine wide search
+brackets and to run at least 600 ns, because the ff_cold run settled only at 268 ns after a start 125 ps
+beyond its quarter period; the ff_cold figures come from a separate run of the changed bench (FF_RUN_NOTE).
 
 ## Files
 
@@ -127,7 +153,9 @@ somewhere in the line.
 |---|---|
 | `blocks/` | one SPICE subcircuit for each block, and the top level `llatik.spice` |
 | `rtl/` | the logic: sequencer, lock detector, reference monitor, registers |
+| `model/` | the real-number model of the loop, run in Icarus around the real logic |
 | `benches/` | sign-off decks, their measurement scripts, design decks and the loop scaffold |
-| `tests/` | unit tests of the measurements and of the logic |
+| `tests/` | unit tests of the measurements and of the logic, and the logic bench around the model |
+| `tools/` | the install script |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failure notes |
