@@ -76,7 +76,8 @@ quarter period away from lock, and runs for the settling time estimated from the
 at least 330 ns. `strike_early` starts in lock the same way and strikes stage 3 with 1 pC in both halves of
 the period and in both polarities.
 
-Transistor counts: 1749 in the top level with the kit cells, of which the correction circuit holds 656.
+Transistor counts, from the netlists: 1749 in the top level with the kit cells, of which the correction
+circuit holds 656.
 
 ## Ports
 
