@@ -17,9 +17,10 @@ tools:
 cosim: tools
 	$(MAKE) -C rtl
 
-# run the closed loop at typical
+# run the closed loop at one corner (make loop CORNER=ff_cold)
+CORNER ?= tt
 loop: cosim
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop/$(CORNER)
 
 # run the unit tests, then the whole sign-off
 check: test signoff

@@ -1,6 +1,6 @@
 Llatik closed loop at 500 MHz
-* benches/loop_bench.py fills in the includes, the strapped band, the
-* starting vctrl and the run length from its search.
+* benches/loop_bench.py fills in the includes, the strapped band and the
+* starting vctrl from its search.
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
@@ -40,19 +40,7 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 * Keep the default tolerances, because reltol=5e-3 let the operating point
 * settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
 .options method=trap
-.tran 10p 560n 0 40p
-
-.control
-set num_threads=1
-run
-let ref = v(xdut.pfd_ref)
-let fb = v(ph0)
-let vctrl = v(xdut.vctrl)
-let ivdd = -i(vdd)
-let start = v(start_in)
-let preset = v(preset_in)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.wr ref fb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl ivdd start preset
-.endc
+* The bench runs this deck in an interactive session and stops it once the loop
+* has held lock for 300 ns, so the .tran end is only the longest run.
+.tran 10p 1300n 0 40p
 .end

@@ -7,26 +7,38 @@ import numpy as np
 
 import lock_search
 import loop_post
+import loop_session
 import measure
 from measure import MeasureError
 
 PERIOD = 2e-9
 START_ERROR = PERIOD / 4
 
-# run length: an estimate from the searched error curve until the model
-# gives the settling time
+# first look at the run, from the searched error curve; start rises near 104 ns
 START_NS = 120
 PUMP_LOW = 96e-6
 FILTER = 5e-12
-MARGIN_NS = 330
-SHORTEST_NS = 600
+SHORTEST_NS = 200
 LONGEST_NS = 1300
+
+WAVES = ["ref", "fb", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "vctrl", "ivdd", "start", "preset"]
+WRITE = [
+    "let ref = v(xdut.pfd_ref)",
+    "let fb = v(ph0)",
+    "let vctrl = v(xdut.vctrl)",
+    "let ivdd = -i(vdd)",
+    "let start = v(start_in)",
+    "let preset = v(preset_in)",
+    "wrdata loop.wr " + " ".join(WAVES),
+    "rusage all",
+]
 
 
 def start_point(levels, errors):
-    # Prefer a line a quarter period late, and take the early side where the
-    # band cannot reach that inside the window.
-    for target in (START_ERROR, -START_ERROR):
+    # Prefer a line a quarter period early, the side from which the product's
+    # preset approaches lock. The detector arms on the first fb edge after
+    # start, so a late line gets one wrong-way pulse of T minus the error first.
+    for target in (-START_ERROR, START_ERROR):
         value = lock_search.crossing(levels, errors, target)
         if value is not None:
             return value, target
@@ -62,16 +74,19 @@ def settle_periods(levels, errors, vctrl, limit=4000):
 
 
 def run_length(periods):
-    length = START_NS + 1.2 * periods * PERIOD * 1e9 + MARGIN_NS
+    # Time of the first look at the run, in ns. The session then goes on to
+    # the settling time plus 300 ns.
+    length = START_NS + periods * PERIOD * 1e9
     return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
 
 
 def main():
     folder, vdd = measure.environment()
 
-    # search the band and the starting vctrl
-    targets = [0.0, START_ERROR, -START_ERROR]
-    band, levels, errors, search_seconds = lock_search.search(folder, PERIOD, vdd, targets)
+    # Search the band and the starting vctrl at the four thresholds alone.
+    # Refining costs a further ngspice start (about 100 s of netlist expansion)
+    # each round, and the start needs only a rough quarter period.
+    band, levels, errors, search_seconds = lock_search.search(folder, PERIOD, vdd, [])
     lock = lock_search.crossing(levels, errors, 0.0)
     if lock is None:
         raise MeasureError(f"band {band} has no lock point between the clamps")
@@ -96,33 +111,41 @@ def main():
             vctrl, target = largest_error(levels, errors)
             measure.progress(f"loop_bench: no quarter-period error in band {band}, "
                              f"starting from {target * 1e12:.0f} ps")
-    stop_ns = run_length(settle_periods(levels, errors, vctrl))
+    first_ns = run_length(settle_periods(levels, errors, vctrl))
     measure.progress(
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "
-        f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, {stop_ns:.0f} ns run")
+        f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, first look at {first_ns:.0f} ns")
 
-    # run the whole loop
+    # run the whole loop until it has held lock for 300 ns
     template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
-    deck = lock_search.fill_deck(template, vctrl, band, {".tran 10p ": f".tran 10p {stop_ns:.0f}n 0 40p"})
-    _, loop_seconds = lock_search.run_ngspice(deck, folder, "loop")
+    deck = lock_search.fill_deck(template, vctrl, band)
+    session = loop_session.Session(deck, folder, "loop")
+    end = session.run_until_settled(vdd, first_ns * 1e-9, LONGEST_NS * 1e-9)
+    loop_seconds, loop_cpu = session.close(*WRITE)
 
     # check the strap kept the preset off
-    wave = measure.read_wr(folder / "loop.wr", ["preset", "start"])
+    wave = measure.read_wr(folder / "loop.wr", ["preset", "start", "vctrl"])
     if np.max(wave["preset"]) > vdd / 2:
         raise MeasureError("preset rose in a run that starts from the strapped band")
     starts = measure.edges(wave["time"], wave["start"], vdd / 2)
     if len(starts) == 0:
         raise MeasureError("start never rose")
 
+    # compare the searched lock with the loop's own over the last 100 ns
+    loop_lock = measure.window_mean(wave["time"], wave["vctrl"], end - loop_post.TAIL, end)
+
     measure.report([
         ("search_band", band),
         ("lock_vctrl_v", lock),
+        ("loop_lock_vctrl_v", loop_lock),
+        ("search_lock_offset_ps", (loop_lock - lock) * gain * 1e12),
         ("start_vctrl_v", vctrl),
         ("gain_ns_per_v", gain * 1e9),
         ("start_ns", starts[0] * 1e9),
-        ("run_ns", stop_ns),
+        ("run_ns", end * 1e9),
         ("search_wall_s", search_seconds),
         ("loop_wall_s", loop_seconds),
+        ("loop_cpu_s_per_ns", loop_cpu / (end * 1e9)),
     ])
     loop_post.main()
 

@@ -11,18 +11,11 @@ MARGIN = 300e-9
 PHASES = [f"ph{k}" for k in range(8)]
 
 
-def main():
-    folder, vdd = measure.environment()
+def settling(wave, vdd):
+    # Return the settling time, the mean error over the tail and the first error.
     level = vdd / 2
-
-    # read waveforms
-    path = folder / "loop.wr"
-    wave = measure.read_wr(path, ["ref", "fb", *PHASES, "ivdd"])
     time = wave["time"]
     end = time[-1]
-    measure.progress(f"loop_post: read {len(time)} points from {path}, run ends at {end * 1e9:.1f} ns")
-
-    # find settling
     ref_rises = measure.edges(time, wave["ref"], level)
     fb_rises = measure.edges(time, wave["fb"], level)
     errors = measure.phase_errors(ref_rises, fb_rises)
@@ -34,16 +27,25 @@ def main():
             f"{MARGIN * 1e9:.0f} ns are needed")
 
     # average over the tail
-    start = end - TAIL
-    tail = fb_rises >= start
+    tail = fb_rises >= end - TAIL
     if not np.any(tail):
         raise MeasureError("no fb edge in the last 100 ns")
-    phase_error = abs(np.mean(errors[tail]))
+    return settle, abs(np.mean(errors[tail])), errors[0]
+
+
+def in_lock(wave, vdd):
+    # Return the supply power, the eight phase intervals and their worst
+    # error against an eighth of the period, over the last 100 ns.
+    level = vdd / 2
+    time = wave["time"]
+    end = time[-1]
+    start = end - TAIL
     power = vdd * measure.window_mean(time, wave["ivdd"], start, end)
     if power <= 0:
         raise MeasureError("ivdd averages to zero or less; it must be the current drawn from the supply")
 
     # measure the reference period
+    ref_rises = measure.edges(time, wave["ref"], level)
     tail_ref = ref_rises[ref_rises >= start]
     if len(tail_ref) < 2:
         raise MeasureError("fewer than two ref edges in the last 100 ns")
@@ -68,16 +70,33 @@ def main():
     span = sum(intervals) / period
     if abs(span - 1) > 0.25:
         raise MeasureError(f"the eight phase intervals span {span:.2f} periods: the line is locked at a harmonic")
+    return power, intervals, interval_error
 
-    figures = [
-        ("settle_ns", settle * 1e9),
-        ("phase_error_ps", phase_error * 1e12),
-        ("power_mw", power * 1e3),
-        ("initial_phase_error_ps", errors[0] * 1e12),
-    ]
+
+def lock_report(power, intervals, interval_error):
+    figures = [("power_mw", power * 1e3)]
     figures += [(f"interval_{k}_ps", interval * 1e12) for k, interval in enumerate(intervals, start=1)]
     figures.append(("interval_error_ps", interval_error * 1e12))
-    measure.report(figures)
+    return figures
+
+
+def main():
+    folder, vdd = measure.environment()
+
+    # read waveforms
+    path = folder / "loop.wr"
+    wave = measure.read_wr(path, ["ref", "fb", *PHASES, "ivdd"])
+    measure.progress(f"loop_post: read {len(wave['time'])} points from {path}, "
+                     f"run ends at {wave['time'][-1] * 1e9:.1f} ns")
+
+    settle, phase_error, initial = settling(wave, vdd)
+    power, intervals, interval_error = in_lock(wave, vdd)
+    measure.report([
+        ("settle_ns", settle * 1e9),
+        ("phase_error_ps", phase_error * 1e12),
+        ("initial_phase_error_ps", initial * 1e12),
+        *lock_report(power, intervals, interval_error),
+    ])
 
 
 if __name__ == "__main__":
