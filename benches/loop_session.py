@@ -107,10 +107,6 @@ class Session:
                              f"going on to {stop * 1e9:.0f} ns")
             self.send("delete all", f"stop when time > {stop:.6g}", "resume")
 
-    def run_to(self, stop):
-        self.send("set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames")
-        self.send(f"stop when time > {stop:.6g}", "run")
-
     def close(self, *commands):
         # Run the closing commands, quit, and return wall and CPU seconds.
         if commands:
