@@ -31,17 +31,33 @@ test: cosim
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-# run the block design decks at typical, outside CI
-# Decks of the line take their corner from the header that LINE_CORNER names.
-design: tools
-	mkdir -p build/design
-	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n.temp 25\n.param vdd=1.8\n' > build/design/tt.spice
-	@for deck in benches/design/*.sp; do \
-		echo "== $$deck"; \
-		LINE_CORNER=$(CURDIR)/build/design/tt.spice ngspice -b $$deck > build/design/$$(basename $$deck .sp).log 2>&1 \
-			|| { tail -5 build/design/$$(basename $$deck .sp).log; exit 1; }; \
-		grep -E '^[a-z_0-9]+ += ' build/design/$$(basename $$deck .sp).log || true; \
-	done
+# run the block design decks at one corner of the limits file, outside CI
+# Every deck takes its corner from the header that LINE_CORNER names. A deck
+# that names its own models would run at tt whatever CORNER says, so at any
+# other corner it is reported as not run and the target fails.
+CORNER ?= tt
+DESIGN_DIR := build/design/$(CORNER)
+
+design: cosim
+	mkdir -p $(DESIGN_DIR)
+	$(PYTHON) tools/corner_header.py $(CORNER) > $(DESIGN_DIR)/header.spice
+	@failed=0; \
+	for deck in benches/design/*.sp; do \
+		name=$$(basename $$deck .sp); \
+		log=$(DESIGN_DIR)/$$name.log; \
+		if ! grep -q '^\.include \$$LINE_CORNER' $$deck && [ "$(CORNER)" != tt ]; then \
+			echo "== $$deck names its own corner, not run at $(CORNER)"; failed=1; continue; \
+		fi; \
+		echo "== $$deck at $(CORNER)"; \
+		if ! LINE_CORNER=$(CURDIR)/$(DESIGN_DIR)/header.spice ngspice -b $$deck > $$log 2>&1; then \
+			tail -5 $$log; failed=1; continue; \
+		fi; \
+		if grep -qiE '^error|no such|could not find|failed' $$log; then \
+			echo "$$deck: errors in $$log"; failed=1; \
+		fi; \
+		grep -E '^[a-z_0-9]+ += ' $$log || true; \
+	done; \
+	exit $$failed
 
 # close the loop on behavioural stand-ins, one block group at a time
 scaffold: cosim

@@ -1,5 +1,5 @@
 * Delay line quick sweep
-* Run from the repository root with LINE_CORNER naming a corner header (models, .temp, .param vdd).
+* Run from the repository root with LINE_CORNER naming a corner header (models, standard cells, .temp, .param vdd).
 
 .include $LINE_CORNER
 .include blocks/ref_rx.spice

@@ -1,11 +1,9 @@
 * Logic cosimulation design deck
+* Run from the repository root with LINE_CORNER naming a corner header (models, standard cells, .temp, .param vdd).
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $LINE_CORNER
 .include benches/logic_harness.spice
 .include build/cosim/llatik_logic_cosim.model
-.temp 27
-.param vdd=1.8
 .param edge=100p
 
 vdd vdd 0 {vdd}

@@ -1,9 +1,7 @@
 * Reference activity detector design deck
+* Run from the repository root with LINE_CORNER naming a corner header (models, standard cells, .temp, .param vdd).
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
+.include $LINE_CORNER
 
 .include blocks/ref_rx.spice
 .include blocks/ref_detect.spice

@@ -1,11 +1,8 @@
 * Reference receiver design deck
+* Run from the repository root with LINE_CORNER naming a corner header (models, standard cells, .temp, .param vdd).
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
+.include $LINE_CORNER
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/ref_rx.spice
 .include blocks/tap_buffer.spice
 .include blocks/tspc_dff.spice

@@ -1,9 +1,7 @@
 * Window comparator design deck
+* Run from the repository root with LINE_CORNER naming a corner header (models, standard cells, .temp, .param vdd).
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
+.include $LINE_CORNER
 
 .include blocks/window_comparator.spice
 .param bottom=0.3 top={vdd-0.3}
