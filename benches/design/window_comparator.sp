@@ -103,5 +103,25 @@ let high_assert_ns = high_assert*1e9
 let high_release_ns = high_release*1e9
 print low_release_ns low_assert_ns slow_release_ns slow_assert_ns
 print shigh_assert_ns shigh_release_ns high_assert_ns high_release_ns
+echo "window_comparator: ramps at the pump's full slew of 24 mV/ns"
+let ramp = ($&top - $&bottom)/24e6
+let t1 = 300n
+let t2 = t1 + ramp
+let t3 = t2 + 300n
+let t4 = t3 + ramp
+let t5 = t4 + 300n
+alter @vctrl[pwl] = [ 0 $&bottom $&t1 $&bottom $&t2 $&top $&t3 $&top $&t4 $&bottom $&t5 $&bottom ]
+tran 0.1n $&t5
+meas tran high_overshoot trig v(vctrl) val=$&high_t rise=1 targ v(v_high) val=$&half rise=1
+meas tran low_overshoot trig v(vctrl) val=$&low_t fall=1 targ v(v_low) val=$&half rise=1
+meas tran shigh_overshoot trig v(vctrl) val=$&shigh_t rise=1 targ v(s_high) val=$&half rise=1
+meas tran slow_overshoot trig v(vctrl) val=$&slow_t fall=1 targ v(s_low) val=$&half rise=1
+
+* Convert each delay at 24 mV/ns to the voltage that vctrl runs past its threshold.
+let clamp_high_overshoot_mv = high_overshoot*24e9
+let clamp_low_overshoot_mv = low_overshoot*24e9
+let search_high_overshoot_mv = shigh_overshoot*24e9
+let search_low_overshoot_mv = slow_overshoot*24e9
+print clamp_high_overshoot_mv clamp_low_overshoot_mv search_high_overshoot_mv search_low_overshoot_mv
 .endc
 .end
