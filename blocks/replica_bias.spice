@@ -3,13 +3,10 @@
 
 * slow-end reference
 * A poly resistor sets the current, so the slow end no longer follows a
-* device with its gate at vdd. About 35 uA at tt, so the diode runs at the
-* current density of the stage's slow-end fingers.
-xrs vdd nslow vss sky130_fd_pr__res_high_po_0p35 l=22.5
-* one finger of the stage's slow-end devices, so the mirror ratio holds at
-* every corner. A minimum-width diode gave 14 to 22 times its current in the
-* second inverter, lowest at ff_hot, where band 3 then stopped.
-xnd nslow nslow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* device with its gate at vdd.
+xrs vdd nslow vss sky130_fd_pr__res_high_po_0p35 l=42
+* 1:20 of the second inverter's slow-end device, same L
+xnd nslow nslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 3 pF against a strike on nslow
 xcs nslow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * Filter nslow for the replica as each stage does, because a strike on
@@ -17,15 +14,13 @@ xcs nslow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrn nslow nslow_local vss sky130_fd_pr__res_high_po_0p35 l=200
 xcn nslow_local vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* replica of the second inverter, lengths as in the stage
-* Each starving device is one finger of the stage's own. The second inverter
-* has ten NMOS fingers and sixteen PMOS fingers, so its pull-up is 1.6 times
-* its pull-down at the replica's operating point, which evens rise and fall at
-* the slow end, where the stage's own PMOS sits closest to the linear region.
-xpd rp replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* replica of the second inverter, 1:10, lengths as in the stage
+* The PMOS is 0.65 of the scaled starving PMOS, which evens rise and fall
+* at the slow end, where the stage's own PMOS sits closest to the linear region.
+xpd rp replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.64 l=0.7 ad=1.056 as=1.056 pd=7.86 ps=7.86
 xpr diode vss rp vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xnr diode vdd rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xns rs vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xns rs vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xnf rs nslow_local vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * close the replica diode through a level shift
