@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# Detector and pump offset under mismatch
+
+import time as clock
+
+import numpy as np
+
+import lock_search
+import measure
+from measure import MeasureError
+
+PERIOD = 2e-9
+FIRST_REF = 1e-9
+EDGE = 60e-12
+
+# Feedback offsets tried, fb minus ref. The net charge a cycle is linear in
+# the offset where there is no dead zone, so a fit through four points gives
+# the offset at which vctrl stands still.
+OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
+
+# cycles of the feedback train, and those whose vctrl steps are fitted
+TRAIN_FIRST = 3
+CYCLES = 10
+FIT_FIRST = 4
+
+# vctrl is read this long before a ref edge, with the pump idle
+IDLE_BEFORE = 0.4e-9
+
+# largest deviation of a point from the straight fit, as a share of the span
+LINEARITY = 0.05
+
+# widest up or dn pulse that still means ref and fb are paired in the same cycle
+PAIRED_WIDTH = PERIOD / 4
+
+
+def deck(netlist_includes, vdd):
+    stop = FIRST_REF + (CYCLES + 1) * PERIOD
+    runs = []
+    for index, offset in enumerate(OFFSETS):
+        first_fb = FIRST_REF + TRAIN_FIRST * PERIOD + offset - EDGE / 2
+        runs += [
+            f"alter @vtrain[pulse] = [ 0 {vdd} {first_fb:.6g} {EDGE:.3g} {EDGE:.3g} "
+            f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
+            f"tran 5p {stop:.6g} 0 10p",
+            f"wrdata offset{index}.wr v(vctrl) v(ref) v(fb) v(up) v(dn)",
+        ]
+    arm = FIRST_REF + (TRAIN_FIRST - 1) * PERIOD - 0.3e-9
+    return f"""Llatik detector and pump offset
+{netlist_includes}
+
+vdd vdd 0 {vdd}
+
+* reference and feedback edges through the selector's wire load
+vref ref_source 0 pulse(0 {vdd} {FIRST_REF - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
+rref ref_source ref 50
+vtrain fb_train 0 pulse(0 {vdd} 7n {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
+* One early arming edge, so the train pairs each ref edge with the fb edge after it.
+vextra fb_source fb_train pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {vdd} {arm + 0.5e-9:.6g} {vdd} {arm + 0.5e-9 + EDGE:.6g} 0)
+rfb fb_source fb 50
+cw_pfd_ref ref 0 20f
+cw_ph0 fb 0 20f
+vstart start 0 pwl(0 0 {FIRST_REF + 0.5e-9:.6g} 0 {FIRST_REF + 0.6e-9:.6g} {vdd})
+
+* detector, pump, filter and the pump's bias
+xpfd ref fb start 0 up dn vdd 0 pfd
+xpump up dn 0 0 0 0 0 nbias vctrl vdd 0 pump
+xfilter vctrl 0 filter
+xbias vctrl pbias nslow nbias vdd 0 replica_bias
+cw_up up 0 5f
+cw_dn dn 0 5f
+cw_vctrl vctrl 0 10f
+cw_nbias nbias 0 10f
+cw_pbias pbias 0 20f
+cw_nslow nslow 0 20f
+
+* start mid-window
+.ic v(vctrl)={vdd / 2:.6g}
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def idle_times():
+    cycles = np.arange(FIT_FIRST, CYCLES + 1)
+    return FIRST_REF + cycles * PERIOD - IDLE_BEFORE
+
+
+def step_per_cycle(wave, times):
+    # Least-squares slope of vctrl, sampled once a cycle with the pump idle.
+    if times[-1] > wave["time"][-1] or times[0] < wave["time"][0]:
+        raise MeasureError("the run does not cover every vctrl sample")
+    values = np.interp(times, wave["time"], wave["vctrl"])
+    return float(np.polyfit(np.arange(len(values)), values, 1)[0])
+
+
+def check_pairing(wave, level, start, stop):
+    # Every cycle must give exactly one short up and one short dn pulse.
+    for name in ("up", "dn"):
+        rises, falls = measure.pulses(wave["time"], wave[name], level)
+        inside = (rises >= start) & (rises < stop)
+        widths = falls[inside] - rises[inside]
+        cycles = int(round((stop - start) / PERIOD))
+        if len(widths) != cycles:
+            raise MeasureError(f"{name} gave {len(widths)} pulses in {cycles} cycles")
+        if np.max(widths) > PAIRED_WIDTH:
+            raise MeasureError(f"an {name} pulse lasts {np.max(widths) * 1e12:.0f} ps: "
+                               "ref and fb are not paired in the same cycle")
+
+
+def zero_offset(offsets, steps):
+    # Offset at which the fitted vctrl step is zero, and the worst distance of
+    # a point from the fit as a share of the steps' span.
+    offsets = np.asarray(offsets, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if len(offsets) < 3 or len(offsets) != len(steps):
+        raise MeasureError("the fit needs three or more offsets, each with one step")
+    if not np.all(np.isfinite(steps)):
+        raise MeasureError("a vctrl step is not a finite number")
+    slope, intercept = np.polyfit(offsets, steps, 1)
+    span = np.max(steps) - np.min(steps)
+    if slope <= 0 or span <= 0:
+        raise MeasureError("vctrl does not rise with a later feedback edge")
+    residual = float(np.max(np.abs(steps - (slope * offsets + intercept))) / span)
+    return float(-intercept / slope), float(slope), residual
+
+
+def read_steps(folder, vdd):
+    # vctrl step a cycle at each offset
+    times = idle_times()
+    steps = []
+    for index, offset in enumerate(OFFSETS):
+        wave = measure.read_wr(folder / f"offset{index}.wr", ["vctrl", "up", "dn"])
+        check_pairing(wave, vdd / 2, times[0], times[-1])
+        steps.append(step_per_cycle(wave, times))
+        measure.progress(f"offset_bench: fb {offset * 1e12:+.0f} ps, vctrl {steps[-1] * 1e6:+.1f} uV a cycle")
+    return steps
+
+
+def main():
+    folder, vdd = measure.environment()
+    started = clock.monotonic()
+
+    # one run a sample, every offset in the same deck
+    header, netlist = lock_search.signoff_inputs()
+    includes = f".include {header}\n.include {netlist}"
+    _, seconds = lock_search.run_ngspice(deck(includes, vdd), folder, "offset")
+
+    steps = read_steps(folder, vdd)
+    offset, slope, residual = zero_offset(OFFSETS, steps)
+    if residual > LINEARITY:
+        raise MeasureError(f"the vctrl steps leave a straight line by {residual:.1%} of their span, "
+                           "as a dead zone would")
+    measure.progress(f"offset_bench: zero charge at fb {offset * 1e12:+.2f} ps, "
+                     f"{clock.monotonic() - started:.0f} s")
+    measure.report([
+        ("phase_offset_ps", abs(offset) * 1e12),
+        ("signed_offset_ps", offset * 1e12),
+        ("step_uv_per_ps", slope * 1e-6),
+        ("linearity_pct", residual * 100),
+        ("run_wall_s", seconds),
+    ])
+
+
+if __name__ == "__main__":
+    measure.run("offset_bench", main)
