@@ -1,10 +1,7 @@
 * Phase-frequency detector design deck
+* Run from the repository root with LINE_CORNER naming a corner header (models, .temp, .param vdd).
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
-
+.include $LINE_CORNER
 .include blocks/pfd.spice
 .include blocks/pump.spice
 .param supply={vdd}
@@ -102,5 +99,32 @@ echo "min_up_ps = $&min_up_ps"
 echo "min_dn_ps = $&min_dn_ps"
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "skew_ps = $&skew_ps"
+
+echo "pfd: pump charge a cycle at feedback offsets of -20, -5, 5 and 20 ps"
+* A dead zone shows as a smaller gain between the inner offsets than between
+* the outer ones. Each run integrates three comparisons, at 9, 11 and 13 ns,
+* and keeps its charge in a variable, because vectors die with their plot.
+alter @vtrain[pulse] = [ 0 $&supply 6.930n 100p 100p 900p 2n ]
+tran 2p 14.5n
+meas tran q_early_outer integ i(vctrl) from=8.5n to=14.5n
+set q_early_outer = "$&q_early_outer"
+alter @vtrain[pulse] = [ 0 $&supply 6.945n 100p 100p 900p 2n ]
+tran 2p 14.5n
+meas tran q_early_inner integ i(vctrl) from=8.5n to=14.5n
+set q_early_inner = "$&q_early_inner"
+alter @vtrain[pulse] = [ 0 $&supply 6.955n 100p 100p 900p 2n ]
+tran 2p 14.5n
+meas tran q_late_inner integ i(vctrl) from=8.5n to=14.5n
+set q_late_inner = "$&q_late_inner"
+alter @vtrain[pulse] = [ 0 $&supply 6.970n 100p 100p 900p 2n ]
+tran 2p 14.5n
+meas tran q_late_outer integ i(vctrl) from=8.5n to=14.5n
+set q_late_outer = "$&q_late_outer"
+let inner_gain_ua = (($q_late_inner) - ($q_early_inner))/3/10e-12*1e6
+let outer_gain_ua = (($q_late_outer) - ($q_early_outer))/3/40e-12*1e6
+let zone_gain_ratio = inner_gain_ua/outer_gain_ua
+echo "inner_gain_ua = $&inner_gain_ua"
+echo "outer_gain_ua = $&outer_gain_ua"
+echo "zone_gain_ratio = $&zone_gain_ratio"
 .endc
 .end
