@@ -14,9 +14,15 @@ FIRST_REF = 1e-9
 EDGE = 60e-12
 
 # Feedback offsets tried, fb minus ref. The net charge a cycle is linear in
-# the offset where there is no dead zone, so a fit through four points gives
-# the offset at which vctrl stands still.
-OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
+# the offset where there is no dead zone, so a fit through four points finds
+# the offset at which vctrl stands still, and a pair 8 ps either side of it
+# gives the figure. The pump alone puts it near -25 ps at tt, so the first
+# points lean to the early side. Over their 90 ps the fit bent by 3 ps.
+OFFSETS = (-75e-12, -45e-12, -15e-12, 15e-12)
+FINE = 8e-12
+
+# farthest a zero may lie outside the offsets tried
+REACH = 20e-12
 
 # cycles of the feedback train, and those whose vctrl steps are fitted
 TRAIN_FIRST = 3
@@ -33,16 +39,16 @@ LINEARITY = 0.05
 PAIRED_WIDTH = PERIOD / 4
 
 
-def deck(netlist_includes, vdd):
+def deck(netlist_includes, vdd, offsets, name):
     stop = FIRST_REF + (CYCLES + 1) * PERIOD
     runs = []
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         first_fb = FIRST_REF + TRAIN_FIRST * PERIOD + offset - EDGE / 2
         runs += [
             f"alter @vtrain[pulse] = [ 0 {vdd} {first_fb:.6g} {EDGE:.3g} {EDGE:.3g} "
             f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g} ]",
             f"tran 5p {stop:.6g} 0 10p",
-            f"wrdata offset{index}.wr v(vctrl) v(ref) v(fb) v(up) v(dn)",
+            f"wrdata {name}{index}.wr v(vctrl) v(ref) v(fb) v(up) v(dn)",
         ]
     arm = FIRST_REF + (TRAIN_FIRST - 1) * PERIOD - 0.3e-9
     return f"""Llatik detector and pump offset
@@ -119,8 +125,8 @@ def zero_offset(offsets, steps):
     # a point from the fit as a share of the steps' span.
     offsets = np.asarray(offsets, dtype=float)
     steps = np.asarray(steps, dtype=float)
-    if len(offsets) < 3 or len(offsets) != len(steps):
-        raise MeasureError("the fit needs three or more offsets, each with one step")
+    if len(offsets) < 2 or len(offsets) != len(steps):
+        raise MeasureError("the fit needs two or more offsets, each with one step")
     if not np.all(np.isfinite(steps)):
         raise MeasureError("a vctrl step is not a finite number")
     slope, intercept = np.polyfit(offsets, steps, 1)
@@ -131,40 +137,58 @@ def zero_offset(offsets, steps):
     return float(-intercept / slope), float(slope), residual
 
 
-def read_steps(folder, vdd):
+def read_steps(folder, vdd, offsets=OFFSETS, name="offset"):
     # vctrl step a cycle at each offset
     times = idle_times()
     steps = []
-    for index, offset in enumerate(OFFSETS):
-        wave = measure.read_wr(folder / f"offset{index}.wr", ["vctrl", "up", "dn"])
+    for index, offset in enumerate(offsets):
+        wave = measure.read_wr(folder / f"{name}{index}.wr", ["vctrl", "up", "dn"])
         check_pairing(wave, vdd / 2, times[0], times[-1])
         steps.append(step_per_cycle(wave, times))
         measure.progress(f"offset_bench: fb {offset * 1e12:+.0f} ps, vctrl {steps[-1] * 1e6:+.1f} uV a cycle")
     return steps
 
 
+def within_reach(offset, offsets):
+    if not min(offsets) - REACH <= offset <= max(offsets) + REACH:
+        raise MeasureError(f"the zero at {offset * 1e12:+.1f} ps lies too far outside the offsets tried")
+
+
+def brackets(steps):
+    if not steps[0] < 0 < steps[1]:
+        raise MeasureError("the fine pair does not bracket the zero")
+
+
 def main():
     folder, vdd = measure.environment()
     started = clock.monotonic()
 
-    # one run a sample, every offset in the same deck
+    # fit the offsets tried
     header, netlist = lock_search.signoff_inputs()
     includes = f".include {header}\n.include {netlist}"
-    _, seconds = lock_search.run_ngspice(deck(includes, vdd), folder, "offset")
-
+    _, seconds = lock_search.run_ngspice(deck(includes, vdd, OFFSETS, "offset"), folder, "offset")
     steps = read_steps(folder, vdd)
-    offset, slope, residual = zero_offset(OFFSETS, steps)
+    estimate, slope, residual = zero_offset(OFFSETS, steps)
+    within_reach(estimate, OFFSETS)
     if residual > LINEARITY:
         raise MeasureError(f"the vctrl steps leave a straight line by {residual:.1%} of their span, "
                            "as a dead zone would")
-    measure.progress(f"offset_bench: zero charge at fb {offset * 1e12:+.2f} ps, "
-                     f"{clock.monotonic() - started:.0f} s")
+
+    # refine on a pair either side of the estimate
+    pair = (estimate - FINE, estimate + FINE)
+    _, more = lock_search.run_ngspice(deck(includes, vdd, pair, "fine"), folder, "fine")
+    fine_steps = read_steps(folder, vdd, pair, "fine")
+    brackets(fine_steps)
+    offset, _, _ = zero_offset(pair, fine_steps)
+    measure.progress(f"offset_bench: zero charge at fb {offset * 1e12:+.2f} ps "
+                     f"(fit {estimate * 1e12:+.2f} ps), {clock.monotonic() - started:.0f} s")
     measure.report([
         ("phase_offset_ps", abs(offset) * 1e12),
         ("signed_offset_ps", offset * 1e12),
+        ("fit_offset_ps", estimate * 1e12),
         ("step_uv_per_ps", slope * 1e-6),
         ("linearity_pct", residual * 100),
-        ("run_wall_s", seconds),
+        ("run_wall_s", seconds + more),
     ])
 
 

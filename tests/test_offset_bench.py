@@ -118,7 +118,7 @@ def test_wrong_sign_fails():
         offset_bench.zero_offset(offsets, -GAIN * offsets)
 
 
-@pytest.mark.parametrize("steps", [[1.0, np.nan, 2.0, 3.0], [1.0, 2.0]])
+@pytest.mark.parametrize("steps", [[1.0, np.nan, 2.0, 3.0], [1.0]])
 def test_bad_steps_fail(steps):
     print(f"steps {steps}")
     with pytest.raises(MeasureError):
@@ -175,3 +175,28 @@ def test_missing_column_fails(tmp_path):
     shutil.copy(CASES / "offset_missing_column.wr", tmp_path / "offset0.wr")
     with pytest.raises(MeasureError, match="dn"):
         offset_bench.read_steps(tmp_path, VDD)
+
+
+def test_zero_from_a_pair():
+    print("two points either side of -21 ps")
+    pair = np.array([-29 * PS, -13 * PS])
+    found, slope, residual = offset_bench.zero_offset(pair, GAIN * (pair + 21 * PS))
+    assert found / PS == pytest.approx(-21)
+    assert residual == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("zero, fails", [(-96 * PS, True), (-94 * PS, False), (36 * PS, True), (34 * PS, False)])
+def test_reach(zero, fails):
+    print(f"zero at {zero / PS:+.0f} ps against offsets from -75 to 15 ps")
+    if fails:
+        with pytest.raises(MeasureError, match="too far"):
+            offset_bench.within_reach(zero, offset_bench.OFFSETS)
+    else:
+        offset_bench.within_reach(zero, offset_bench.OFFSETS)
+
+
+@pytest.mark.parametrize("steps", [[1.0, 2.0], [-2.0, -1.0], [1.0, -1.0]])
+def test_pair_must_bracket(steps):
+    print(f"fine steps {steps}")
+    with pytest.raises(MeasureError, match="bracket"):
+        offset_bench.brackets(np.array(steps) * UV)
