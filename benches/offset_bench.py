@@ -60,7 +60,7 @@ vdd vdd 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {FIRST_REF - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 rref ref_source ref 50
 vtrain fb_train 0 pulse(0 {vdd} 7n {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
-* One early arming edge, so the train pairs each ref edge with the fb edge after it.
+* One early arming edge, so each ref edge is paired with the fb edge of its own cycle.
 vextra fb_source fb_train pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {vdd} {arm + 0.5e-9:.6g} {vdd} {arm + 0.5e-9 + EDGE:.6g} 0)
 rfb fb_source fb 50
 cw_pfd_ref ref 0 20f
