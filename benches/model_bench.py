@@ -1033,3 +1033,8 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # the agreement bench goes on to the step on the transistors
+    if sys.argv[1:] == ["agreement"]:
+        import agreement
+        agreement.run()

@@ -1,0 +1,499 @@
+# Model against transistors on a reference period step
+
+import math
+import re
+import subprocess
+import time as clock
+
+import numpy as np
+
+import lock_search
+import measure
+from measure import MeasureError
+
+ROOT = lock_search.ROOT
+PERIOD = 2e-9
+EDGE = 100e-12
+
+# The period step lengthens every period after one reference rise. In a DLL
+# a step of the reference phase moves the line input too, so the detector
+# sees it for one comparison only and the loop's answer is a times the step.
+# A period step leaves an error of the whole step for the loop to remove.
+STEP = 150e-12
+FIRST_RISE = 1e-9
+STEP_RISE = 70
+STOP_NS = 250
+
+# lock estimate from the model's table, checked on the transistors
+SPAN_V = 0.03
+WIDE_SPAN_V = 0.09
+GAIN_SPAN_V = 0.05
+
+# model timing, in periods
+MODEL_EARLY = 20e-12
+MODEL_SETTLE = 1500
+MODEL_LEAD = 10
+MODEL_AFTER = 400
+MODEL_TIMEOUT_S = 300
+
+# shares of the first error that the decay fit uses, and the settled band
+FIT_HIGH = 0.8
+FIT_LOW = 0.2
+SETTLED_SHARE = 0.1
+LEAST_SAMPLES = 30
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# Model parameters
+
+def read_parameters(path):
+    # Take scalars and arrays from the package that the model bench writes.
+    if not path.is_file():
+        raise MeasureError(f"{path}: model parameters not found")
+    text = path.read_text()
+    values = {}
+    for name, value in re.findall(rf"localparam\s+real\s+(\w+)\s*=\s*({NUMBER})\s*;", text):
+        values[name] = float(value)
+    for name, body in re.findall(r"^\s*real\s+(\w+)\s*\[[^=]*=\s*'\{(.*)\}\s*;\s*$", text, re.MULTILINE):
+        rows = re.findall(r"'\{([^{}]*)\}", body) or [body]
+        try:
+            array = [[float(field) for field in row.split(",")] for row in rows]
+        except ValueError:
+            raise MeasureError(f"{path}: array {name} holds a field that is not a number") from None
+        values[name] = np.array(array if len(array) > 1 else array[0])
+    needed = ["CAPACITANCE", "V_LOW", "S_LOW", "S_HIGH", "V_HIGH", "vctrl_point",
+              "delay_rise", "pump_up", "pump_down"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    points = len(values["vctrl_point"])
+    if values["delay_rise"].shape != (4, points):
+        raise MeasureError(f"{path}: delay_rise is not four bands of {points} points")
+    for name in ["pump_up", "pump_down"]:
+        if values[name].shape != (points,):
+            raise MeasureError(f"{path}: {name} does not have {points} points")
+    if np.any(np.diff(values["vctrl_point"]) <= 0):
+        raise MeasureError(f"{path}: vctrl_point does not rise")
+    for name in needed:
+        if not np.all(np.isfinite(values[name])):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+def rise_delay(parameters, band, vctrl):
+    # Line delay of a rising edge in seconds, as the model interpolates its
+    # table; a point where no pulse passed gives infinity.
+    grid = parameters["vctrl_point"]
+    delay = parameters["delay_rise"][band]
+    if vctrl <= grid[0]:
+        value = delay[0]
+    elif vctrl >= grid[-1]:
+        value = delay[-1]
+    else:
+        index = int(np.searchsorted(grid, vctrl)) - 1
+        low, high = delay[index], delay[index + 1]
+        if low <= 0 or high <= 0:
+            return math.inf
+        value = low + (vctrl - grid[index]) / (grid[index + 1] - grid[index]) * (high - low)
+    return value * 1e-9 if value > 0 else math.inf
+
+
+def vctrl_for_rise(parameters, band, target, low=None, high=None):
+    # Bisect the model's delay for a target inside the clamps by default.
+    low = parameters["V_LOW"] if low is None else low
+    high = parameters["V_HIGH"] if high is None else high
+    if not rise_delay(parameters, band, low) >= target >= rise_delay(parameters, band, high):
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if rise_delay(parameters, band, middle) >= target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def model_band(parameters, period):
+    # Follow the sequencer's choice on the model's own table.
+    levels = [parameters[name] for name in ["V_LOW", "S_LOW", "S_HIGH", "V_HIGH"]]
+    errors = {band: [rise_delay(parameters, band, level) - period for level in levels] for band in range(4)}
+    band, reason = lock_search.choose_band(errors)
+    if band is None:
+        raise MeasureError(f"the model locks in no band at {period * 1e9:.3f} ns: {reason}")
+    return band, reason
+
+
+def formula_share(parameters, band, vctrl):
+    # first-order loop: each period removes Icp K / C of the error
+    grid = parameters["vctrl_point"]
+    current = (np.interp(vctrl, grid, parameters["pump_up"]) + np.interp(vctrl, grid, parameters["pump_down"])) / 2
+    gain = (rise_delay(parameters, band, vctrl - GAIN_SPAN_V)
+            - rise_delay(parameters, band, vctrl + GAIN_SPAN_V)) / (2 * GAIN_SPAN_V)
+    if not math.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"band {band}: the model's delay does not fall with vctrl near {vctrl:.3f} V")
+    return current * gain / parameters["CAPACITANCE"], gain
+
+
+# Stimulus
+
+def reference_pwl(vdd, period, step, step_rise, stop, first=FIRST_RISE, edge=EDGE):
+    # Pulse-shaped edges; every period after rise step_rise is one step longer.
+    points = ["0 0"]
+    rise = first
+    index = 0
+    while rise < stop:
+        length = period + (step if index >= step_rise else 0.0)
+        fall = rise + length / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd:.4g}",
+                   f"{fall:.6e} {vdd:.4g}", f"{fall + edge:.6e} 0"]
+        rise += length
+        index += 1
+    lines = ["vref ref_source 0 pwl("]
+    for k in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[k:k + 8]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+# Response
+
+def pair_edges(ref_rises, fb_rises):
+    # Pair each fb rise with the nearest ref rise; every ref rise may answer
+    # to one fb rise at most, so an extra or runt pulse fails.
+    if len(ref_rises) < 2 or len(fb_rises) == 0:
+        raise MeasureError("too few rising edges on ref or fb")
+    last = len(ref_rises) - 1
+    position = np.searchsorted(ref_rises, fb_rises)
+    before = np.clip(position - 1, 0, last)
+    after = np.clip(position, 0, last)
+    nearest = np.where(fb_rises - ref_rises[before] <= ref_rises[after] - fb_rises, before, after)
+    if len(np.unique(nearest)) != len(nearest):
+        repeated = ref_rises[nearest[np.flatnonzero(np.diff(nearest) == 0)[0]]]
+        raise MeasureError(f"two fb rises answer the ref rise at {repeated * 1e9:.3f} ns")
+    return nearest, fb_rises - ref_rises[nearest]
+
+
+def step_response(ref_rises, fb_rises, period, step):
+    # The step is the one interval between ref rises that is longer by half
+    # the step or more. The aligned sample answers the rise before it.
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    intervals = np.diff(ref_rises)
+    if np.any(np.abs(intervals - period) > step / 2 + period / 4) or len(intervals) == 0:
+        raise MeasureError("a ref interval is far from both the period and the stepped period")
+    long = np.flatnonzero(intervals > period + step / 2)
+    if len(long) == 0:
+        raise MeasureError("no ref interval is longer by the step")
+    rise = long[0]
+    if np.any(intervals[rise:] <= period + step / 2):
+        raise MeasureError("the ref period falls back after the step")
+    if abs(np.median(intervals[rise:]) - (period + step)) > step / 10:
+        raise MeasureError(f"the stepped period is {np.median(intervals[rise:]) * 1e12:.1f} ps, "
+                           f"not {(period + step) * 1e12:.1f} ps")
+    fb_rises = fb_rises[fb_rises > ref_rises[rise] - period / 2]
+    index, errors = pair_edges(ref_rises, fb_rises)
+    aligned = np.flatnonzero(index == rise)
+    if len(aligned) != 1:
+        raise MeasureError(f"no fb rise answers the ref rise at {ref_rises[rise] * 1e9:.3f} ns before the step")
+    following = index > rise
+    if not np.array_equal(index[following], np.arange(rise + 1, rise + 1 + np.count_nonzero(following))):
+        raise MeasureError("a ref rise after the step has no fb rise")
+    return {"step_time": ref_rises[rise], "aligned": float(errors[aligned[0]]),
+            "errors": errors[following], "times": fb_rises[following]}
+
+
+def step_error_pct(transistor, model, step):
+    # Largest difference over the samples both runs hold, as a share of the step.
+    count = min(len(transistor), len(model))
+    if count == 0:
+        raise MeasureError("no sample after the step to compare")
+    difference = np.abs(np.asarray(model[:count]) - np.asarray(transistor[:count]))
+    worst = int(np.argmax(difference))
+    return 100 * difference[worst] / abs(step), worst
+
+
+def correction_share(errors, high=FIT_HIGH, low=FIT_LOW):
+    # Fit ln(error) against the period count where the error lies between
+    # the two shares of the first sample; the slope gives 1 - a.
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) == 0 or errors[0] == 0:
+        return None
+    share = errors / errors[0]
+    used = np.flatnonzero((share <= high) & (share >= low))
+    if len(used) < 3:
+        return None
+    slope = np.polyfit(used, np.log(share[used]), 1)[0]
+    return 1 - math.exp(slope)
+
+
+def settle_periods(errors, step, share=SETTLED_SHARE):
+    # periods after the step until the error stays within the share of the step
+    outside = np.flatnonzero(np.abs(np.asarray(errors, dtype=float)) >= share * abs(step))
+    if len(outside) == 0:
+        return 0
+    if outside[-1] + 1 >= len(errors):
+        return None
+    return int(outside[-1] + 1)
+
+
+# Model run
+
+def parse_model(text):
+    # Lines the model testbench prints; anything else must be a known model line.
+    result = {"reference": [], "ph0": [], "hold": [], "switched": [], "locked": [], "summary": {}}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        key = fields[0]
+        if key in ("reference", "ph0", "hold", "switched", "locked"):
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise MeasureError(f"model: '{line}' holds a field that is not a number") from None
+            if len(values) != (2 if key == "locked" else 1) or not all(map(math.isfinite, values)):
+                raise MeasureError(f"model: '{line}' has the wrong number of fields")
+            result[key].append(values if key == "locked" else values[0] * 1e-9)
+        elif key in ("agreement_lock", "agreement_align", "agreement_end"):
+            record = {}
+            for field in fields[1:]:
+                name, _, value = field.partition("=")
+                try:
+                    record[name] = float(value)
+                except ValueError:
+                    raise MeasureError(f"model: '{line}' holds a field that is not a number") from None
+            result["summary"][key] = record
+        elif not (line.startswith("assertion failed") or line.startswith("VCD")
+                  or "$finish" in line or line.startswith("model:")):
+            raise MeasureError(f"model: unexpected line '{line}'")
+    for key in ("agreement_lock", "agreement_align", "agreement_end"):
+        if key not in result["summary"]:
+            raise MeasureError(f"model: no {key} line; the model run did not finish")
+    for key in ("reference", "ph0"):
+        result[key] = np.array(result[key])
+        if len(result[key]) < 2 or np.any(np.diff(result[key]) <= 0):
+            raise MeasureError(f"model: the {key} rises are too few or out of order")
+    return result
+
+
+def write_settings(path, band, period, step, start_vctrl, align_vctrl):
+    path.write_text("\n".join([
+        "// Agreement settings, written by benches/agreement.py",
+        "",
+        "package agreement_settings;",
+        f"    localparam logic [1:0] BAND = 2'd{band};",
+        f"    localparam real PERIOD = {period * 1e9:.6f};",
+        f"    localparam real STEP = {step * 1e9:.6f};",
+        f"    localparam real START_VCTRL = {start_vctrl:.6f};",
+        f"    localparam real ALIGN_VCTRL = {align_vctrl:.6f};",
+        f"    localparam int SETTLE_PERIODS = {MODEL_SETTLE};",
+        f"    localparam int LEAD_PERIODS = {MODEL_LEAD};",
+        f"    localparam int AFTER_PERIODS = {MODEL_AFTER};",
+        "endpackage", ""]))
+
+
+def run_model(folder, parameters_path, settings_path):
+    build = folder / "agreement_model.vvp"
+    rtl = sorted(path for path in (ROOT / "rtl").glob("*.sv") if not path.name.endswith("_cosim.sv"))
+    sources = [parameters_path, settings_path, ROOT / "model" / "loop_blocks.sv",
+               ROOT / "model" / "loop_model.sv", ROOT / "benches" / "agreement_tb.sv", *rtl]
+    started = clock.monotonic()
+    steps = [["iverilog", "-g2012", "-o", str(build), "-s", "agreement_tb", *map(str, sources)],
+             ["vvp", "-n", str(build)]]
+    output = ""
+    for command in steps:
+        try:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                    timeout=MODEL_TIMEOUT_S, check=False)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{command[0]} ran past {MODEL_TIMEOUT_S} s") from None
+        output = result.stdout + result.stderr
+        (folder / f"agreement_{command[0]}.log").write_text(output)
+        if result.returncode != 0:
+            tail = "\n".join(output.splitlines()[-10:])
+            raise MeasureError(f"{command[0]} failed with {result.returncode}:\n{tail}")
+    return output, clock.monotonic() - started
+
+
+# Transistor run
+
+def find_lock(folder, parameters, band, vdd):
+    # Check the model's lock estimate on the open loop, then widen once.
+    estimate = vctrl_for_rise(parameters, band, PERIOD)
+    if estimate is None:
+        raise MeasureError(f"the model's band {band} does not reach the period inside the clamps")
+    seconds = 0.0
+    voltages, errors = [], []
+    for span in (SPAN_V, WIDE_SPAN_V):
+        points = [(band, estimate - span), (band, estimate + span)]
+        results, spent, _ = lock_search.evaluate(folder, "polish", points, PERIOD, vdd)
+        seconds += spent
+        voltages += [value for _, value in points]
+        errors += results
+        shown = ", ".join(f"{value:.3f} V: {error * 1e12:.0f} ps" for value, error in zip(voltages, errors))
+        measure.progress(f"agreement: open loop in band {band}, {shown}")
+        lock = lock_search.crossing(voltages, errors, 0.0)
+        if lock is not None:
+            return lock, estimate, seconds
+    raise MeasureError(f"band {band} has no lock within {WIDE_SPAN_V} V of the model's {estimate:.3f} V")
+
+
+def flag_edges(time, values, level, begin, rising=True):
+    found = measure.edges(time, values, level, rising)
+    return int(np.count_nonzero(found >= begin))
+
+
+def run_transistors(folder, band, lock, vdd):
+    template = (ROOT / "benches" / "agreement.sp").read_text()
+    stimulus = reference_pwl(vdd, PERIOD, STEP, STEP_RISE, STOP_NS * 1e-9)
+    deck = lock_search.fill_deck(template, lock, band, {"vref ref_source": stimulus})
+    _, seconds = lock_search.run_ngspice(deck, folder, "agreement")
+    names = ["ref", "fb", "vctrl", "sel_enable", "hold", "switched", "start", "preset", "locked"]
+    return measure.read_wr(folder / "agreement.wr", names), seconds
+
+
+def transistor_checks(wave, response, vdd):
+    # The loop must start strapped, be locked at the step, and keep lock.
+    time = wave["time"]
+    level = vdd / 2
+    if np.max(wave["preset"]) > level:
+        raise MeasureError("preset rose in a run that starts from the strapped band")
+    starts = measure.edges(time, wave["start"], level)
+    if len(starts) == 0:
+        raise MeasureError("start never rose")
+    step_time = response["step_time"]
+    if np.interp(step_time, time, wave["sel_enable"]) < level:
+        raise MeasureError(f"sel_enable is low at the step ({step_time * 1e9:.1f} ns): the loop is not locked")
+    after = time >= step_time
+    # switched toggles at every move to the reference
+    toggles = (flag_edges(time, wave["switched"], level, step_time)
+               + flag_edges(time, wave["switched"], level, step_time, rising=False))
+    return {
+        "start_ns": starts[0] * 1e9,
+        "hold_rises": flag_edges(time, wave["hold"], level, step_time),
+        "switchovers": toggles,
+        "lock_held": int(np.min(wave["locked"][after]) > level),
+    }
+
+
+def start_error(wave, start_ns, vdd):
+    # mean error of the open loop before start, the start's distance from lock
+    level = vdd / 2
+    ref_rises = measure.edges(wave["time"], wave["ref"], level)
+    fb_rises = measure.edges(wave["time"], wave["fb"], level)
+    fb_rises = fb_rises[(fb_rises > 20e-9) & (fb_rises < start_ns * 1e-9)]
+    if len(fb_rises) == 0:
+        raise MeasureError("no fb rise between 20 ns and start")
+    _, errors = pair_edges(ref_rises, fb_rises)
+    return float(np.mean(errors))
+
+
+def main():
+    folder, vdd = measure.environment()
+    parameters_path = folder / "model_parameters.sv"
+    parameters = read_parameters(parameters_path)
+    started = clock.monotonic()
+
+    # lock in the band the model picks
+    band, reason = model_band(parameters, PERIOD)
+    measure.progress(f"agreement: model picks band {band} ({reason})")
+    lock, estimate, search_seconds = find_lock(folder, parameters, band, vdd)
+    measure.progress(f"agreement: lock at {lock:.4f} V on the open loop, model {estimate:.4f} V")
+
+    # transistor step
+    wave, run_seconds = run_transistors(folder, band, lock, vdd)
+    level = vdd / 2
+    ref_rises = measure.edges(wave["time"], wave["ref"], level)
+    fb_rises = measure.edges(wave["time"], wave["fb"], level)
+    transistor = step_response(ref_rises, fb_rises, PERIOD, STEP)
+    checks = transistor_checks(wave, transistor, vdd)
+    begin_error = start_error(wave, checks["start_ns"], vdd)
+    measure.progress(f"agreement: transistors {begin_error * 1e12:.1f} ps before start, "
+                     f"{transistor['aligned'] * 1e12:.1f} ps before the step at "
+                     f"{transistor['step_time'] * 1e9:.2f} ns, {len(transistor['errors'])} samples after it")
+    if len(transistor["errors"]) < LEAST_SAMPLES:
+        raise MeasureError(f"only {len(transistor['errors'])} samples after the step, {LEAST_SAMPLES} needed")
+
+    # model step from the same error
+    model_lock = estimate
+    early = vctrl_for_rise(parameters, band, PERIOD - MODEL_EARLY)
+    align = vctrl_for_rise(parameters, band, PERIOD + transistor["aligned"],
+                           parameters["vctrl_point"][0], parameters["vctrl_point"][-1])
+    if early is None or align is None:
+        raise MeasureError("the model's table does not reach the start or the aligned error")
+    settings_path = folder / "agreement_settings.sv"
+    write_settings(settings_path, band, PERIOD, STEP, early, align)
+    output, model_seconds = run_model(folder, parameters_path, settings_path)
+    model_run = parse_model(output)
+    if model_run["summary"]["agreement_lock"].get("locked") != 1:
+        raise MeasureError("the model is not locked before the step")
+    model = step_response(model_run["reference"], model_run["ph0"], PERIOD, STEP)
+    measure.progress(f"agreement: model {model['aligned'] * 1e12:.1f} ps before the step, "
+                     f"{len(model['errors'])} samples after it")
+
+    # compare
+    error_pct, worst = step_error_pct(transistor["errors"], model["errors"], STEP)
+    share_formula, gain = formula_share(parameters, band, model_lock)
+    share_transistor = correction_share(transistor["errors"])
+    share_model = correction_share(model["errors"])
+    settle_transistor = settle_periods(transistor["errors"], STEP)
+    settle_model = settle_periods(model["errors"], STEP)
+    for k, (ours, theirs) in enumerate(zip(transistor["errors"], model["errors"])):
+        measure.progress(f"agreement: period {k:3d} transistors {ours * 1e12:8.1f} ps, model {theirs * 1e12:8.1f} ps")
+    window = transistor["times"][-1] - transistor["step_time"]
+    for name, value in [("transistors", settle_transistor), ("model", settle_model)]:
+        if value is None:
+            measure.progress(f"agreement: the {name} do not settle within {SETTLED_SHARE:.0%} of the step "
+                             f"in the {window * 1e9:.0f} ns after it")
+    for name, value in [("transistors", share_transistor), ("model", share_model)]:
+        if value is None:
+            measure.progress(f"agreement: too few samples of the {name} between "
+                             f"{FIT_LOW:.0%} and {FIT_HIGH:.0%} of the first error to fit a share")
+
+    model_hold = len([t for t in model_run["hold"] if t >= model["step_time"]])
+    model_switched = len([t for t in model_run["switched"] if t >= model["step_time"]])
+    model_lock_held = int(all(state for moment, state in model_run["locked"] if moment * 1e-9 >= model["step_time"])
+                          and model_run["summary"]["agreement_end"].get("locked") == 1)
+
+    figures = [
+        ("step_error_pct", error_pct),
+        ("worst_period", worst),
+        ("step_ps", STEP * 1e12),
+        ("band", band),
+        ("lock_vctrl_v", lock),
+        ("model_lock_vctrl_v", model_lock),
+        ("start_error_ps", begin_error * 1e12),
+        ("start_ns", checks["start_ns"]),
+        ("step_ns", transistor["step_time"] * 1e9),
+        ("aligned_error_ps", transistor["aligned"] * 1e12),
+        ("first_error_ps", transistor["errors"][0] * 1e12),
+        ("model_first_error_ps", model["errors"][0] * 1e12),
+        ("final_error_ps", transistor["errors"][-1] * 1e12),
+        ("model_gain_ns_per_v", gain * 1e9),
+        ("share_formula", share_formula),
+        ("switchovers", checks["switchovers"]),
+        ("hold_rises", checks["hold_rises"]),
+        ("lock_held", checks["lock_held"]),
+        ("model_switchovers", model_switched),
+        ("model_hold_rises", model_hold),
+        ("model_lock_held", model_lock_held),
+        ("model_assertions", int(model_run["summary"]["agreement_end"].get("assertions", -1))),
+        ("search_wall_s", search_seconds),
+        ("run_wall_s", run_seconds),
+        ("model_wall_s", model_seconds),
+        ("agreement_wall_s", clock.monotonic() - started),
+    ]
+    if share_transistor is not None:
+        figures.append(("share_transistor", share_transistor))
+    if share_model is not None:
+        figures.append(("share_model", share_model))
+    if settle_transistor is not None:
+        figures.append(("settle_ns", settle_transistor * (PERIOD + STEP) * 1e9))
+    if settle_model is not None:
+        figures.append(("model_settle_ns", settle_model * (PERIOD + STEP) * 1e9))
+    measure.report(figures)
+
+
+def run():
+    measure.run("agreement", main)
