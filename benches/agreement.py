@@ -15,11 +15,14 @@ ROOT = lock_search.ROOT
 PERIOD = 2e-9
 EDGE = 100e-12
 
-# The period step lengthens every period after one reference rise. In a DLL
+# The period step changes every period after one reference rise. In a DLL
 # a step of the reference phase moves the line input too, so the detector
 # sees it for one comparison only and the loop's answer is a times the step.
 # A period step leaves an error of the whole step for the loop to remove.
-STEP = 150e-12
+# Shorten the period, so the line reads late. A line early by more than the
+# lock window raises ref_miss in the correction circuit, which holds the
+# pump and clears the lock.
+STEP = -150e-12
 FIRST_RISE = 1e-9
 STEP_RISE = 70
 STOP_NS = 250
@@ -138,7 +141,7 @@ def formula_share(parameters, band, vctrl):
 # Stimulus
 
 def reference_pwl(vdd, period, step, step_rise, stop, first=FIRST_RISE, edge=EDGE):
-    # Pulse-shaped edges; every period after rise step_rise is one step longer.
+    # Pulse-shaped edges; every period after rise step_rise changes by the step.
     points = ["0 0"]
     rise = first
     index = 0
@@ -175,20 +178,20 @@ def pair_edges(ref_rises, fb_rises):
 
 
 def step_response(ref_rises, fb_rises, period, step):
-    # The step is the one interval between ref rises that is longer by half
-    # the step or more. The aligned sample answers the rise before it.
+    # The step is the first interval between ref rises that differs from the
+    # period by half the step or more. The aligned sample answers the rise before it.
     ref_rises = np.asarray(ref_rises, dtype=float)
     fb_rises = np.asarray(fb_rises, dtype=float)
     intervals = np.diff(ref_rises)
-    if np.any(np.abs(intervals - period) > step / 2 + period / 4) or len(intervals) == 0:
+    if len(intervals) == 0 or np.any(np.abs(intervals - period) > abs(step) / 2 + period / 4):
         raise MeasureError("a ref interval is far from both the period and the stepped period")
-    long = np.flatnonzero(intervals > period + step / 2)
-    if len(long) == 0:
-        raise MeasureError("no ref interval is longer by the step")
-    rise = long[0]
-    if np.any(intervals[rise:] <= period + step / 2):
+    stepped = np.abs(intervals - period) > abs(step) / 2
+    if not np.any(stepped):
+        raise MeasureError("no ref interval differs from the period by the step")
+    rise = int(np.argmax(stepped))
+    if not np.all(stepped[rise:]):
         raise MeasureError("the ref period falls back after the step")
-    if abs(np.median(intervals[rise:]) - (period + step)) > step / 10:
+    if abs(np.median(intervals[rise:]) - (period + step)) > abs(step) / 10:
         raise MeasureError(f"the stepped period is {np.median(intervals[rise:]) * 1e12:.1f} ps, "
                            f"not {(period + step) * 1e12:.1f} ps")
     fb_rises = fb_rises[fb_rises > ref_rises[rise] - period / 2]
@@ -377,6 +380,19 @@ def transistor_checks(wave, response, vdd):
     }
 
 
+def step_faults(checks, model_hold, model_switched, model_lock_held):
+    faults = []
+    for name, count in [("hold rose", checks["hold_rises"]), ("switched toggled", checks["switchovers"]),
+                        ("the model's hold rose", model_hold), ("the model's switched toggled", model_switched)]:
+        if count:
+            faults.append(f"{name} {count} times")
+    if not checks["lock_held"]:
+        faults.append("locked fell")
+    if not model_lock_held:
+        faults.append("the model's locked fell")
+    return faults
+
+
 def start_error(wave, start_ns, vdd):
     # mean error of the open loop before start, the start's distance from lock
     level = vdd / 2
@@ -456,10 +472,15 @@ def main():
     model_lock_held = int(all(state for moment, state in model_run["locked"] if moment * 1e-9 >= model["step_time"])
                           and model_run["summary"]["agreement_end"].get("locked") == 1)
 
+    # The step must stay inside what the loop handles as tracking.
+    tripped = step_faults(checks, model_hold, model_switched, model_lock_held)
+    if tripped:
+        raise MeasureError("the step left the loop's tracking range: " + ", ".join(tripped))
+
     figures = [
         ("step_error_pct", error_pct),
         ("worst_period", worst),
-        ("step_ps", STEP * 1e12),
+        ("period_step_ps", STEP * 1e12),
         ("band", band),
         ("lock_vctrl_v", lock),
         ("model_lock_vctrl_v", model_lock),
@@ -489,9 +510,9 @@ def main():
     if share_model is not None:
         figures.append(("share_model", share_model))
     if settle_transistor is not None:
-        figures.append(("settle_ns", settle_transistor * (PERIOD + STEP) * 1e9))
+        figures.append(("settle_ns", (transistor["times"][settle_transistor] - transistor["step_time"]) * 1e9))
     if settle_model is not None:
-        figures.append(("model_settle_ns", settle_model * (PERIOD + STEP) * 1e9))
+        figures.append(("model_settle_ns", (model["times"][settle_model] - model["step_time"]) * 1e9))
     measure.report(figures)
 
 

@@ -1,0 +1,192 @@
+# Agreement bench tests
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import agreement  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+T = 2e-9
+STEP = 150 * PS
+
+
+def first_order(share, aligned, step, lead=5, after=40, period=T, start=10e-9):
+    # Ref rises with the period stepped after the aligned rise, and fb rises
+    # of a loop that removes the share of its error every period.
+    rises = [start + period * k for k in range(lead + 1)]
+    errors = [0.0] * lead + [aligned]
+    error = aligned
+    for k in range(after):
+        rises.append(rises[-1] + period + step)
+        error = error * (1 - share) - (step if k == 0 else 0.0)
+        errors.append(error)
+    rises = np.array(rises)
+    return rises, rises + np.array(errors), np.array(errors[lead + 1:])
+
+
+# stimulus
+
+def test_reference_steps_once_after_the_given_rise():
+    print("reference pwl with a 150 ps step after rise 3")
+    text = agreement.reference_pwl(1.8, T, STEP, 3, 20e-9)
+    assert text.startswith("vref ref_source 0 pwl(")
+    numbers = [float(field) for field in re.findall(r"[-+]?\d[\d.e+-]*", text.split("pwl(", 1)[1])]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    rises = times[1:][(values[1:] > 0.9) & (values[:-1] < 0.9)] - 100 * PS
+    assert np.allclose(np.diff(rises)[:3], T)
+    assert np.allclose(np.diff(rises)[3:], T + STEP)
+    assert np.all(np.diff(times) > 0)
+
+
+# response
+
+def test_step_response_known_answer():
+    print("first-order loop, share 0.1, aligned at +10 ps")
+    ref, fb, expected = first_order(0.1, 10 * PS, STEP)
+    response = agreement.step_response(ref, fb, T, STEP)
+    assert response["aligned"] == pytest.approx(10 * PS, abs=1e-15)
+    assert response["errors"][0] == pytest.approx(9 * PS - STEP, abs=1e-15)
+    assert np.allclose(response["errors"], expected, atol=1e-15)
+    assert response["step_time"] == pytest.approx(ref[5])
+
+
+def test_step_response_sign_follows_the_edges():
+    print("swapping ref and fb flips the sign")
+    ref, fb, _ = first_order(0.1, 10 * PS, STEP)
+    response = agreement.step_response(ref, fb, T, STEP)
+    assert response["errors"][0] < -100 * PS
+    late = agreement.step_response(ref, ref - (fb - ref), T, STEP)
+    assert late["errors"][0] > 100 * PS
+
+
+def test_step_response_without_a_step_fails():
+    rises = 10e-9 + T * np.arange(40)
+    with pytest.raises(MeasureError, match="no ref interval"):
+        agreement.step_response(rises, rises + 5 * PS, T, STEP)
+
+
+def test_step_response_with_a_period_that_falls_back_fails():
+    ref, fb, _ = first_order(0.1, 0.0, STEP)
+    intervals = np.diff(ref)
+    intervals[20] = T
+    ref = np.concatenate(([ref[0]], ref[0] + np.cumsum(intervals)))
+    with pytest.raises(MeasureError, match="falls back"):
+        agreement.step_response(ref, fb, T, STEP)
+
+
+def test_extra_fb_pulse_fails():
+    ref, fb, _ = first_order(0.1, 0.0, STEP)
+    fb = np.sort(np.append(fb, fb[12] + 30 * PS))
+    with pytest.raises(MeasureError, match="two fb rises"):
+        agreement.step_response(ref, fb, T, STEP)
+
+
+def test_missing_fb_pulse_fails():
+    ref, fb, _ = first_order(0.1, 0.0, STEP)
+    fb = np.delete(fb, 15)
+    with pytest.raises(MeasureError):
+        agreement.step_response(ref, fb, T, STEP)
+
+
+# comparison
+
+def test_step_error_known_answer_and_worst_in_both_orders():
+    print("worst difference of 30 ps in a 150 ps step is 20%")
+    transistor = np.array([-150, -120, -90, -60]) * PS
+    model = np.array([-150, -130, -60, -59]) * PS
+    assert agreement.step_error_pct(transistor, model, STEP) == (pytest.approx(20.0), 2)
+    assert agreement.step_error_pct(model, transistor, STEP) == (pytest.approx(20.0), 2)
+    model = np.array([-150, -90, -88, -60]) * PS
+    assert agreement.step_error_pct(transistor, model, STEP) == (pytest.approx(20.0), 1)
+
+
+def test_step_error_uses_the_common_samples_only():
+    transistor = np.array([-150, -135]) * PS
+    model = np.array([-150, -135, -10]) * PS
+    assert agreement.step_error_pct(transistor, model, STEP)[0] == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        agreement.step_error_pct([], model, STEP)
+
+
+def test_step_error_catches_a_gain_twice_too_high():
+    _, _, slow = first_order(0.075, 0.0, STEP)
+    _, _, fast = first_order(0.15, 0.0, STEP)
+    assert agreement.step_error_pct(slow, fast, STEP)[0] > 20
+
+
+def test_correction_share_known_answers():
+    print("fitted shares of 0.1 and 0.05")
+    _, _, errors = first_order(0.1, 0.0, STEP)
+    assert agreement.correction_share(errors) == pytest.approx(0.1, rel=1e-6)
+    _, _, errors = first_order(0.05, 0.0, STEP)
+    assert agreement.correction_share(errors) == pytest.approx(0.05, rel=1e-6)
+    assert agreement.correction_share(errors[:3]) is None
+
+
+def test_settle_periods_known_answer():
+    errors = np.array([-150, -100, -20, 14, -16, 10, 5]) * PS
+    assert agreement.settle_periods(errors, STEP) == 5
+    assert agreement.settle_periods(errors[:5], STEP) is None
+    assert agreement.settle_periods(np.zeros(4), STEP) == 0
+
+
+# model parameters and model output
+
+def test_parameters_known_table():
+    parameters = agreement.read_parameters(CASES / "agreement_parameters.sv")
+    assert parameters["delay_rise"].shape == (4, 9)
+    assert parameters["CAPACITANCE"] == pytest.approx(5e-12)
+    assert agreement.rise_delay(parameters, 2, 0.85) == pytest.approx(2e-9)
+    assert agreement.rise_delay(parameters, 2, 0.9) == pytest.approx(1.8e-9)
+    assert agreement.vctrl_for_rise(parameters, 2, 2e-9) == pytest.approx(0.85, abs=1e-9)
+    assert agreement.vctrl_for_rise(parameters, 2, 2.2e-9) == pytest.approx(0.8, abs=1e-9)
+    assert agreement.vctrl_for_rise(parameters, 2, 10e-9) is None
+
+
+def test_band_and_formula_share():
+    print("band 2 locks at 0.85 V, share 100 uA * 4 ns/V / 5 pF")
+    parameters = agreement.read_parameters(CASES / "agreement_parameters.sv")
+    assert agreement.model_band(parameters, T)[0] == 2
+    assert agreement.model_band(parameters, 2.4e-9)[0] == 3
+    share, gain = agreement.formula_share(parameters, 2, 0.85)
+    assert gain == pytest.approx(4e-9)
+    assert share == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("name", ["agreement_parameters_garbled.sv", "agreement_parameters_short.sv",
+                                  "agreement_parameters_absent.sv"])
+def test_bad_parameters_fail(name):
+    with pytest.raises(MeasureError):
+        agreement.read_parameters(CASES / name)
+
+
+def test_model_output_known_answer():
+    print("model output with share 0.1, aligned at +10 ps")
+    run = agreement.parse_model((CASES / "agreement_model_run.txt").read_text())
+    assert run["summary"]["agreement_lock"]["locked"] == 1
+    response = agreement.step_response(run["reference"], run["ph0"], T, STEP)
+    assert response["aligned"] == pytest.approx(10 * PS, abs=1e-15)
+    assert response["errors"][0] == pytest.approx(9 * PS - STEP, abs=1e-15)
+    assert agreement.correction_share(response["errors"]) == pytest.approx(0.1, rel=1e-4)
+    assert len(run["locked"]) == 1
+
+
+@pytest.mark.parametrize("name", ["agreement_model_garbled.txt", "agreement_model_truncated.txt"])
+def test_bad_model_output_fails(name):
+    with pytest.raises(MeasureError):
+        agreement.parse_model((CASES / name).read_text())
+
+
+def test_unknown_model_line_fails():
+    text = (CASES / "agreement_model_run.txt").read_text() + "sample 3000.0\n"
+    with pytest.raises(MeasureError):
+        agreement.parse_model(text)
