@@ -190,3 +190,50 @@ def test_unknown_model_line_fails():
     text = (CASES / "agreement_model_run.txt").read_text() + "sample 3000.0\n"
     with pytest.raises(MeasureError):
         agreement.parse_model(text)
+
+
+def test_shorter_period_reads_late():
+    print("a period 150 ps shorter leaves the line 150 ps late")
+    ref, fb, expected = first_order(0.1, 0.0, -STEP)
+    response = agreement.step_response(ref, fb, T, -STEP)
+    assert response["errors"][0] == pytest.approx(STEP, abs=1e-15)
+    assert np.allclose(response["errors"], expected, atol=1e-15)
+    with pytest.raises(MeasureError, match="stepped period"):
+        agreement.step_response(ref, fb, T, -1.5 * STEP)
+
+
+def test_step_faults_name_each_trip():
+    quiet = {"hold_rises": 0, "switchovers": 0, "lock_held": 1}
+    assert agreement.step_faults(quiet, 0, 0, 1) == []
+    faults = agreement.step_faults({"hold_rises": 1, "switchovers": 0, "lock_held": 0}, 0, 2, 1)
+    assert faults == ["hold rose 1 times", "the model's switched toggled 2 times", "locked fell"]
+    assert agreement.step_faults(quiet, 0, 0, 0) == ["the model's locked fell"]
+
+
+def wave(times, **signals):
+    # piecewise-linear digital signals from (time, level) corners
+    time = np.linspace(0, times, 2001)
+    columns = {"time": time}
+    for name, corners in signals.items():
+        moments, levels = zip(*corners)
+        columns[name] = np.interp(time, moments, levels)
+    return columns
+
+
+def test_transistor_checks_known_answer():
+    print("one hold pulse and one switchover after the step, lock kept")
+    high, low = 1.8, 0.0
+    columns = wave(200e-9,
+                   preset=[(0, low), (200e-9, low)],
+                   start=[(0, low), (100e-9, low), (100.1e-9, high), (200e-9, high)],
+                   sel_enable=[(0, low), (130e-9, low), (130.1e-9, high), (200e-9, high)],
+                   locked=[(0, low), (130e-9, low), (130.1e-9, high), (200e-9, high)],
+                   hold=[(0, low), (150e-9, low), (150.1e-9, high), (151e-9, high), (151.1e-9, low), (200e-9, low)],
+                   switched=[(0, low), (150e-9, low), (150.1e-9, high), (200e-9, high)])
+    checks = agreement.transistor_checks(columns, {"step_time": 140e-9}, high)
+    assert checks == {"start_ns": pytest.approx(100.05, abs=0.1), "hold_rises": 1, "switchovers": 1, "lock_held": 1}
+    with pytest.raises(MeasureError, match="sel_enable is low"):
+        agreement.transistor_checks(columns, {"step_time": 120e-9}, high)
+    columns["preset"] = columns["start"]
+    with pytest.raises(MeasureError, match="preset rose"):
+        agreement.transistor_checks(columns, {"step_time": 140e-9}, high)
