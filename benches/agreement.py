@@ -21,8 +21,10 @@ EDGE = 100e-12
 # A period step leaves an error of the whole step for the loop to remove.
 # Shorten the period, so the line reads late. A line early by more than the
 # lock window raises ref_miss in the correction circuit, which holds the
-# pump and clears the lock.
-STEP = -150e-12
+# pump and clears the lock. A line 168 ps late at ss_hot made the tap-1
+# sampler, clocked by tap 8, read a gap and switch over for good, so the
+# step stays well inside both.
+STEP = -80e-12
 FIRST_RISE = 1e-9
 STEP_RISE = 70
 STOP_NS = 250
