@@ -7,8 +7,9 @@ xn_source_copy source_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58
 xp_source_diode source_bias source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * current sources, 6x mirrors, L=1 for output resistance
-xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
-xn_sink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+* mult repeats m because the kit scales mismatch by mult, not by m.
+xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
+xn_sink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 
 * steering switches
 xp_up source_drain up_on_b vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -46,9 +46,10 @@ xsink_replica replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0
 * (about 6 pF), because on the 1:10 diode alone they set a pole of tens of ns
 * inside the loop. Its gm and gmb give a pole near 2 ns. Eight times gave
 * 1.9 ns against 2.0 ns at tt for 0.1 mW more.
-xfollow_line vdd gate pbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_line vdd gate pbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 5 nbias units, at the replica follower current density
-xsink_line pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mult repeats m because the kit scales mismatch by mult, not by m.
+xsink_line pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Take the pump bias from a poly resistor, not from the replica leg, because
 * the replica current at lock changes about 2x with the band.
