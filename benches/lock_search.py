@@ -353,3 +353,195 @@ def polish(folder, band, voltages, errors, period, vdd, span=0.01):
             raise MeasureError(f"{tap} has no edge at the point beside the lock estimate")
         phases.append(float(np.mod(inside[0], period)))
     return refined, phases, seconds
+
+
+# Line alone: receiver, line, replica bias, tap buffers and the tap loads of
+# the top level. It parses in 5 s where the whole loop takes about 70 s.
+LINE_HOLD_PERIODS = 4
+LINE_SETTLE_PERIODS = 2
+
+# Every tap carries the correction circuit's two inverters and four TSPC
+# flop pins. The flop pins are lumped into one inverter at 0.75 of their
+# total gate width, because most of them sit in stacks. That share put the
+# line within 10 ps of the whole loop's open-loop phase error at tt, ss_hot
+# and ff_cold.
+TAP_LOAD = """.subckt tap_load tap vdd vss
+xpib ib tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnib ib tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpsense sense tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnsense sense tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpflops pins tap vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.1 as=1.1 pd=8.14 ps=8.14
+xnflops pins tap vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=7.1 ps=7.1
+cw_corr_tap tap vss 5f
+cw_ib ib vss 12f
+cw_sense sense vss 2f
+cw_pins pins vss 2f
+.ends tap_load
+
+.subckt buffer_load out vdd vss
+xhit vss out vss vss vdd vdd hit_q sky130_fd_sc_hd__dfxtp_1
+xpsel outb out vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xnsel outb out vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+cw_out out vss 20f
+cw_outb outb vss 5f
+.ends buffer_load
+"""
+
+
+def line_includes():
+    header, netlist = signoff_inputs()
+    return "\n".join([f".include {header}", f".include {netlist}", f".include {kit_cells()}",
+                      f".include {ROOT / 'blocks' / 'delay_line.spice'}"])
+
+
+def line_deck(points, period, vdd, nodes=()):
+    hold = LINE_HOLD_PERIODS * period
+    changes = [hold * (k + 1) for k in range(len(points) - 1)]
+    bit0 = [vdd * (band & 1) for band, _ in points]
+    bit1 = [vdd * (band >> 1) for band, _ in points]
+    vctrl = [value for _, value in points]
+    stop = hold * len(points)
+    taps = " ".join(TAPS)
+    loads = "\n".join(f"xload{k} {tap} vdd 0 tap_load" for k, tap in enumerate(TAPS))
+    buffers = "\n".join(f"xtb{k} {tap} tb{k} vdd 0 tap_buffer\nxbl{k} tb{k} vdd 0 buffer_load"
+                        for k, tap in enumerate(TAPS))
+    return f"""Llatik line lock search
+{line_includes()}
+{TAP_LOAD}
+* reference through the pad
+vdd vdd 0 {vdd}
+vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+rref ref_source ref_in 50
+cpad ref_in 0 1p
+
+* band bits through kit buffers, as the top level drives them
+vband0 band0_in 0 {pwl(changes, bit0)}
+vband1 band1_in 0 {pwl(changes, bit1)}
+xbuf_band0 band0_in 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf_band1 band1_in 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+
+* receiver, line and bias as in the top level
+xrx ref_in ref vdd 0 ref_rx
+xline ref {taps} vctrl pbias nslow b0 b1 vdd 0 delay_line
+xbias vctrl pbias nslow nbias vdd 0 replica_bias
+{buffers}
+{loads}
+xsel_ref tb0 tb8 0 pfd_ref vdd 0 selector
+cw_pfd_ref pfd_ref 0 20f
+cw_ref ref 0 30f
+cw_pbias pbias 0 20f
+cw_nslow nslow 0 20f
+cw_nbias nbias 0 10f
+cw_b0 b0 0 30f
+cw_b1 b1 0 30f
+
+* control voltage stepped through the points
+vforce vctrl 0 {pwl(changes, vctrl)}
+
+.options method=trap
+
+.control
+set num_threads=1
+tran 10p {stop:.6g} 0 40p
+{chr(10).join(f"let {tap} = v({tap})" for tap in TAPS)}
+let pfd_ref = v(pfd_ref)
+{chr(10).join(f"let node{k} = v({node})" for k, node in enumerate(nodes))}
+set wr_singlescale
+set wr_vecnames
+wrdata line.wr {taps} pfd_ref {" ".join(f"node{k}" for k in range(len(nodes)))}
+.endc
+.end
+"""
+
+
+def line_errors(wave, points, period, vdd):
+    # Follow one edge from tap0 to tap8 in each hold. The tap buffers and
+    # selectors after tap0 and tap8 match, so tap8 one period after tap0 is lock.
+    level = vdd / 2
+    time = wave["time"]
+    rises = {name: measure.edges(time, wave[name], level) for name in TAPS}
+    hold = LINE_HOLD_PERIODS * period
+    results = []
+    for k in range(len(points)):
+        begin, end = k * hold, (k + 1) * hold
+        entry = follow(rises["tap0"], begin + LINE_SETTLE_PERIODS * period)
+        if entry is None or entry >= end:
+            measure.progress(f"lock_search: line point {k + 1} passes no edge into the line")
+            results.append(np.inf)
+            continue
+        moment = entry
+        for tap in TAPS[1:]:
+            moment = follow(rises[tap], moment)
+            if moment is None:
+                break
+        if moment is None or moment >= end:
+            results.append(np.inf)
+        else:
+            results.append(moment - entry - period)
+    return results
+
+
+def evaluate_line(folder, name, points, period, vdd, nodes=()):
+    measure.progress(f"lock_search: {name} on the line alone, {len(points)} points, "
+                     f"{LINE_HOLD_PERIODS} periods each")
+    _, seconds = run_ngspice(line_deck(points, period, vdd, nodes), folder, name)
+    wave = measure.read_wr(folder / "line.wr", [*TAPS, "pfd_ref", *(f"node{k}" for k in range(len(nodes)))])
+    return line_errors(wave, points, period, vdd), seconds, wave
+
+
+def line_phases(wave, errors, period, vdd, nodes):
+    # Phase of each node's rising edge in the hold nearest lock, with the
+    # detector's reference input as "pfd_ref"; a node that never rises there
+    # is left out.
+    nearer = int(np.argmin(np.abs(errors)))
+    hold = LINE_HOLD_PERIODS * period
+    begin = nearer * hold + LINE_SETTLE_PERIODS * period
+    phases = {}
+    for name, column in [("pfd_ref", "pfd_ref"), *((node, f"node{k}") for k, node in enumerate(nodes))]:
+        rises = measure.edges(wave["time"], wave[column], vdd / 2)
+        inside = rises[(rises >= begin) & (rises < (nearer + 1) * hold)]
+        if len(inside):
+            phases[name] = float(np.mod(inside[0], period))
+    return phases
+
+
+def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
+    # Choose the band as search() does, then narrow the bracket around lock
+    # to width, so the whole loop starts within a few ps of it. Also give the
+    # phase of the reference and of each node next to lock.
+    levels = [share * vdd for share in THRESHOLDS]
+    order = [list(range(4)) if band % 2 == 0 else list(range(3, -1, -1)) for band in range(4)]
+    points = [(band, levels[k]) for band in range(4) for k in order[band]]
+    results, seconds, wave = evaluate_line(folder, "line_search", points, period, vdd, nodes)
+    errors = {band: [0.0] * 4 for band in range(4)}
+    for index, (band, k) in enumerate((band, k) for band in range(4) for k in order[band]):
+        errors[band][k] = results[index]
+    for band in range(4):
+        shown = ", ".join(f"{value * 1e12:.0f} ps" if np.isfinite(value) else "late"
+                          for value in errors[band])
+        measure.progress(f"lock_search: line band {band} error at v_low, s_low, s_high, v_high: {shown}")
+    band, reason = choose_band(errors)
+    measure.progress(f"lock_search: {reason}")
+    if band is None:
+        raise MeasureError(f"no band locks at a period of {period * 1e9:.3f} ns: {reason}")
+
+    samples = list(zip(levels, errors[band]))
+    chosen = [result if point[0] == band else np.inf for point, result in zip(points, results)]
+    phases = line_phases(wave, chosen, period, vdd, nodes)
+    for round_number in range(rounds):
+        pair = bracket(samples, 0.0)
+        if pair is None:
+            raise MeasureError(f"band {band} has no lock point between the samples")
+        known = [error for value, error in samples if value in pair]
+        if all(np.isfinite(known)) and pair[1] - pair[0] <= width:
+            break
+        step = (pair[1] - pair[0]) / 4
+        points = [(band, pair[0] + step * (k + 1)) for k in range(3)]
+        found, spent, wave = evaluate_line(folder, f"line_refine{round_number + 1}", points, period, vdd, nodes)
+        seconds += spent
+        samples += [(value, result) for (_, value), result in zip(points, found)]
+        phases = line_phases(wave, found, period, vdd, nodes)
+    voltages = [value for value, _ in samples]
+    values = [error for _, error in samples]
+    return band, voltages, values, seconds, phases
+

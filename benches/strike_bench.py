@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Strike run started in lock
+# Strike runs started in lock
 
 import sys
+import time as clock
 
 import numpy as np
 
@@ -11,64 +12,163 @@ import strike_post
 from measure import MeasureError
 
 PERIOD = 2e-9
-FIRST_NS = 170
-SPACING_NS = 30
-STOP_NS = 295
 
-# struck node of each bench: its stage and the tap that drives it
-BENCHES = {"strike_early": {"stage": 3}}
+# The logic raises start about 104 ns after reset, through its reset and
+# freeze synchronisers, and sel_enable two samples later. The detector's
+# first comparison after start pumps down for about a period even from lock,
+# so the first strike waits for the loop to come back.
+FIRST_NS = 142
+STOP_NS = 250
+LAST_WINDOW_NS = 4
+
+# Struck nodes, as the whole loop names them. Each strike is timed from the
+# rising edge of its timing node, the struck node itself where it switches,
+# else the detector's reference input (pfd_ref). The line search gives those
+# phases.
+NODES = {
+    "tap6": "xdut.tap6",
+    "stage1": "xdut.xline.x1.mid",
+    "tap7": "xdut.tap7",
+    "tap8": "xdut.tap8",
+    "pbias": "xdut.pbias",
+    "nbias": "xdut.nbias",
+    "nslow": "xdut.nslow",
+    "pump_source": "xdut.xpump.source_drain",
+    "pump_sink": "xdut.xpump.sink_drain",
+    "vctrl": "xdut.vctrl",
+}
+
+# Strikes of each bench: struck node, direction, timing node and the share
+# of a period after its rising edge. A switching node is struck against its
+# level, so "down" falls in its high half and "up" in its low half.
+BENCHES = {
+    "strike_early": [
+        ("tap6", "down", "tap6", 1 / 8),
+        ("tap6", "up", "tap6", 5 / 8),
+        ("tap6", "down", "tap6", 3 / 8),
+        ("tap6", "up", "tap6", 7 / 8),
+        ("stage1", "down", "stage1", 1 / 8),
+        ("stage1", "up", "stage1", 5 / 8),
+        ("stage1", "down", "stage1", 3 / 8),
+        ("stage1", "up", "stage1", 7 / 8),
+    ],
+    "strike_late": [
+        ("tap7", "down", "tap7", 1 / 4),
+        ("tap7", "up", "tap7", 3 / 4),
+        ("tap8", "down", "tap8", 3 / 8),
+        ("tap8", "up", "tap8", 7 / 8),
+        # held low across its rising edge, which removes that tap-8 edge
+        ("tap8", "down", "tap8", -0.02),
+    ],
+    "strike_bias": [
+        ("pbias", "up", "pfd_ref", 0 / 6),
+        ("pbias", "down", "pfd_ref", 3 / 6),
+        ("nbias", "up", "pfd_ref", 1 / 6),
+        ("nbias", "down", "pfd_ref", 4 / 6),
+        ("nslow", "up", "pfd_ref", 2 / 6),
+        ("nslow", "down", "pfd_ref", 5 / 6),
+    ],
+    "strike_pump": [
+        ("pump_source", "up", "pfd_ref", -0.02),
+        ("pump_sink", "down", "pfd_ref", -0.02),
+        ("pump_source", "down", "pfd_ref", 1 / 2),
+        ("pump_sink", "up", "pfd_ref", 1 / 2),
+    ],
+    "strike_filter": [
+        ("vctrl", "up", "pfd_ref", 1 / 8),
+        ("vctrl", "down", "pfd_ref", 5 / 8),
+        ("vctrl", "up", "pfd_ref", 3 / 8),
+        ("vctrl", "down", "pfd_ref", 7 / 8),
+    ],
+}
 
 
-def strike_times(phases, stage):
-    # The node between the stage's inverters rises about half a stage after
-    # the tap before it falls. Strike a quarter and three quarters into each
-    # half period, in both polarities, one strike a window.
-    before = phases[stage - 1]
-    node_rise = np.mod(before + PERIOD / 2 + PERIOD / 16, PERIOD)
-    first = FIRST_NS * 1e-9 + node_rise
-    quarter = PERIOD / 8
-    return [
-        first + quarter,
-        first + SPACING_NS * 1e-9 + PERIOD / 2 + quarter,
-        first + 2 * SPACING_NS * 1e-9 + 3 * quarter,
-        first + 3 * SPACING_NS * 1e-9 + PERIOD / 2 + 3 * quarter,
-    ]
+def spacing(count, period):
+    # whole periods, so every window sees its strike at the planned phase
+    length = (STOP_NS - FIRST_NS - LAST_WINDOW_NS) * 1e-9 / count
+    return np.floor(length / period) * period
+
+
+def strike_times(plan, rises, period):
+    # rises maps each timing node to the phase of its rising edge
+    step = spacing(len(plan), period)
+    times = []
+    for k, (_, _, timing, share) in enumerate(plan):
+        if timing not in rises:
+            raise MeasureError(f"no rising edge of {timing} to time a strike from")
+        phase = np.mod(rises[timing] + share * period, period)
+        first = FIRST_NS * 1e-9 + k * step
+        times.append(first + np.mod(phase - first, period))
+    return times
+
+
+def strike_lines(plan, times):
+    lines = []
+    for k, ((node, direction, _, _), moment) in enumerate(zip(plan, times), start=1):
+        path = NODES[node]
+        pins = f"{path} 0" if direction == "down" else f"0 {path}"
+        lines.append(f"istrike{k} {pins} exp(0 {{amplitude}} {moment:.6g} 10p {moment:.6g} 200p)")
+    return "* strikes, 1 pC each\n" + "\n".join(lines)
+
+
+def deck(template, vctrl, band, period, strikes):
+    lines = {
+        ".param period=": f".param period={period:.6g}",
+        "* strikes": strikes,
+        ".tran 10p ": f".tran 10p {STOP_NS}n 0 40p",
+    }
+    return lock_search.fill_deck(template, vctrl, band, lines)
+
+
+def line_nodes(plan):
+    # the line search's names of the switching timing nodes
+    return sorted({NODES[timing].removeprefix("xdut.") for _, _, timing, _ in plan if timing != "pfd_ref"})
+
+
+def phases_by_timing(plan, phases):
+    found = {"pfd_ref": phases.get("pfd_ref")}
+    for _, _, timing, _ in plan:
+        if timing != "pfd_ref":
+            found[timing] = phases.get(NODES[timing].removeprefix("xdut."))
+    return {name: value for name, value in found.items() if value is not None}
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        raise MeasureError(f"give one bench name of {', '.join(BENCHES)}")
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
+        raise MeasureError(f"give one bench name of {', '.join(BENCHES)}, and optionally the period in ns")
     name = sys.argv[1]
+    period = PERIOD if len(sys.argv) == 2 else float(sys.argv[2]) * 1e-9
+    plan = BENCHES[name]
     folder, vdd = measure.environment()
+    started = clock.monotonic()
 
-    # search the band and the lock vctrl
-    band, voltages, errors, search_seconds = lock_search.search(folder, PERIOD, vdd, [0.0])
-    lock, phases, polish_seconds = lock_search.polish(folder, band, voltages, errors, PERIOD, vdd)
-    strikes = strike_times(phases, BENCHES[name]["stage"])
-    measure.progress(f"strike_bench: band {band}, lock at {lock:.4f} V, strikes at "
-                     + ", ".join(f"{value * 1e9:.3f}" for value in strikes) + " ns")
+    # search the band, the lock vctrl and the strike phases on the line alone
+    band, voltages, errors, search_seconds, phases = lock_search.line_search(
+        folder, period, vdd, line_nodes(plan))
+    vctrl = lock_search.crossing(voltages, errors, 0.0)
+    if vctrl is None:
+        raise MeasureError(f"band {band} has no lock point between the samples")
+    measure.progress(f"strike_bench: band {band}, lock at {vctrl:.4f} V on the line alone")
 
     # run the strikes
-    template = (lock_search.ROOT / "benches" / f"{name}.sp").read_text()
-    times = " ".join(f"strike{k}={value:.6g}" for k, value in enumerate(strikes, start=1))
-    deck = lock_search.fill_deck(template, lock, band, {".param strike1=": f".param {times}"})
-    _, run_seconds = lock_search.run_ngspice(deck, folder, name)
-    (folder / "strikes.txt").write_text("".join(f"{value:.6e}\n" for value in strikes))
+    times = strike_times(plan, phases_by_timing(plan, phases), period)
+    for (node, direction, timing, share), moment in zip(plan, times):
+        measure.progress(f"strike_bench: {node} {direction} at {moment * 1e9:.3f} ns "
+                         f"({share:+.3f} of a period after {timing} rises)")
+    template = (lock_search.ROOT / "benches" / "strike_loop.sp").read_text()
+    text = deck(template, vctrl, band, period, strike_lines(plan, times))
+    (folder / "strikes.txt").write_text("".join(f"{value:.6e}\n" for value in times))
+    prepared = clock.monotonic() - started
+    _, run_seconds = lock_search.run_ngspice(text, folder, name)
 
-    # no strike may start a search
-    wave = measure.read_wr(folder / "strike.wr", ["preset", "freeze", "miss"])
-    figures = [
+    measure.report([
         ("search_band", band),
-        ("lock_vctrl_v", lock),
-        ("preset_max_v", float(np.max(wave["preset"]))),
-        ("freeze_max_v", float(np.max(wave["freeze"]))),
-        ("ref_miss_max_v", float(np.max(wave["miss"]))),
-        ("search_wall_s", search_seconds + polish_seconds),
+        ("lock_vctrl_v", vctrl),
+        ("search_wall_s", prepared),
         ("run_wall_s", run_seconds),
-    ]
-    measure.report(figures)
-    if np.max(wave["preset"]) > vdd / 2:
-        raise MeasureError("preset rose during the strike run")
+        ("search_share_pct", 100 * prepared / run_seconds),
+        ("simulated_ns", STOP_NS),
+    ])
     strike_post.main()
 
 

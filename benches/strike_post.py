@@ -6,15 +6,69 @@ import numpy as np
 import measure
 from measure import MeasureError
 
+# edges of tb8 further than this share of a period from their place one
+# period earlier mark the gap's arrival at the selector
+GAP_SHARE = 0.1
+
+# open-loop phase error read over this span before start rises
+START_SPAN_NS = 60
+
+
+def first_disturbance(time, values, level, strike, stop, period):
+    # Compare every tb8 edge after the strike with the edges of the period
+    # before it, moved on by whole periods. Return the time at which the
+    # first edge is missing, moved or added, or None.
+    rises = measure.edges(time, values, level)
+    falls = measure.edges(time, values, level, rising=False)
+    edges = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.ones(len(rises)), -np.ones(len(falls))])
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+
+    before = (edges >= strike - period) & (edges < strike)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"tb8 has no whole period before the strike at {strike * 1e9:.3f} ns")
+    pattern = list(zip(edges[before] - (strike - period), kinds[before]))
+    actual = [(edge, kind) for edge, kind in zip(edges, kinds) if strike <= edge < stop]
+
+    tolerance = GAP_SHARE * period
+    expected = []
+    start = strike
+    while start < stop:
+        expected += [(start + offset, kind) for offset, kind in pattern if start + offset < stop]
+        start += period
+    for index, (moment, kind) in enumerate(expected):
+        if index >= len(actual):
+            return moment
+        edge, actual_kind = actual[index]
+        if actual_kind != kind or abs(edge - moment) > tolerance:
+            return min(edge, moment)
+    if len(actual) > len(expected):
+        return actual[len(expected)][0]
+    return None
+
+
+def start_error(time, start_wave, ref_rises, fb_rises, level):
+    # open-loop phase error before the detector starts
+    begins = measure.edges(time, start_wave, level)
+    if len(begins) == 0:
+        raise MeasureError("start never rises")
+    begin = begins[0]
+    inside = (fb_rises > begin - START_SPAN_NS * 1e-9) & (fb_rises < begin)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than four fb edges in the {START_SPAN_NS} ns before start")
+    return float(np.median(measure.phase_errors(ref_rises, fb_rises[inside]))), begin
+
 
 def main():
     folder, vdd = measure.environment()
     level = vdd / 2
 
-    # read waveforms and strike times
-    path = folder / "strike.wr"
-    wave = measure.read_wr(path, ["ref", "fb", "ph0", "vctrl", "sel", "sel_enable"])
+    # read strike times and waveforms
     strikes = measure.read_times(folder / "strikes.txt")
+    path = folder / "strike.wr"
+    names = ["ref", "fb", "ph0", "vctrl", "sel", "sel_enable", "preset", "freeze", "miss", "tb8", "start"]
+    wave = measure.read_wr(path, names)
     time = wave["time"]
     measure.progress(f"strike_post: read {len(time)} points from {path}, {len(strikes)} strikes")
     outside = (strikes < time[0]) | (strikes > time[-1])
@@ -29,6 +83,11 @@ def main():
     fb_rises = measure.edges(time, wave["fb"], level)
     errors = measure.phase_errors(ref_rises, fb_rises)
     rises, falls = measure.pulses(time, wave["ph0"], level)
+    opening, begin = start_error(time, wave["start"], ref_rises, fb_rises, level)
+    measure.progress(f"strike_post: start rises at {begin * 1e9:.2f} ns, "
+                     f"open-loop phase error before it {opening * 1e12:.1f} ps")
+    if begin > strikes[0]:
+        raise MeasureError("start rises after the first strike")
 
     # place window boundaries between rising edges of ref and ph0
     merged = np.sort(np.concatenate([ref_rises, measure.edges(time, wave["ph0"], level)]))
@@ -39,7 +98,8 @@ def main():
             raise MeasureError(f"window {k + 1} does not hold its strike; strikes must be over a period apart")
 
     # measure each window
-    missed, duty_min, duty_max, steps, failures = [], [], [], [], []
+    missed, duty_min, duty_max, steps, pulse_min, before, margins = [], [], [], [], [], [], []
+    undetected, failures = 0, []
     for k, strike in enumerate(strikes, start=1):
         start, stop = bounds[k - 1], bounds[k]
         missed.append(measure.missed(ref_rises, rises, falls, period, start, stop))
@@ -48,31 +108,52 @@ def main():
         if not np.any(inside):
             raise MeasureError(f"window {k}: no fb edge")
         final_error = errors[inside][-1]
+        earlier = fb_rises < strike
+        if not np.any(earlier):
+            raise MeasureError(f"window {k}: no fb edge before the strike")
+        before.append(abs(errors[earlier][-1]))
 
         duty = measure.duty_cycles(rises, falls, period, start, stop)
         if len(duty) == 0:
             raise MeasureError(f"window {k}: no whole ph0 cycle to take the duty cycle from")
         duty_min.append(duty.min())
         duty_max.append(duty.max())
+        held = (rises >= start) & (rises < stop)
+        if not np.any(held):
+            raise MeasureError(f"window {k}: no ph0 pulse")
+        pulse_min.append(np.min(falls[held] - rises[held]) / period)
 
-        before = np.interp(strike, time, wave["vctrl"])
+        vctrl_before = np.interp(strike, time, wave["vctrl"])
         after = (time >= strike) & (time < stop)
-        steps.append(np.max(np.abs(wave["vctrl"][after] - before), initial=0.0))
+        steps.append(np.max(np.abs(wave["vctrl"][after] - vctrl_before), initial=0.0))
+
+        # time from the selector's move to the gap's arrival at its line input
+        gap = first_disturbance(time, wave["tb8"], level, strike, stop, period)
+        moves = measure.edges(time, wave["sel"], level)
+        moves = moves[(moves >= strike) & (moves < stop)]
+        if gap is not None:
+            if len(moves):
+                margins.append(gap - moves[0])
+            else:
+                undetected += 1
+        shown_gap = "no gap at tb8" if gap is None else (
+            f"gap at tb8 {gap * 1e9:.3f} ns, selector "
+            + (f"{(gap - moves[0]) * 1e12:.0f} ps ahead" if len(moves) else "never moved"))
 
         measure.progress(
             f"strike_post: window {k} from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
             f"missed {missed[-1]}, duty {duty.min() * 100:.1f} to {duty.max() * 100:.1f} %, "
-            f"vctrl step {steps[-1] * 1e3:.2f} mV, final phase error {final_error * 1e12:.1f} ps")
+            f"shortest pulse {pulse_min[-1] * 100:.1f} %, vctrl step {steps[-1] * 1e3:.2f} mV, "
+            f"phase error {before[-1] * 1e12:.1f} ps before, {final_error * 1e12:.1f} ps at the end, {shown_gap}")
         if abs(final_error) >= measure.SETTLED_PS * 1e-12:
             failures.append(
                 f"window {k}: phase error {final_error * 1e12:.1f} ps at the last fb edge, "
                 f"not back under {measure.SETTLED_PS:.0f} ps")
-    if failures:
-        raise MeasureError("\n".join(failures))
 
-    # count selector transitions over the whole run
-    switchovers = (len(measure.edges(time, wave["sel"], level))
-                   + len(measure.edges(time, wave["sel"], level, rising=False)))
+    # count selector transitions and search signals over the windows
+    span = time >= bounds[0]
+    switchovers = (len(measure.edges(time[span], wave["sel"][span], level))
+                   + len(measure.edges(time[span], wave["sel"][span], level, rising=False)))
     enabled = [int(np.interp(strike, time, wave["sel_enable"]) > level) for strike in strikes]
 
     figures = [
@@ -81,7 +162,18 @@ def main():
         ("duty_max_pct", max(duty_max) * 100),
         ("switchovers", switchovers),
         ("vctrl_step_mv", max(steps) * 1e3),
+        ("pulse_min_pct", min(pulse_min) * 100),
+        ("start_error_ps", opening * 1e12),
+        ("strike_error_max_ps", max(before) * 1e12),
+        ("preset_max_v", float(np.max(wave["preset"][span]))),
+        ("freeze_max_v", float(np.max(wave["freeze"][span]))),
+        ("ref_miss_max_v", float(np.max(wave["miss"][span]))),
+        ("unsettled_windows", len(failures)),
+        ("gap_windows", len(margins) + undetected),
+        ("undetected_gaps", undetected),
     ]
+    if margins:
+        figures.append(("gap_margin_ps", min(margins) * 1e12))
     figures += [(f"sel_enable_at_strike_{k}", value) for k, value in enumerate(enabled, start=1)]
     for k in range(1, len(strikes) + 1):
         figures += [
@@ -90,6 +182,16 @@ def main():
             (f"duty_max_{k}", duty_max[k - 1] * 100),
         ]
     measure.report(figures)
+
+    # a run that left lock or started a search measured nothing valid
+    if abs(opening) > measure.SETTLED_PS * 1e-12:
+        failures.append(f"the loop started {opening * 1e12:.1f} ps from lock")
+    if min(enabled) == 0:
+        failures.append("sel_enable was low at a strike")
+    if np.max(wave["preset"][span]) > level or np.max(wave["freeze"][span]) > level:
+        failures.append("preset or freeze rose during the strike windows")
+    if failures:
+        raise MeasureError("\n".join(failures))
 
 
 if __name__ == "__main__":

@@ -189,16 +189,45 @@ def test_bracket_takes_a_late_point_as_late():
 
 # decks filled from the search
 
-def test_strike_times_follow_the_node_phase():
-    import strike_bench
-    phases = [0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9, 1.5e-9, 1.75e-9, 0.0]
-    times = strike_bench.strike_times(phases, 3)
-    node_rise = 0.5e-9 + T / 2 + T / 16
-    first = strike_bench.FIRST_NS * 1e-9 + node_rise
-    assert times[0] == pytest.approx(first + T / 8)
-    assert times[1] - times[0] == pytest.approx(30e-9 + T / 2)
-    assert times[2] - times[0] == pytest.approx(60e-9 + T / 4)
-    assert np.all(np.diff(times) > T)
+def test_line_errors_known_answer_and_sign():
+    delays = [120 * PS, -80 * PS, 0.0]
+    waves = line_waves(delays, hold_periods=lock_search.LINE_HOLD_PERIODS)
+    results = lock_search.line_errors(waves, [(0, 0.7), (0, 0.9), (0, 0.8)], T, VDD)
+    assert results[0] == pytest.approx(120 * PS, abs=3 * PS)
+    assert results[1] == pytest.approx(-80 * PS, abs=3 * PS)
+    assert results[2] == pytest.approx(0.0, abs=3 * PS)
+
+
+def test_line_errors_read_a_stopped_line_as_late():
+    waves = line_waves([0.0, 50 * PS], hold_periods=lock_search.LINE_HOLD_PERIODS)
+    first = waves["time"] < lock_search.LINE_HOLD_PERIODS * T
+    waves["tap0"][first] = 0.0
+    results = lock_search.line_errors(waves, [(0, 0.5), (0, 0.9)], T, VDD)
+    assert results[0] == np.inf
+    assert results[1] == pytest.approx(50 * PS, abs=3 * PS)
+
+
+def test_line_phases_come_from_the_point_nearest_lock():
+    # the node follows tap 4, so its phase moves with the line delay
+    delays = [300 * PS, -10 * PS, 200 * PS]
+    for order in (delays, delays[::-1]):
+        waves = line_waves(order, hold_periods=lock_search.LINE_HOLD_PERIODS)
+        waves["node0"] = waves["tap4"]
+        phases = lock_search.line_phases(waves, order, T, VDD, ["xline.x4.out"])
+        base = 0.3e-9
+        assert phases["xline.x4.out"] == pytest.approx(base + 4 * (T - 10 * PS) / 8, abs=2 * PS)
+        assert phases["pfd_ref"] == pytest.approx(base + 150 * PS, abs=2 * PS)
+
+
+def test_line_deck_holds_the_line_and_no_loop(monkeypatch):
+    monkeypatch.setattr(lock_search, "line_includes", lambda: "* includes")
+    deck = lock_search.line_deck([(2, 0.8), (2, 0.9)], T, VDD, ["tap6", "xline.x1.mid"])
+    assert "xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl pbias nslow b0 b1 vdd 0 delay_line" in deck
+    assert "let node1 = v(xline.x1.mid)" in deck
+    assert "wrdata line.wr" in deck and " node0 node1" in deck
+    assert "xsel_ref tb0 tb8 0 pfd_ref vdd 0 selector" in deck
+    assert "pump" not in deck and "correction" not in deck
+    assert sum(line.endswith(" vdd 0 tap_load") for line in deck.splitlines()) == 9
 
 
 def test_loop_deck_takes_the_search_result(monkeypatch):

@@ -1,6 +1,6 @@
-Llatik strikes in stage 3 at 500 MHz
+Llatik loop started in lock, with strikes
 * benches/strike_bench.py fills in the includes, the strapped band, the
-* lock vctrl, the strike node and the strike times from its search.
+* period, the lock vctrl, the strikes, the run length and the saved nodes.
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
@@ -15,7 +15,6 @@ Llatik strikes in stage 3 at 500 MHz
 * 1 pC in a 10 ps / 200 ps double exponential
 .param charge=1p
 .param amplitude={charge/190p}
-.param strike1=1u strike2=1u strike3=1u strike4=1u
 
 vdd vdd 0 {vdd}
 
@@ -44,17 +43,13 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 + reg_low reg_low reg_high reg_high reg_low reg_low reg_low reg_high
 + band1_in band0_in preset_in start_in freeze_in sel_enable_in locked cal_fail vdd 0 logic_harness
 
-* strikes in both polarities on the node between the two inverters of stage 3
-istrike1 xdut.xline.x3.mid 0 exp(0 {amplitude} {strike1} 10p {strike1} 200p)
-istrike2 0 xdut.xline.x3.mid exp(0 {amplitude} {strike2} 10p {strike2} 200p)
-istrike3 xdut.xline.x3.mid 0 exp(0 {amplitude} {strike3} 10p {strike3} 200p)
-istrike4 0 xdut.xline.x3.mid exp(0 {amplitude} {strike4} 10p {strike4} 200p)
+* strikes
 
 .ic v(xdut.vctrl)={vctrl_start}
 * Keep the default tolerances, because reltol=5e-3 let the operating point
 * settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
 .options method=trap
-.tran 10p 295n 0 40p
+.tran 10p 250n 0 40p
 
 .control
 set num_threads=1
@@ -67,8 +62,10 @@ let sel_enable = v(xdut.sel_enable)
 let preset = v(preset_in)
 let freeze = v(freeze_in)
 let miss = v(ref_miss)
+let tb8 = v(xdut.tb8)
+let start = v(xdut.start)
 set wr_singlescale
 set wr_vecnames
-wrdata strike.wr ref fb ph0 vctrl sel sel_enable hold preset freeze miss
+wrdata strike.wr ref fb ph0 vctrl sel sel_enable hold preset freeze miss tb8 start
 .endc
 .end
