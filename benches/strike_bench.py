@@ -52,6 +52,17 @@ BENCHES = {
         ("stage1", "down", "stage1", 3 / 8),
         ("stage1", "up", "stage1", 7 / 8),
     ],
+    # stage 6 alone at eight phases, for the selector timing at 640 MHz
+    "strike_stage6": [
+        ("tap6", "down", "tap6", 1 / 16),
+        ("tap6", "up", "tap6", 9 / 16),
+        ("tap6", "down", "tap6", 3 / 16),
+        ("tap6", "up", "tap6", 11 / 16),
+        ("tap6", "down", "tap6", 5 / 16),
+        ("tap6", "up", "tap6", 13 / 16),
+        ("tap6", "down", "tap6", 7 / 16),
+        ("tap6", "up", "tap6", 15 / 16),
+    ],
     "strike_late": [
         ("tap7", "down", "tap7", 1 / 4),
         ("tap7", "up", "tap7", 3 / 4),
