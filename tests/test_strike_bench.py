@@ -1,5 +1,7 @@
 # Strike plan and deck tests
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -83,3 +85,12 @@ def test_deck_takes_period_strikes_and_length(monkeypatch):
     assert f".tran 10p {strike_bench.STOP_NS}n 0 40p" in deck
     assert strike_bench.STOP_NS <= 250
     assert "$ROOT" not in deck and ".include blocks/" not in deck
+
+
+def test_unknown_bench_name_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "strike_bench.py"), "strike_nowhere"],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "give one bench name of strike_early" in result.stderr
+    assert result.stdout == ""
