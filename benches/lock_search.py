@@ -357,8 +357,11 @@ def polish(folder, band, voltages, errors, period, vdd, span=0.01):
 
 # Line alone: receiver, line, replica bias, tap buffers and the tap loads of
 # the top level. It parses in 5 s where the whole loop takes about 70 s.
-LINE_HOLD_PERIODS = 4
-LINE_SETTLE_PERIODS = 2
+# Four periods let the bias settle to about 2% after a step across the
+# window. Two left the ss_hot lock 70 ps off, because pbias had not settled
+# after the sweep's step from s_high to s_low.
+LINE_HOLD_PERIODS = 6
+LINE_SETTLE_PERIODS = 4
 
 # Every tap carries the correction circuit's two inverters and four TSPC
 # flop pins. The flop pins are lumped into one inverter at 0.75 of their
@@ -541,6 +544,12 @@ def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
         seconds += spent
         samples += [(value, result) for (_, value), result in zip(points, found)]
         phases = line_phases(wave, found, period, vdd, nodes)
+
+    # keep the refined points alone where they bracket lock, because they
+    # follow small steps and settle best
+    refined = samples[len(levels):]
+    if bracket(refined, 0.0) is not None:
+        samples = refined
     voltages = [value for value, _ in samples]
     values = [error for _, error in samples]
     return band, voltages, values, seconds, phases
