@@ -508,6 +508,13 @@ def line_phases(wave, errors, period, vdd, nodes):
     return phases
 
 
+def settled_samples(samples, first):
+    # Keep the refined points alone where they bracket lock, because they
+    # follow small steps and settle best.
+    refined = samples[first:]
+    return refined if bracket(refined, 0.0) is not None else samples
+
+
 def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
     # Choose the band as search() does, then narrow the bracket around lock
     # to width, so the whole loop starts within a few ps of it. Also give the
@@ -545,11 +552,7 @@ def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
         samples += [(value, result) for (_, value), result in zip(points, found)]
         phases = line_phases(wave, found, period, vdd, nodes)
 
-    # keep the refined points alone where they bracket lock, because they
-    # follow small steps and settle best
-    refined = samples[len(levels):]
-    if bracket(refined, 0.0) is not None:
-        samples = refined
+    samples = settled_samples(samples, len(levels))
     voltages = [value for value, _ in samples]
     values = [error for _, error in samples]
     return band, voltages, values, seconds, phases

@@ -219,6 +219,17 @@ def test_line_phases_come_from_the_point_nearest_lock():
         assert phases["pfd_ref"] == pytest.approx(base + 150 * PS, abs=2 * PS)
 
 
+def test_settled_samples_prefer_refined_points_that_bracket_lock():
+    thresholds = [(0.627, 309 * PS), (0.741, -21 * PS), (0.969, -417 * PS), (1.083, -482 * PS)]
+    refined = [(0.7446, 25 * PS), (0.7517, 7 * PS), (0.7552, -7 * PS)]
+    assert lock_search.settled_samples(thresholds + refined, 4) == refined
+    assert lock_search.crossing(*zip(*refined), 0.0) == pytest.approx(0.7535, abs=1e-4)
+
+    # refined points all on one side keep the thresholds
+    one_side = refined[:2]
+    assert lock_search.settled_samples(thresholds + one_side, 4) == thresholds + one_side
+
+
 def test_line_deck_holds_the_line_and_no_loop(monkeypatch):
     monkeypatch.setattr(lock_search, "line_includes", lambda: "* includes")
     deck = lock_search.line_deck([(2, 0.8), (2, 0.9)], T, VDD, ["tap6", "xline.x1.mid"])
