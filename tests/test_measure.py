@@ -24,45 +24,7 @@ PS = 1e-12
 NS = 1e-9
 
 
-# synthetic waveforms
-
-def clock(stop, delay=0.0, high=0.5, period=T):
-    # Start one period in, so the first ramp lies inside the run.
-    count = int(np.floor((stop - delay) / period)) + 1
-    return [(delay + n * period, delay + n * period + high * period) for n in range(1, count)]
-
-
-def ramps(pulses):
-    # Start low and put a 50 ps ramp around each crossing, so every crossing is exact.
-    times, values = [0.0], [0.0]
-    for rise, fall in sorted(pulses):
-        times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
-        values += [0.0, VDD, VDD, 0.0]
-    return np.array(times), np.array(values)
-
-
-def level(value):
-    return np.array([0.0]), np.array([value])
-
-
-def steps(start, changes):
-    # Hold start, then move to each (time, value) over 1 ps.
-    times, values = [0.0], [start]
-    for time, value in changes:
-        times += [time, time + PS]
-        values += [values[-1], value]
-    return np.array(times), np.array(values)
-
-
-def write_wr(path, stop, signals):
-    grid = np.unique(np.concatenate([[0.0, stop]] + [times for times, _ in signals.values()]))
-    grid = grid[(grid >= 0) & (grid <= stop)]
-    columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
-    names = ["time", *signals]
-    with open(path, "w") as file:
-        file.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        for row in np.column_stack(columns):
-            file.write(" " + "".join(f"{value:.8e}".ljust(16) for value in row) + "\n")
+from waves import clock, level, ramps, steps, write_wr  # noqa: E402
 
 
 def rises_of(pulses):
@@ -250,77 +212,6 @@ def test_loop_harmonic_lock_fails(tmp_path):
     assert result.returncode != 0
     assert "span 2.00 periods" in result.stderr
     assert figures == {}
-
-
-# strike script
-
-FIRST = {"removed": [5], "runts": [], "wide": 10, "duty": 0.45, "step": 0.01}
-SECOND = {"removed": [], "runts": [5, 10], "wide": 15, "duty": 0.55, "step": -0.03}
-
-
-def strike_run(folder, windows, final_error_ps=0.0):
-    stop = 121 * NS
-    strikes = [20.3 * NS, 70.3 * NS]
-    ref = clock(stop)
-
-    # shape ph0 per window, counting cycles from the strike
-    ph0 = list(ref)
-    removed, runts = [], []
-    for base, window in zip([10, 35], windows):
-        rise = ph0[base + window["wide"]][0]
-        ph0[base + window["wide"]] = (rise, rise + window["duty"] * T)
-        removed += [base + cycle for cycle in window["removed"]]
-        runts += [(ph0[base + cycle][0] + 0.6 * T, ph0[base + cycle][0] + 0.9 * T) for cycle in window["runts"]]
-    ph0 = [pulse for n, pulse in enumerate(ph0) if n not in removed] + runts
-
-    fb = [(rise + final_error_ps * PS, fall + final_error_ps * PS) if 60 * NS < rise < 70 * NS else (rise, fall)
-          for rise, fall in ref]
-    vctrl = steps(0.9, [(strikes[0] + 1 * NS, 0.9 + windows[0]["step"]), (strikes[0] + 5 * NS, 0.9),
-                        (strikes[1] + 1 * NS, 0.9 + windows[1]["step"]), (strikes[1] + 5 * NS, 0.9)])
-    signals = {
-        "ref": ramps(ref), "fb": ramps(fb), "ph0": ramps(ph0), "vctrl": vctrl,
-        "sel": ramps([(30 * NS, 31 * NS), (80 * NS, 200 * NS)]),
-        "sel_enable": ramps([(5 * NS, 50 * NS)]), "hold": level(0.0),
-    }
-    write_wr(folder / "strike.wr", stop, signals)
-    (folder / "strikes.txt").write_text("".join(f"{time:.6e}\n" for time in strikes))
-
-
-@pytest.mark.parametrize("order", ["worse_second", "worse_first"])
-def test_strike_worst_window_in_both_orders(tmp_path, order):
-    windows = [FIRST, SECOND] if order == "worse_second" else [SECOND, FIRST]
-    strike_run(tmp_path, windows)
-    result, figures = post("strike_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-
-    # expect the worst of both windows whichever comes first
-    assert figures["missed"] == 2
-    assert figures["duty_min_pct"] == pytest.approx(45, abs=0.1)
-    assert figures["duty_max_pct"] == pytest.approx(55, abs=0.1)
-    assert figures["vctrl_step_mv"] == pytest.approx(30, abs=0.1)
-    assert figures["switchovers"] == 3
-    assert figures["sel_enable_at_strike_1"] == 1
-    assert figures["sel_enable_at_strike_2"] == 0
-
-    # check each window against its own contents
-    for k, window in enumerate(windows, start=1):
-        assert figures[f"missed_{k}"] == len(window["removed"]) + len(window["runts"])
-        assert figures[f"duty_min_{k}"] == pytest.approx(min(50, window["duty"] * 100), abs=0.1)
-        assert figures[f"duty_max_{k}"] == pytest.approx(max(50, window["duty"] * 100), abs=0.1)
-
-
-def test_strike_slow_recovery_fails(tmp_path):
-    strike_run(tmp_path, [FIRST, SECOND], final_error_ps=60)
-    result, figures = post("strike_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "window 1" in result.stderr and "not back under 50 ps" in result.stderr
-    assert figures == {}
-
-
-def test_strike_recovery_at_49_ps_passes(tmp_path):
-    strike_run(tmp_path, [FIRST, SECOND], final_error_ps=49)
-    result, _ = post("strike_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
 
 
 # inputs that must fail

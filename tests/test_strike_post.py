@@ -25,47 +25,18 @@ STRIKES = [60.3 * NS, 100.3 * NS]
 BASES = [30, 50]
 
 
-# synthetic waveforms
+import waves  # noqa: E402
+from waves import level, ramps, steps  # noqa: E402
+
 
 def clock(delay=0.0, high=0.5):
-    count = int(np.floor((STOP - delay) / T))
-    return [(delay + n * T, delay + n * T + high * T) for n in range(1, count)]
-
-
-def ramps(pulses):
-    # start low, with a 50 ps ramp around each crossing
-    times, values = [0.0], [0.0]
-    for rise, fall in sorted(pulses):
-        times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
-        values += [0.0, VDD, VDD, 0.0]
-    return np.array(times), np.array(values)
-
-
-def level(value):
-    return np.array([0.0]), np.array([value])
-
-
-def steps(start, changes):
-    times, values = [0.0], [start]
-    for time, value in changes:
-        times += [time, time + PS]
-        values += [values[-1], value]
-    return np.array(times), np.array(values)
+    return waves.clock(STOP, delay, high)
 
 
 def write_wr(path, signals):
-    grid = np.unique(np.concatenate([[0.0, STOP]] + [times for times, _ in signals.values()]))
-    grid = grid[(grid >= 0) & (grid <= STOP)]
-    columns = [grid] + [np.interp(grid, times, values) for times, values in signals.values()]
-    names = ["time", *signals]
-    with open(path, "w") as file:
-        file.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        for row in np.column_stack(columns):
-            file.write(" " + "".join(f"{value:.8e}".ljust(16) for value in row) + "\n")
+    waves.write_wr(path, STOP, signals)
 
 
-# Window contents, in cycles of ref counted from the window's base cycle.
-# gap is the lead of the selector over the removed tb8 edge.
 FIRST = {"removed": [1], "runts": [], "wide": 4, "duty": 0.45, "step": 0.01, "gap": 400 * PS}
 SECOND = {"removed": [], "runts": [1, 4], "wide": 6, "duty": 0.55, "step": -0.03, "gap": 150 * PS}
 
