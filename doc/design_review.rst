@@ -99,9 +99,9 @@ First review
      - CI exceeded its CPU budget with strike runs that had to reach lock first.
      - serious
      - Strike runs start in lock and last at most 250 ns; the loop run lasts at most 0.8 µs.
-     - The per-bench times in the README, from one CI run. The strike run lasts 295 ns, over the 250 ns of
-       the fix, and the loop runs 540 to 620 ns, within 0.8 µs. Each
-       search costs 12 to 17 % of a loop run and 27 to 36 % of a strike run.
+     - The per-bench times in the README, from one CI run. The strike run lasts 250 ns and starts 11 to
+       27 ps from lock, and its line-alone search costs 15 to 16 % of it (``strike_early`` by ``signoff sim``
+       at tt and ss_hot). The loop runs about 470 ns. The CPU budget itself is not met (FR11).
    * - DR13
      - The switchover count sampled a 6 ns event on a 16 ns clock.
      - minor
@@ -204,7 +204,9 @@ as it now stands.
        Every band must pass pulses of at least 40 % of the period from 0.23 V below the lower clamp up.
      - ``line`` at every corner, with the project rows ``line_budget_slow``, ``line_pulse`` and
        ``line_stop_margin``. Every band passes pulses down to 0 V, the narrowest pulse is 45.4 % or more, and band 3 gives
-       3.02 ns at ff_cold. At the ff_hot crossing band 3 still loses an edge (``signoff/pending``).
+       3.02 ns at ff_cold. At the ff_hot crossing band 3 stops at 0.529 V. One attempt at the cause (replica
+       devices built from the stage's own fingers) mended ff_hot but lost band 3's edge at ss_hot and was
+       taken back (``doc/failures.rst``, ``signoff/pending``).
    * - FR3
      - The ``ph7`` to ``ph0`` interval is 14 ps long, because only the ``ph0`` path carries the detector's
        feedback input and a correction-circuit gate, and stage 1 and the reference replica see the
@@ -221,14 +223,18 @@ as it now stands.
      - ``pbias`` from an NMOS follower matched to the replica's own, with a short resistor in each stage, so
        the shared node has a low impedance. ``nslow`` carries 3 pF and a 40 ns filter in each stage and in
        the replica.
-     - ``benches/design/bias_strike.sp`` (open loop, vctrl held). ``strike_bias`` is not built yet.
+     - ``benches/design/bias_strike.sp`` (open loop, vctrl held). Not met in the closed loop: a first
+       ``strike_bias`` bench, run once at tt and not yet in this revision, lost 2 pulses for ``pbias`` struck
+       up at the reference edge.
    * - FR5
      - A filter strike moves the line by 0.30 to 0.38 of a period, and the switchover then holds the pump
        with tap 8 outside the lock window, so the selector never returns until the lock detector times out.
      - serious
      - Steering the pump from ``early`` and ``late`` while the selector passes the reference.
-     - Not built yet. The lock detector drops ``locked`` after 16 masked samples, so the loop reacquires.
-       ``strike_filter`` is not built yet.
+     - Not in this revision. A first design (one MIM packet of about 0.1 pC a period) brought ``vctrl``
+       back from ±173 mV in about 8 periods at tt in a design deck, but raised the loop's power to 6.02 mW,
+       over the 6 mW row. The lock detector drops ``locked`` after 16 masked samples, so the loop
+       reacquires meanwhile.
    * - FR6
      - The sequencer has no band search and no ``cal_fail``, so the loop sits in band 0 at ss_hot and
        ff_cold, and a calibration that cannot succeed goes unreported.
@@ -237,7 +243,7 @@ as it now stands.
        ``cal_fail``.
      - ``make -C rtl test`` (cases for each exit of the search, and for ``cal_fail`` by band 3's time-out
        and by band 0 late at ``v_high``); ``loop`` starts in the band that the same rule picks from an
-       open-loop search. The model's cold start at three rates is not built yet.
+       open-loop search. The ``model`` bench starts cold at 400, 500 and 640 MHz at every corner.
    * - FR7
      - A lost reference is not handled while unlocked, because ``clk_div`` stops with it and ``ref_miss``
        is armed only in lock, and nothing restarts on its return.
@@ -245,7 +251,8 @@ as it now stands.
      - The reference activity detector ``ref_detect`` gives ``present`` without ``clk_div``. A fall of
        ``present`` freezes the pump and clears ``locked``, and the return presets and searches again.
      - ``benches/design/ref_detect.sp`` (time-out 5.3 ns at tt, 7.5 ns at ss_hot, 3.7 ns at ff_cold, no
-       fall at 400 or 640 MHz) and ``make -C rtl test``. The model scenario is not built yet.
+       fall at 400 or 640 MHz) and ``make -C rtl test``. At the crossings the time-out is 4.6 ns (ss_cold)
+       and 7.0 ns (ff_hot). The model's scenario of a lost reference in lock still cuts the last pulse.
    * - FR8
      - The ``hold`` mask is two cycles out of step with the synchronised ``early`` and ``late``, raw ``hold``
        reaches flip-flop data pins, and two ``hold`` pulses in one ``clk_div`` period cancel.
@@ -269,9 +276,12 @@ as it now stands.
      - serious
      - KLU, and loop and strike runs that start from an open-loop search in the same bench, with the band
        strapped and ``vctrl`` set by ``.ic``.
-     - The per-bench times in the README, from one CI run. One CI run took about 50 minutes, and the loop runs 35 and 48
-       minutes at tt and ff_cold, over the 30 minutes a corner of the specification (``two_run_scheme`` in
-       ``signoff/pending``).
+     - Not met. The per-bench times are in the README, from one CI run, which took 66 minutes on a loaded
+       machine. The landed CI of the last revision took 71 minutes. The loop runs now end 300 ns after
+       settling instead of at 600 ns or more, but each still took 42 to 63 minutes in that run, because
+       every deck with the logic runs at ``trtol`` 1. The two-run
+       scheme would not save time here (``doc/failures.rst``), and the agreement bench and four strike
+       benches are kept out of CI until it fits (``signoff/pending``).
 
 Review of the changed plan
 --------------------------
@@ -294,13 +304,16 @@ The fixes above changed the plan, and the changed parts were read once more by c
      - Only a fall of ``present`` freezes the pump and starts a new search. A ``ref_miss`` in lock clears
        ``locked`` and the loop resumes in its band and ``vctrl``.
      - ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no preset). Blocking the
-       selector only when no reference edge comes within half a period of tap 8 is not built yet.
+       selector only when no reference edge comes within half a period of tap 8 is part of the first
+       recovery design, which is not in this revision.
    * - PR2
      - A +1 pC filter strike speeds every stage, and the narrowest pulse appears only at taps 7 and 8, too
        late for the sequence detector.
      - serious
      - A control step detector on ``vctrl`` that moves the selector to the reference.
-     - Not built yet, nor ``strike_filter``.
+     - Not in this revision. The first step detector answered 0.7 to 2.0 ns after a 1 pC filter strike
+       (``benches/design/step_detect.sp`` of that design), and a first ``strike_filter`` bench on this
+       revision lost 2 pulses at tt.
    * - PR3
      - Search thresholds that reject a lock outside them leave no accepted span at the fast end and gaps at
        the band boundaries, and a -1 pC filter strike lands up to 0.18 V below ``v_low``.
@@ -308,14 +321,15 @@ The fixes above changed the plan, and the changed parts were read once more by c
      - A lock anywhere between the clamps is accepted. Below ``s_low`` the next band is tried, and the
        first band found at or above ``s_low`` is kept, or the earlier one if the next is late at
        ``v_high``. The narrowest-pulse budget starts 0.23 V below ``v_low``.
-     - ``make -C rtl test``; ``line`` prints the narrowest pulse (project row ``line_pulse``). The model's
-       sweep from 400 to 640 MHz is not built yet.
+     - ``make -C rtl test``; ``line`` prints the narrowest pulse (project row ``line_pulse``); the
+       ``model`` bench sweeps 400 to 640 MHz in 2 % steps at every corner and prints band and lock
+       ``vctrl``.
    * - PR4
      - A 0.4 µs cap on the loop run leaves no room to settle at a 1 MHz bandwidth and then hold for 300 ns.
      - serious
-     - The run lasts the estimated settling time plus at least 350 ns, up to 1.3 µs.
-     - ``loop`` prints its simulated length and wall time at each corner. Until the model exists, the
-       settling time is estimated from the searched line gain with the low pump current.
+     - The run goes on until the phase error has stayed under 50 ps for 300 ns, up to 1.3 µs.
+     - ``loop`` prints its simulated length, CPU time a ns and wall time at each corner. It stops itself
+       once the error has held, so no estimate of the settling time is needed.
    * - PR5
      - With the logic leaving reset enabled, the first preset pulls ``vctrl`` off every bench's ``.ic``.
      - serious
@@ -327,6 +341,6 @@ The fixes above changed the plan, and the changed parts were read once more by c
        ``pbias``, and the pump has no input for the steered charge.
      - minor
      - At most 16 masked samples in a row, ``nslow`` filtered in every stage like ``pbias``. The pump's
-       steering inputs are not built yet.
+       steering inputs belong to the first recovery design, not in this revision.
      - ``make -C rtl test`` (``hold`` stuck drops ``locked``); ``benches/design/bias_strike.sp`` strikes
        ``nslow``.

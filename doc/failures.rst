@@ -22,11 +22,22 @@ Detector never armed, and no pulses at ff and -55 °C
    are wider, and the two reset-delay inverters were removed. Shown by ``benches/design/pfd.sp`` at ff,
    1.89 V and -55 °C.
 
-Detector minimum pulse three times the budget (open)
-   The detector's minimum pulse is 348 ps at tt, 446 ps at ss_hot and 294 ps at ff_cold (block runs of the
-   ``model`` bench), against the 150 ps that the static phase error budget assumes. The pump mismatch term
-   of that budget grows two to three times. The static phase error in lock is 2.4 to 2.8 ps in ``loop`` at
-   tt and ff_cold, so no fix has been made yet.
+Detector minimum pulse twice the budget (open)
+   The detector's minimum pulse is 349 ps at tt, 448 ps at ss_hot and 295 ps at ff_cold
+   (``benches/design/pfd.sp``), against the 150 ps that the static phase error budget assumes. Two
+   attempts have been made. A reset taken from early copies of ``up`` and ``dn`` reached 150 ps, but it
+   cut the later output before it reached the rail, so the width difference grew to 2.4 times the input
+   offset and the loop gain with it (tt). A reset taken from the outputs through a coincidence gate, with
+   reset devices about twice as wide, gave 222, 290 and 177 ps with no dead zone, but the loop then drew
+   6.02 mW at tt in one CI run (``loop``), over the 6 mW row, because the detector and its four dummy
+   copies on the phases all toggle every period. The 350 ps reset was restored. The pump also gives only
+   10.0 to 10.9 fC of about 17.5 fC for 150 ps pulses at ss_hot (``benches/design/pump.sp``), so a shorter
+   pulse needs faster pump switching first.
+
+Offset fit extrapolated
+   The first ``offset`` bench fitted the drift of ``vctrl`` against four feedback offsets whose span did
+   not contain the zero, and read 47.4 ps (tt). The offsets were widened, and a pair 8 ps either side of
+   the fitted zero now gives the figure. This was a testbench fault.
 
 Delay line
 ----------
@@ -111,6 +122,15 @@ Power over the budget
    the change), over the 6 mW limit. The follower now carries five units of bias current instead of
    eight, which saves 0.1 mW.
 
+Band 3 at the ff_hot crossing (open)
+   At ff, 1.71 V and 125 °C band 3 stops at 0.529 V and passes no edge at the lower threshold (``line`` at
+   ff_hot). The minimum-width slow-end diode carries 1/14 to 1/22 of the stage's current over the
+   corners, lowest at ff_hot, and the replica devices scale against the stage's by 10.8 to 13.5 instead of
+   10. Building the replica and the slow-end diode from fingers of the stage's own devices gave ratios of
+   10.0 to 10.4 and passed edges down to 0 V at ff_hot, but band 3 then lost its edge at the lower
+   threshold at ss_hot and the replica drew 20 µA more at tt, so the change was taken back. This was the
+   first attempt.
+
 Correction circuit and selector
 -------------------------------
 
@@ -159,6 +179,24 @@ Lock at twice the period read as settled
    test covers it. The correction circuit's window already reads such a lock as late, so ``locked`` never
    rose.
 
+Selector 22 ps ahead of the gap at 640 MHz (open)
+   A stage-6 strike at 640 MHz and ss_hot lost no pulse, but for tap 6 pulled down 3/16 of a period into
+   its high phase the selector reached the reference only 22 ps before the gap reached tap buffer 8,
+   against 50 ps (a strike bench in development, ``signoff sim`` at ss_hot). The C and D samplers sit an
+   eighth of a period before the next edge, so a strike just after the A and B samples waits almost a
+   quarter period. A sample in the middle of each half period would remove the wait.
+
+Strike recovery, first design (not in this revision)
+   A first pump steering (one MIM packet of about 0.1 pC a period), control step detector and set of
+   correction fixes was built and run at tt. Its packets first came out 20 % short because 1.68 µm share
+   switches did not settle in the 0.9 ns dump phase, and were widened to 3 and 6 µm
+   (``benches/design/pump.sp``). Its first correction additions drew 160 µW, because long resistors on
+   the tap-8 nodes charged their own capacitance every half period, and timers drained by a weak long
+   device brought that to 47 µW. A displaced line reads as a sequence gap every period, so steering keyed
+   on "no gap" passed one packet only, and steering keyed on the gap folded into ``late`` pushed two packets
+   the wrong way after a stage-3 strike. With all of it the ``loop`` at tt drew 6.02 mW, over the 6 mW row,
+   so the design is not in this revision.
+
 Window comparator and activity detector
 ---------------------------------------
 
@@ -173,6 +211,13 @@ Comparator offset against the 60 mV spacing
    at tt (a scratch sweep, not a project deck). The divider now uses 1.41 µm units, the pairs are 4/2 and
    8/2 and the loads 2/2, for 5.1 mV at most. The larger devices answer a 50 mV step in 23 to 56 ns
    instead of 10 to 19 ns, which is listed in ``signoff/pending``.
+
+No ``v_low`` at ss_cold
+   At ss, 1.71 V and -55 °C the ``v_low`` comparator's tail gate sat at the lower threshold and carried
+   almost no current, so ``v_low`` never rose for a 50 mV step (``benches/design/window_comparator.sp``
+   at ss_cold). The tail gate now sits at 6/30 of vdd with a low-threshold pair, and the other three
+   comparators use pairs and loads of L = 1 µm. The answer to a 50 mV step is now 18.5 ns at ss_cold and
+   5.3 ns at ff_hot, and the threshold error of ``v_low`` grew to 3.3 to 10.4 mV.
 
 Search of the phases deck
    ``benches/design/phases.sp`` first started its search at 0.45 V, where tap 8 never arrived, then
@@ -211,9 +256,38 @@ Wrong-way start at ff_cold
    In the same CI run the ff_cold ``loop`` started 625 ps late instead of 500 ps, because the search
    interpolated the start across a 0.24 V bracket. The first comparisons after ``start`` then pumped
    down for about 70 ns, ``vctrl`` fell from 0.78 V to 0.53 V and the loop settled only at 268 ns, 28 ns
-   too late for its 540 ns run. The search now refines every bracket wider than 70 mV, and the run lasts
-   at least 600 ns. Why the detector's first comparisons go the wrong way for a start 0.31 of a period
-   late has not been found yet, and is listed in ``signoff/pending``.
+   too late for its 540 ns run. The detector arms on the first feedback edge after ``start`` and lets that
+   edge set ``dn``, so a line started late by e gets a ``dn`` pulse of T - e each period until a feedback
+   edge falls inside the reset. This happened for 12 periods at ff_cold (e = 626 ps), once at tt
+   (e = 505 ps) and not at ss_hot (e = 456 ps), in ``loop`` runs by ``signoff sim``. The bench now starts a
+   quarter period early where the band reaches it, and runs until the error has stayed under 50 ps for
+   300 ns. The fix in the detector, arming on the reference when the first window sample reads late, is
+   not built.
+
+Detector kick at start
+   Started 11 ps from lock at tt, the loop stepped ``vctrl`` by 35 mV on its first comparison and was
+   143 ps late before it recovered at about 138 ns (a strike bench in development, ``signoff sim`` at
+   tt). The reference flop is held in reset until the arming feedback edge, so the reference edge that
+   comes with it is lost and ``dn`` stays on for a whole period. It is open, with the wrong-way start.
+
+Strike run started 70 ps from lock at ss_hot
+   The first line-alone search read each point two periods after a step of ``vctrl``, before ``pbias``
+   had followed it, so ``s_low`` read -21 ps instead of +16 ps and the ``strike_early`` run at ss_hot
+   started 70 ps from lock. The search now waits four periods and takes the lock from refined points, and
+   the run at ss_hot started 27 ps from lock (``signoff sim``). This was a testbench fault.
+
+Behavioural line slower than the transistors
+   For the two-run scheme, a behavioural line of integrating current sources raised a 30 ns run of the
+   loop deck from 2137 to 3447 time points at tt, because its smooth ramps cost more steps than the
+   stages they replaced. The line and divider are only 191 of about 1760 transistors, so the scheme was
+   not built.
+
+Twice the time points in every deck with the logic
+   Whenever a deck holds an XSPICE device, ngspice lowers ``trtol`` from 7 to 1, so the loop and strike
+   decks take about 71 time points a ns against 35 without the logic (12 ns of the loop deck at tt). With
+   ``trtol`` back at 7 every ``ph0`` and tap-8 edge moved 9 to 14 ps, and at 2 by about 4 ps, so the
+   tighter setting is kept. The line and model decks still run at 7, which is listed in
+   ``signoff/pending``.
 
 Logic
 -----
@@ -259,6 +333,27 @@ Band search failing from 400 to 469 MHz
    too slow and set ``cal_fail`` (``model`` bench at tt, scenarios ``cold_400`` to ``sweep_469``). Late at
    ``v_high`` now counts only after ``vctrl`` has left the clamp, or after 16 samples. A case in
    ``make -C rtl test`` covers it, and fails with the old rule.
+
+Mismatch and the phases
+-----------------------
+
+Lock past band 1's clamp
+   One mismatch sample of the ``spacing`` bench was 287 ps fast and could not reach 2 ns in band 1 (tt).
+   The bench now steps band as the sequencer would. This was a testbench fault.
+
+Tap spacing over 20 ps (open)
+   Eighteen of 30 samples of ``spacing`` at tt are over 20 ps, the worst at 40.2 ps. The tap-to-phase
+   paths (tap buffer and dummy selector) spread 25 ps in the median sample, against 7 ps from the stages,
+   so the tap buffers and selectors need larger devices. That run drew the pump and replica mirrors as
+   single devices, because they carried ``m`` without the kit's ``mult``, which is now set. This was the
+   first attempt.
+
+Phase tracking in lock (open)
+   In the ``agreement`` bench a line 120 ps early raised ``ref_miss`` and cleared ``locked`` for 77 ns
+   (tt, a 150 ps longer period), and a line 168 ps late read as a gap at the tap-1 sampler, which switched
+   to the reference and held the pump to the end of the run (ss_hot, a 150 ps shorter period). The bench
+   now steps the period 80 ps shorter. In lock the correction circuit therefore tracks only about -90 to
+   +80 ps of phase error before it acts.
 
 Open findings of the model
 --------------------------

@@ -37,47 +37,90 @@ and starts a new search when the reference returns.
 
 ## Results
 
-The figures below come from one CI run of `.ci/run` on a clean clone, with separate `signoff sim` runs
-of the `loop` bench at ss_hot and ff_cold as described under Simulation time. The `line`, `loop` and
-`strike_early` figures are from the schematic, simulated in ngspice with the SKY130 models, and the
+The figures below come from one run of `.ci/run` on a clean clone of the revision before the last two
+changes, with the separate `signoff sim` runs named in the last column. That CI run had a faster detector
+reset, which was then taken back because it raised the loop's power at tt to 6.02 mW (`doc/failures.rst`),
+and the stage-3 strike bench that the stage-6 bench below replaced. The `line`, `loop`, `strike_early`,
+`spacing` and `offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the
 `model` figures are from the real-number model fed by block simulations of the schematic at the same
 corner. The corners are tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are
 not met yet are listed, with their reasons, in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Band 0 delay at the upper threshold | ≤ 1.5625 ns (budget 1.25) | 0.929 ns | 1.237 ns | 0.687 ns | `line` |
-| Band 3 delay at the lower threshold | ≥ 2.5 ns (budget 2.8) | 3.49 ns | 3.93 ns | 3.02 ns | `line` |
-| Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line` |
-| Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 46.8 % | 46.1 % | 45.4 % | `line` |
-| Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V (passes to 0 V) | 0.63 V (passes to 0 V) | 0.69 V (passes to 0 V) | `line` |
-| Line gain at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.96 ns/V (1.98 T) | 2.97 ns/V (1.48 T) | 5.49 ns/V (2.74 T) | `line` |
-| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop` |
-| Settling time, from t = 0 (start rises near 104 ns) | ≤ 1000 ns | 164 ns | 168 ns | 268 ns | `loop` |
-| Static phase error | ≤ 50 ps | 2.8 ps | 11.0 ps | 2.4 ps | `loop` |
-| Worst phase interval error in lock | ≤ 5 ps at tt | 4.0 ps | 10.5 ps | 3.2 ps | `loop` |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.94 mW | 4.93 mW | 7.33 mW | `loop` |
-| Missed pulses, four 1 pC strikes in stage 3 | 0 | 0 | 0 | 0 | `strike_early` |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 48.3 to 52.5 % | 46.4 to 52.4 % | 47.6 to 50.3 % | `strike_early` |
-| Selector switchovers in the strike run | | 8 | 8 | 8 | `strike_early` |
-| `vctrl` step in a strike window | | 1.2 mV | 4.8 mV | 1.5 mV | `strike_early` |
-| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.51 µs | 2.13 µs | 2.23 µs | `model` |
-| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.6 MHz | 2.6 to 3.3 MHz | 10.0 to 14.1 MHz | `model` |
-| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.7 MHz | 3.0 MHz | 11.6 MHz | `model` |
-| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 800 MHz | 800 MHz | `model` (block runs) |
-| Model assertion failures | 0 | 5 | 4 | 6 | `model` |
-| Model scenarios run | ≥ 6 | 42 | 42 | 42 | `model` |
-| Logic bench failures, of 9 cases | 0 | 1 | | | `logic` |
-| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset` |
+| Band 0 delay at the upper threshold | ≤ 1.5625 ns (budget 1.25) | 0.929 ns | 1.237 ns | 0.687 ns | `line`, CI |
+| Band 3 delay at the lower threshold | ≥ 2.5 ns (budget 2.8) | 3.49 ns | 3.93 ns | 3.02 ns | `line`, CI |
+| Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line`, CI |
+| Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 46.8 % | 46.1 % | 45.4 % | `line`, CI |
+| Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V (passes to 0 V) | 0.63 V (passes to 0 V) | 0.69 V (passes to 0 V) | `line`, CI |
+| Line gain at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.96 ns/V (1.98 T) | 2.97 ns/V (1.48 T) | 5.49 ns/V (2.74 T) | `line`, CI |
+| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI |
+| Settling time, from t = 0 (start rises near 104 ns) | ≤ 1000 ns | 162 ns | 188 ns | 148 ns | `loop`, CI |
+| Static phase error | ≤ 50 ps | 4.4 ps | 0.5 ps | 1.2 ps | `loop`, CI |
+| Worst phase interval error in lock | ≤ 5 ps at tt | 3.3 ps | 3.5 ps | 2.8 ps | `loop`, CI |
+| Power in lock at 500 MHz | ≤ 6 mW at tt | 6.02 mW (faster reset), see below | 5.01 mW | 7.26 mW | `loop`, CI |
+| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | 0 | 0 | `strike_early`, `signoff sim` |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.4 % | 46.4 to 52.7 % | 47.6 to 50.2 % | `strike_early`, `signoff sim` |
+| Selector switchovers in the strike run | | 16 | 16 | 16 | `strike_early`, `signoff sim` |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 40.2 ps | | | `spacing`, CI |
+| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 67.8 ps | | | `offset`, `signoff sim` |
+| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.51 µs | 2.09 µs | 2.23 µs | `model`, CI |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.8 to 6.7 MHz | 2.6 to 3.3 MHz | 10.2 to 14.5 MHz | `model`, CI |
+| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 11.9 MHz | `model`, CI |
+| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 800 MHz | 800 MHz | `model` (block runs), CI |
+| Model assertion failures | 0 | 5 | 4 | 6 | `model`, CI |
+| Model scenarios run | ≥ 6 | 42 | 42 | 42 | `model`, CI |
+| Logic bench failures, of 9 cases | 0 | 1 | | | `logic`, CI |
+| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, CI |
+
+The strike figures come from `signoff sim` runs of this revision's `strike_early` at each corner, tt and
+ss_hot with the restored detector reset and ff_cold with the faster one. The run starts 6 to 27 ps from
+lock, and its search costs 15 to 17 % of the run's wall time. The offset figure comes from a `signoff sim`
+run with the restored reset.
 
 The `loop` bench first searches the band and the lock point on the open loop at the corner, applying the
 sequencer's own rule, then starts the whole transistor loop with the band strapped and `vctrl` set a
-quarter period away from lock, and runs for the settling time estimated from the searched error curve plus
-at least 330 ns. `strike_early` starts in lock the same way and strikes stage 3 with 1 pC in both halves of
-the period and in both polarities.
+quarter period away from lock, early where the band reaches it. ngspice pauses at checkpoints, and the run
+goes on until the phase error has stayed under 50 ps for 300 ns, up to 1.3 µs.
+
+`strike_early` finds the lock point on the line alone (receiver, line, replica bias, tap buffers and their
+loads), which matched the whole loop's open-loop error within 10 ps at the three corners, and starts the
+whole loop 6 to 14 ps from lock. It strikes the node between the inverters of stage 6 and of stage 1 with
+1 pC at four times across the period each, in both polarities, one strike a window, in a 250 ns run. The
+same script holds the plans of `strike_late`, `strike_bias`, `strike_pump` and `strike_filter`. They are
+not in `signoff/llatik.toml` yet because CI would pass 60 minutes, and their results from single runs at tt
+are in `signoff/pending`.
+
+`spacing` runs the top level open loop at 500 MHz with `vctrl` found for a 2 ns line, once for each of 30
+mismatch seeds, and `offset` runs the detector, pump and filter for 10 seeds and fits the feedback offset
+at which `vctrl` stops drifting. Both use the kit's mismatch models at tt.
+
+The `agreement` bench (`python3 benches/model_bench.py agreement`) measures the blocks as `model` does,
+then shortens the reference period by 80 ps in lock on the whole transistor loop and on the model, and
+compares the phase error period by period. It is not in `signoff/llatik.toml` yet, because CI would pass
+60 minutes with it. Run by `signoff sim` it gave 3.3 % at tt (a 150 ps step) and 15.5 % at ss_hot
+(80 ps), against 20 %.
 
 Transistor counts, from the netlists: 1749 in the top level with the kit cells, of which the correction
 circuit holds 656.
+
+### Crossings
+
+Each block's shortest bench was run once at the crossings ss_cold (ss, 1.71 V, −55 °C, low resistance and
+capacitance) and ff_hot (ff, 1.71 V, 125 °C, high resistance and capacitance), the line through
+`signoff sim` and the others through their design decks (`make design CORNER=...`, one deck at a time).
+All figures are from the schematic.
+
+| Block | Deck | Figure | ss_cold | ff_hot | Result |
+|---|---|---|---|---|---|
+| Receiver | `ref_rx.sp` | duty error at 500 MHz | +7.5 ps | −5.5 ps | within 1 % |
+| Tap buffer | `tap_buffer.sp` | delay, rise minus fall | 174 ps, 2.8 ps | 131 ps, 3.6 ps | works |
+| Divider and TSPC flop | `divider.sp` | divide by 8 at 400, 500 and 700 MHz, reset, power at 500 MHz | works, 33 µW | works, 37 µW | within 0.2 mW |
+| Activity detector | `ref_detect.sp` | time to `present` low after the last edge | 4.6 ns | 7.0 ns | works, 7.0 ns is 40 % over the plan's 5 ns |
+| Window comparator | `window_comparator.sp` | answer of `v_low` to a 50 mV step | 18.5 ns | 5.3 ns | works after the fix in `doc/failures.rst` |
+| Delay line | `line` | every line row | all met (1.143 and 3.366 ns, overlap 42.5 %, pulse 45.5 %, margin 0.627 V) | band 3 stops at 0.529 V, margin 0.098 V | fails at ff_hot |
+
+The detector, pump and correction circuit decks were not run at the crossings.
 
 ## Ports
 
@@ -118,40 +161,41 @@ that are missing, and stops if `signoff` or the PDK is absent. Both commands bel
 
 | Command | What it does | Results | Time on 8 cores |
 |---|---|---|---|
-| `make loop` | builds the logic and runs the closed loop at typical | printed, and kept in `build/loop/` | about 39 min at tt with the machine loaded, less alone |
-| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | about 50 min |
+| `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 41 min at tt with the machine loaded (`signoff sim`) |
+| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 66 min in the CI run above |
 
-`make design` runs the block design decks in `benches/design/` at typical, outside CI. Decks of the line
-take their corner header from `LINE_CORNER`, which the target writes for tt. The target was changed in
-this revision and has not been run as a whole since. `make scaffold` closes the loop on behavioural
+`make design` runs the block design decks in `benches/design/` outside CI, at tt or at the corner that
+`CORNER=` names (any corner of the limits file), and keeps their logs in `build/design/CORNER/`. Each deck
+takes its corner from the header that `tools/corner_header.py` writes from `$PDK_ROOT`. The decks were run
+one at a time at ss_cold and ff_hot for this revision, and the target has not been run as a whole. `make scaffold` closes the loop on behavioural
 stand-ins (`benches/scaffold/`) for an older port list and was not run for this revision.
 
 ## Simulation time
 
-Each run takes one core. The times below are wall-clock times from the CI run named above, with up to
-eight runs sharing the 8-core machine, read from the run folders.
+Each run takes one core. The times below are wall-clock times from the CI run named above, read from the
+run folders. Eight runs shared the 8-core machine, and for most of the run three more `signoff sim` runs of
+the strike bench and the loop ran beside them, so the times are longer than on an idle machine.
 
 | Bench | tt | ss_hot | ff_cold | Simulated |
 |---|---|---|---|---|
-| `loop` | 35 min (search 3.8 min) | not in this run | 48 min (search 7.0 min) | 540 to 600 ns of the whole loop, after the search |
-| `strike_early` | 22 min (search 4.7 min) | 18 min (search 4.3 min) | 31 min (search 8.3 min) | 295 ns, after the search |
-| `line` | 10 min | 9 min | 16 min | |
-| `model` | 15 min | 18 min | 19 min | block runs, then the model |
+| `loop` | 45 min (search 6.4 min) | 42 min (search 8.2 min) | 63 min (search 11.4 min) | 452 to 492 ns of the whole loop, after the search |
+| `strike_early` (stage-3 bench of that run) | 35 min (search 9.4 min) | 31 min (search 9.2 min) | 45 min (search 15.5 min) | 295 ns, after the search |
+| `line` | 18 min | 16 min | 30 min | |
+| `model` | 20 min | 23 min | 27 min | block runs, then the model |
+| `spacing` | 19 min for 30 samples | | | one open-loop run of the top level a sample |
+| `offset` | about 1 min for 10 samples | | | |
 | `logic`, `reset` | under 10 s | | | |
 
-The whole `.ci/run` took about 50 minutes, with the ff_cold loop run as its longest path. Every loop and
-strike run above took its wall time with eight runs sharing the machine. The loop runs at tt and ff_cold
-are over the 30 minutes a corner beyond which the specification asks for its two-run scheme, which is not
-built yet and is listed in `signoff/pending`. The ss_hot loop run of this CI run stopped after its search,
-because band 1 reaches no quarter-period error there. The bench now starts such a band from the largest
-error it reaches, and the ss_hot figures in the results table come from a separate `signoff sim` run of
-the same bench (`signoff sim signoff/llatik.toml loop --corner ss_hot`), which started band 1 459 ps
-late. After this CI run the loop bench was also changed to refine wide search
-brackets and to run at least 600 ns, because the ff_cold run settled only at 268 ns after a start 125 ps
-beyond its quarter period. The ff_cold settling time is that CI run's, which missed the 300 ns that must
-follow it by 28 ns. The other ff_cold loop figures come from an earlier `signoff sim` run of the bench with
-a start 502 ps late, before the follower was cut from eight to five units of current, and a run of the
-changed bench at ff_cold had not finished when this revision was written.
+The stage-6 strike bench that replaced the stage-3 one took 28, 22 and 37 minutes at tt, ss_hot and
+ff_cold in `signoff sim` runs (250 ns, search 15 to 17 % of the run), with the machine loaded the same way.
+
+The whole `.ci/run` took 66 minutes, with the ff_cold loop run as its longest path, against the 60 minutes
+that the plan allows on 8 cores, and the landed CI of the previous revision took 71 minutes. Every loop
+run is over the 30 minutes a corner beyond which the specification asks for its two-run scheme. A
+behavioural line would not make the runs cheaper here (`doc/failures.rst`), and most of the cost comes from
+ngspice's tighter truncation tolerance in every deck that holds the logic. The `agreement` bench (about
+35 minutes a corner) and the four other strike benches (15 to 30 minutes a run) are therefore not in the
+configuration yet.
 
 ## Files
 
