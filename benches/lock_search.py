@@ -148,6 +148,16 @@ def follow(rises, start):
     return rises[index]
 
 
+def down_the_line(rises, entry):
+    # the same edge at each later tap, or None once it is lost
+    moment = entry
+    for tap in TAPS[1:]:
+        moment = follow(rises[tap], moment)
+        if moment is None:
+            return None
+    return moment
+
+
 def point_errors(wave, points, period, vdd):
     # Follow one edge from tap0 down the line to ph0 in each hold, and pair
     # it with the same edge at the detector's reference input.
@@ -164,11 +174,7 @@ def point_errors(wave, points, period, vdd):
             measure.progress(f"lock_search: point {k + 1} passes no edge into the line")
             results.append(np.inf)
             continue
-        moment = entry
-        for tap in TAPS[1:]:
-            moment = follow(rises[tap], moment)
-            if moment is None:
-                break
+        moment = down_the_line(rises, entry)
         out = None if moment is None else follow(rises["fb"], moment)
         reference = follow(rises["pfd_ref"], entry)
         if reference is None or reference >= end:
@@ -296,25 +302,36 @@ def refine(folder, band, samples, targets, period, vdd, rounds=2, count=3):
     return samples, seconds
 
 
-def search(folder, period, vdd, targets):
-    # Measure every band at the four thresholds in one run.
+def threshold_points(vdd):
     # Sweep odd bands downwards, so vctrl never jumps across the window and
     # the bias settles within each hold.
     levels = [share * vdd for share in THRESHOLDS]
     order = [list(range(4)) if band % 2 == 0 else list(range(3, -1, -1)) for band in range(4)]
     points = [(band, levels[k]) for band in range(4) for k in order[band]]
-    results, seconds, _ = evaluate(folder, "search", points, period, vdd)
+    return levels, order, points
+
+
+def pick_band(results, order, period, label):
+    # Sort the threshold runs by band, then apply the sequencer's rule.
     errors = {band: [0.0] * 4 for band in range(4)}
     for index, (band, k) in enumerate((band, k) for band in range(4) for k in order[band]):
         errors[band][k] = results[index]
     for band in range(4):
         shown = ", ".join(f"{value * 1e12:.0f} ps" if np.isfinite(value) else "late"
                           for value in errors[band])
-        measure.progress(f"lock_search: band {band} error at v_low, s_low, s_high, v_high: {shown}")
+        measure.progress(f"lock_search: {label}band {band} error at v_low, s_low, s_high, v_high: {shown}")
     band, reason = choose_band(errors)
     measure.progress(f"lock_search: {reason}")
     if band is None:
         raise MeasureError(f"no band locks at a period of {period * 1e9:.3f} ns: {reason}")
+    return band, errors
+
+
+def search(folder, period, vdd, targets):
+    # Measure every band at the four thresholds in one run.
+    levels, order, points = threshold_points(vdd)
+    results, seconds, _ = evaluate(folder, "search", points, period, vdd)
+    band, errors = pick_band(results, order, period, "")
 
     # refine the chosen band around each target error
     samples = list(zip(levels, errors[band]))
@@ -472,11 +489,7 @@ def line_errors(wave, points, period, vdd):
             measure.progress(f"lock_search: line point {k + 1} passes no edge into the line")
             results.append(np.inf)
             continue
-        moment = entry
-        for tap in TAPS[1:]:
-            moment = follow(rises[tap], moment)
-            if moment is None:
-                break
+        moment = down_the_line(rises, entry)
         if moment is None or moment >= end:
             results.append(np.inf)
         else:
@@ -519,21 +532,9 @@ def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
     # Choose the band as search() does, then narrow the bracket around lock
     # to width, so the whole loop starts within a few ps of it. Also give the
     # phase of the reference and of each node next to lock.
-    levels = [share * vdd for share in THRESHOLDS]
-    order = [list(range(4)) if band % 2 == 0 else list(range(3, -1, -1)) for band in range(4)]
-    points = [(band, levels[k]) for band in range(4) for k in order[band]]
+    levels, order, points = threshold_points(vdd)
     results, seconds, wave = evaluate_line(folder, "line_search", points, period, vdd, nodes)
-    errors = {band: [0.0] * 4 for band in range(4)}
-    for index, (band, k) in enumerate((band, k) for band in range(4) for k in order[band]):
-        errors[band][k] = results[index]
-    for band in range(4):
-        shown = ", ".join(f"{value * 1e12:.0f} ps" if np.isfinite(value) else "late"
-                          for value in errors[band])
-        measure.progress(f"lock_search: line band {band} error at v_low, s_low, s_high, v_high: {shown}")
-    band, reason = choose_band(errors)
-    measure.progress(f"lock_search: {reason}")
-    if band is None:
-        raise MeasureError(f"no band locks at a period of {period * 1e9:.3f} ns: {reason}")
+    band, errors = pick_band(results, order, period, "line ")
 
     samples = list(zip(levels, errors[band]))
     chosen = [result if point[0] == band else np.inf for point, result in zip(points, results)]
