@@ -14,11 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import strike_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-VDD = 1.8
+from waves import PS, RAMP, T, VDD  # noqa: E402
+
 LEVEL = VDD / 2
-RAMP = 50e-12
-T = 2e-9
-PS = 1e-12
 NS = 1e-9
 STOP = 150 * NS
 STRIKES = [60.3 * NS, 100.3 * NS]
