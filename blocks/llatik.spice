@@ -56,8 +56,8 @@ xsel_pfd ref_buf tb8 vss pfd_ref vdd vss selector
 
 * correction circuit, which drives ph0 and the detector feedback
 * Its lock window and reference checks take tap 0, one period ahead of tap 8 in lock.
-xcorr tap0 ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tb8 sel_enable ph0
-+ hold early late ref_miss switched vdd vss correction
+xcorr tap0 ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tb8 sel_enable step ph0
++ hold early late ref_miss switched steer_up steer_dn vdd vss correction
 
 * copy the correction gates on tap buffer 8 onto buffers 1 to 7
 * devices as the line side of the both-low gate
@@ -85,9 +85,12 @@ xn_bl7 bl_out7 tb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * detector, pump, filter and window comparator
 xpfd pfd_ref ph0 start hold up dn vdd vss pfd
-xpump up dn hold freeze preset v_low v_high nbias vctrl vdd vss pump
+xpump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss pump
 xfilter vctrl vss filter
 xwindow vctrl v_low v_high s_low s_high vdd vss window_comparator
+
+* watch vctrl for a filter strike
+xstep vctrl preset step vdd vss step_detect
 
 * copy the detector inputs onto ph1 to ph7
 * Pairs of phases drive a ref and a fb input as pfd_ref and ph0 do. Phase 7 has
@@ -140,4 +143,7 @@ cw_clk_div clk_div vss 10f
 cw_s_low s_low vss 5f
 cw_s_high s_high vss 5f
 cw_present present vss 5f
+cw_step step vss 10f
+cw_steer_up steer_up vss 10f
+cw_steer_dn steer_dn vss 10f
 .ends llatik

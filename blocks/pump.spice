@@ -1,6 +1,6 @@
 * Charge pump
 
-.subckt pump up dn hold freeze preset v_low v_high nbias vctrl vdd vss
+.subckt pump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss
 
 * source bias, 20 uA copy of the reference diode, lvt so the copy sees about the diode's Vds
 xn_source_copy source_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,6 +83,75 @@ xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xp_preset_b preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_preset_b preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_preset vctrl preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* steering packets, blocked by the clamps and by freeze
+xp_steer_up_n steer_up_n steer_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_steer_up_n steer_up_n steer_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_packet_up_a packet_up_p1 steer_up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_packet_up_b packet_up_p2 v_high packet_up_p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_packet_up_c packet_up freeze packet_up_p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn_packet_up_a packet_up steer_up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_packet_up_b packet_up v_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_packet_up_c packet_up freeze vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_steer_dn_n steer_dn_n steer_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_steer_dn_n steer_dn_n steer_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_packet_dn_a packet_dn_p1 steer_dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_packet_dn_b packet_dn_p2 v_low packet_dn_p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_packet_dn_c packet_dn freeze packet_dn_p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn_packet_dn_a packet_dn steer_dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_packet_dn_b packet_dn v_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_packet_dn_c packet_dn freeze vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* delay each packet by two inverters for break-before-make
+xp_packet_up_d1 packet_up_d1 packet_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_packet_up_d1 packet_up_d1 packet_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_packet_up_d2 packet_up_d packet_up_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_packet_up_d2 packet_up_d packet_up_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_packet_dn_d1 packet_dn_d1 packet_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_packet_dn_d1 packet_dn_d1 packet_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_packet_dn_d2 packet_dn_d packet_dn_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_packet_dn_d2 packet_dn_d packet_dn_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* charge while neither copy is high, dump while both are
+xp_charge_up_a charge_up_p packet_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_charge_up_b charge_up_ok packet_up_d charge_up_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_charge_up_a charge_up_ok packet_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_charge_up_b charge_up_ok packet_up_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_charge_up_n charge_up_n charge_up_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_charge_up_n charge_up_n charge_up_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_charge_dn_a charge_dn_p packet_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_charge_dn_b charge_dn packet_dn_d charge_dn_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_charge_dn_a charge_dn packet_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_charge_dn_b charge_dn packet_dn_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_dump_up_na dump_up_n packet_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_dump_up_nb dump_up_n packet_up_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_dump_up_na dump_up_n packet_up dump_up_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_dump_up_nb dump_up_m packet_up_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_dump_up dump_up dump_up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn_dump_up dump_up dump_up_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_dump_dn_na dump_dn_n packet_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_dump_dn_nb dump_dn_n packet_dn_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_dump_dn_na dump_dn_n packet_dn dump_dn_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_dump_dn_nb dump_dn_m packet_dn_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_dump_dn dump_dn dump_dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn_dump_dn dump_dn dump_dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* Each packet is one MIM charged to a rail and shared with vctrl, so its charge
+* is C times the rail's distance from vctrl, about 0.1 pC at the 500 MHz lock
+* point. These two plates set the steering rate.
+xcap_up packet_up_top vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+xcap_dn packet_dn_top vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+
+* packet switches, T-gates because vctrl spans 0.4 to 1.4 V
+* W settles a packet within 5 RC in the 640 MHz half period at ss_hot
+xp_fill_up packet_up_top charge_up_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_empty_dn packet_dn_top charge_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_share_up packet_up_top dump_up vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp_share_up packet_up_top dump_up_n vctrl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn_share_dn packet_dn_top dump_dn vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp_share_dn packet_dn_top dump_dn_n vctrl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_packet_up packet_up_top vss 2f
+cw_packet_dn packet_dn_top vss 2f
 
 * wire to the line
 cw_vctrl vctrl vss 5f

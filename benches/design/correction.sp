@@ -1,13 +1,10 @@
 * Correction circuit design deck
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
-
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Run from the repository root with LINE_CORNER naming a corner header (models, cells, .temp, .param vdd).
+.include $LINE_CORNER
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
+.include blocks/ref_detect.spice
 .include blocks/correction.spice
 
 * rshunt, and the 1k in series with sel_enable, avoid time-step stalls under trap
@@ -20,15 +17,22 @@
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* reference, stopped low for ten periods from 95.8 ns
+* reference, stopped low for ten periods from 95.8 ns and high from 196.2 ns
 vref_pulse ref_pulse 0 pulse(0 {vdd} 0.2n 100p 100p {period / 2 - 100p} {period})
 vref_gate ref_gate 0 pwl(0 1 95.8n 1 95.81n 0 115.8n 0 115.81n 1)
-bref ref_src 0 v=v(ref_pulse) * v(ref_gate)
+vref_stuck ref_stuck 0 pwl(0 0 196.2n 0 196.3n {vdd} 216.2n {vdd} 216.3n 0)
+bref ref_src 0 v=max(v(ref_pulse) * v(ref_gate), v(ref_stuck))
 rref ref_src ref 50
+
+* the line stops at 8 ns when stop is 1 (low) or 2 (high), for the window runs
+.param stop=0
+vstop_low stop_low 0 pwl(0 1 8n 1 8.1n {stop == 1 ? 0 : 1})
+vstop_high stop_high 0 pwl(0 0 8n 0 8.1n {stop == 2 ? vdd : 0})
+bline_in line_in 0 v=max(v(ref_src) * v(stop_low), v(stop_high))
 
 * ideal line, one transmission line a stage
 * Faults are applied at tap 6 and travel on to taps 7 and 8 like a real gap.
-t1 ref_src 0 s1p 0 z0=50 td={stage}
+t1 line_in 0 s1p 0 z0=50 td={stage}
 rt1 s1p 0 50
 e1 s1 0 s1p 0 1
 t2 s1 0 s2p 0 z0=50 td={stage}
@@ -50,13 +54,16 @@ rt7 s7p 0 50
 e7 s7 0 s7p 0 1
 t8 s7 0 s8p 0 z0=50 td={stage}
 rt8 s8p 0 50
-e8 s8 0 s8p 0 1
 
 * faults at tap 6: a missing pulse at 25.75 ns, an extra pulse at 50.9 ns and a
 * pulse cut short after its middle at 74.35 ns
 vmask mask 0 pwl(0 0 25.1n 0 25.2n {vdd} 27.0n {vdd} 27.1n 0 74.3n 0 74.4n {vdd} 75.2n {vdd} 75.3n 0)
 vextra extra 0 pwl(0 0 50.85n 0 50.95n {vdd} 51.35n {vdd} 51.45n 0)
 bfault s6 0 v=max(v(s6p) * (1 - v(mask) / {vdd}), v(extra))
+
+* a missing pulse at tap 8 alone at 150.2 ns, as from a strike in stage 8
+vmask8 mask8 0 pwl(0 0 150.0n 0 150.1n {vdd} 151.3n {vdd} 151.4n 0)
+bfault8 s8 0 v=v(s8p) * (1 - v(mask8) / {vdd})
 
 * taps through 50 ohm, each with a tap buffer input
 rtap1 s1 tap1 50
@@ -85,25 +92,33 @@ xtbro tbr 0 0 vdd vdd ref_buf sky130_fd_sc_hd__inv_4
 xhitr ref_pulse ref_buf 0 0 vdd vdd hitr sky130_fd_sc_hd__dfxtp_1
 cw_ref_buf ref_buf 0 20f
 
-* sel_enable from the logic through its buffer, dropped after the reference is lost
-vse se_drive 0 pwl(0 0 8n 0 8.1n {enable} 97.5n {enable} 97.6n 0)
+* sel_enable from the logic through its buffer, dropped after each loss of the
+* reference and raised again at 125 ns
+vse se_drive 0 pwl(0 0 8n 0 8.1n {enable} 97.5n {enable} 97.6n 0 125n 0 125.1n {enable} 202n {enable} 202.1n 0)
 rse se_drive se_src 1k
 xbse se_src 0 0 vdd vdd sel_enable sky130_fd_sc_hd__buf_2
 
 * block under test and its loads
-xcorr ref ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 line sel_enable out
-+ hold early late ref_miss switched vddc 0 correction
+* control step from 170 to 180 ns, as the step detector gives it
+vstep step_drive 0 pwl(0 0 170n 0 170.1n {vdd} 180n {vdd} 180.1n 0)
+rstep step_drive step 1k
+cw_step step 0 10f
+
+xcorr ref ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 line sel_enable step out
++ hold early late ref_miss switched steer_up steer_dn vddc 0 correction
 cout out 0 15f
 chold hold 0 10f
 cearly early 0 5f
 clate late 0 5f
 cref_miss ref_miss 0 5f
 cswitched switched 0 5f
+csteer_up steer_up 0 10f
+csteer_dn steer_dn 0 10f
 
 .control
 set num_threads=1
-echo "correction: main run, faults at tap 6 and a lost reference"
-tran 5p 130n 0 40p
+echo "correction: main run, faults at tap 6 and 8, a control step and two lost references"
+tran 5p 225n 0 40p
 
 echo "correction: lock, no fault"
 meas tran gap_lock_max_v max v(xcorr.gap) from=10n to=24n
@@ -145,26 +160,55 @@ let switch_margin_cut_ps = (edge3 - set3) * 1e12
 let return_cut_periods = (clear3 - set3) / 2n
 print gap_latency_cut_ps switch_margin_cut_ps return_cut_periods
 
-* ref_miss holds the pump until sel_enable falls, after which the logic's freeze holds it
-echo "correction: lost reference"
-meas tran miss_rise when v(ref_miss)=$&half rise=1 td=90n
-meas tran se_fall when v(sel_enable)=$&half fall=1 td=96n
-meas tran miss_fall when v(ref_miss)=$&half fall=1 td=96.8n
-meas tran hold_low_v min v(hold) from=96.9n to=97.5n
-meas tran use_ref_loss_max_v max v(xcorr.use_ref) from=90n to=130n
+echo "correction: reference lost low"
+* The draining line reads as a gap, so the selector may move, but only once
+* line and ref_buf are both low. The last ph0 pulse stays whole.
 meas tran fb_alone when v(out)=$&half rise=1 td=96.2n
 meas tran hold_rise when v(hold)=$&half rise=1 td=96.2n
+meas tran last_fall when v(out)=$&half fall=1 td=96.6n
+meas tran line_fall when v(line)=$&half fall=1 td=96.6n
+meas tran out_loss_max_v max v(out) from=97.5n to=115n
 let hold_after_fb_ps = (hold_rise - fb_alone) * 1e12
-let ref_miss_delay_ps = (miss_rise - 96.25n) * 1e12
-let ref_miss_clear_ps = (miss_fall - se_fall) * 1e12
-print hold_after_fb_ps ref_miss_delay_ps ref_miss_clear_ps hold_low_v use_ref_loss_max_v
+let last_pulse_pct = 100 * (last_fall - fb_alone) / 2n
+let last_pulse_cut_ps = (line_fall - last_fall) * 1e12
+print hold_after_fb_ps last_pulse_pct last_pulse_cut_ps out_loss_max_v
+
+echo "correction: missing pulse at tap 8"
+* The reference is high when the gap is found, so the switch waits for its
+* falling edge and ph0 loses the pulse whole.
+meas tran set8 when v(xcorr.use_ref)=$&half rise=1 td=148n
+meas tran ref_fall8 when v(ref_buf)=$&half fall=1 td=151n
+meas tran out_max8_v max v(out) from=150.3n to=151.9n
+meas tran hold8_v find v(hold) at=151n
+let switch_after_ref_fall_ps = (set8 - ref_fall8) * 1e12
+print switch_after_ref_fall_ps out_max8_v hold8_v
+
+echo "correction: control step"
+meas tran set_step when v(xcorr.use_ref)=$&half rise=1 td=170n
+meas tran clear_step when v(xcorr.use_ref)=$&half fall=1 td=171n
+meas tran hold_step_v min v(hold) from=171n to=179n
+meas tran steer_step_v max v(steer_up) from=170n to=190n
+let step_latency_ps = (set_step - 170.05n) * 1e12
+let step_return_ns = (clear_step - 180.05n) * 1e9
+print step_latency_ps step_return_ns hold_step_v steer_step_v
+
+echo "correction: reference lost high"
+meas tran miss_high when v(ref_miss)=$&half rise=1 td=196n
+meas tran use_ref_high_max_v max v(xcorr.use_ref) from=196n to=202n
+meas tran hold_high_v find v(hold) at=199n
+let ref_miss_after_edge_ns = (miss_high - 196.25n) * 1e9
+print ref_miss_after_edge_ns use_ref_high_max_v hold_high_v
 
 echo "correction: switchover count"
 meas tran sw0 find v(switched) at=20n
 meas tran sw1 find v(switched) at=40n
 meas tran sw2 find v(switched) at=65n
 meas tran sw3 find v(switched) at=90n
+meas tran sw4 find v(switched) at=140n
+meas tran sw5 find v(switched) at=165n
+meas tran sw6 find v(switched) at=192n
 let toggles = abs(sw1 - sw0) / $&supply + abs(sw2 - sw1) / $&supply + abs(sw3 - sw2) / $&supply
+let toggles = toggles + abs(sw5 - sw4) / $&supply + abs(sw6 - sw5) / $&supply
 print toggles
 
 echo "correction: shortest out pulse"
@@ -211,6 +255,38 @@ foreach shift -150p -50p 50p 150p
   echo "tap 8 shift $shift"
   print early_v late_v
 end
+
+echo "correction: line displaced by 0.3 of a period, sel_enable high"
+* The selector moves to the reference, ref_miss stays low, and the steering
+* packets push the line back, down for an early line and up for a late one.
+foreach shift -600p 600p
+  alterparam skew=$shift
+  reset
+  tran 5p 20n 0 40p
+  meas tran use_ref_v find v(xcorr.use_ref) at=19.9n
+  meas tran ref_miss_v max v(ref_miss) from=8n to=20n
+  meas tran up_packets integ v(steer_up) from=12n to=20n
+  meas tran down_packets integ v(steer_dn) from=12n to=20n
+  let up_packets = up_packets / ($&supply * 1n)
+  let down_packets = down_packets / ($&supply * 1n)
+  echo "tap 8 shift $shift"
+  print use_ref_v ref_miss_v up_packets down_packets
+end
+alterparam skew=0
+
+echo "correction: line stopped at 8 ns, low then high"
+* A stopped line reads late whichever level it stops at.
+foreach level 1 2
+  alterparam stop=$level
+  reset
+  tran 5p 16n 0 40p
+  meas tran early_v find v(early) at=15.9n
+  meas tran late_v find v(late) at=15.9n
+  meas tran stopped_v find v(xcorr.stopped) at=15.9n
+  echo "line stopped, level $level"
+  print early_v late_v stopped_v
+end
+alterparam stop=0
 
 echo "correction: line locked at twice the period, sel_enable low"
 alterparam skew=2n

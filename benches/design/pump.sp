@@ -1,9 +1,7 @@
 * Charge pump design deck
 
-* corner
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-.param vdd=1.8
+* Run from the repository root with LINE_CORNER naming a corner header (models, cells, .temp, .param vdd).
+.include $LINE_CORNER
 
 .include blocks/pump.spice
 .param supply={vdd}
@@ -28,16 +26,36 @@ vpreset preset 0 0
 vlow v_low 0 0
 vhigh v_high 0 0
 
+* steering packets as short as the low half of a 640 MHz period: four up from 12 ns,
+* four down from 22 ns, then four up at 32 ns and four down at 42 ns with the
+* clamps raised
+vsteer_up steer_up_src 0 pulse(0 {supply} 13n 40p 40p 0.68n 2n 4)
+vsteer_up2 steer_up_src2 0 pulse(0 {supply} 33n 40p 40p 0.68n 2n 4)
+vsteer_dn steer_dn_src 0 pulse(0 {supply} 23n 40p 40p 0.68n 2n 4)
+vsteer_dn2 steer_dn_src2 0 pulse(0 {supply} 43n 40p 40p 0.68n 2n 4)
+bsteer_up steer_up_sum 0 v=v(steer_up_src) + v(steer_up_src2)
+bsteer_dn steer_dn_sum 0 v=v(steer_dn_src) + v(steer_dn_src2)
+rsteer_up steer_up_sum steer_up 1k
+rsteer_dn steer_dn_sum steer_dn 1k
+csteer_up steer_up 0 5f
+csteer_dn steer_dn 0 5f
+vclamp clamp 0 pwl(0 0 31n 0 31.1n {supply})
+
 * vctrl held by a source, positive current charges vctrl
 vctrl vctrl 0 0.9
-xpump up dn hold freeze preset v_low v_high nbias vctrl vdd vss pump
+* hold stays high through the steering runs, as it does while the selector passes the reference
+xpump up dn hold_pin freeze preset clamp_low clamp_high nbias steer_up steer_dn vctrl vdd vss pump
+vsteer_hold steer_hold 0 pwl(0 0 11n 0 11.1n {supply})
+bhold_pin hold_pin 0 v=min(v(hold) + v(steer_hold), {supply})
+bclamp_low clamp_low 0 v=min(v(v_low) + v(clamp), {supply})
+bclamp_high clamp_high 0 v=min(v(v_high) + v(clamp), {supply})
 
 .options method=trap
 
 .control
 set num_threads=1
-echo "pump: charge of 150 ps pulses at 0.9 V"
-tran 2p 10n
+echo "pump: charge of 150 ps pulses at 0.9 V, then steering packets"
+tran 2p 50n
 meas tran q_pair integ i(vctrl) from=0.5n to=3.5n
 meas tran q_up integ i(vctrl) from=3.5n to=6.5n
 meas tran q_down integ i(vctrl) from=6.5n to=9.5n
@@ -55,6 +73,59 @@ echo "down_fc = $&down_fc"
 echo "pair_ps = $&pair_ps"
 echo "dummy_dip_mv = $&dummy_dip_mv"
 echo "dummy_rise_mv = $&dummy_rise_mv"
+
+meas tran q_steer_up integ i(vctrl) from=12n to=21n
+meas tran q_steer_dn integ i(vctrl) from=22n to=31n
+meas tran q_clamped_up integ i(vctrl) from=32n to=41n
+meas tran q_clamped_dn integ i(vctrl) from=42n to=50n
+let steer_up_fc = q_steer_up*1e15/4
+let steer_dn_fc = -q_steer_dn*1e15/4
+let clamped_up_fc = q_clamped_up*1e15/4
+let clamped_dn_fc = -q_clamped_dn*1e15/4
+echo "steer_up_fc = $&steer_up_fc"
+echo "steer_dn_fc = $&steer_dn_fc"
+echo "clamped_up_fc = $&clamped_up_fc"
+echo "clamped_dn_fc = $&clamped_dn_fc"
+
+echo "pump: steering packets at the clamp points"
+let clamp_low_v = 0.5 + 0.2*($&supply - 1)
+let clamp_high_v = 0.5 + 0.8*($&supply - 1)
+set clamp_low_v = "$&clamp_low_v"
+set clamp_high_v = "$&clamp_high_v"
+set packets = ( $&steer_up_fc $&steer_dn_fc )
+alter vctrl dc = $clamp_low_v
+tran 2p 31n
+meas tran q_up integ i(vctrl) from=12n to=21n
+meas tran q_dn integ i(vctrl) from=22n to=31n
+let up_fc = q_up*1e15/4
+let dn_fc = -q_dn*1e15/4
+echo "vctrl = $clamp_low_v"
+echo "steer_up_low_fc = $&up_fc"
+echo "steer_dn_low_fc = $&dn_fc"
+set packets = ( $packets $&up_fc $&dn_fc )
+alter vctrl dc = $clamp_high_v
+tran 2p 31n
+meas tran q_up integ i(vctrl) from=12n to=21n
+meas tran q_dn integ i(vctrl) from=22n to=31n
+let up_fc = q_up*1e15/4
+let dn_fc = -q_dn*1e15/4
+echo "vctrl = $clamp_high_v"
+echo "steer_up_high_fc = $&up_fc"
+echo "steer_dn_high_fc = $&dn_fc"
+set packets = ( $packets $&up_fc $&dn_fc )
+let packet_min_fc = 1e3
+let packet_max_fc = 0
+foreach packet $packets
+  if $packet < packet_min_fc
+    let packet_min_fc = $packet
+  end
+  if $packet > packet_max_fc
+    let packet_max_fc = $packet
+  end
+end
+echo "packet_min_fc = $&packet_min_fc"
+echo "packet_max_fc = $&packet_max_fc"
+alter vctrl dc = 0.9
 
 echo "pump: currents at three control voltages"
 set worst = 0
