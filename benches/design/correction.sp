@@ -193,11 +193,11 @@ let step_return_ns = (clear_step - 180.05n) * 1e9
 print step_latency_ps step_return_ns hold_step_v steer_step_v
 
 echo "correction: reference lost high"
-meas tran miss_high when v(ref_miss)=$&half rise=1 td=196n
+* gone reads only a reference stuck low, so this case is left to the
+* activity detector and sel_enable
 meas tran use_ref_high_max_v max v(xcorr.use_ref) from=196n to=202n
 meas tran hold_high_v find v(hold) at=199n
-let ref_miss_after_edge_ns = (miss_high - 196.25n) * 1e9
-print ref_miss_after_edge_ns use_ref_high_max_v hold_high_v
+print use_ref_high_max_v hold_high_v
 
 echo "correction: switchover count"
 meas tran sw0 find v(switched) at=20n
@@ -220,6 +220,8 @@ let i = 1
 let last = 0
 let min_high = 1
 let min_low = 1
+let min_high_at = 0
+let min_low_at = 0
 while i < n
   let a = vout[i - 1] - $&half
   let b = vout[i] - $&half
@@ -230,10 +232,12 @@ while i < n
       if b > 0
         if width < min_low
           let min_low = width
+          let min_low_at = tc
         end
       else
         if width < min_high
           let min_high = width
+          let min_high_at = tc
         end
       end
     end
@@ -243,7 +247,9 @@ while i < n
 end
 let min_out_pulse_pct = 100 * min(min_high, min_low) / 2n
 let min_high_pulse_pct = 100 * min_high / 2n
-print min_out_pulse_pct min_high_pulse_pct
+let min_high_at_ns = min_high_at * 1e9
+let min_low_at_ns = min_low_at * 1e9
+print min_out_pulse_pct min_high_pulse_pct min_high_at_ns min_low_at_ns
 
 echo "correction: lock window, tap 8 moved against ref"
 foreach shift -150p -50p 50p 150p

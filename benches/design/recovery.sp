@@ -57,10 +57,10 @@ cl_hold hold 0 2f
 cl_ref_miss ref_miss 0 2f
 cl_switched switched 0 2f
 
-* 1 pC strikes, 10 ps / 200 ps: stage 8 pulled up at 30 and 40.5 ns and down
-* at 50.25 ns, then the filter up at 60 ns and down at 130 ns
+* 1 pC strikes, 10 ps / 200 ps: stage 7 pulled up at 30 ns, stage 8 up at
+* 40.5 ns and down at 50.25 ns, then the filter up at 60 ns and down at 130 ns
 .param amplitude={1p/190p}
-istrike1 0 xdut.xline.x8.mid exp(0 {amplitude} 30n 10p 30n 200p)
+istrike1 0 xdut.xline.x7.mid exp(0 {amplitude} 30n 10p 30n 200p)
 istrike2 0 xdut.xline.x8.mid exp(0 {amplitude} 40.5n 10p 40.5n 200p)
 istrike3 xdut.xline.x8.mid 0 exp(0 {amplitude} 50.25n 10p 50.25n 200p)
 istrike4 0 xdut.vctrl exp(0 {amplitude} 60n 10p 60n 200p)
@@ -88,83 +88,77 @@ echo "recovery: strikes on stage 8 and on the filter"
 run
 
 * ph0 and reference edges, pulse widths and selector moves in each window
+* One pass over the run; window k runs from the k-th start to the next.
 let ph0 = v(ph0)
 let ref = v(xdut.pfd_ref)
 let sel = v(xdut.xcorr.use_ref)
 let t = time
 let n = length(t)
-let starts = vector(6)
-let starts[0] = 25n
+let starts = vector(7)
+let starts[0] = 24n
 let starts[1] = 30n
 let starts[2] = 40.5n
 let starts[3] = 50.25n
 let starts[4] = 60n
 let starts[5] = 130n
-let ends = vector(6)
-let ends[0] = 30n
-let ends[1] = 40.5n
-let ends[2] = 50.25n
-let ends[3] = 60n
-let ends[4] = 130n
-let ends[5] = 200n
-let w = 0
-while w < 6
-  let t0 = starts[w]
-  let t1 = ends[w]
-  let i = 1
-  let last = 0
-  let min_high = 1
-  let min_low = 1
-  let ph0_edges = 0
-  let ref_edges = 0
-  let moves = 0
-  let back = 0
-  while i < n
-    if t[i] > t0
-      if t[i] < t1
-        let a = ph0[i - 1] - half
-        let b = ph0[i] - half
-        if a * b < 0
-          let tc = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
-          if last > 0
-            let width = tc - last
-            if b > 0
-              let min_low = min(min_low, width)
-              let ph0_edges = ph0_edges + 1
-            else
-              let min_high = min(min_high, width)
-            end
-          end
-          let last = tc
-        end
-        let a = ref[i - 1] - half
-        let b = ref[i] - half
-        if a * b < 0
-          if b > 0
-            let ref_edges = ref_edges + 1
-          end
-        end
-        let a = sel[i - 1] - half
-        let b = sel[i] - half
-        if a * b < 0
-          if b > 0
-            let moves = moves + 1
-          else
-            let back = t[i] - t0
-          end
+let starts[6] = 200n
+let min_high = vector(6) * 0 + 1
+let min_low = vector(6) * 0 + 1
+let ph0_edges = vector(6) * 0
+let ref_edges = vector(6) * 0
+let moves = vector(6) * 0
+let back = vector(6) * 0
+let w = -1
+let last = 0
+let i = 1
+while i < n
+  if w < 5
+    if t[i] >= starts[w + 1]
+      let w = w + 1
+      let last = 0
+    end
+  end
+  if w >= 0
+    let a = ph0[i - 1] - $&half
+    let b = ph0[i] - $&half
+    if a * b < 0
+      let tc = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+      if last > 0
+        if b > 0
+          let min_low[w] = min(min_low[w], tc - last)
+        else
+          let min_high[w] = min(min_high[w], tc - last)
         end
       end
+      if b > 0
+        let ph0_edges[w] = ph0_edges[w] + 1
+      end
+      let last = tc
     end
-    let i = i + 1
+    let a = ref[i - 1] - $&half
+    let b = ref[i] - $&half
+    if a * b < 0
+      if b > 0
+        let ref_edges[w] = ref_edges[w] + 1
+      end
+    end
+    let a = sel[i - 1] - $&half
+    let b = sel[i] - $&half
+    if a * b < 0
+      if b > 0
+        let moves[w] = moves[w] + 1
+      else
+        let back[w] = t[i] - starts[w]
+      end
+    end
   end
-  let high_pct = 100 * min_high / period
-  let low_pct = 100 * min_low / period
-  let back_ns = back * 1e9
-  let t0_ns = t0 * 1e9
-  echo "window from $&t0_ns ns"
-  print high_pct low_pct ph0_edges ref_edges moves back_ns
-  let w = w + 1
+  let i = i + 1
 end
+let high_pct = 100 * min_high / $&period
+let low_pct = 100 * min_low / $&period
+let back_ns = back * 1e9
+echo "windows from 24, 30, 40.5, 50.25, 60 and 130 ns"
+print high_pct low_pct ph0_edges ref_edges moves back_ns
 
 echo "recovery: control voltage and steering"
 meas tran vctrl_before find v(xdut.vctrl) at=59n
@@ -172,10 +166,10 @@ meas tran vctrl_peak max v(xdut.vctrl) from=60n to=62n
 meas tran vctrl_back find v(xdut.vctrl) at=129n
 meas tran vctrl_low min v(xdut.vctrl) from=130n to=132n
 meas tran vctrl_end find v(xdut.vctrl) at=199n
-meas tran step_rise when v(xdut.step)=half rise=1 td=60n
-meas tran sel_rise when v(xdut.xcorr.use_ref)=half rise=1 td=60n
-meas tran step_rise_down when v(xdut.step)=half rise=1 td=130n
-meas tran sel_rise_down when v(xdut.xcorr.use_ref)=half rise=1 td=130n
+meas tran step_rise when v(xdut.step)=$&half rise=1 td=60n
+meas tran sel_rise when v(xdut.xcorr.use_ref)=$&half rise=1 td=60n
+meas tran step_rise_down when v(xdut.step)=$&half rise=1 td=130n
+meas tran sel_rise_down when v(xdut.xcorr.use_ref)=$&half rise=1 td=130n
 meas tran packets_down integ v(xdut.steer_dn) from=60n to=130n
 meas tran packets_up integ v(xdut.steer_up) from=130n to=200n
 meas tran ref_miss_max max v(ref_miss) from=20n to=200n
@@ -186,7 +180,7 @@ let step_delay_down_ps = (step_rise_down - 130n) * 1e12
 let select_delay_down_ps = (sel_rise_down - 130n) * 1e12
 let up_jump_mv = (vctrl_peak - vctrl_before) * 1e3
 let down_jump_mv = (vctrl_back - vctrl_low) * 1e3
-let power_mw = -supply_ua * supply * 1e3
+let power_mw = -supply_ua * $&supply * 1e3
 print step_delay_up_ps select_delay_up_ps step_delay_down_ps select_delay_down_ps
 print up_jump_mv down_jump_mv vctrl_before vctrl_back vctrl_end ref_miss_max power_mw
 set wr_singlescale
