@@ -281,16 +281,18 @@ end
 alterparam skew=0
 
 echo "correction: line stopped at 8 ns, low then high"
-* A stopped line reads late whichever level it stops at.
+* A stopped line reads late whichever level it stops at, once the timers run
+* out some 30 ns later.
 foreach level 1 2
   alterparam stop=$level
   reset
-  tran 5p 16n 0 40p
-  meas tran early_v find v(early) at=15.9n
-  meas tran late_v find v(late) at=15.9n
-  meas tran stopped_v find v(xcorr.stopped) at=15.9n
+  tran 10p 60n 0 40p
+  meas tran early_v find v(early) at=59.9n
+  meas tran late_v find v(late) at=59.9n
+  meas tran stopped_at when v(xcorr.stopped)=$&half rise=1
+  let stopped_after_ns = (stopped_at - 8n) * 1e9
   echo "line stopped, level $level"
-  print early_v late_v stopped_v
+  print early_v late_v stopped_after_ns
 end
 alterparam stop=0
 

@@ -183,8 +183,5 @@ let down_jump_mv = (vctrl_back - vctrl_low) * 1e3
 let power_mw = -supply_ua * $&supply * 1e3
 print step_delay_up_ps select_delay_up_ps step_delay_down_ps select_delay_down_ps
 print up_jump_mv down_jump_mv vctrl_before vctrl_back vctrl_end ref_miss_max power_mw
-set wr_singlescale
-set wr_vecnames
-wrdata recovery.wr ph0 ref sel v(xdut.vctrl) v(xdut.step) v(xdut.steer_up) v(xdut.steer_dn) v(hold)
 .endc
 .end
