@@ -158,7 +158,9 @@ let high_pct = 100 * min_high / $&period
 let low_pct = 100 * min_low / $&period
 let back_ns = back * 1e9
 echo "windows from 24, 30, 40.5, 50.25, 60 and 130 ns"
-print high_pct low_pct ph0_edges ref_edges moves back_ns
+print high_pct low_pct
+print ph0_edges ref_edges
+print moves back_ns
 
 echo "recovery: control voltage and steering"
 meas tran vctrl_before find v(xdut.vctrl) at=59n
