@@ -58,9 +58,9 @@ xndum7 dum7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xpib0 ib0 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnib0 ib0 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdum_a0 ref ib0 dum_qa0 vdd vss tspc_dff
-* The second flop, clocked by ref, holds the window fault of the period before
-* for the steering, and MOS gates on ib0 stand in for its data pin.
-xfault_last window_fault ref fault_last vdd vss tspc_dff
+* The second flop, clocked by ref, holds the raw window reading of the period
+* before for the steering, and MOS gates on ib0 stand in for its data pin.
+xfault_last raw_fault ref fault_last vdd vss tspc_dff
 xpdum_d0 vdd ib0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xndum_d0 vss ib0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdum_c0 ref ib0 dum_qc0 vdd vss tspc_dff
@@ -373,8 +373,14 @@ xneb1 early_b early_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 
 * steer the pump while hold is high
 * A missing or extra tap-8 pulse reads late or early for one period only, so
-* steering also needs a window fault at the reference before. It passes one
+* steering also needs early or late_w at the reference before. The gap folded
+* into late is left out, because a gap seen a period ahead of tap 8 would
+* otherwise pass one packet the wrong way. It passes one
 * packet in the low half of each period, while ib0 is high.
+xprfa raw_fault early_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprfb raw_fault late_w_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnrfa raw_fault early_n rf_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnrfb rf_m late_w_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpsea steer_clock_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpseb steer_clock_n sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpsec steer_clock_n fault_last vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
