@@ -2,7 +2,7 @@
 
 .subckt step_detect vctrl preset step vdd vss
 
-* two bias chains of about 1.5 uA, the wide end of each in weak inversion
+* two bias chains of about 0.8 uA, the wide end of each in weak inversion
 xp_rise_ref pgate_rise pgate_rise vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xres_rise_ref pgate_rise ngate_rise vss sky130_fd_pr__res_high_po_0p35 l=150
 xn_rise_ref ngate_rise ngate_rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,15 +26,15 @@ cw_sense_p sense_p vss 1f
 
 * Each sense device copies the wide end of its chain and fights a load of five
 * times the chain current, mirrored from the narrow long end to keep the
-* output node small. It trips when vctrl jumps by n VT ln 5 in either
-* direction (about 90 mV at tt). Static current stays at the chain current.
+* output node small. It trips when vctrl jumps by some n VT ln 5 beyond the
+* jump that the node passes on, so 1 pC trips it and 0.25 pC does not. Static
+* current stays at the chain current.
 xn_rise rise_n sense_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_rise_load rise_n pgate_rise vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xp_fall fall sense_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_fall_load fall ngate_fall vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
-* Skew the next inverters toward the resting level, so a third of the swing
-* already trips them. This halves the delay after a 1 pC jump.
+* skew the next inverters toward the resting level
 xp_rise_hit rise_hit rise_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_rise_hit rise_hit rise_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_rise_ok rise_ok rise_hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
