@@ -188,8 +188,8 @@ xgap_seen gap ref_dly gap_seen vdd vss tspc_dff
 * flag a stopped line
 * A stopped line gives the window samplers no clock, so early_w would hold its
 * last value. Each timer is held at vdd in one phase of tap 8 and drained by
-* a weak sink, so it falls only when tap 8 stays in the other phase for some
-* 30 ns. The sinks draw their 2 uA only while a timer is held.
+* a weak sink, so it falls only when tap 8 stays in the other phase for tens
+* of nanoseconds. A sink draws current only while its timer is held.
 xphold_high timer_high t8_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xndrain_high timer_high vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcap_alive_high timer_high vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
