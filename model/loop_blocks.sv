@@ -56,11 +56,13 @@ endpackage
 // Eight-stage line
 // Each stage passes an edge after an eighth of the line delay taken at the
 // moment the edge reaches it. A strike overrides one tap for a while, and the
-// stages after it follow the overridden level.
+// stages after it follow the overridden level. While halt is high no stage
+// passes a new edge, as below the stop voltage.
 module delay_line_model (
     input  logic       line_in,
     input  real        vctrl,
     input  real        delay_scale,
+    input  logic       halt,
     input  logic [1:0] band,
     input  logic [8:1] strike,
     input  logic [8:1] strike_level,
@@ -75,10 +77,11 @@ module delay_line_model (
     for (genvar k = 1; k <= 8; k++) begin : stage
         assign tap[k] = strike[k] ? strike_level[k] : free[k];
 
-        always @(tap[k-1]) begin : propagate
+        // a stage that restarts settles to its input's level
+        always @(tap[k-1] or negedge halt) begin : propagate
             real delay;
             delay = delay_scale * line_delay(band, vctrl, tap[k-1]) / 8.0;
-            if (delay > 0.0)
+            if (delay > 0.0 && !halt)
                 free[k] <= #(delay) tap[k-1];
         end
     end
@@ -146,6 +149,9 @@ module pump_filter_model (
     input  logic preset,
     input  logic v_low,
     input  logic v_high,
+    input  logic steer_up,
+    input  logic steer_down,
+    input  real  steer_current,
     input  real  leakage,
     output real  vctrl
 );
@@ -157,6 +163,8 @@ module pump_filter_model (
 
     initial vctrl = 0.0;
 
+    // Steering passes while hold is high, because it runs while the selector
+    // passes the reference. The clamps still stop it.
     function automatic real net_current();
         real total;
         total = leakage;
@@ -165,6 +173,12 @@ module pump_filter_model (
                 total += pump_current(UP, vctrl);
             if (down && !v_low)
                 total -= pump_current(DOWN, vctrl);
+        end
+        if (!freeze) begin
+            if (steer_up && !v_high)
+                total += steer_current;
+            if (steer_down && !v_low)
+                total -= steer_current;
         end
         if (preset)
             total += pump_current(PRESET, vctrl);
@@ -195,7 +209,7 @@ module pump_filter_model (
         update();
     endtask
 
-    always @(up, down, hold, freeze, preset, v_low, v_high, leakage)
+    always @(up, down, hold, freeze, preset, v_low, v_high, steer_up, steer_down, leakage)
         update();
 
     // Tick often enough that vctrl moves at most 5 mV between updates.
@@ -234,11 +248,15 @@ endmodule
 // and an eighth before the next, clocked by earlier taps as in the circuit.
 module correction_model #(
     parameter real WINDOW = 0.09,
-    parameter real SAMPLE_DELAY = 0.08
+    parameter real SAMPLE_DELAY = 0.08,
+    parameter real STEER_WIDTH = 0.5
 ) (
     input  logic       reference,
     input  logic [8:0] tap,
     input  logic       sel_enable,
+    input  int         steer_periods,
+    input  logic       step_up,
+    input  logic       step_down,
     input  logic       clear,
     output logic       ph0,
     output logic       use_ref,
@@ -246,13 +264,20 @@ module correction_model #(
     output logic       early,
     output logic       late,
     output logic       ref_miss,
-    output logic       switched
+    output logic       switched,
+    output logic       steer_up,
+    output logic       steer_down
 );
     logic [8:1] flag_a = '0, flag_b = '0, flag_c = '0, flag_d = '0;
-    logic gap, early_w = 1'b0, late_w = 1'b0, gap_seen = 1'b0;
-    logic clean, clean_last = 1'b0, both_low;
+    logic gap, early_w = 1'b0, late_w = 1'b0, late_fall = 1'b0, gap_seen = 1'b0;
+    logic clean, clean_last = 1'b0, both_low, agree;
     logic reference_delayed, tap8_delayed;
     real  last_reference = -1.0e9, reference_period = 2.0;
+    int   steer_count = 0;
+    int   steer_sign = 0;
+    logic step;
+
+    assign step = step_up || step_down;
 
     // sample every tap four times a period
     for (genvar k = 1; k <= 8; k++) begin : sampler
@@ -294,8 +319,14 @@ module correction_model #(
             clean_last <= #(SAMPLE_DELAY) clean;
         end
 
+    // Check tap 8 low after the falling reference edge too, because a line that
+    // stopped with tap 8 high gives the other samplers no clock.
+    always @(negedge reference_delayed or posedge clear)
+        if (clear) late_fall <= 1'b0;
+        else late_fall <= #(SAMPLE_DELAY) tap[8];
+
     assign early = early_w;
-    assign late = !early_w && (late_w || gap_seen);
+    assign late = !early_w && (late_w || late_fall || gap_seen);
     assign clean = !early && !late;
 
     // missing reference: tap 8 finds no reference edge within half a period
@@ -315,15 +346,24 @@ module correction_model #(
         end
     end
 
-    // selector latch, set over clear
+    // Selector latch, set over clear
+    // A gap or a step moves the selector only while tap 8 and the reference
+    // agree, so the move never cuts a pulse. A gap also waits while early_w
+    // says the reference has not come, because a dead reference reads as a
+    // gap at tap 1 before ref_miss can decide. Tap 8 found low a window after
+    // the reference rose moves it at once, so ph0 rises soon after the reference.
+    // Once sel_enable falls the selector leaves the reference whenever the two
+    // agree, because a stopped line may never be low again.
     assign both_low = !tap[8] && !reference;
+    assign agree = tap[8] == reference;
 
-    always @(gap, sel_enable, ref_miss, both_low, clean, clean_last, clear)
+    always @(gap, step, late_w, agree, early_w, sel_enable, ref_miss, both_low, clean, clean_last, clear)
         if (clear)
             use_ref = 1'b0;
-        else if (gap && sel_enable && !ref_miss)
+        else if (sel_enable && !ref_miss
+                 && ((gap && agree && !early_w) || (step && agree) || (late_w && !early_w)))
             use_ref = 1'b1;
-        else if (both_low && ((clean && clean_last) || !sel_enable))
+        else if ((both_low && clean && clean_last) || (agree && !sel_enable))
             use_ref = 1'b0;
 
     always @(sel_enable, clean, clean_last, clear)
@@ -337,10 +377,106 @@ module correction_model #(
         use_ref = 1'b0;
         ref_miss = 1'b0;
         switched = 1'b0;
+        steer_up = 1'b0;
+        steer_down = 1'b0;
+    end
+
+    // Steer the pump once a period while the selector passes the reference,
+    // for a bounded count after the move. After a step the step's own sign
+    // sets the way until the selector returns, because a line displaced by
+    // more than half a period reads the wrong way in the window samplers.
+    // Otherwise steering needs the same flag in two periods running, because a
+    // gap alone makes tap 8 late for one period.
+    logic early_last = 1'b0, late_last = 1'b0;
+
+    always @(posedge use_ref)
+        steer_count = 0;
+
+    always @(posedge step_up)
+        if (sel_enable)
+            steer_sign = -1;
+
+    always @(posedge step_down)
+        if (sel_enable)
+            steer_sign = 1;
+
+    always @(negedge use_ref or posedge clear)
+        steer_sign = 0;
+
+    task automatic steer(input int sign);
+        if (sign > 0) begin
+            steer_up = 1'b1;
+            #(STEER_WIDTH);
+            steer_up = 1'b0;
+        end else begin
+            steer_down = 1'b1;
+            #(STEER_WIDTH);
+            steer_down = 1'b0;
+        end
+    endtask
+
+    always @(posedge reference_delayed) begin : steering
+        logic early_now, late_now;
+        #(SAMPLE_DELAY + 0.01);
+        early_now = early_w;
+        late_now = late_w && !early_w;
+        if (use_ref && !clear && steer_count < steer_periods) begin
+            steer_count++;
+            if (steer_sign != 0) begin
+                if (early_w || late_w)
+                    steer(steer_sign);
+            end else if (early_now && early_last)
+                steer(-1);
+            else if (late_now && late_last)
+                steer(1);
+        end
+        early_last = early_now;
+        late_last = late_now;
     end
 
     assign hold = use_ref || (gap && sel_enable) || ref_miss;
     assign ph0 = use_ref ? reference : tap[8];
+endmodule
+
+
+// Control step detector
+// vctrl against a copy lagged through an RC, one comparator for each sign.
+// A trip can only start when vctrl moves, and the copy is polled often while
+// the two are far apart.
+module step_detector_model (
+    input  real  vctrl,
+    input  logic preset,
+    input  real  threshold,
+    input  real  lag,
+    output logic step_up,
+    output logic step_down
+);
+    real copy = 0.0;
+    real held = 0.0;
+    real last = 0.0;
+
+    initial begin
+        step_up = 1'b0;
+        step_down = 1'b0;
+    end
+
+    task automatic follow();
+        real difference;
+        copy = held + (copy - held) * $exp(-($realtime - last) / lag);
+        held = vctrl;
+        last = $realtime;
+        difference = vctrl - copy;
+        step_up = !preset && difference > threshold;
+        step_down = !preset && difference < -threshold;
+    endtask
+
+    always @(vctrl, preset)
+        follow();
+
+    always begin
+        #((vctrl - copy > 0.3 * threshold || copy - vctrl > 0.3 * threshold) ? 0.1 : 1.0);
+        follow();
+    end
 endmodule
 
 

@@ -12,9 +12,19 @@ module loop_model (
 );
     import model_parameters::*;
 
+    // Design values of the correction circuit's steering one-shot and count
+    localparam real STEER_WIDTH = 0.5;
+    localparam int  STEER_PERIODS = 64;
+
     real        vctrl;
     real        leakage = 0.0;
     real        delay_scale = 1.0;
+    logic       halt = 1'b0;
+    real        steer_charge = STEER_CHARGE;
+    int         steer_periods = STEER_PERIODS;
+    real        step_threshold = STEP_THRESHOLD;
+    real        step_lag = STEP_LAG;
+    real        steer_current;
     logic [8:1] strike = '0;
     logic [8:1] strike_level = '0;
 
@@ -23,10 +33,11 @@ module loop_model (
     logic       up, down, hold, freeze, preset, start, sel_enable, locked, cal_fail;
     logic       v_low, s_low, s_high, v_high, present, clk_div;
     logic       ph0, use_ref, early, late, ref_miss, switched;
+    logic       steer_up, steer_down, step_up, step_down, step_up_raw, step_down_raw;
     logic [7:0] reg_rdata;
 
     delay_line_model line (
-        .line_in(reference), .vctrl, .delay_scale, .band, .strike, .strike_level, .tap
+        .line_in(reference), .vctrl, .delay_scale, .halt, .band, .strike, .strike_level, .tap
     );
 
     phase_detector_model detector (
@@ -34,15 +45,39 @@ module loop_model (
     );
 
     pump_filter_model pump (
-        .up, .down, .hold, .freeze, .preset, .v_low, .v_high, .leakage, .vctrl
+        .up, .down, .hold, .freeze, .preset, .v_low, .v_high,
+        .steer_up, .steer_down, .steer_current, .leakage, .vctrl
+    );
+
+    step_detector_model step_detector (
+        .vctrl, .preset, .threshold(step_threshold), .lag(step_lag),
+        .step_up(step_up_raw), .step_down(step_down_raw)
     );
 
     window_comparator_model window (.vctrl, .v_low, .s_low, .s_high, .v_high);
 
-    correction_model correction (
-        .reference, .tap, .sel_enable, .clear(power_on),
-        .ph0, .use_ref, .hold, .early, .late, .ref_miss, .switched
+    correction_model #(.STEER_WIDTH(STEER_WIDTH)) correction (
+        .reference, .tap, .sel_enable, .steer_periods, .step_up, .step_down, .clear(power_on),
+        .ph0, .use_ref, .hold, .early, .late, .ref_miss, .switched, .steer_up, .steer_down
     );
+
+    // A threshold of 0 means the circuit has no step detector.
+    assign step_up = step_threshold > 0.0 && step_up_raw;
+    assign step_down = step_threshold > 0.0 && step_down_raw;
+    assign steer_current = steer_charge / (STEER_WIDTH * 1.0e-9);
+
+    // Override the steering and step detector for sizing runs
+    initial begin : overrides
+        real value;
+        if ($value$plusargs("steer_fc=%f", value))
+            steer_charge = value * 1.0e-15;
+        if ($value$plusargs("steer_periods=%d", steer_periods))
+            ;
+        if ($value$plusargs("step_mv=%f", value))
+            step_threshold = value * 1.0e-3;
+        if ($value$plusargs("step_lag_ns=%f", value))
+            step_lag = value;
+    end
 
     activity_model activity (.reference, .present);
 

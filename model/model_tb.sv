@@ -13,6 +13,7 @@ module model_tb;
 
     logic       reference = 1'b0;
     logic       reference_on = 1'b0;
+    logic       stop_high = 1'b0;
     logic       rst_n = 1'b1;
     logic       power_on = 1'b0;
     logic [1:0] strap_band = 2'd0;
@@ -28,15 +29,19 @@ module model_tb;
 
     loop_model loop (.reference, .rst_n, .strap_band, .strap_override, .power_on, .period);
 
-    // Reference, which stops only after a whole period
+    // Reference, which stops after a whole period, or after its high half with stop_high
     always begin
         if (reference_on) begin
             reference = 1'b1;
             #(period / 2.0);
-            reference = 1'b0;
+            if (reference_on || !stop_high)
+                reference = 1'b0;
             #(period / 2.0);
-        end else
+        end else begin
+            if (!stop_high)
+                reference = 1'b0;
             #0.5;
+        end
     end
 
     // Edge counts and phase error
@@ -53,6 +58,43 @@ module model_tb;
 
     always @(posedge loop.use_ref)
         switchovers++;
+
+    // time on the reference and steering pulses since the last clear
+    real on_reference = 0.0, moved_at = 0.0;
+    int  steer_pulses = 0, reversals = 0, last_steer = 0;
+
+    always @(loop.use_ref)
+        if (loop.use_ref)
+            moved_at = $realtime;
+        else
+            on_reference += $realtime - moved_at;
+
+    always @(posedge loop.steer_up or posedge loop.steer_down) begin
+        steer_pulses++;
+        if (last_steer != 0 && last_steer != (loop.steer_up ? 1 : -1))
+            reversals++;
+        last_steer = loop.steer_up ? 1 : -1;
+    end
+
+    // Compare edge counts half a period after a reference edge, so that neither
+    // count holds an edge that the other has not reached yet.
+    task automatic count_missed(output int missed);
+        @(posedge reference);
+        #(period / 2.0);
+        missed = reference_edges - ph0_edges;
+        if (missed < 0)
+            missed = -missed;
+    endtask
+
+    task automatic clear_trackers();
+        switchovers = 0;
+        reference_edges = 0;
+        ph0_edges = 0;
+        on_reference = 0.0;
+        steer_pulses = 0;
+        reversals = 0;
+        last_steer = 0;
+    endtask
 
     always @(posedge loop.tap[8]) begin : phase
         real error;
@@ -75,6 +117,8 @@ module model_tb;
         period = 1000.0 / rate_mhz;
         loop.leakage = 0.0;
         loop.delay_scale = 1.0;
+        loop.halt = 1'b0;
+        stop_high = 1'b0;
         loop.strike = '0;
         loop.pump.set(0.0);
         #(1.0);
@@ -240,17 +284,17 @@ module model_tb;
     endtask
 
     // Strike on one tap in lock, holding it low across its rising edge
-    task automatic tap_strike(input string name, input int tap);
+    task automatic tap_strike(input string name, input int tap, input real rate_mhz);
         real began;
         bit locked, held, ok, seen;
         int failures, missed;
         failures = loop.assertion_failures;
-        power_up(500.0);
+        power_up(rate_mhz);
         wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
         #(500.0);
-        switchovers = 0;
-        reference_edges = 0;
-        ph0_edges = 0;
+        @(posedge reference);
+        #(period / 2.0);
+        clear_trackers();
         wait_rise(tap, seen);
         #(period - 0.1);
         loop.strike_level[tap] = 1'b0;
@@ -258,18 +302,16 @@ module model_tb;
         #(STRIKE_WIDTH);
         loop.strike[tap] = 1'b0;
         stay(1000.0, held);
-        missed = reference_edges - ph0_edges;
-        if (missed < 0)
-            missed = -missed;
+        count_missed(missed);
         ok = locked && seen && held && !loop.use_ref && (tap <= 6 ? missed == 0 : missed <= 1)
              && loop.assertion_failures == failures;
-        report($sformatf("%s tap=%0d switchovers=%0d missed=%0d selector_back=%0d locked=%0d assertions=%0d expectation=%s",
-                         name, tap, switchovers, missed, !loop.use_ref, loop.locked,
+        report($sformatf("%s rate_mhz=%0.1f tap=%0d switchovers=%0d missed=%0d selector_back=%0d locked=%0d assertions=%0d expectation=%s",
+                         name, rate_mhz, tap, switchovers, missed, !loop.use_ref, loop.locked,
                          loop.assertion_failures - failures, verdict(ok)));
     endtask
 
     // Loss of the reference for 20 periods, in lock or while searching
-    task automatic reference_loss(input string name, input bit in_lock);
+    task automatic reference_loss(input string name, input bit in_lock, input bit high);
         real began;
         bit locked, relocked;
         bit present_fell, freeze_rose, unlocked;
@@ -285,6 +327,11 @@ module model_tb;
             locked = !loop.locked;
         end
         vctrl_before = loop.vctrl;
+        if (high) begin
+            @(posedge reference);
+            #(period / 4.0);
+            stop_high = 1'b1;
+        end
         reference_on = 1'b0;
         present_fell = 1'b0;
         freeze_rose = 1'b0;
@@ -298,12 +345,13 @@ module model_tb;
         vctrl_after = loop.vctrl;
         presets = 0;
         reference_on = 1'b1;
+        stop_high = 1'b0;
         back = $realtime;
         #(2.0 * period);
         wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
         relock_us = (began - back) / 1000.0;
-        report($sformatf("%s present_fell=%0d freeze=%0d unlocked=%0d presets_after_return=%0d relock_us=%0.3f band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
-                         name, present_fell, freeze_rose, unlocked, presets, relock_us, loop.band, loop.vctrl,
+        report($sformatf("%s stop_level=%0d present_fell=%0d freeze=%0d unlocked=%0d presets_after_return=%0d relock_us=%0.3f band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
+                         name, high, present_fell, freeze_rose, unlocked, presets, relock_us, loop.band, loop.vctrl,
                          loop.assertion_failures - failures,
                          verdict(locked && present_fell && freeze_rose && unlocked && presets > 0
                                  && relocked && relock_us <= LOCK_LIMIT_US)));
@@ -367,31 +415,142 @@ module model_tb;
                          verdict(locked && loop.locked && (held || searches > 0))));
     endtask
 
-    // Filter strike at 640 MHz
-    task automatic filter_strike(input string name, input real charge);
+    // Filter strike at 640 MHz, at a given share of the period after a reference edge
+    task automatic filter_strike(input string name, input real charge, input real phase);
         real began;
-        bit locked, held;
-        int failures, missed;
-        real vctrl_before;
+        bit locked, held, ok;
+        int failures, missed, flagged;
+        real struck;
         failures = loop.assertion_failures;
         power_up(640.0);
         wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
         #(500.0);
-        vctrl_before = loop.vctrl;
-        reference_edges = 0;
-        ph0_edges = 0;
-        switchovers = 0;
+        flagged = 0;
         @(posedge reference);
-        #(period / 3.0);
+        #(period / 2.0);
+        clear_trackers();
+        @(posedge reference);
+        #(phase * period);
+        struck = $realtime;
         loop.pump.inject(charge);
-        stay(2000.0, held);
-        missed = reference_edges - ph0_edges;
-        if (missed < 0)
-            missed = -missed;
-        report($sformatf("%s charge_pc=%0.2f step_mv=%0.1f switchovers=%0d missed=%0d lock_held=%0d locked=%0d selector_back=%0d steering=none assertions=%0d expectation=%s",
-                         name, charge * 1.0e12, charge / CAPACITANCE * 1000.0, switchovers, missed, held, loop.locked,
-                         !loop.use_ref, loop.assertion_failures - failures,
-                         verdict(locked && held && missed == 0 && loop.assertion_failures == failures)));
+        fork
+            stay(2000.0, held);
+            begin
+                #(2.0 * period);
+                flagged = loop.step_up || loop.step_down;
+            end
+        join
+        count_missed(missed);
+        ok = locked && held && missed == 0 && !loop.use_ref && loop.assertion_failures == failures;
+        report($sformatf("%s at_ns=%0.1f charge_pc=%0.2f phase=%0.2f step_mv=%0.1f step=%0d switchovers=%0d on_reference_periods=%0.1f steer_pulses=%0d reversals=%0d missed=%0d lock_held=%0d selector_back=%0d assertions=%0d expectation=%s",
+                         name, struck, charge * 1.0e12, phase, charge / CAPACITANCE * 1000.0, flagged, switchovers,
+                         on_reference / period, steer_pulses, reversals, missed, held, !loop.use_ref,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Line stopped in lock for a while, with tap 8 high or low. Lock must drop,
+    // and once the line runs again the loop ends in lock or in cal_fail.
+    task automatic stopped_line(input string name, input bit high, input real length_ns);
+        real began, stopped_at, unlocked_at;
+        bit locked, relocked, seen, ok;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        if (high)
+            wait_rise(8, seen);
+        else begin
+            @(negedge loop.tap[8]);
+            seen = 1'b1;
+        end
+        #(period / 4.0);
+        loop.halt = 1'b1;
+        stopped_at = $realtime;
+        unlocked_at = -1.0;
+        for (int step = 0; step < int'(length_ns / 10.0); step++) begin
+            #(10.0);
+            if (!loop.locked && unlocked_at < 0.0)
+                unlocked_at = $realtime;
+        end
+        loop.halt = 1'b0;
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        ok = locked && seen && unlocked_at > 0.0 && unlocked_at - stopped_at < 32.0 * 8.0 * period
+             && (relocked || loop.cal_fail) && loop.assertion_failures == failures;
+        report($sformatf("%s tap8_level=%0d stopped_ns=%0.0f unlocked_after_ns=%0.1f relocked=%0d cal_fail=%0d band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
+                         name, high, length_ns, unlocked_at < 0.0 ? -1.0 : unlocked_at - stopped_at, relocked,
+                         loop.cal_fail, loop.band, loop.vctrl, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // A rate near the line's range ends in lock or in cal_fail, never in neither
+    task automatic rate_edge(input string name, input real rate_mhz);
+        bit ok;
+        real settled_us;
+        int failures, steady;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        steady = 0;
+        for (int step = 0; step < int'(LOCK_LIMIT_US * 100.0) && !loop.cal_fail
+                           && steady < int'(LOCK_CONFIRM / 10.0); step++) begin
+            #(10.0);
+            steady = loop.locked ? steady + 1 : 0;
+        end
+        settled_us = ($realtime - released) / 1000.0;
+        ok = (loop.cal_fail || steady >= int'(LOCK_CONFIRM / 10.0)) && loop.assertion_failures == failures;
+        report($sformatf("%s rate_mhz=%0.1f locked=%0d cal_fail=%0d band=%0d vctrl=%0.4f settled_us=%0.3f assertions=%0d expectation=%s",
+                         name, rate_mhz, loop.locked, loop.cal_fail, loop.band, loop.vctrl, settled_us,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // vctrl that moves the line's rising delay to a target, by bisection inside the table
+    function automatic real vctrl_for(input logic [1:0] band, input real target);
+        real low, high, middle;
+        low = vctrl_point[0];
+        high = vctrl_point[POINTS-1];
+        for (int i = 0; i < 40; i++) begin
+            middle = (low + high) / 2.0;
+            if (line_delay(band, middle, 1'b1) > target)
+                low = middle;
+            else
+                high = middle;
+        end
+        return middle;
+    endfunction
+
+    // Steering sweep: filter charge that moves the line by 0.38 of a period, each way,
+    // against the steering charge a period
+    task automatic steering_sweep();
+        real rates [0:2] = '{400.0, 500.0, 640.0};
+        real charges_fc [0:14] = '{4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 120.0,
+                                   180.0, 250.0, 350.0, 500.0};
+        for (int r = 0; r < 3; r++)
+            for (int c = 0; c < 15; c++)
+                for (int sign = -1; sign <= 1; sign += 2) begin : one
+                    real began, v0, target, charge, moved;
+                    bit locked, held, ok;
+                    int failures, missed;
+                    failures = loop.assertion_failures;
+                    power_up(rates[r]);
+                    loop.steer_charge = charges_fc[c] * 1.0e-15;
+                    wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+                    #(500.0);
+                    v0 = loop.vctrl;
+                    target = vctrl_for(loop.band, (1.0 - sign * 0.38) * line_delay(loop.band, v0, 1'b1));
+                    charge = (target - v0) * CAPACITANCE;
+                    moved = (line_delay(loop.band, v0, 1'b1) - line_delay(loop.band, target, 1'b1)) / period;
+                    @(posedge reference);
+                    #(period / 2.0);
+                    clear_trackers();
+                    @(posedge reference);
+                    #(period / 3.0);
+                    loop.pump.inject(charge);
+                    stay(3000.0, held);
+                    count_missed(missed);
+                    ok = locked && held && missed == 0 && !loop.use_ref && loop.assertion_failures == failures;
+                    $display("steering rate_mhz=%0.1f steer_fc=%0.1f band=%0d charge_pc=%0.3f moved_periods=%0.3f on_reference_periods=%0.1f steer_pulses=%0d reversals=%0d missed=%0d lock_held=%0d assertions=%0d recovered=%0d",
+                             rates[r], charges_fc[c], loop.band, charge * 1.0e12, moved, on_reference / period, steer_pulses,
+                             reversals, missed, held, loop.assertion_failures - failures, ok);
+                end
     endtask
 
     // Logic cases, a short set for the logic bench
@@ -402,8 +561,9 @@ module model_tb;
         cold_start("cold_640", 640.0, ok);
         must_fail("fail_low", FAIL_LOW_MHZ);
         must_fail("fail_high", FAIL_HIGH_MHZ);
-        reference_loss("reference_loss_searching", 1'b0);
-        reference_loss("reference_loss_locked", 1'b1);
+        reference_loss("reference_loss_searching", 1'b0, 1'b0);
+        reference_loss("reference_loss_locked", 1'b1, 1'b0);
+        reference_loss("reference_loss_locked_high", 1'b1, 1'b1);
         drift("drift_slow", 1.10);
         drift("drift_fast", 0.90);
     endtask
@@ -412,6 +572,11 @@ module model_tb;
         bit ok;
         real rate;
         $display("model: corner %s", CORNER);
+
+        if ($test$plusargs("steering")) begin
+            steering_sweep();
+            $finish;
+        end
 
         if ($test$plusargs("logic")) begin
             logic_cases();
@@ -439,19 +604,30 @@ module model_tb;
         must_fail("fail_low", FAIL_LOW_MHZ);
         must_fail("fail_high", FAIL_HIGH_MHZ);
 
-        tap_strike("strike_early", 3);
-        tap_strike("strike_late", 8);
+        rate_edge("edge_350", 350.0);
+        rate_edge("edge_700", 700.0);
 
-        reference_loss("reference_loss_locked", 1'b1);
-        reference_loss("reference_loss_searching", 1'b0);
+        tap_strike("strike_early", 3, 500.0);
+        tap_strike("strike_stage6_640", 6, 640.0);
+        tap_strike("strike_late", 8, 500.0);
+        tap_strike("strike_late_640", 8, 640.0);
+
+        reference_loss("reference_loss_locked", 1'b1, 1'b0);
+        reference_loss("reference_loss_locked_high", 1'b1, 1'b1);
+        reference_loss("reference_loss_searching", 1'b0, 1'b0);
+
+        stopped_line("stopped_line_high", 1'b1, 2000.0);
+        stopped_line("stopped_line_low", 1'b0, 2000.0);
 
         leakage_outage();
 
         drift("drift_slow", 1.10);
         drift("drift_fast", 0.90);
 
-        filter_strike("filter_strike_640_down", -FILTER_CHARGE);
-        filter_strike("filter_strike_640_up", FILTER_CHARGE);
+        for (int quarter = 0; quarter < 4; quarter++) begin
+            filter_strike($sformatf("filter_strike_640_down_%0d", quarter), -FILTER_CHARGE, quarter / 4.0);
+            filter_strike($sformatf("filter_strike_640_up_%0d", quarter), FILTER_CHARGE, quarter / 4.0);
+        end
 
         $display("summary pulse_failures %0d", loop.pulse_failures);
         $display("summary selector_failures %0d", loop.selector_failures);
