@@ -25,6 +25,15 @@ CORRECTION_FLAT = 3
 CORRECTION_RAMP = 24
 CORRECTION_RUN = 3
 OUTSIDE_MARGIN = 0.2
+STEER_LEVELS = [0.7, 1.1]
+STEER_START = 3.0
+STEER_PULSES = 4
+STEER_PERIOD = 1.5625
+STEER_WIDTH = 0.5
+STEP_LEVEL = 0.9
+STEP_AMPLITUDES = [0.04 + 0.01 * index for index in range(17)]
+STEP_HOLD = 300.0
+STEP_SPACING = 800.0
 NGSPICE_TIMEOUT_S = 1500
 MODEL_TIMEOUT_S = 600
 
@@ -401,7 +410,8 @@ def outside_rates(table, thresholds, margin=OUTSIDE_MARGIN):
 def pump_deck(env, netlists, temp=None, title="Llatik model bench, pump current against vctrl"):
     vdd = env["vdd"]
     nodes = {"up": "up", "dn": "dn", "hold": "hold", "freeze": "freeze", "preset": "preset",
-             "v_low": "0", "v_high": "0", "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+             "v_low": "0", "v_high": "0", "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0",
+             "steer_up": "0", "steer_dn": "0"}
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias",
             "vdd": "vdd", "vss": "0"}
     deck = [deck_head(env, title, temp),
@@ -464,7 +474,7 @@ def measure_capacitance(env, netlists):
     line.update({f"tap{k}": f"tap{k}" for k in range(9)})
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
     pump = {"up": "0", "dn": "0", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
-            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "steer_up": "0", "steer_dn": "0"}
     window = {"vctrl": "vctrl", "v_low": "v_low", "v_high": "v_high", "s_low": "s_low", "s_high": "s_high",
               "vdd": "vdd", "vss": "0"}
     deck = [deck_head(env, "Llatik model bench, capacitance on vctrl"),
@@ -546,7 +556,7 @@ def measure_detector(env, netlists):
     pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
            "vdd": "vdd", "vss": "0"}
     pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
-            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "steer_up": "0", "steer_dn": "0"}
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
     deck = [deck_head(env, "Llatik model bench, detector minimum pulse"),
             f"vdd vdd 0 {vdd}",
@@ -608,6 +618,183 @@ def measure_leakage(env, netlists):
     return {"mid": printed(output, "leak_mid"), "low": printed(output, "leak_low")}
 
 
+# Steering packets and the control step detector
+
+def measure_steering(env, netlists):
+    # One steering packet a pulse at 640 MHz, with hold high, into vctrl held at two levels
+    vdd = env["vdd"]
+    ports = netlists.ports("pump")
+    if "steer_up" not in ports or "steer_dn" not in ports:
+        print("model: the pump has no steering inputs, so the model steers nothing")
+        return None
+    deck = pump_deck(env, netlists, title="Llatik model bench, steering packets")
+    deck = [line for line in deck if not line.startswith("xpump")]
+    deck.append(instance(netlists, "xpump", "pump",
+                         {"up": "0", "dn": "0", "hold": "hold", "freeze": "0", "preset": "0", "v_low": "0",
+                          "v_high": "0", "nbias": "nbias", "steer_up": "steer_up", "steer_dn": "steer_dn",
+                          "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}, spare=True))
+    deck = [line for line in deck if not line.startswith("vhold")]
+    deck += [f"vhold hold 0 {vdd}",
+             "vsteer_up steer_up 0 pwl(" + " ".join(pulse_points(STEER_START, vdd)) + ")",
+             "vsteer_dn steer_dn 0 pwl(" + " ".join(pulse_points(STEER_START + STEER_PULSES * STEER_PERIOD, vdd)) + ")",
+             ".options method=trap",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, level in enumerate(STEER_LEVELS):
+        deck += [f"alter vvctrl dc={level}",
+                 f"tran 1p {STEER_START + 2 * STEER_PULSES * STEER_PERIOD + 1}n 0 5p",
+                 "let source = i(vvctrl)",
+                 f"wrdata steer_{index}.wr source"]
+    deck += [".endc", ".end", ""]
+    run_ngspice(env, "steering", "\n".join(deck))
+    charges = []
+    for index, level in enumerate(STEER_LEVELS):
+        data = read_table(env["dir"] / f"steer_{index}.wr", ["time", "source"])
+        up, down = packet_charges(data["time"] * 1e9, data["source"])
+        charges.append((level, up, down))
+        print(f"model: steering packet at vctrl {level} V: up {up * 1e15:.1f} fC, down {down * 1e15:.1f} fC")
+    return steering_capacitance(charges, vdd)
+
+
+def pulse_points(start, vdd):
+    points = ["0 0"]
+    for index in range(STEER_PULSES):
+        rise = start + index * STEER_PERIOD
+        points += [f"{rise:.4f}n 0", f"{rise + 0.03:.4f}n {vdd}",
+                   f"{rise + STEER_WIDTH:.4f}n {vdd}", f"{rise + STEER_WIDTH + 0.03:.4f}n 0"]
+    return points
+
+
+def packet_charges(t, current):
+    # Mean charge of the up pulses after the first, and of the down pulses likewise, each
+    # integrated over its own period less the quiet current before the first pulse.
+    quiet = (t > STEER_START - 1.0) & (t < STEER_START)
+    if not np.any(quiet):
+        raise BenchError("steering: no samples before the first pulse")
+    base = float(np.mean(current[quiet]))
+    result = []
+    for first in [STEER_START, STEER_START + STEER_PULSES * STEER_PERIOD]:
+        values = []
+        for index in range(1, STEER_PULSES):
+            begin = first + index * STEER_PERIOD
+            inside = (t >= begin) & (t <= begin + STEER_PERIOD)
+            if np.count_nonzero(inside) < 10:
+                raise BenchError(f"steering: too few samples in the pulse at {begin:.2f} ns")
+            values.append(np.trapezoid(current[inside] - base, t[inside]) * 1e-9)
+        result.append(float(np.mean(values)))
+    return result[0], -result[1]
+
+
+def steering_capacitance(charges, vdd):
+    # A packet capacitor filled to vdd or emptied to 0 V and shared with vctrl moves
+    # C (vdd - vctrl) up or C vctrl down. Both ways and both levels must agree within 30%.
+    values = []
+    for level, up, down in charges:
+        if up <= 0 or down <= 0:
+            raise BenchError(f"steering: at vctrl {level} V a packet moves vctrl the wrong way "
+                             f"(up {up * 1e15:.1f} fC, down {down * 1e15:.1f} fC)")
+        values += [up / (vdd - level), down / level]
+    mean = float(np.mean(values))
+    if max(values) > 1.3 * mean or min(values) < 0.7 * mean:
+        raise BenchError("steering: the packets do not follow a fixed capacitance: "
+                         + ", ".join(f"{value * 1e15:.1f} fF" for value in values))
+    return mean
+
+
+def measure_step(env, netlists):
+    # Steps of vctrl from 40 to 200 mV each way, each held for 15 lag times and ramped back slowly
+    vdd = env["vdd"]
+    if not any(subckt_ports(text, "step_detect") is not None for text in netlists.texts):
+        print("model: the netlist has no step_detect, so the model has no control step detector")
+        return None
+    ports = netlists.ports("step_detect")
+    outputs = [port for port in ports if port.startswith("step")]
+    if not outputs:
+        raise BenchError("step_detect has no step output")
+    nodes = {"vctrl": "vctrl", "preset": "preset", "vdd": "vdd", "vss": "0"}
+    nodes.update({port: port for port in outputs})
+    points, steps = step_points(STEP_LEVEL)
+    masked = steps[-1][0]
+    deck = [deck_head(env, "Llatik model bench, control step detector"),
+            f"vdd vdd 0 {vdd}",
+            "vvctrl vctrl 0 pwl(" + " ".join(points) + ")",
+            f"vpreset preset 0 pwl(0 0 {masked - 5}n 0 {masked - 4.9}n {vdd} {masked + 100}n {vdd} {masked + 100.1}n 0)",
+            instance(netlists, "xstep", "step_detect", nodes),
+            *[f"cw_{port} {port} 0 5f" for port in outputs],
+            ".options method=trap",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10p {masked + STEP_SPACING}n 0 0.5n",
+            "wrdata step.wr " + " ".join(f"v({port})" for port in outputs),
+            ".endc", ".end", ""]
+    run_ngspice(env, "step", "\n".join(deck))
+    data = read_table(env["dir"] / "step.wr", ["time"] + outputs)
+    flag = np.max(np.vstack([data[port] for port in outputs]), axis=0)
+    result = step_figures(data["time"] * 1e9, flag, vdd / 2, steps, masked)
+    result["sign"] = "step_up" in outputs and "step_down" in outputs
+    print(f"model: step detector trips at +{result['threshold_up'] * 1e3:.0f} and -{result['threshold_down'] * 1e3:.0f} mV, "
+          f"lag {result['lag']:.1f} ns, "
+          f"{'with' if result['sign'] else 'without'} the sign of the step")
+    return result
+
+
+def step_points(level):
+    # fast steps, each held STEP_HOLD ns and ramped back over the rest of its spacing
+    points = ["0 {:.4f}".format(level)]
+    steps = []
+    t = 50.0
+    for sign in (1, -1):
+        for amplitude in STEP_AMPLITUDES:
+            top = level + sign * amplitude
+            points += [f"{t:.3f}n {level:.4f}", f"{t + 0.05:.3f}n {top:.4f}",
+                       f"{t + STEP_HOLD:.3f}n {top:.4f}", f"{t + STEP_SPACING - 20:.3f}n {level:.4f}"]
+            steps.append((t, sign * amplitude))
+            t += STEP_SPACING
+    top = level + STEP_AMPLITUDES[-1]
+    points += [f"{t:.3f}n {level:.4f}", f"{t + 0.05:.3f}n {top:.4f}", f"{t + STEP_HOLD:.3f}n {top:.4f}",
+               f"{t + STEP_SPACING - 20:.3f}n {level:.4f}"]
+    steps.append((t, STEP_AMPLITUDES[-1]))
+    return points, steps
+
+
+def step_figures(t, flag, level, steps, masked):
+    # Threshold between the largest step that stays quiet and the smallest that trips, for
+    # each sign, and the lag from how the time spent tripped grows with the log of the step,
+    # which is the lag time constant itself for a first-order lag.
+    high = flag > level
+    durations = {}
+    for start, amplitude in steps:
+        inside = (t >= start - 1.0) & (t < start + STEP_HOLD)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"step: too few samples after the step at {start:.0f} ns")
+        if start == masked:
+            if np.any(high[inside]):
+                raise BenchError("step: the detector trips while preset is high")
+            continue
+        durations[amplitude] = float(np.sum(np.diff(t[inside])[high[inside][:-1]]))
+    thresholds = []
+    for sign in (1, -1):
+        sized = sorted((abs(a), d) for a, d in durations.items() if a * sign > 0)
+        tripped = [a for a, d in sized if d > 0]
+        quiet = [a for a, d in sized if d == 0]
+        if not tripped:
+            raise BenchError(f"step: no step of {'+' if sign > 0 else '-'}{sized[-1][0] * 1e3:.0f} mV or less trips")
+        if not quiet:
+            raise BenchError(f"step: even the smallest step of {sized[0][0] * 1e3:.0f} mV trips")
+        if max(quiet) > min(tripped):
+            raise BenchError("step: a larger step stays quiet where a smaller one trips")
+        thresholds.append((max(quiet) + min(tripped)) / 2)
+    slopes = []
+    for sign in (1, -1):
+        points = [(math.log(abs(a)), d) for a, d in durations.items() if d > 0 and a * sign > 0]
+        if len(points) < 3:
+            raise BenchError("step: fewer than three tripped steps of one sign to fit the lag")
+        x, y = np.array(points).T
+        slopes.append(float(np.polyfit(x, y, 1)[0]))
+    lag = float(np.mean(slopes))
+    if min(slopes) <= 0:
+        raise BenchError("step: the detector stays tripped for less time after a larger step")
+    return {"threshold_up": thresholds[0], "threshold_down": thresholds[1], "lag": lag}
+
+
 # Highest rate
 
 def fmax_divider_detector_deck(env, netlists):
@@ -615,7 +802,7 @@ def fmax_divider_detector_deck(env, netlists):
     pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
            "vdd": "vdd", "vss": "0"}
     pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
-            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
+            "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "steer_up": "0", "steer_dn": "0"}
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
     deck = [deck_head(env, "Llatik model bench, divider and detector rate"),
             f".include {ROOT}/blocks/divider.spice",
@@ -819,7 +1006,7 @@ def measure_fmax(env, netlists, table):
 
 # Model parameters and run
 
-def write_parameters(env, path, table, pump, capacitance, thresholds, detector, leakage, outside):
+def write_parameters(env, path, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step):
     grid = table["vctrl"]
 
     def array(values):
@@ -828,6 +1015,7 @@ def write_parameters(env, path, table, pump, capacitance, thresholds, detector, 
     lines = ["// Loop model parameters",
              f"// Generated by benches/model_bench.py from block simulations at {env['SIGNOFF_CORNER']}.",
              "// Do not edit; the bench writes it anew on every run. A delay of 0 means no pulse passes.",
+             "// A steering capacitance or step threshold of 0 means the circuit has no such block.",
              "",
              "package model_parameters;",
              "",
@@ -851,6 +1039,11 @@ def write_parameters(env, path, table, pump, capacitance, thresholds, detector, 
              f"    localparam real LEAKAGE_HOT = {leakage['mid']:.6g};",
              f"    localparam real FAIL_LOW_MHZ = {outside['low']:.6g};",
              f"    localparam real FAIL_HIGH_MHZ = {outside['high']:.6g};",
+             f"    localparam real STEER_CAPACITANCE = {0.0 if packet is None else packet:.6g};",
+             f"    localparam real STEP_UP = {0.0 if step is None else step['threshold_up']:.6g};",
+             f"    localparam real STEP_DOWN = {0.0 if step is None else step['threshold_down']:.6g};",
+             f"    localparam real STEP_LAG = {20.0 if step is None else step['lag']:.6g};",
+             f"    localparam bit  STEP_SIGN = 1'b{int(step is not None and step['sign'])};",
              "",
              "endpackage", ""]
     path.write_text("\n".join(lines))
@@ -986,6 +1179,8 @@ def main():
     thresholds = measure_thresholds(env, netlists)
     detector = measure_detector(env, netlists)
     leakage = measure_leakage(env, netlists)
+    packet = measure_steering(env, netlists)
+    step = measure_step(env, netlists)
     print(f"model: pump at 0.9 V up {np.interp(0.9, table['vctrl'], pump['up']) * 1e6:.1f} uA, "
           f"down {np.interp(0.9, table['vctrl'], pump['down']) * 1e6:.1f} uA")
     print(f"model: capacitance filter {capacitance['filter'] * 1e12:.3f} pF, "
@@ -1002,7 +1197,7 @@ def main():
 
     # model
     parameters = env["dir"] / "model_parameters.sv"
-    write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside)
+    write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step)
     output = run_model(env, parameters)
     scenarios, summary = parse_model(output)
     for record in scenarios:
@@ -1016,10 +1211,18 @@ def main():
         print(f"model: {note}")
     if fmax is not None:
         result["fmax_mhz"] = fmax
+    if packet is not None:
+        result["steer_charge_fc"] = packet * (env["vdd"] - 0.9) * 1e15
+    if step is not None:
+        result["step_threshold_up_mv"] = step["threshold_up"] * 1e3
+        result["step_threshold_down_mv"] = step["threshold_down"] * 1e3
+        result["step_lag_ns"] = step["lag"]
 
     print(f"model: bench took {time.time() - started:.0f} s")
     for name in ["cold_lock_us", "bandwidth_min_mhz", "bandwidth_max_mhz", "bandwidth_mhz",
-                 "bandwidth_step_mhz", "fmax_mhz", "assertion_failures", "scenarios"]:
+                 "bandwidth_step_mhz", "fmax_mhz", "steer_charge_fc", "step_threshold_up_mv",
+                 "step_threshold_down_mv", "step_lag_ns",
+                 "assertion_failures", "scenarios"]:
         if name not in result:
             print(f"model: {name} has no value, see the notes above")
             continue

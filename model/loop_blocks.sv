@@ -151,7 +151,8 @@ module pump_filter_model (
     input  logic v_high,
     input  logic steer_up,
     input  logic steer_down,
-    input  real  steer_current,
+    input  real  steer_charge,
+    input  real  steer_capacitance,
     input  real  leakage,
     output real  vctrl
 );
@@ -163,8 +164,6 @@ module pump_filter_model (
 
     initial vctrl = 0.0;
 
-    // Steering passes while hold is high, because it runs while the selector
-    // passes the reference. The clamps still stop it.
     function automatic real net_current();
         real total;
         total = leakage;
@@ -173,12 +172,6 @@ module pump_filter_model (
                 total += pump_current(UP, vctrl);
             if (down && !v_low)
                 total -= pump_current(DOWN, vctrl);
-        end
-        if (!freeze) begin
-            if (steer_up && !v_high)
-                total += steer_current;
-            if (steer_down && !v_low)
-                total -= steer_current;
         end
         if (preset)
             total += pump_current(PRESET, vctrl);
@@ -209,8 +202,31 @@ module pump_filter_model (
         update();
     endtask
 
-    always @(up, down, hold, freeze, preset, v_low, v_high, steer_up, steer_down, leakage)
+    always @(up, down, hold, freeze, preset, v_low, v_high, leakage)
         update();
+
+    // Steer by one packet on each steering pulse, even while hold is high,
+    // because steering runs while the selector passes the reference. The
+    // clamps and freeze still stop it. A packet capacitor charged to a rail
+    // shares its charge with vctrl; a fixed charge stands in for sizing runs.
+    task automatic packet(input bit raise);
+        real rail;
+        update();
+        rail = raise ? VDD : 0.0;
+        if (steer_capacitance > 0.0)
+            vctrl = (CAPACITANCE * vctrl + steer_capacitance * rail) / (CAPACITANCE + steer_capacitance);
+        else
+            vctrl = vctrl + (raise ? steer_charge : -steer_charge) / CAPACITANCE;
+        update();
+    endtask
+
+    always @(posedge steer_up)
+        if (!v_high && !freeze)
+            packet(1'b1);
+
+    always @(posedge steer_down)
+        if (!v_low && !freeze)
+            packet(1'b0);
 
     // Tick often enough that vctrl moves at most 5 mV between updates.
     always begin
@@ -257,6 +273,7 @@ module correction_model #(
     input  int         steer_periods,
     input  logic       step_up,
     input  logic       step_down,
+    input  logic       step_sign,
     input  logic       clear,
     output logic       ph0,
     output logic       use_ref,
@@ -271,7 +288,7 @@ module correction_model #(
     logic [8:1] flag_a = '0, flag_b = '0, flag_c = '0, flag_d = '0;
     logic gap, early_w = 1'b0, late_w = 1'b0, late_fall = 1'b0, gap_seen = 1'b0;
     logic clean, clean_last = 1'b0, both_low, agree;
-    logic reference_delayed, tap8_delayed;
+    logic reference_delayed, reference_later, tap8_delayed;
     real  last_reference = -1.0e9, reference_period = 2.0;
     int   steer_count = 0;
     int   steer_sign = 0;
@@ -320,8 +337,12 @@ module correction_model #(
         end
 
     // Check tap 8 low after the falling reference edge too, because a line that
-    // stopped with tap 8 high gives the other samplers no clock.
-    always @(negedge reference_delayed or posedge clear)
+    // stopped with tap 8 high gives the other samplers no clock. The check waits
+    // twice the window, because tap 8 falls up to some 30 ps further from the
+    // reference than it rises.
+    assign #(2.0 * WINDOW) reference_later = reference;
+
+    always @(negedge reference_later or posedge clear)
         if (clear) late_fall <= 1'b0;
         else late_fall <= #(SAMPLE_DELAY) tap[8];
 
@@ -366,8 +387,21 @@ module correction_model #(
         else if ((both_low && clean && clean_last) || (agree && !sel_enable))
             use_ref = 1'b0;
 
-    always @(sel_enable, clean, clean_last, clear)
-        if (clear || !sel_enable || (clean && clean_last))
+    // Keep ref_miss, and with it hold, until two clean periods, or until two
+    // reference periods after sel_enable fell, and drop it only while both
+    // inputs are low. The logic drops sel_enable at once on ref_miss, and a
+    // hold released inside the gap leaves the detector a period out of step.
+    // The count lets a latch that powered up set go.
+    int disabled_periods = 0;
+
+    always @(posedge reference or posedge sel_enable)
+        if (sel_enable)
+            disabled_periods = 0;
+        else if (disabled_periods < 2)
+            disabled_periods++;
+
+    always @(both_low, clean, clean_last, disabled_periods, clear)
+        if (clear || (both_low && ((clean && clean_last) || disabled_periods >= 2)))
             ref_miss = 1'b0;
 
     always @(posedge use_ref)
@@ -382,9 +416,10 @@ module correction_model #(
     end
 
     // Steer the pump once a period while the selector passes the reference,
-    // for a bounded count after the move. After a step the step's own sign
-    // sets the way until the selector returns, because a line displaced by
-    // more than half a period reads the wrong way in the window samplers.
+    // for a bounded count after the move. After a step the step's own sign,
+    // where the detector gives it, sets the way until the selector returns,
+    // because a line displaced by more than half a period reads the wrong way
+    // in the window samplers.
     // Otherwise steering needs the same flag in two periods running, because a
     // gap alone makes tap 8 late for one period.
     logic early_last = 1'b0, late_last = 1'b0;
@@ -393,11 +428,11 @@ module correction_model #(
         steer_count = 0;
 
     always @(posedge step_up)
-        if (sel_enable)
+        if (sel_enable && step_sign)
             steer_sign = -1;
 
     always @(posedge step_down)
-        if (sel_enable)
+        if (sel_enable && step_sign)
             steer_sign = 1;
 
     always @(negedge use_ref or posedge clear)
@@ -446,7 +481,8 @@ endmodule
 module step_detector_model (
     input  real  vctrl,
     input  logic preset,
-    input  real  threshold,
+    input  real  threshold_up,
+    input  real  threshold_down,
     input  real  lag,
     output logic step_up,
     output logic step_down
@@ -466,15 +502,15 @@ module step_detector_model (
         held = vctrl;
         last = $realtime;
         difference = vctrl - copy;
-        step_up = !preset && difference > threshold;
-        step_down = !preset && difference < -threshold;
+        step_up = !preset && difference > threshold_up;
+        step_down = !preset && difference < -threshold_down;
     endtask
 
     always @(vctrl, preset)
         follow();
 
     always begin
-        #((vctrl - copy > 0.3 * threshold || copy - vctrl > 0.3 * threshold) ? 0.1 : 1.0);
+        #((vctrl - copy > 0.3 * threshold_up || copy - vctrl > 0.3 * threshold_down) ? 0.1 : 1.0);
         follow();
     end
 endmodule

@@ -20,19 +20,22 @@ module loop_model (
     real        leakage = 0.0;
     real        delay_scale = 1.0;
     logic       halt = 1'b0;
-    real        steer_charge = STEER_CHARGE;
+    real        steer_charge = 0.0;
+    real        steer_capacitance = STEER_CAPACITANCE;
     int         steer_periods = STEER_PERIODS;
-    real        step_threshold = STEP_THRESHOLD;
+    real        step_threshold_up = STEP_UP;
+    real        step_threshold_down = STEP_DOWN;
     real        step_lag = STEP_LAG;
-    real        steer_current;
+    logic       step_sign = STEP_SIGN;
     logic [8:1] strike = '0;
     logic [8:1] strike_level = '0;
 
     logic [8:0] tap;
     logic [1:0] band;
-    logic       up, down, hold, freeze, preset, start, sel_enable, locked, cal_fail;
+    logic       up, down, freeze, preset, start, sel_enable, locked, cal_fail;
+    wire        hold, late;
     logic       v_low, s_low, s_high, v_high, present, clk_div;
-    logic       ph0, use_ref, early, late, ref_miss, switched;
+    logic       ph0, use_ref, early, ref_miss, switched;
     logic       steer_up, steer_down, step_up, step_down, step_up_raw, step_down_raw;
     logic [7:0] reg_rdata;
 
@@ -46,37 +49,48 @@ module loop_model (
 
     pump_filter_model pump (
         .up, .down, .hold, .freeze, .preset, .v_low, .v_high,
-        .steer_up, .steer_down, .steer_current, .leakage, .vctrl
+        .steer_up, .steer_down, .steer_charge, .steer_capacitance, .leakage, .vctrl
     );
 
     step_detector_model step_detector (
-        .vctrl, .preset, .threshold(step_threshold), .lag(step_lag),
+        .vctrl, .preset, .threshold_up(step_threshold_up), .threshold_down(step_threshold_down), .lag(step_lag),
         .step_up(step_up_raw), .step_down(step_down_raw)
     );
 
     window_comparator_model window (.vctrl, .v_low, .s_low, .s_high, .v_high);
 
     correction_model #(.STEER_WIDTH(STEER_WIDTH)) correction (
-        .reference, .tap, .sel_enable, .steer_periods, .step_up, .step_down, .clear(power_on),
+        .reference, .tap, .sel_enable, .steer_periods, .step_up, .step_down, .step_sign, .clear(power_on),
         .ph0, .use_ref, .hold, .early, .late, .ref_miss, .switched, .steer_up, .steer_down
     );
 
     // A threshold of 0 means the circuit has no step detector.
-    assign step_up = step_threshold > 0.0 && step_up_raw;
-    assign step_down = step_threshold > 0.0 && step_down_raw;
-    assign steer_current = steer_charge / (STEER_WIDTH * 1.0e-9);
+    assign step_up = step_threshold_up > 0.0 && step_up_raw;
+    assign step_down = step_threshold_down > 0.0 && step_down_raw;
 
     // Override the steering and step detector for sizing runs
     initial begin : overrides
         real value;
-        if ($value$plusargs("steer_fc=%f", value))
+        if ($value$plusargs("steer_fc=%f", value)) begin
             steer_charge = value * 1.0e-15;
+            steer_capacitance = 0.0;
+        end
+        if ($value$plusargs("packet_ff=%f", value))
+            steer_capacitance = value * 1.0e-15;
         if ($value$plusargs("steer_periods=%d", steer_periods))
             ;
-        if ($value$plusargs("step_mv=%f", value))
-            step_threshold = value * 1.0e-3;
+        if ($value$plusargs("step_mv=%f", value)) begin
+            step_threshold_up = value * 1.0e-3;
+            step_threshold_down = value * 1.0e-3;
+        end
+        if ($value$plusargs("step_up_mv=%f", value))
+            step_threshold_up = value * 1.0e-3;
+        if ($value$plusargs("step_down_mv=%f", value))
+            step_threshold_down = value * 1.0e-3;
         if ($value$plusargs("step_lag_ns=%f", value))
             step_lag = value;
+        if ($test$plusargs("step_sign"))
+            step_sign = 1'b1;
     end
 
     activity_model activity (.reference, .present);

@@ -14,6 +14,7 @@ module model_tb;
     logic       reference = 1'b0;
     logic       reference_on = 1'b0;
     logic       stop_high = 1'b0;
+    logic       skip = 1'b0, skipping = 1'b0;
     logic       rst_n = 1'b1;
     logic       power_on = 1'b0;
     logic [1:0] strap_band = 2'd0;
@@ -29,14 +30,18 @@ module model_tb;
 
     loop_model loop (.reference, .rst_n, .strap_band, .strap_override, .power_on, .period);
 
-    // Reference, which stops after a whole period, or after its high half with stop_high
+    // Reference, which stops after a whole period, or after its high half with stop_high.
+    // skip leaves out the next pulse.
     always begin
         if (reference_on) begin
-            reference = 1'b1;
+            reference = !skip;
+            skipping = skip;
             #(period / 2.0);
             if (reference_on || !stop_high)
                 reference = 1'b0;
             #(period / 2.0);
+            if (skipping)
+                skip = 1'b0;
         end else begin
             if (!stop_high)
                 reference = 1'b0;
@@ -123,11 +128,20 @@ module model_tb;
         loop.pump.set(0.0);
         #(1.0);
         power_on = 1'b0;
+        loop.pump.set(0.0);
         reference_on = 1'b1;
         #(20.0 * period);
         rst_n = 1'b1;
         released = $realtime;
         presets = 0;
+    endtask
+
+    // Power up with the straps set and vctrl at a lock point, as a bench that starts in lock
+    task automatic power_up_strapped(input real rate_mhz, input logic [1:0] band, input real vctrl);
+        strap_band = band;
+        strap_override = 1'b1;
+        power_up(rate_mhz);
+        loop.pump.set(vctrl);
     endtask
 
     // wait for a lock that lasts LOCK_CONFIRM, or for cal_fail, bounded by a count of 10 ns steps
@@ -523,12 +537,17 @@ module model_tb;
         real rates [0:2] = '{400.0, 500.0, 640.0};
         real charges_fc [0:14] = '{4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 120.0,
                                    180.0, 250.0, 350.0, 500.0};
+        real only_rate = 0.0, only_fc = 0.0;
+        void'($value$plusargs("sweep_rate=%f", only_rate));
+        void'($value$plusargs("sweep_fc=%f", only_fc));
         for (int r = 0; r < 3; r++)
             for (int c = 0; c < 15; c++)
                 for (int sign = -1; sign <= 1; sign += 2) begin : one
-                    real began, v0, target, charge, moved;
+                    real began, v0, target, charge, moved, struck;
                     bit locked, held, ok;
                     int failures, missed;
+                    if ((only_rate > 0.0 && rates[r] != only_rate) || (only_fc > 0.0 && charges_fc[c] != only_fc))
+                        continue;
                     failures = loop.assertion_failures;
                     power_up(rates[r]);
                     loop.steer_charge = charges_fc[c] * 1.0e-15;
@@ -537,20 +556,216 @@ module model_tb;
                     v0 = loop.vctrl;
                     target = vctrl_for(loop.band, (1.0 - sign * 0.38) * line_delay(loop.band, v0, 1'b1));
                     charge = (target - v0) * CAPACITANCE;
+                    if (charge > 1.5 * FILTER_CHARGE || charge < -1.5 * FILTER_CHARGE) begin
+                        charge = sign * 1.5 * FILTER_CHARGE;
+                        target = v0 + charge / CAPACITANCE;
+                    end
                     moved = (line_delay(loop.band, v0, 1'b1) - line_delay(loop.band, target, 1'b1)) / period;
                     @(posedge reference);
                     #(period / 2.0);
                     clear_trackers();
                     @(posedge reference);
                     #(period / 3.0);
+                    struck = $realtime;
                     loop.pump.inject(charge);
                     stay(3000.0, held);
                     count_missed(missed);
                     ok = locked && held && missed == 0 && !loop.use_ref && loop.assertion_failures == failures;
-                    $display("steering rate_mhz=%0.1f steer_fc=%0.1f band=%0d charge_pc=%0.3f moved_periods=%0.3f on_reference_periods=%0.1f steer_pulses=%0d reversals=%0d missed=%0d lock_held=%0d assertions=%0d recovered=%0d",
-                             rates[r], charges_fc[c], loop.band, charge * 1.0e12, moved, on_reference / period, steer_pulses,
+                    $display("steering at_ns=%0.1f rate_mhz=%0.1f steer_fc=%0.1f band=%0d charge_pc=%0.3f moved_periods=%0.3f on_reference_periods=%0.1f steer_pulses=%0d reversals=%0d missed=%0d lock_held=%0d assertions=%0d recovered=%0d",
+                             struck, rates[r], charges_fc[c], loop.band, charge * 1.0e12, moved, on_reference / period, steer_pulses,
                              reversals, missed, held, loop.assertion_failures - failures, ok);
                 end
+    endtask
+
+    // Hold and late rising and falling together for three clk_div periods, then
+    // two hold pulses with late inside one clk_div period; lock must hold.
+    task automatic hold_mask();
+        real began;
+        bit locked, held, ok;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        held = 1'b1;
+        fork
+            begin
+                @(posedge loop.clk_div);
+                #(3.0);
+                force loop.hold = 1'b1;
+                force loop.late = 1'b1;
+                repeat (3) @(posedge loop.clk_div);
+                #(3.0);
+                release loop.hold;
+                release loop.late;
+                repeat (4) @(posedge loop.clk_div);
+                #(2.0);
+                repeat (2) begin
+                    force loop.hold = 1'b1;
+                    force loop.late = 1'b1;
+                    #(2.0);
+                    release loop.hold;
+                    release loop.late;
+                    #(4.0);
+                end
+                #(500.0);
+            end
+            while (held) begin
+                #(1.0);
+                if (!loop.locked)
+                    held = 1'b0;
+            end
+        join_any
+        disable fork;
+        ok = locked && held && loop.assertion_failures == failures;
+        report($sformatf("hold_mask locked=%0d held=%0d assertions=%0d expectation=%s",
+                         locked, held, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // A hold that sticks drops lock after the masked-sample limit, and the loop locks again
+    task automatic hold_stuck();
+        real began, stuck_at, dropped_at;
+        bit locked, relocked, ok;
+        int failures, samples;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        @(posedge loop.clk_div);
+        #(3.0);
+        force loop.hold = 1'b1;
+        stuck_at = $realtime;
+        dropped_at = -1.0;
+        for (int cycle = 0; cycle < 40; cycle++) begin
+            @(posedge loop.clk_div);
+            #(1.0);
+            if (!loop.locked && dropped_at < 0.0)
+                dropped_at = $realtime;
+        end
+        release loop.hold;
+        samples = dropped_at < 0.0 ? -1 : int'((dropped_at - stuck_at) / (8.0 * period));
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        ok = locked && samples >= 16 && samples <= 20 && relocked && loop.assertion_failures == failures;
+        report($sformatf("hold_stuck dropped_after_samples=%0d relocked=%0d presets=%0d assertions=%0d expectation=%s",
+                         samples, relocked, presets, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // switched high when reset ends counts nothing, and switchovers four periods apart count one each
+    task automatic switch_count();
+        bit ok;
+        int failures;
+        logic [7:0] at_release, after;
+        failures = loop.assertion_failures;
+        strap_band = 2'd0;
+        strap_override = 1'b0;
+        power_on = 1'b1;
+        reference_on = 1'b0;
+        #(1.0);
+        rst_n = 1'b0;
+        #(50.0);
+        period = 2.0;
+        #(1.0);
+        power_on = 1'b0;
+        loop.correction.switched = 1'b1;
+        reference_on = 1'b1;
+        #(20.0 * period);
+        rst_n = 1'b1;
+        repeat (8) @(posedge loop.clk_div);
+        at_release = loop.control.switch_count;
+        for (int toggle = 0; toggle < 5; toggle++) begin
+            #(4.0 * period);
+            loop.correction.switched = !loop.correction.switched;
+        end
+        repeat (8) @(posedge loop.clk_div);
+        after = loop.control.switch_count;
+        ok = at_release == 8'd0 && after == 8'd5 && loop.assertion_failures == failures;
+        report($sformatf("switch_count at_release=%0d after_five=%0d assertions=%0d expectation=%s",
+                         at_release, after, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Straps force a band and skip the first preset; the loop starts near lock and locks
+    task automatic strap_start();
+        real began, vctrl;
+        bit locked, ok;
+        logic [1:0] band;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        band = loop.band;
+        vctrl = loop.vctrl;
+        power_up_strapped(500.0, band, vctrl + 0.02);
+        presets = 0;
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        ok = locked && presets == 0 && loop.band == band && (began - released) / 1000.0 < 1.0
+             && loop.assertion_failures == failures;
+        report($sformatf("strap_start band=%0d vctrl=%0.4f presets=%0d lock_us=%0.3f locked=%0d assertions=%0d expectation=%s",
+                         loop.band, loop.vctrl, presets, (began - released) / 1000.0, locked,
+                         loop.assertion_failures - failures, verdict(ok)));
+        strap_override = 1'b0;
+        strap_band = 2'd0;
+    endtask
+
+    // One missing reference edge in lock: ref_miss holds the pump, and the loop locks
+    // again in its band with no preset and no new search
+    task automatic missing_edge();
+        real began, vctrl, skipped;
+        bit locked, relocked, missed_seen, ok;
+        logic [1:0] band;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        band = loop.band;
+        vctrl = loop.vctrl;
+        presets = 0;
+        missed_seen = 1'b0;
+        @(negedge reference);
+        skip = 1'b1;
+        skipped = $realtime;
+        repeat (4) begin
+            @(posedge loop.tap[8] or posedge loop.ref_miss);
+            if (loop.ref_miss)
+                missed_seen = 1'b1;
+        end
+        #(10.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        ok = locked && relocked && presets == 0 && loop.band == band && !loop.cal_fail
+             && loop.assertion_failures == failures;
+        report($sformatf("missing_edge at_ns=%0.1f ref_miss=%0d presets=%0d band=%0d->%0d vctrl=%0.4f->%0.4f relocked=%0d assertions=%0d expectation=%s",
+                         skipped, missed_seen, presets, band, loop.band, vctrl, loop.vctrl, relocked,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // An extra tap-8 pulse in lock. The pulses that the strike itself puts on ph0
+    // through tap 8 are counted apart, because no correction downstream of tap 8
+    // can remove them; the logic must not start a new search.
+    task automatic extra_edge();
+        real began;
+        bit locked, relocked, seen, ok;
+        int failures, pulses, selector;
+        failures = loop.assertion_failures;
+        pulses = loop.pulse_failures;
+        selector = loop.selector_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        presets = 0;
+        wait_rise(8, seen);
+        #(0.7 * period);
+        loop.strike_level[8] = 1'b1;
+        loop.strike[8] = 1'b1;
+        #(0.3);
+        loop.strike[8] = 1'b0;
+        #(10.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        pulses = loop.pulse_failures - pulses;
+        selector = loop.selector_failures - selector;
+        ok = locked && seen && relocked && presets == 0 && !loop.cal_fail && selector == 0 && pulses <= 3
+             && loop.assertion_failures - failures == pulses;
+        report($sformatf("extra_edge presets=%0d relocked=%0d strike_pulses=%0d assertions=%0d expectation=%s",
+                         presets, relocked, pulses, selector, verdict(ok)));
     endtask
 
     // Logic cases, a short set for the logic bench
@@ -566,6 +781,12 @@ module model_tb;
         reference_loss("reference_loss_locked_high", 1'b1, 1'b1);
         drift("drift_slow", 1.10);
         drift("drift_fast", 0.90);
+        hold_mask();
+        hold_stuck();
+        switch_count();
+        strap_start();
+        missing_edge();
+        extra_edge();
     endtask
 
     initial begin : scenarios_run

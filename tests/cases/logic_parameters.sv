@@ -24,8 +24,10 @@ package model_parameters;
     localparam real LEAKAGE_HOT = 5.89373e-11;
     localparam real FAIL_LOW_MHZ = 228.087;
     localparam real FAIL_HIGH_MHZ = 1272.13;
-    localparam real STEER_CHARGE = 0.0;
-    localparam real STEP_THRESHOLD = 0.0;
+    localparam real STEER_CAPACITANCE = 0.0;
+    localparam real STEP_UP = 0.0;
+    localparam real STEP_DOWN = 0.0;
     localparam real STEP_LAG = 20.0;
+    localparam bit  STEP_SIGN = 1'b0;
 
 endpackage
