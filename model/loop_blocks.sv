@@ -77,12 +77,21 @@ module delay_line_model (
     for (genvar k = 1; k <= 8; k++) begin : stage
         assign tap[k] = strike[k] ? strike_level[k] : free[k];
 
-        // a stage that restarts settles to its input's level
+        // An edge still inside a stage when halt rises never leaves it, and a
+        // stage that restarts settles to its input's level.
+        task automatic pass(input logic level, input real delay);
+            #(delay);
+            if (!halt)
+                free[k] <= level;
+        endtask
+
         always @(tap[k-1] or negedge halt) begin : propagate
             real delay;
             delay = delay_scale * line_delay(band, vctrl, tap[k-1]) / 8.0;
             if (delay > 0.0 && !halt)
-                free[k] <= #(delay) tap[k-1];
+                fork
+                    pass(tap[k-1], delay);
+                join_none
         end
     end
 endmodule
@@ -265,6 +274,7 @@ endmodule
 module correction_model #(
     parameter real WINDOW = 0.09,
     parameter real SAMPLE_DELAY = 0.08,
+    parameter real LATE_LOOK = 0.2,
     parameter real STEER_WIDTH = 0.5
 ) (
     input  logic       reference,
@@ -286,7 +296,7 @@ module correction_model #(
     output logic       steer_down
 );
     logic [8:1] flag_a = '0, flag_b = '0, flag_c = '0, flag_d = '0;
-    logic gap, early_w = 1'b0, late_w = 1'b0, late_fall = 1'b0, gap_seen = 1'b0;
+    logic gap, early_w = 1'b0, late_w = 1'b0, stopped = 1'b0, gap_seen = 1'b0;
     logic clean, clean_last = 1'b0, both_low, agree;
     logic reference_delayed, reference_later, tap8_delayed;
     real  last_reference = -1.0e9, reference_period = 2.0;
@@ -336,18 +346,19 @@ module correction_model #(
             clean_last <= #(SAMPLE_DELAY) clean;
         end
 
-    // Check tap 8 low after the falling reference edge too, because a line that
-    // stopped with tap 8 high gives the other samplers no clock. The check waits
-    // twice the window, because tap 8 falls up to some 30 ps further from the
-    // reference than it rises.
-    assign #(2.0 * WINDOW) reference_later = reference;
+    // Look at tap 8 again after the falling reference edge, because a line that
+    // stopped gives the other samplers no clock. The second look comes some
+    // 0.2 ns more than the window after that edge, so a running tap 8 of any
+    // duty from 40 to 60% has changed level between the two looks. A stopped
+    // line masks early and reads late.
+    assign #(WINDOW + LATE_LOOK) reference_later = reference;
 
     always @(negedge reference_later or posedge clear)
-        if (clear) late_fall <= 1'b0;
-        else late_fall <= #(SAMPLE_DELAY) tap[8];
+        if (clear) stopped <= 1'b0;
+        else stopped <= #(SAMPLE_DELAY) tap[8] == !late_w;
 
-    assign early = early_w;
-    assign late = !early_w && (late_w || late_fall || gap_seen);
+    assign early = early_w && !stopped;
+    assign late = !early && (late_w || gap_seen || stopped);
     assign clean = !early && !late;
 
     // missing reference: tap 8 finds no reference edge within half a period
@@ -369,7 +380,7 @@ module correction_model #(
 
     // Selector latch, set over clear
     // A gap or a step moves the selector only while tap 8 and the reference
-    // agree, so the move never cuts a pulse. A gap also waits while early_w
+    // agree, so the move never cuts a pulse. A gap also waits while early
     // says the reference has not come, because a dead reference reads as a
     // gap at tap 1 before ref_miss can decide. Tap 8 found low a window after
     // the reference rose moves it at once, so ph0 rises soon after the reference.
@@ -378,11 +389,11 @@ module correction_model #(
     assign both_low = !tap[8] && !reference;
     assign agree = tap[8] == reference;
 
-    always @(gap, step, late_w, agree, early_w, sel_enable, ref_miss, both_low, clean, clean_last, clear)
+    always @(gap, step, late_w, agree, early, sel_enable, ref_miss, both_low, clean, clean_last, clear)
         if (clear)
             use_ref = 1'b0;
         else if (sel_enable && !ref_miss
-                 && ((gap && agree && !early_w) || (step && agree) || (late_w && !early_w)))
+                 && ((gap && agree && !early) || (step && agree) || (late_w && !early)))
             use_ref = 1'b1;
         else if ((both_low && clean && clean_last) || (agree && !sel_enable))
             use_ref = 1'b0;
@@ -453,12 +464,12 @@ module correction_model #(
     always @(posedge reference_delayed) begin : steering
         logic early_now, late_now;
         #(SAMPLE_DELAY + 0.01);
-        early_now = early_w;
-        late_now = late_w && !early_w;
+        early_now = early;
+        late_now = late_w && !early;
         if (use_ref && !clear && steer_count < steer_periods) begin
             steer_count++;
             if (steer_sign != 0) begin
-                if (early_w || late_w)
+                if (early || late_w)
                     steer(steer_sign);
             end else if (early_now && early_last)
                 steer(-1);

@@ -491,8 +491,8 @@ module model_tb;
         wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
         ok = locked && seen && unlocked_at > 0.0 && unlocked_at - stopped_at < 32.0 * 8.0 * period
              && (relocked || loop.cal_fail) && loop.assertion_failures == failures;
-        report($sformatf("%s tap8_level=%0d stopped_ns=%0.0f unlocked_after_ns=%0.1f relocked=%0d cal_fail=%0d band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
-                         name, high, length_ns, unlocked_at < 0.0 ? -1.0 : unlocked_at - stopped_at, relocked,
+        report($sformatf("%s at_ns=%0.1f tap8_level=%0d stopped_ns=%0.0f unlocked_after_ns=%0.1f relocked=%0d cal_fail=%0d band=%0d vctrl=%0.4f assertions=%0d expectation=%s",
+                         name, stopped_at, high, length_ns, unlocked_at < 0.0 ? -1.0 : unlocked_at - stopped_at, relocked,
                          loop.cal_fail, loop.band, loop.vctrl, loop.assertion_failures - failures, verdict(ok)));
     endtask
 
