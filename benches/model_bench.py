@@ -686,7 +686,7 @@ def packet_charges(t, current):
 
 def steering_capacitance(charges, vdd):
     # A packet capacitor filled to vdd or emptied to 0 V and shared with vctrl moves
-    # C (vdd - vctrl) up or C vctrl down. Both ways and both levels must agree within 30%.
+    # C (vdd - vctrl) up or C vctrl down. Both ways and both levels must agree within 20%.
     values = []
     for level, up, down in charges:
         if up <= 0 or down <= 0:
@@ -694,7 +694,7 @@ def steering_capacitance(charges, vdd):
                              f"(up {up * 1e15:.1f} fC, down {down * 1e15:.1f} fC)")
         values += [up / (vdd - level), down / level]
     mean = float(np.mean(values))
-    if max(values) > 1.3 * mean or min(values) < 0.7 * mean:
+    if max(values) > 1.2 * mean or min(values) < 0.8 * mean:
         raise BenchError("steering: the packets do not follow a fixed capacitance: "
                          + ", ".join(f"{value * 1e15:.1f} fF" for value in values))
     return mean

@@ -435,3 +435,106 @@ def test_logic_cases_need_an_assertion_count():
                                      "summary scenarios 1\n")
     with pytest.raises(bench.BenchError):
         logic_bench.failed_cases(scenarios)
+
+
+# Steering packets
+
+def packet_current(up_fc, down_fc, base=2e-6):
+    # one 50 ps current spike a pulse, the up pulses first and the down pulses after them
+    t = np.linspace(0, 20, 40001)
+    current = np.full_like(t, base)
+    for index in range(2 * bench.STEER_PULSES):
+        start = bench.STEER_START + index * bench.STEER_PERIOD + 0.1
+        charge = up_fc if index < bench.STEER_PULSES else -down_fc
+        current += np.where((t >= start) & (t < start + 0.05), charge * 1e-15 / 0.05e-9, 0.0)
+    return t, current
+
+
+def test_packet_charges_read_up_and_down_apart():
+    print("packets of 100 fC up and 60 fC down on a 2 uA offset")
+    t, current = packet_current(100.0, 60.0)
+    up, down = bench.packet_charges(t, current)
+    assert up == pytest.approx(100e-15, rel=0.02)
+    assert down == pytest.approx(60e-15, rel=0.02)
+
+
+def test_packet_charges_fail_without_a_quiet_start():
+    t, current = packet_current(100.0, 60.0)
+    keep = t > bench.STEER_START
+    with pytest.raises(bench.BenchError):
+        bench.packet_charges(t[keep], current[keep])
+
+
+def test_steering_capacitance_from_rail_distances():
+    print("a 100 fF packet at 0.7 and 1.1 V with a 1.8 V supply")
+    charges = [(0.7, 110e-15, 70e-15), (1.1, 70e-15, 110e-15)]
+    assert bench.steering_capacitance(charges, 1.8) == pytest.approx(100e-15, rel=1e-6)
+
+
+def test_steering_capacitance_rejects_a_swapped_sign():
+    with pytest.raises(bench.BenchError):
+        bench.steering_capacitance([(0.7, -110e-15, 70e-15), (1.1, 70e-15, 110e-15)], 1.8)
+
+
+def test_steering_capacitance_rejects_a_fixed_charge():
+    # a fixed 100 fC is no capacitor: 91 fF one way and 143 fF the other
+    with pytest.raises(bench.BenchError):
+        bench.steering_capacitance([(0.7, 100e-15, 100e-15), (1.1, 100e-15, 100e-15)], 1.8)
+
+
+# Control step detector
+
+def step_record(up_threshold, down_threshold, lag, masked_trips=False):
+    # a first-order detector: tripped for lag ln(step / threshold) after each step
+    _, steps = bench.step_points(bench.STEP_LEVEL)
+    masked = steps[-1][0]
+    t = np.arange(0.0, masked + bench.STEP_SPACING, 0.25)
+    flag = np.zeros_like(t)
+    for start, amplitude in steps:
+        threshold = up_threshold if amplitude > 0 else down_threshold
+        if abs(amplitude) > threshold and (start != masked or masked_trips):
+            length = lag * math.log(abs(amplitude) / threshold)
+            flag[(t >= start) & (t < start + length)] = 1.8
+    return t, flag, steps, masked
+
+
+def test_step_figures_read_each_threshold_and_the_lag():
+    print("thresholds of 125 and 75 mV, lag 20 ns")
+    t, flag, steps, masked = step_record(0.125, 0.075, 20.0)
+    result = bench.step_figures(t, flag, 0.9, steps, masked)
+    assert result["threshold_up"] == pytest.approx(0.125, abs=0.006)
+    assert result["threshold_down"] == pytest.approx(0.075, abs=0.006)
+    assert result["lag"] == pytest.approx(20.0, rel=0.1)
+
+
+def test_step_figures_swap_with_the_thresholds():
+    t, flag, steps, masked = step_record(0.075, 0.125, 40.0)
+    result = bench.step_figures(t, flag, 0.9, steps, masked)
+    assert result["threshold_up"] == pytest.approx(0.075, abs=0.006)
+    assert result["threshold_down"] == pytest.approx(0.125, abs=0.006)
+    assert result["lag"] == pytest.approx(40.0, rel=0.1)
+
+
+def test_step_figures_fail_when_preset_does_not_mask():
+    t, flag, steps, masked = step_record(0.1, 0.1, 20.0, masked_trips=True)
+    with pytest.raises(bench.BenchError):
+        bench.step_figures(t, flag, 0.9, steps, masked)
+
+
+def test_step_figures_fail_when_nothing_trips():
+    t, flag, steps, masked = step_record(0.5, 0.5, 20.0)
+    with pytest.raises(bench.BenchError):
+        bench.step_figures(t, flag, 0.9, steps, masked)
+
+
+def test_step_figures_fail_when_every_step_trips():
+    t, flag, steps, masked = step_record(0.01, 0.1, 20.0)
+    with pytest.raises(bench.BenchError):
+        bench.step_figures(t, flag, 0.9, steps, masked)
+
+
+def test_step_figures_fail_on_a_missing_record():
+    t, flag, steps, masked = step_record(0.1, 0.1, 20.0)
+    keep = t < steps[5][0]
+    with pytest.raises(bench.BenchError):
+        bench.step_figures(t[keep], flag[keep], 0.9, steps, masked)
