@@ -1,8 +1,10 @@
 // Logic bench parameters
 // Written by benches/model_bench.py (write_parameters) from its block simulations of the
 // schematic at tt (signoff sim signoff/llatik.toml model --corner tt) and kept as the
-// logic bench's fixed nominal parameters. A delay of 0 means no pulse passes. To refresh,
-// copy a new model_parameters.sv from a model bench run at tt and keep these lines.
+// logic bench's fixed nominal parameters. A delay of 0 means no pulse passes. The last five
+// values were added by hand as the bench writes them for a pump without steering inputs and
+// a netlist without step_detect. To refresh, copy a new model_parameters.sv from a model
+// bench run at tt and keep these lines.
 
 package model_parameters;
 

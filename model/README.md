@@ -8,11 +8,12 @@ corner. It is a model, and its figures are model figures.
 
 | Model | Behaviour |
 |---|---|
-| `delay_line_model` | Eight stages. Each passes an edge after an eighth of the measured line delay at the `vctrl` and band that the edge finds, separately for rising and falling edges. Where the table holds no delay, the edge dies. |
+| `delay_line_model` | Eight stages. Each passes an edge after an eighth of the measured line delay at the `vctrl` and band that the edge finds, separately for rising and falling edges. Where the table holds no delay, the edge dies. While `halt` is high no stage passes an edge, and an edge already inside a stage stays there. |
 | `phase_detector_model` | Up and down flip-flops, cleared together after the measured minimum pulse. Held in reset while `start` is low or `hold` is high. The first feedback edge after `start` arms it and sets down. |
-| `pump_filter_model` | `vctrl` integrates the measured up, down and preset currents into the measured capacitance on `vctrl`. `v_low` blocks down, `v_high` blocks up, `hold` and `freeze` block both. A leakage current and a charge strike can be added. |
+| `pump_filter_model` | `vctrl` integrates the measured up, down and preset currents into the measured capacitance on `vctrl`. `v_low` blocks down, `v_high` blocks up, `hold` and `freeze` block both. Each steering pulse shares a packet capacitor, filled to `vdd` or emptied to 0 V, with `vctrl`. Steering passes while `hold` is high and stops at the clamps and on `freeze`. A leakage current and a charge strike can be added. |
 | `window_comparator_model` | `v_low`, `s_low`, `s_high` and `v_high` at the measured thresholds. |
-| `correction_model` | Thirty-two samplers on the taps, clocked by earlier taps as in the circuit, the lock window samplers (90 ps), the missing-reference check, `hold` and the selector. |
+| `step_detector_model` | `vctrl` against a copy lagged by the measured time constant, with the measured threshold for each sign, masked while `preset` is high. |
+| `correction_model` | Thirty-two samplers on the taps, clocked by earlier taps as in the circuit, the lock window samplers (90 ps), the stopped-line check, the missing-reference check, `hold`, the selector and the steering. |
 | `activity_model` | `present` falls 5 ns after the last reference edge. |
 | `divider_model` | Divide-by-eight that parks at zero while `rst_n` is low. |
 
@@ -22,9 +23,56 @@ loaded as in `blocks/llatik.spice`. Each point starts from its own operating poi
 simulator's default tolerances, because looser ones let the slow-end bias settle near 0 V. A pulse
 that does not reach `tap8` within 5 ns marks the point as stopped.
 
-The correction circuit's window (90 ps) and sampler delay (80 ps) and the activity detector's 5 ns are the
-circuit's design values, not measurements. The pump's steering inputs for the filter-strike recovery do not
-exist yet, so the model steers nothing while the selector passes the reference.
+The steering packet is measured as the charge that each of four steering pulses at 640 MHz moves into
+`vctrl` held at 0.7 V and 1.1 V, with `hold` high. The bench turns it into one packet capacitance and fails
+if the four values differ from it by more than 20%. The step detector is measured with steps of `vctrl`
+from 40 to 200 mV in 10 mV steps of each sign, each held for 300 ns. The threshold of each sign lies
+between the largest step that stays quiet and the smallest that trips, and the lag is the slope of the
+time spent tripped against the logarithm of the step. A step with `preset` high must not trip. A pump
+without steering inputs, or a netlist without `step_detect`, gives the model no steering or no step
+detector, and the bench says so.
+
+The correction circuit's window (90 ps), sampler delay (80 ps), second look at tap 8 (0.2 ns after the
+window), steering pulse (0.5 ns) and steering count (64 periods), and the activity detector's 5 ns, are
+the circuit's design values, not measurements.
+
+## Correction circuit
+
+The selector moves to the reference on any of three requests, each only while `sel_enable` is high and
+`ref_miss` is low:
+
+| Request | Condition | Waits for |
+|---|---|---|
+| Gap | A sampler flags a tap | Tap 8 and the reference at the same level, and `early` low |
+| Step | The step detector trips | Tap 8 and the reference at the same level |
+| Late | Tap 8 still low a window after the reference rose, and `early` low | Nothing |
+
+Waiting for equal levels means that a move never cuts a pulse. A dead reference first shows as a gap at
+tap 1, before the missing-reference check can decide, and `early` tells it apart because the reference
+has not come a window after tap 8. The late request lets a tap-8 edge held back by a strike be replaced
+by the reference's own edge, so `ph0` rises a window and a sampler delay (170 ps) after the reference.
+At 640 MHz that leaves a pulse of 39% of the period, which the model counts as an assertion failure (see
+below).
+
+The selector returns to the line after two clean periods, while tap 8 and the reference are both low.
+Once `sel_enable` has fallen it returns whenever the two agree, because a stopped line may never be low.
+
+`ref_miss` rises while `sel_enable` is high when no reference edge comes within half a period of a rising
+tap-8 edge. It raises `hold` and blocks the selector. It is kept until two clean periods, or until two
+reference periods after `sel_enable` fell, and dropped only while both inputs are low. The logic drops
+`sel_enable` at once on `ref_miss`, and a `hold` released inside the gap left the detector a period out
+of step and sent the loop into a new search.
+
+A stopped line is found by looking at tap 8 again 0.2 ns more than the window after the falling reference
+edge. If tap 8 reads the same level as a window after the rising edge, the line reads late and `early`
+is masked.
+
+While the selector passes the reference, one steering pulse a period moves `vctrl` toward the window, for
+at most 64 periods after each move. After a step, the step detector's sign sets the direction until the
+selector returns, and steering runs while tap 8 is outside the window. Without a step, steering needs the
+same window flag in two periods running, because a gap makes tap 8 late for one period and a displaced
+line flags gaps at taps 1 to 3 for as long as it lasts. The step detector in `blocks/` has no sign output
+yet (`STEP_SIGN` is 0), and then only the second rule applies.
 
 ## Running
 
@@ -39,6 +87,19 @@ make -C model run PARAMETERS=$PWD/build/work/model/model_tt/spec/model/tt/model_
 The build goes to `build/model/` unless `BUILD` names another folder. There is no stored parameter file,
 because every figure must come from the blocks as they are.
 
+These plusargs (`PLUSARGS=...`) override the measured values for sizing runs. Their results are not bench
+figures.
+
+| Plusarg | Effect |
+|---|---|
+| `+steer_fc=Q` | Fixed steering charge of Q fC a pulse in place of the packet |
+| `+packet_ff=C` | Packet capacitance of C fF |
+| `+steer_periods=N` | Steering count of N periods |
+| `+step_mv=V`, `+step_up_mv=V`, `+step_down_mv=V` | Step thresholds in mV |
+| `+step_lag_ns=T` | Step detector lag in ns |
+| `+step_sign` | Step detector with a sign output |
+| `+steering` | Run only the steering sweep below |
+
 ## Scenarios
 
 Each scenario prints one `scenario` line with its results and `expectation=held` or `expectation=missed`.
@@ -50,21 +111,31 @@ The assertions run through every scenario.
 | `step_400`, `step_500`, `step_640` | A 1% delay step in lock decays, and its rate gives the bandwidth |
 | `sweep_*` | Cold start from 400 to 640 MHz in 2% steps, each as `cold_*` |
 | `fail_low`, `fail_high` | `cal_fail` within 10 µs and no lock, at rates 20% below the lowest and 20% above the highest lockable rate |
+| `edge_350`, `edge_700` | Lock or `cal_fail` within 10 µs, never neither |
 | `strike_early` | A gap at tap 3 in lock costs no `ph0` pulse, and the selector returns to the line |
-| `strike_late` | A gap at tap 8 in lock costs at most one `ph0` pulse |
-| `reference_loss_locked`, `reference_loss_searching` | Twenty missing periods drop `present`, freeze and unlock, and the return gives a fresh preset and a lock within 10 µs |
+| `strike_stage6_640` | The same at tap 6 and 640 MHz |
+| `strike_late`, `strike_late_640` | A gap at tap 8 at 500 and 640 MHz costs at most one `ph0` pulse |
+| `reference_loss_locked`, `reference_loss_locked_high`, `reference_loss_searching` | Twenty missing periods, the reference stopping low or high, drop `present`, freeze and unlock, and the return gives a fresh preset and a lock within 10 µs |
+| `stopped_line_high`, `stopped_line_low` | A line stopped for 2 µs in lock with tap 8 high or low drops `locked` within 32 `clk_div` periods, and ends in lock or `cal_fail` once it runs again |
 | `leakage_125c` | After 30 µs without reference and with the leakage measured at 125 °C, the loop locks again within 10 µs |
 | `drift_slow`, `drift_fast` | A 10% change of line delay after lock either keeps the lock or leads to a fresh search and a new lock |
-| `filter_strike_640_down`, `filter_strike_640_up` | 1 pC on the filter at 640 MHz costs no `ph0` pulse and keeps the lock |
+| `filter_strike_640_down_*`, `filter_strike_640_up_*` | 1 pC on the filter at 640 MHz, at 0, 1/4, 1/2 and 3/4 of the period after a reference edge, costs no `ph0` pulse, keeps the lock and returns the selector |
 
 The lowest lockable rate is the inverse of the rising-edge delay of band 3 at `v_low`, and the highest is
 that of band 0 at `v_high`, both read from the measured line table. The bench prints both and the two rates
-that must fail.
+that must fail. With the line as it is, 350 and 700 MHz lie inside that range at every corner, so
+`edge_350` and `edge_700` lock.
 
-Some scenarios show faults of the correction circuit and its steering that are not fixed yet, and they
-report `expectation=missed` with their assertion failures counted. These are the late strike at tap 8,
-which costs a runt, the loss of the reference in lock, which cuts the last `ph0` pulse, a stopped line that
-reads as locked, and the filter strikes.
+`strike_late_640` misses: the reference's edge reaches `ph0` 170 ps late, and the pulse is 39% of the
+period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass.
+
+## Steering sweep
+
+`+steering` locks at 400, 500 and 640 MHz and moves the line by 0.38 of a period each way with a charge
+on the filter (at most 1.5 pC, so less where the line cannot move that far), then counts the periods on
+the reference, the steering pulses and the reversals of direction, for a fixed steering charge from 4 to
+500 fC a pulse. Run it with the steering count raised past the lock detector's mask limit
+(`+steer_periods=1000`) to find the charges that recover before that limit.
 
 ## Assertions
 
@@ -80,12 +151,26 @@ before lock. The model counts them apart and prints them as `short_pulses_search
 ## Logic bench
 
 The logic bench, `tests/logic_bench.py`, closes the logic's loops around the model at fixed nominal
-parameters and runs at no corner. It runs the model with `+logic`, which selects these cases:
-`cold_400`, `cold_500`, `cold_640`, `fail_low`, `fail_high` (the calibrations that cannot succeed),
-`reference_loss_searching`, `reference_loss_locked`, `drift_slow` and `drift_fast`. A case fails when it
-misses its expectation or trips an assertion, and a failed case stays in the count. The bench prints
-`failures` and `cases`.
+parameters and runs at no corner. It runs the model with `+logic`, which selects these cases.
+
+| Case | Checks |
+|---|---|
+| `cold_400`, `cold_500`, `cold_640` | Cold start from reset with no register write |
+| `fail_low`, `fail_high` | Calibrations that cannot succeed set `cal_fail` |
+| `reference_loss_searching`, `reference_loss_locked`, `reference_loss_locked_high` | Freeze, unlock, fresh preset and lock after a lost reference |
+| `drift_slow`, `drift_fast` | Drift after lock |
+| `hold_mask` | `hold` and `late` rising and falling together for three `clk_div` periods, then two pulses in one period, keep the lock |
+| `hold_stuck` | A stuck `hold` drops `locked` after 16 to 20 masked samples, and the loop locks again |
+| `switch_count` | `switched` high at reset release counts nothing, and five switchovers four periods apart count five |
+| `strap_start` | With the straps set, `preset` never rises and the loop locks in the strapped band |
+| `missing_edge` | One missing reference edge in lock raises `ref_miss`, and the loop locks again in its band with no preset |
+| `extra_edge` | An extra tap-8 pulse in lock starts no new search |
+
+A case fails when it misses its expectation or trips an assertion, and a failed case stays in the count.
+The pulses that the extra tap-8 pulse itself puts on `ph0` are counted apart in `extra_edge`, because no
+correction after tap 8 can remove them. The bench prints `failures` and `cases`.
 
 The parameters are `tests/cases/logic_parameters.sv`, a copy of the `model_parameters.sv` that the model
-bench wrote at tt. To refresh them, run the model bench at tt and copy its file over, keeping the first
-comment lines that say where it came from.
+bench wrote at tt, with no steering packet and no step detector, because the pump and the step detector
+had none when it was taken. To refresh them, run the model bench at tt and copy its file over, keeping the
+first comment lines that say where it came from.
