@@ -379,8 +379,8 @@ module correction_model #(
     end
 
     // Selector latch, set over clear
-    // A gap or a step moves the selector only while tap 8 and the reference
-    // agree, so the move never cuts a pulse. A gap also waits while early
+    // A gap, a step or tap 8 outside the window moves the selector only while
+    // tap 8 and the reference agree, so the move never cuts a pulse. A gap also waits while early
     // says the reference has not come, because a dead reference reads as a
     // gap at tap 1 before ref_miss can decide. Tap 8 found low a window after
     // the reference rose moves it at once, so ph0 rises soon after the reference.
@@ -393,7 +393,7 @@ module correction_model #(
         if (clear)
             use_ref = 1'b0;
         else if (sel_enable && !ref_miss
-                 && ((gap && agree && !early) || (step && agree) || (late_w && !early)))
+                 && (((gap && !early) || step || !clean) && agree || (late_w && !early)))
             use_ref = 1'b1;
         else if ((both_low && clean && clean_last) || (agree && !sel_enable))
             use_ref = 1'b0;

@@ -38,13 +38,14 @@ the circuit's design values, not measurements.
 
 ## Correction circuit
 
-The selector moves to the reference on any of three requests, each only while `sel_enable` is high and
+The selector moves to the reference on any of four requests, each only while `sel_enable` is high and
 `ref_miss` is low:
 
 | Request | Condition | Waits for |
 |---|---|---|
 | Gap | A sampler flags a tap | Tap 8 and the reference at the same level, and `early` low |
 | Step | The step detector trips | Tap 8 and the reference at the same level |
+| Window | `early` or `late` | Tap 8 and the reference at the same level |
 | Late | Tap 8 still low a window after the reference rose, and `early` low | Nothing |
 
 Waiting for equal levels means that a move never cuts a pulse. A dead reference first shows as a gap at
@@ -73,6 +74,20 @@ selector returns, and steering runs while tap 8 is outside the window. Without a
 same window flag in two periods running, because a gap makes tap 8 late for one period and a displaced
 line flags gaps at taps 1 to 3 for as long as it lasts. The step detector in `blocks/` has no sign output
 yet (`STEP_SIGN` is 0), and then only the second rule applies.
+
+## Differences from the circuit
+
+The model's correction circuit differs from `blocks/correction.spice` and `blocks/step_detect.spice` in
+five points. Each is a change that the model needed to meet its scenarios, and each can be built with a
+few gates. Until the circuit follows, the model's strike and loss figures are those of the changed circuit.
+
+| Point | Circuit | Model | Model run without the change |
+|---|---|---|---|
+| Late request | Waits for equal levels like every request | Moves the selector at once | `strike_late` leaves a 38% runt at 500 MHz |
+| Steering condition | `gap` and `gap_seen` low | Same flag two periods running, or the step's sign | tt, 1 pC at 640 MHz: one packet, then the selector stays on the reference until the lock detector's mask limit, and lock is lost |
+| Step sign | One `step` output | `step_up` and `step_down` where the block gives them | ff_cold, -1 pC at 640 MHz: the line is 0.57 of a period late, reads early, and steering runs to `v_low` |
+| `ref_miss` release | When `sel_enable` falls | Two clean periods, or two periods after `sel_enable` fell, with both inputs low | `missing_edge`: the detector slips a period, `vctrl` runs to `v_high` and the loop searches again |
+| Steering count | None | 64 periods after each move | none seen; the count keeps a stuck steering off the clamps |
 
 ## Running
 
