@@ -83,7 +83,7 @@ few gates. Until the circuit follows, the model's strike and loss figures are th
 
 | Point | Circuit | Model | Model run without the change |
 |---|---|---|---|
-| Late request | Waits for equal levels like every request | Moves the selector at once | `strike_late` leaves a 38% runt at 500 MHz |
+| Late request | Waits for equal levels like every request | Moves the selector at once | tt: `strike_late` leaves a 25% runt at 500 MHz and 18% at 640 MHz |
 | Steering condition | `gap` and `gap_seen` low | Same flag two periods running, or the step's sign | tt, 1 pC at 640 MHz: one packet, then the selector stays on the reference until the lock detector's mask limit, and lock is lost |
 | Step sign | One `step` output | `step_up` and `step_down` where the block gives them | ff_cold, -1 pC at 640 MHz: the line is 0.57 of a period late, reads early, and steering runs to `v_low` |
 | `ref_miss` release | When `sel_enable` falls | Two clean periods, or two periods after `sel_enable` fell, with both inputs low | `missing_edge`: the detector slips a period, `vctrl` runs to `v_high` and the loop searches again |
