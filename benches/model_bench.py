@@ -262,13 +262,16 @@ def tap_loads(netlists, sel_enable):
 
     deck.append("* correction circuit and the detector on ph0")
     correction = {"ref": "tap0", "ref_buf": "ref_buf", "line": "tb8", "sel_enable": sel_enable,
-                  "out": "ph0", "hold": "hold", "early": "early", "late": "late",
-                  "ref_miss": "ref_miss", "switched": "switched", "vdd": "vdd", "vss": "0"}
+                  "step": "0", "out": "ph0", "hold": "hold", "early": "early", "late": "late",
+                  "ref_miss": "ref_miss", "switched": "switched", "steer_up": "steer_up",
+                  "steer_dn": "steer_dn", "vdd": "vdd", "vss": "0"}
     correction.update({f"tap{k}": f"tap{k}" for k in range(1, 9)})
     deck.append(instance(netlists, "xcorr", "correction", correction, spare=True))
     deck.append(instance(netlists, "xpfd", "pfd", {"ref": "pfd_ref", "fb": "ph0", "start": "0", "hold": "0",
                                                    "up": "up", "dn": "dn", "vdd": "vdd", "vss": "0"}, spare=True))
     deck.append("cw_ph0 ph0 0 20f")
+    if "steer_up" in netlists.ports("correction"):
+        deck += ["cw_steer_up steer_up 0 10f", "cw_steer_dn steer_dn 0 10f"]
 
     deck.append("* copies of the both-low gate on tap buffers 1 to 7")
     for k in range(1, 8):
