@@ -75,6 +75,10 @@ same window flag in two periods running, because a gap makes tap 8 late for one 
 line flags gaps at taps 1 to 3 for as long as it lasts. The step detector in `blocks/` has no sign output
 yet (`STEP_SIGN` is 0), and then only the second rule applies.
 
+The steering packets also leak. At 125 °C the pump now leaks about 21 nA into `vctrl` at 0.9 V, against
+59 pA before the packets, which moves `vctrl` by about 110 mV through the 30 µs outage of `leakage_125c`
+(model bench at tt). The return after an outage presets and searches again, so the scenario still holds.
+
 ## Differences from the circuit
 
 The model's correction circuit differs from `blocks/correction.spice` and `blocks/step_detect.spice` in
@@ -186,6 +190,5 @@ The pulses that the extra tap-8 pulse itself puts on `ph0` are counted apart in 
 correction after tap 8 can remove them. The bench prints `failures` and `cases`.
 
 The parameters are `tests/cases/logic_parameters.sv`, a copy of the `model_parameters.sv` that the model
-bench wrote at tt, with no steering packet and no step detector, because the pump and the step detector
-had none when it was taken. To refresh them, run the model bench at tt and copy its file over, keeping the
-first comment lines that say where it came from.
+bench wrote at tt. To refresh them, run the model bench at tt and copy its file over, keeping the first
+comment lines that say where it came from.
