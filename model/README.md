@@ -156,6 +156,13 @@ the reference, the steering pulses and the reversals of direction, for a fixed s
 500 fC a pulse. Run it with the steering count raised past the lock detector's mask limit
 (`+steer_periods=1000`) to find the charges that recover before that limit.
 
+With step thresholds of 100 mV, a 20 ns lag and the step's sign, on parameters from model bench block
+runs of the schematic before the steering pump was added, every rate and direction recovered from 15 fC
+to 180 fC a pulse at tt, ss_hot and ff_cold. Below 15 fC the lock detector's mask limit came first. At
+250 fC and above, ff_cold hunted across the window (26 to 48 reversals) and lost lock, as did tt at 350 fC
+(400 MHz) and 500 fC (500 MHz). With the 64-period steering count the lower end rises to 30 fC, because
+20 fC needs up to 74 periods.
+
 ## Assertions
 
 The model counts an assertion failure in two cases:
