@@ -148,6 +148,11 @@ that must fail. With the line as it is, 350 and 700 MHz lie inside that range at
 `strike_late_640` misses: the reference's edge reaches `ph0` 170 ps late, and the pulse is 39% of the
 period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass.
 
+The step detector's thresholds follow temperature. The model bench measured +125 and -75 mV at tt and
++155 and -85 mV at ss_hot, where 1 pC on the filter moves `vctrl` by 156 mV. At ss_hot two of the four
+`filter_strike_640_up_*` strikes then leave a runt on `ph0`. With the same parameters and a rising
+threshold of 140 mV or less, all four pass.
+
 ## Steering sweep
 
 `+steering` locks at 400, 500 and 640 MHz and moves the line by 0.38 of a period each way with a charge
