@@ -81,15 +81,16 @@ The steering packets also leak. At 125 °C the pump now leaks about 21 nA into `
 
 ## Differences from the circuit
 
-The model's correction circuit differs from `blocks/correction.spice` and `blocks/step_detect.spice` in
-five points. Each is a change that the model needed to meet its scenarios, and each can be built with a
-few gates. Until the circuit follows, the model's strike and loss figures are those of the changed circuit.
+The model's correction circuit differs from `blocks/correction.spice` in four points, each a change that
+the model needed to meet its scenarios and that a few gates can build. It also steers by the sign of a
+step where `blocks/step_detect.spice` gives one, which it does not yet. Until the circuit follows, the
+model's strike and loss figures are those of the changed circuit.
 
 | Point | Circuit | Model | Model run without the change |
 |---|---|---|---|
 | Late request | Waits for equal levels like every request | Moves the selector at once | tt: `strike_late` leaves a 25% runt at 500 MHz and 18% at 640 MHz |
 | Steering condition | `gap` and `gap_seen` low | Same flag two periods running, or the step's sign | tt, 1 pC at 640 MHz: one packet, then the selector stays on the reference until the lock detector's mask limit, and lock is lost |
-| Step sign | One `step` output | `step_up` and `step_down` where the block gives them | ff_cold, -1 pC at 640 MHz: the line is 0.57 of a period late, reads early, and steering runs to `v_low` |
+| Step sign | One `step` output | The sign from `step_up` and `step_down` once the block has them | ff_cold, -1 pC at 640 MHz: the line is 0.57 of a period late, reads early, and steering runs to `v_low` |
 | `ref_miss` release | When `sel_enable` falls | Two clean periods, or two periods after `sel_enable` fell, with both inputs low | `missing_edge`: the detector slips a period, `vctrl` runs to `v_high` and the loop searches again |
 | Steering count | None | 64 periods after each move | none seen; the count keeps a stuck steering off the clamps |
 
