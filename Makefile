@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/llatik.toml
 
-.PHONY: all tools cosim loop check test signoff design scaffold clean
+.PHONY: all tools cosim loop check test signoff design clean
 
 all: cosim
 
@@ -59,10 +59,6 @@ design: cosim
 		grep -E '^[a-z_0-9]+ += ' $$log || true; \
 	done; \
 	exit $$failed
-
-# close the loop on behavioural stand-ins, one block group at a time
-scaffold: cosim
-	benches/scaffold/run_swaps.sh
 
 clean:
 	rm -rf build

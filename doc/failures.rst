@@ -234,12 +234,13 @@ Closing the first loop
 
 Behavioural stage that never passed an edge
    The stand-in stage's current source had its sign reversed, so the slew node moved away from the input.
-   The sign was corrected in ``benches/scaffold/behavioural.spice``. This was a testbench fault.
+   The sign was corrected in the behavioural scaffold of the first loop, which has since been removed. This
+   was a testbench fault.
 
 Band override written while the logic was still in reset
    The register write came on the first ``clk_div`` edge after ``rst_n`` rose, while the reset
    synchroniser still held the logic, so the sequencer never saw the override. The write now comes on the
-   third edge. This was a testbench fault, shown by ``benches/scaffold/loop_scaffold.sp``.
+   third edge. This was a testbench fault, shown by the behavioural scaffold of the first loop.
 
 Start search beyond the clamps
    At ss_hot the 500 MHz lock lies in band 1 near ``s_low``, and no ``vctrl`` between the clamps makes the
@@ -308,7 +309,7 @@ Lock count written while counting
 Preset overwrote the starting control voltage
    The logic left reset with the loop enabled, so the sequencer asserted ``preset`` before the testbench
    could write the band override, and ``vctrl`` was pulled to the fast end. The behavioural scaffold then
-   settled late or not at all (``benches/scaffold/run_swaps.sh``, groups ``none`` and ``pump``). The
+   settled late or not at all (its runs with every block behavioural and with the pump on transistors). The
    enable bit now resets to 0, so the loop waits for its first write, and a single write of the control
    register sets the override and enables the loop.
 

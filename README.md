@@ -169,8 +169,7 @@ that are missing, and stops if `signoff` or the PDK is absent. Both commands bel
 `make design` runs the block design decks in `benches/design/` outside CI, at tt or at the corner that
 `CORNER=` names (any corner of the limits file), and keeps their logs in `build/design/CORNER/`. Each deck
 takes its corner from the header that `tools/corner_header.py` writes from `$PDK_ROOT`. The decks were run
-one at a time at ss_cold and ff_hot for this revision, and the target has not been run as a whole. `make scaffold` closes the loop on behavioural
-stand-ins (`benches/scaffold/`) for an older port list and was not run for this revision.
+one at a time at ss_cold and ff_hot for this revision, and the target has not been run as a whole.
 
 ## Simulation time
 
@@ -206,7 +205,7 @@ configuration yet.
 | `blocks/` | one SPICE subcircuit for each block, and the top level `llatik.spice` |
 | `rtl/` | the logic: sequencer, lock detector, reference monitor, registers |
 | `model/` | the real-number model of the loop, run in Icarus around the real logic |
-| `benches/` | sign-off decks, their measurement scripts, design decks and the loop scaffold |
+| `benches/` | sign-off decks, their measurement scripts, and design decks |
 | `tests/` | unit tests of the measurements and of the logic, and the logic bench around the model |
 | `tools/` | the install script |
 | `signoff/` | the configuration, the locked limits and the pending list |
