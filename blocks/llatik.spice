@@ -93,12 +93,15 @@ xwindow vctrl v_low v_high s_low s_high vdd vss window_comparator
 xstep vctrl preset step vdd vss step_detect
 
 * copy the detector inputs onto ph1 to ph7
-* Pairs of phases drive a ref and a fb input as pfd_ref and ph0 do. Phase 7 has
-* no partner, so its copy stays disarmed.
-xpfd_dummy12 ph1 ph2 start hold up12 dn12 vdd vss pfd
-xpfd_dummy34 ph3 ph4 start hold up34 dn34 vdd vss pfd
-xpfd_dummy56 ph5 ph6 start hold up56 dn56 vdd vss pfd
-xpfd_dummy7 ph7 vss start hold up7 dn7 vdd vss pfd
+* Tie hold high on every copy, so its input devices stay on the phases but it
+* never pulses. Copies running on phases an eighth of a period apart drew
+* 0.49 mW at tt. A held input loads its phase a little less than the running
+* detector loads ph0, which puts ph1 to ph7 3.0 ps ahead at tt, against 6.2 ps
+* with start tied low instead (benches/design/pfd_copies.sp).
+xpfd_dummy12 ph1 ph2 start vdd up12 dn12 vdd vss pfd
+xpfd_dummy34 ph3 ph4 start vdd up34 dn34 vdd vss pfd
+xpfd_dummy56 ph5 ph6 start vdd up56 dn56 vdd vss pfd
+xpfd_dummy7 ph7 vss start vdd up7 dn7 vdd vss pfd
 
 * watch the received reference
 xdetect ref present vdd vss ref_detect
