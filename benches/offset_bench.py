@@ -16,18 +16,21 @@ EDGE = 60e-12
 # Feedback offsets tried, fb minus ref. The net charge a cycle is linear in
 # the offset where there is no dead zone, so a fit through four points finds
 # the offset at which vctrl stands still, and a pair 8 ps either side of it
-# gives the figure. The pump alone puts it near -25 ps at tt, so the first
-# points lean to the early side. Over their 90 ps the fit bent by 3 ps.
-OFFSETS = (-75e-12, -45e-12, -15e-12, 15e-12)
+# gives the figure. Over their 90 ps the fit bent by 3 ps.
+OFFSETS = (-45e-12, -15e-12, 15e-12, 45e-12)
 FINE = 8e-12
 
 # farthest a zero may lie outside the offsets tried
 REACH = 20e-12
 
 # cycles of the feedback train, and those whose vctrl steps are fitted
+# The detector's first comparison after arming is a dn pulse of about 2 ns,
+# which drives the pump's dummy node some 400 mV off vctrl. Fit only the
+# cycles after the dummy has settled, because a displaced dummy alone moved
+# the zero by 20 ps.
 TRAIN_FIRST = 3
-CYCLES = 10
-FIT_FIRST = 4
+CYCLES = 14
+FIT_FIRST = 8
 
 # vctrl is read this long before a ref edge, with the pump idle
 IDLE_BEFORE = 0.4e-9
@@ -69,7 +72,7 @@ vstart start 0 pwl(0 0 {FIRST_REF + 0.5e-9:.6g} 0 {FIRST_REF + 0.6e-9:.6g} {vdd}
 
 * detector, pump, filter and the pump's bias
 xpfd ref fb start 0 up dn vdd 0 pfd
-xpump up dn 0 0 0 0 0 nbias vctrl vdd 0 pump
+xpump up dn 0 0 0 0 0 nbias 0 0 vctrl vdd 0 pump
 xfilter vctrl 0 filter
 xbias vctrl pbias nslow nbias vdd 0 replica_bias
 cw_up up 0 5f

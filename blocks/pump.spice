@@ -72,13 +72,16 @@ xn_down_on_b_down_gate down_on_b down_gate down_on_b_n1 vss sky130_fd_pr__nfet_0
 xn_down_on_b_down_on down_on_b_n1 down_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * dummy buffer, lvt pair for input range down to 0.6 V
-xn_buffer_tail buffer_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two nbias units, so the buffer slews the dummy back 400 mV within 6 ns
+xn_buffer_tail buffer_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xn_buffer_in buffer_mirror vctrl buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_buffer_fb dummy dummy buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_buffer_mirror buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_buffer_out dummy buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Hold the dummy with 0.5 pF because the buffer cannot follow a 120 uA imbalance.
-xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* Hold the dummy with 0.2 pF only. A first comparison after arming leaves one
+* current on the dummy for about 2 ns, and 0.5 pF took 25 ns to come back to
+* vctrl, which shifted the charge of every pulse meanwhile.
+xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * preset switch, L=0.5 to keep hot leakage off vctrl
 xp_preset_b preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

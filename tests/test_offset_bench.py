@@ -128,7 +128,7 @@ def test_bad_steps_fail(steps):
 def test_missing_pulse_fails():
     print("one dn pulse missing")
     widths = [MINIMUM] * (offset_bench.CYCLES + 1)
-    widths[6] = None
+    widths[offset_bench.FIT_FIRST + 2] = None
     wave = run_wave(0.0, down_widths=widths)
     times = offset_bench.idle_times()
     with pytest.raises(MeasureError, match="dn gave"):
@@ -185,9 +185,9 @@ def test_zero_from_a_pair():
     assert residual == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("zero, fails", [(-96 * PS, True), (-94 * PS, False), (36 * PS, True), (34 * PS, False)])
+@pytest.mark.parametrize("zero, fails", [(-66 * PS, True), (-64 * PS, False), (66 * PS, True), (64 * PS, False)])
 def test_reach(zero, fails):
-    print(f"zero at {zero / PS:+.0f} ps against offsets from -75 to 15 ps")
+    print(f"zero at {zero / PS:+.0f} ps against offsets from -45 to 45 ps")
     if fails:
         with pytest.raises(MeasureError, match="too far"):
             offset_bench.within_reach(zero, offset_bench.OFFSETS)

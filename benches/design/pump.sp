@@ -15,9 +15,13 @@ iref vdd nbias 20u
 xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control inputs
-* detector-like pulses, 150 ps wide with 40 ps edges: a pair at 1 ns, up alone at 4 ns, dn alone at 7 ns
-vup up_src 0 pwl(0 0 1n 0 1.04n {supply} 1.15n {supply} 1.19n 0 4n 0 4.04n {supply} 4.15n {supply} 4.19n 0)
-vdn dn_src 0 pwl(0 0 1n 0 1.04n {supply} 1.15n {supply} 1.19n 0 7n 0 7.04n {supply} 7.15n {supply} 7.19n 0)
+* detector pulses as wide as its minimum, 40 ps edges: a pair at 1 ns, up alone at 4 ns, dn alone at 7 ns
+.param width=350p edge=40p
+.csparam width={width}
+vup up_src 0 pwl(0 0 1n 0 {1n+edge} {supply} {1n+width} {supply} {1n+width+edge} 0
++ 4n 0 {4n+edge} {supply} {4n+width} {supply} {4n+width+edge} 0)
+vdn dn_src 0 pwl(0 0 1n 0 {1n+edge} {supply} {1n+width} {supply} {1n+width+edge} 0
++ 7n 0 {7n+edge} {supply} {7n+width} {supply} {7n+width+edge} 0)
 rup up_src up 50
 rdn dn_src dn 50
 vhold hold 0 0
@@ -51,10 +55,13 @@ bclamp_low clamp_low 0 v=min(v(v_low) + v(clamp), {supply})
 bclamp_high clamp_high 0 v=min(v(v_high) + v(clamp), {supply})
 
 .options method=trap
+* Use the sparse solver because KLU returned a 40 mA vctrl current from the
+* 0.9 V operating points while every device on vctrl carried picoamps.
+.options sparse
 
 .control
 set num_threads=1
-echo "pump: charge of 150 ps pulses at 0.9 V, then steering packets"
+echo "pump: charge of detector-width pulses at 0.9 V, then steering packets"
 tran 2p 50n
 meas tran q_pair integ i(vctrl) from=0.5n to=3.5n
 meas tran q_up integ i(vctrl) from=3.5n to=6.5n
@@ -64,7 +71,7 @@ meas tran dummy_high max v(xpump.dummy) from=6.5n to=9.5n
 let pair_fc = q_pair*1e15
 let up_fc = q_up*1e15
 let down_fc = q_down*1e15
-let pair_ps = 1e12*q_pair/(0.5*(q_up - q_down)/150p)
+let pair_ps = 1e12*q_pair/(0.5*(q_up - q_down)/width)
 let dummy_dip_mv = (0.9 - dummy_low)*1e3
 let dummy_rise_mv = (dummy_high - 0.9)*1e3
 echo "pair_fc = $&pair_fc"
