@@ -3,12 +3,17 @@
 .subckt pump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss
 
 * source bias, 20 uA copy of the reference diode, lvt so the copy sees about the diode's Vds
+* The copy stays one nbias unit, because a 2x2 stack of units gave 9% less
+* current and a w=4 l=2 device 22% more than the sink's units.
 xn_source_copy source_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_source_diode source_bias source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L=2 at the same W/L, 4x the area of the first cut, because the lvt PMOS
+* has the kit's widest Vth spread and set most of the up and down mismatch
+xp_source_diode source_bias source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* current sources, 6x mirrors, L=1 for output resistance
+* current sources, 6x mirrors
 * mult repeats m because the kit scales mismatch by mult, not by m.
-xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
+xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 mult=6
+* six nbias units, unit geometry kept so the ratio holds over corners
 xn_sink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 
 * steering switches
@@ -43,7 +48,9 @@ xn_up_gate up_gate up_gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.
 * edge and the dummy switch overlaps it, keeping source_drain from floating.
 xp_up_on_b_up_gate up_on_b_n1 up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xp_up_on_b_up_on up_on_b up_on up_on_b_n1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xn_up_on_b_up_gate up_on_b up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Narrow pull-down turns the up switch on later, because the down switch has
+* one gate more; w=0.84 gave 1.4 fC more up than down for a 350 ps pair at tt.
+xn_up_on_b_up_gate up_on_b up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
 xn_up_on_b_up_on up_on_b up_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_up_on_up_gate_b up_on_n1 up_gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xp_up_on_up_on_b up_on up_on_b up_on_n1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
