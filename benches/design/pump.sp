@@ -94,7 +94,7 @@ echo "steer_dn_fc = $&steer_dn_fc"
 echo "clamped_up_fc = $&clamped_up_fc"
 echo "clamped_dn_fc = $&clamped_dn_fc"
 
-echo "pump: steering packets at the clamp points"
+echo "pump: pulse pairs and steering packets at the clamp points"
 let clamp_low_v = 0.5 + 0.2*($&supply - 1)
 let clamp_high_v = 0.5 + 0.8*($&supply - 1)
 set clamp_low_v = "$&clamp_low_v"
@@ -106,9 +106,14 @@ meas tran q_up integ i(vctrl) from=12n to=21n
 meas tran q_dn integ i(vctrl) from=22n to=31n
 let up_fc = q_up*1e15/4
 let dn_fc = -q_dn*1e15/4
+meas tran q_pair_edge integ i(vctrl) from=0.5n to=3.5n
+meas tran q_up_edge integ i(vctrl) from=3.5n to=6.5n
+meas tran q_down_edge integ i(vctrl) from=6.5n to=9.5n
+let pair_edge_ps = 1e12*q_pair_edge/(0.5*(q_up_edge - q_down_edge)/width)
 echo "vctrl = $clamp_low_v"
 echo "steer_up_low_fc = $&up_fc"
 echo "steer_dn_low_fc = $&dn_fc"
+echo "pair_low_ps = $&pair_edge_ps"
 set packets = ( $packets $&up_fc $&dn_fc )
 alter vctrl dc = $clamp_high_v
 tran 2p 31n
@@ -116,9 +121,14 @@ meas tran q_up integ i(vctrl) from=12n to=21n
 meas tran q_dn integ i(vctrl) from=22n to=31n
 let up_fc = q_up*1e15/4
 let dn_fc = -q_dn*1e15/4
+meas tran q_pair_edge integ i(vctrl) from=0.5n to=3.5n
+meas tran q_up_edge integ i(vctrl) from=3.5n to=6.5n
+meas tran q_down_edge integ i(vctrl) from=6.5n to=9.5n
+let pair_edge_ps = 1e12*q_pair_edge/(0.5*(q_up_edge - q_down_edge)/width)
 echo "vctrl = $clamp_high_v"
 echo "steer_up_high_fc = $&up_fc"
 echo "steer_dn_high_fc = $&dn_fc"
+echo "pair_high_ps = $&pair_edge_ps"
 set packets = ( $packets $&up_fc $&dn_fc )
 let packet_min_fc = 1e3
 let packet_max_fc = 0
