@@ -49,7 +49,7 @@ xn_up_gate up_gate up_gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.
 xp_up_on_b_up_gate up_on_b_n1 up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xp_up_on_b_up_on up_on_b up_on up_on_b_n1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 * Narrow pull-down turns the up switch on later, because the down switch has
-* one gate more; w=0.84 gave 1.4 fC more up than down for a 350 ps pair at tt.
+* one gate more. At w=0.84 a 350 ps pair gave 1.4 fC more up than down at tt.
 xn_up_on_b_up_gate up_on_b up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
 xn_up_on_b_up_on up_on_b up_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_up_on_up_gate_b up_on_n1 up_gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
@@ -79,20 +79,20 @@ xn_down_on_b_down_gate down_on_b down_gate down_on_b_n1 vss sky130_fd_pr__nfet_0
 xn_down_on_b_down_on down_on_b_n1 down_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * dummy buffer, lvt pair for input range down to 0.6 V
-* two nbias units, so the buffer slews the dummy back 400 mV within 6 ns
-xn_buffer_tail buffer_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xn_buffer_tail buffer_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * L=1, twice the first cut, for less drain-voltage pull on the offset
 xn_buffer_in buffer_mirror vctrl buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_buffer_fb dummy dummy buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Use an lvt mirror so that its diode drop stays near vdd minus vctrl. The
-* standard-Vt mirror left the dummy 69 mV low at vctrl 1.14 V at tt and
-* 197 mV low at ss_cold, where its output device ran out of headroom.
+* Use an lvt mirror so that its diode drop stays near vdd minus vctrl. A
+* standard-Vt mirror left the dummy 0.07 V (tt) to 0.2 V (ss_cold) low at
+* vctrl 1.14 V, where its output device ran out of headroom.
 xp_buffer_mirror buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_buffer_out dummy buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Hold the dummy with 0.2 pF only. A first comparison after arming leaves one
+* Hold the dummy with 0.1 pF only. A first comparison after arming leaves one
 * current on the dummy for about 2 ns, and 0.5 pF took 25 ns to come back to
-* vctrl, which shifted the charge of every pulse meanwhile.
-xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* vctrl, which shifted the charge of every pulse meanwhile. With 0.1 pF the
+* 20 uA tail brings it back within 7 ns.
+xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * preset switch, L=0.5 to keep hot leakage off vctrl
 xp_preset_b preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
