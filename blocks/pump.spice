@@ -3,12 +3,17 @@
 .subckt pump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss
 
 * source bias, 20 uA copy of the reference diode, lvt so the copy sees about the diode's Vds
+* The copy stays one nbias unit, because a 2x2 stack of units gave 9% less
+* current and a w=4 l=2 device 22% more than the sink's units.
 xn_source_copy source_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_source_diode source_bias source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L=2 at the same W/L, 4x the area of the first cut, because the lvt PMOS
+* has the kit's widest Vth spread and set most of the up and down mismatch
+xp_source_diode source_bias source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* current sources, 6x mirrors, L=1 for output resistance
+* current sources, 6x mirrors
 * mult repeats m because the kit scales mismatch by mult, not by m.
-xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
+xp_source source_drain source_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 mult=6
+* six nbias units, unit geometry kept so the ratio holds over corners
 xn_sink sink_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 
 * steering switches
@@ -43,7 +48,9 @@ xn_up_gate up_gate up_gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.
 * edge and the dummy switch overlaps it, keeping source_drain from floating.
 xp_up_on_b_up_gate up_on_b_n1 up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xp_up_on_b_up_on up_on_b up_on up_on_b_n1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xn_up_on_b_up_gate up_on_b up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Narrow pull-down turns the up switch on later, because the down switch has
+* one gate more. At w=0.84 a 350 ps pair gave 1.4 fC more up than down at tt.
+xn_up_on_b_up_gate up_on_b up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
 xn_up_on_b_up_on up_on_b up_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_up_on_up_gate_b up_on_n1 up_gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xp_up_on_up_on_b up_on up_on_b up_on_n1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
@@ -73,12 +80,19 @@ xn_down_on_b_down_on down_on_b_n1 down_on vss vss sky130_fd_pr__nfet_01v8 w=1.68
 
 * dummy buffer, lvt pair for input range down to 0.6 V
 xn_buffer_tail buffer_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_buffer_in buffer_mirror vctrl buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_buffer_fb dummy dummy buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_buffer_mirror buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_buffer_out dummy buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Hold the dummy with 0.5 pF because the buffer cannot follow a 120 uA imbalance.
-xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* L=1, twice the first cut, for less drain-voltage pull on the offset
+xn_buffer_in buffer_mirror vctrl buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_buffer_fb dummy dummy buffer_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Use an lvt mirror so that its diode drop stays near vdd minus vctrl. A
+* standard-Vt mirror left the dummy 0.07 V (tt) to 0.2 V (ss_cold) low at
+* vctrl 1.14 V, where its output device ran out of headroom.
+xp_buffer_mirror buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_buffer_out dummy buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Hold the dummy with 0.1 pF only. A first comparison after arming leaves one
+* current on the dummy for about 2 ns, and 0.5 pF took 25 ns to come back to
+* vctrl, which shifted the charge of every pulse meanwhile. With 0.1 pF the
+* 20 uA tail brings it back within 7 ns.
+xcap_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * preset switch, L=0.5 to keep hot leakage off vctrl
 xp_preset_b preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
