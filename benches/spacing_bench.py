@@ -14,6 +14,7 @@ from measure import MeasureError
 PERIOD = 2e-9
 TAPS = [f"tap{k}" for k in range(9)]
 PHASES = [f"ph{k}" for k in range(8)]
+BUFFERS = [f"buf{k}" for k in range(9)]
 
 # Starting vctrl and gain of each band at tt, near its 500 MHz lock or the
 # clamp it would lock beyond, from the loop's own search (band 1 locks at
@@ -136,9 +137,11 @@ end
 
 let pfd_ref = v(xdut.pfd_ref)
 {chr(10).join(f"let {tap} = v(xdut.{tap})" for tap in TAPS)}
+let buf0 = v(xdut.ref_buf)
+{chr(10).join(f"let buf{k} = v(xdut.tb{k})" for k in range(1, 9))}
 set wr_singlescale
 set wr_vecnames
-wrdata spacing.wr pfd_ref {" ".join(TAPS)} {" ".join(PHASES)}
+wrdata spacing.wr pfd_ref {" ".join(TAPS)} {" ".join(BUFFERS)} {" ".join(PHASES)}
 rusage all
 echo "final_band = $band"
 echo "final_vctrl = $vctrl_now"
@@ -157,7 +160,8 @@ def next_rise(rises, after, name):
 def edge_positions(rises, start, period):
     # Follow each tap0 edge from start on down the line, so the edge of the
     # cycle before is never taken for this one. Return the mean delays after
-    # tap0 of pfd_ref, of ph1 .. ph7 and ph0, and of tap1 .. tap8.
+    # tap0 of pfd_ref, of ph1 .. ph7 and ph0, of tap1 .. tap8, and of the
+    # tap buffer outputs buf0 .. buf8.
     entries = rises["tap0"][rises["tap0"] >= start]
     rows = []
     for entry in entries:
@@ -165,16 +169,17 @@ def edge_positions(rises, start, period):
         try:
             for tap in TAPS[1:]:
                 taps.append(next_rise(rises[tap], taps[-1], tap))
-            outputs = [next_rise(rises[f"ph{k}"], taps[k], f"ph{k}") for k in range(1, 8)]
-            outputs.append(next_rise(rises["ph0"], taps[8], "ph0"))
-            reference = next_rise(rises["pfd_ref"], entry, "pfd_ref")
+            buffers = [next_rise(rises[f"buf{k}"], taps[k], f"buf{k}") for k in range(9)]
+            outputs = [next_rise(rises[f"ph{k}"], buffers[k], f"ph{k}") for k in range(1, 8)]
+            outputs.append(next_rise(rises["ph0"], buffers[8], "ph0"))
+            reference = next_rise(rises["pfd_ref"], buffers[0], "pfd_ref")
         except MeasureError:
             # Stop at edges still in the line at the end of the run, but not
             # at a phase that stops while ph0 goes on.
             if np.any(rises["ph0"] > entry + 1.5 * period):
                 raise
             break
-        rows.append([reference - entry, *(moment - entry for moment in [*outputs, *taps[1:]])])
+        rows.append(np.array([reference, *outputs, *taps[1:], *buffers]) - entry)
     if not rows:
         raise MeasureError(f"no edge passes from tap0 to ph0 after {start * 1e9:.2f} ns")
     rows = np.array(rows)
@@ -183,20 +188,27 @@ def edge_positions(rises, start, period):
     if len(rows) > 1 and np.max(np.ptp(rows, axis=0)) > 0.05 * period:
         raise MeasureError("the edge delays change from cycle to cycle by over 5% of the period")
     means = rows.mean(axis=0)
-    return means[:9], means[9:]
+    return means[:9], means[9:17], means[17:]
 
 
-def spreads(positions, taps):
+def spreads(positions, taps, buffers):
     # Split the spacing error into the stages, scaled to the line at lock,
-    # and the paths from each tap to its phase, the replica's included.
+    # and the paths from each tap to its phase, the replica's included. Each
+    # path is split again at its tap buffer output.
     positions = np.asarray(positions, dtype=float)
     taps = np.asarray(taps, dtype=float)
+    buffers = np.asarray(buffers, dtype=float)
     stages = np.diff(np.concatenate([[0.0], taps]))
-    paths = np.concatenate([[positions[0]], positions[1:] - taps])
+    starts = np.concatenate([[0.0], taps])
+    paths = positions - starts
     line = PERIOD + paths[0] - paths[8]
     scaled = stages * line / taps[7]
+    buffer_delays = buffers - starts
+    selector_delays = paths - buffer_delays
     return {"stage_error_ps": float(np.max(np.abs(scaled - line / 8))) * 1e12,
-            "path_spread_ps": float(np.ptp(paths)) * 1e12}
+            "path_spread_ps": float(np.ptp(paths)) * 1e12,
+            "buffer_spread_ps": float(np.ptp(buffer_delays)) * 1e12,
+            "selector_spread_ps": float(np.ptp(selector_delays)) * 1e12}
 
 
 def lock_intervals(positions, period):
@@ -221,12 +233,12 @@ def worst_error(intervals, period):
 
 
 def read_run(path, vdd):
-    names = ["pfd_ref", *TAPS, *PHASES]
+    names = ["pfd_ref", *TAPS, *BUFFERS, *PHASES]
     wave = measure.read_wr(path, names)
     rises = {name: measure.edges(wave["time"], wave[name], vdd / 2) for name in names}
-    positions, taps = edge_positions(rises, READ_FROM, PERIOD)
+    positions, taps, buffers = edge_positions(rises, READ_FROM, PERIOD)
     error, intervals = lock_intervals(positions, PERIOD)
-    return error, intervals, spreads(positions, taps)
+    return error, intervals, spreads(positions, taps, buffers)
 
 
 def final_value(log, name):

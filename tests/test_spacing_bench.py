@@ -19,7 +19,7 @@ T = 2e-9
 PS = 1e-12
 RAMP = 40e-12
 STOP = 6.5 * T
-NAMES = ["pfd_ref", *(f"tap{k}" for k in range(9)), *(f"ph{k}" for k in range(8))]
+BUFFER_PS = 120
 
 
 def square(first, stop=STOP):
@@ -37,11 +37,15 @@ def square(first, stop=STOP):
     return times[keep], values[keep]
 
 
-def line_waves(stages_ps, outputs_ps, reference_ps, start=1.2e-9):
+def line_waves(stages_ps, outputs_ps, reference_ps, start=1.2e-9, buffers_ps=None):
     # tap0 rises at start + n T, each tap a stage later, each phase its
-    # buffer and selector later, ph0 taken from tap 8.
+    # buffer and selector later, ph0 taken from tap 8. buf0 is the replica's
+    # tap buffer on tap0.
+    buffers_ps = buffers_ps if buffers_ps is not None else [BUFFER_PS] * 9
     taps = start + np.concatenate([[0.0], np.cumsum(stages_ps)]) * PS
     waves = {f"tap{k}": square(taps[k]) for k in range(9)}
+    for k in range(9):
+        waves[f"buf{k}"] = square(taps[k] + buffers_ps[k] * PS)
     for k in range(1, 8):
         waves[f"ph{k}"] = square(taps[k] + outputs_ps[k - 1] * PS)
     waves["ph0"] = square(taps[8] + outputs_ps[7] * PS - T)
@@ -60,9 +64,10 @@ def write_wr(path, waves):
     return path
 
 
-def measured(tmp_path, stages_ps, outputs_ps=None, reference_ps=300):
+def measured(tmp_path, stages_ps, outputs_ps=None, reference_ps=300, buffers_ps=None):
     outputs_ps = outputs_ps if outputs_ps is not None else [300] * 8
-    path = write_wr(tmp_path / "spacing.wr", line_waves(stages_ps, outputs_ps, reference_ps))
+    waves = line_waves(stages_ps, outputs_ps, reference_ps, buffers_ps=buffers_ps)
+    path = write_wr(tmp_path / "spacing.wr", waves)
     error, intervals, parts = spacing_bench.read_run(path, VDD)
     measured.parts = parts
     return error / PS, np.asarray(intervals) / PS
@@ -118,6 +123,41 @@ def test_uneven_stages(tmp_path):
     assert intervals == pytest.approx(stages, abs=0.05)
     assert measured.parts["stage_error_ps"] == pytest.approx(25, abs=0.05)
     assert measured.parts["path_spread_ps"] == pytest.approx(0, abs=0.05)
+
+
+# split of the paths
+
+def test_slow_buffer_is_told_from_its_selector(tmp_path):
+    print("tap buffer 3 is 18 ps slow and its selector 18 ps fast")
+    buffers = [BUFFER_PS] * 9
+    buffers[3] += 18
+    outputs = [300] * 8
+    error, intervals = measured(tmp_path, [250] * 8, outputs, buffers_ps=buffers)
+    assert measured.parts["buffer_spread_ps"] == pytest.approx(18, abs=0.05)
+    assert measured.parts["selector_spread_ps"] == pytest.approx(18, abs=0.05)
+    assert measured.parts["path_spread_ps"] == pytest.approx(0, abs=0.05)
+    assert intervals == pytest.approx([250] * 8, abs=0.05)
+
+
+def test_slow_replica_buffer_and_late_selector(tmp_path):
+    print("replica buffer 10 ps slow and its selector 10 ps fast, ph6's selector 25 ps slow")
+    buffers = [BUFFER_PS] * 9
+    buffers[0] += 10
+    outputs = [300] * 8
+    outputs[5] += 25
+    error, intervals = measured(tmp_path, [250] * 8, outputs, buffers_ps=buffers)
+    assert measured.parts["buffer_spread_ps"] == pytest.approx(10, abs=0.05)
+    assert measured.parts["selector_spread_ps"] == pytest.approx(25 + 10, abs=0.05)
+    assert measured.parts["path_spread_ps"] == pytest.approx(25, abs=0.05)
+    assert error == pytest.approx(0, abs=0.05)
+
+
+def test_buffer_after_its_phase_fails(tmp_path):
+    print("buf4 rises after ph4")
+    buffers = [BUFFER_PS] * 9
+    buffers[4] = 320
+    with pytest.raises(MeasureError, match="order"):
+        measured(tmp_path, [250] * 8, buffers_ps=buffers)
 
 
 # worst interval
