@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -99,28 +100,42 @@ def top_level(plan):
     return text
 
 
-def current_cells(sample, folder):
-    # Take the sample's cells, with the tap buffer and selector as they are now.
+def block_text(block, revision=None):
+    if revision is None:
+        return (ROOT / "blocks" / f"{block}.spice").read_text()
+    result = subprocess.run(["git", "show", f"{revision}:blocks/{block}.spice"], cwd=ROOT,
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"git has no blocks/{block}.spice at {revision}")
+    return result.stdout
+
+
+def current_cells(sample, folder, revision=None, name="cells"):
+    # Take the sample's cells, with the tap buffer and selector as they are now
+    # or at a given revision.
     text = (sample / "cells.spice").read_text()
     for block in PROBES:
         pattern = re.compile(rf"(?ms)^\.subckt {block} .*?^\.ends {block}\s*$")
-        text, count = pattern.subn(lambda _: (ROOT / "blocks" / f"{block}.spice").read_text().strip(), text)
+        replacement = block_text(block, revision).strip()
+        text, count = pattern.subn(lambda _: replacement, text)
         if count != 1:
             raise measure.MeasureError(f"{block} is not in {sample / 'cells.spice'}")
-    path = folder / "cells.spice"
+    path = folder / f"{name}.spice"
     path.write_text(text)
     return path
 
 
-def run(folder, name, header, cells, plan, vdd):
+def run(folder, name, header, cells, plan, vdd, band=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_top.spice").write_text(top_level(plan))
     probes = "\n\n".join(probe_subckt(block, device) for block, device in plan.values())
     (folder / f"{name}_probes.spice").write_text(probes + "\n")
     includes = [f".include {header}", f".include {cells}", f".include {lock_search.kit_cells()}"]
-    includes += [f".include {ROOT / 'blocks' / (level + '.spice')}" for level in ("delay_line", "divider", "correction")]
+    includes += [f".include {ROOT / 'blocks' / (level + '.spice')}" for level in ("delay_line", "divider")]
+    includes += [f".include {run.correction}"]
     includes += [f".include {folder / (name + '_probes.spice')}", f".include {folder / (name + '_top.spice')}"]
-    text = spacing_bench.deck("\n".join(includes), spacing_bench.BANDS["tt"], spacing_bench.FIRST_BAND["tt"], vdd)
+    bands, first = (spacing_bench.BANDS["tt"], spacing_bench.FIRST_BAND["tt"]) if band is None else ({band[0]: band[1:]}, band[0])
+    text = spacing_bench.deck("\n".join(includes), bands, first, vdd)
 
     # meter the paths and the whole supply over one period
     start, stop = spacing_bench.READ_FROM, spacing_bench.READ_FROM + spacing_bench.PERIOD
@@ -141,8 +156,48 @@ def run(folder, name, header, cells, plan, vdd):
     buffer_delays = buffers - starts
     selector_delays = positions - starts - buffer_delays
     power = {key: -vdd * spacing_bench.final_value(log, key) for key in ("path_current", "total_current")}
-    measure.progress(f"tap_path: {name} done in {seconds:.0f} s")
+    measure.progress(f"tap_path: {name} done in {seconds:.0f} s, line {taps[-1] * 1e12:.1f} ps")
+    run.line = taps[-1]
     return buffer_delays, selector_delays, power, (wave, rises)
+
+
+def high_time_change(wave, vdd):
+    # mean change of the high time from tap k to phase k, k = 1 .. 7
+    changes = []
+    for k in range(1, 8):
+        tap_rises, tap_falls = measure.pulses(wave["time"], wave[f"tap{k}"], vdd / 2)
+        phase_rises, phase_falls = measure.pulses(wave["time"], wave[f"ph{k}"], vdd / 2)
+        first = np.flatnonzero(tap_rises > spacing_bench.READ_FROM)
+        if len(first) == 0:
+            raise measure.MeasureError(f"no closed tap{k} pulse to read")
+        index = first[0]
+        later = np.flatnonzero(phase_rises > tap_rises[index])
+        if len(later) == 0:
+            raise measure.MeasureError(f"no closed ph{k} pulse to read")
+        changes.append((phase_falls[later[0]] - phase_rises[later[0]])
+                       - (tap_falls[index] - tap_rises[index]))
+    return float(np.mean(changes))
+
+
+run.correction = ROOT / "blocks" / "correction.spice"
+
+
+def compare(sample, folder, header, revision, vdd, band):
+    # Run the blocks at the revision and as they are now at the same vctrl.
+    spacing_bench.NEAR = 1.0
+    results = {}
+    for label, source in (("before", revision), ("after", None)):
+        cells = current_cells(sample, folder, source, f"cells_{label}")
+        buffer, selector, power, (wave, _) = run(folder, label, header, cells, {}, vdd, band)
+        results[label] = (buffer, selector, power, high_time_change(wave, vdd), run.line)
+    for label, (buffer, selector, power, change, line) in results.items():
+        print(f"{label}: line {line * 1e12:.1f} ps, buffer {np.mean(buffer[1:8]) * 1e12:.1f} ps, "
+              f"selector {np.mean(selector[1:8]) * 1e12:.1f} ps, paths {power['path_current'] * 1e6:.1f} uW, "
+              f"total {power['total_current'] * 1e6:.1f} uW, high time {change * 1e12:+.1f} ps")
+    before, after = results["before"], results["after"]
+    print(f"line_added_ps = {(after[4] - before[4]) * 1e12:.2f}")
+    print(f"path_power_added_uw = {(after[2]['path_current'] - before[2]['path_current']) * 1e6:.1f}")
+    print(f"total_power_added_uw = {(after[2]['total_current'] - before[2]['total_current']) * 1e6:.1f}")
 
 
 def tap_slew(wave, rises, vdd):
@@ -158,17 +213,30 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sample", help="a spacing sample folder of signoff sim, for its header and cells")
     parser.add_argument("out")
+    parser.add_argument("--compare", metavar="REVISION", help="power and delays against the blocks at this revision")
+    parser.add_argument("--header", help="a corner header in place of the sample's, mismatch off")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--band", type=int, help="hold this band and --vctrl")
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--correction", help="a copy of the correction circuit to use in place of blocks/")
     arguments = parser.parse_args()
+    if arguments.correction:
+        run.correction = Path(arguments.correction).resolve()
     sample, folder = Path(arguments.sample).resolve(), Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = 1.8
+    vdd = arguments.vdd
+    band = None if arguments.band is None else (arguments.band, arguments.vctrl, 1e-9)
 
     # nominal header, mismatch off
-    text = (sample / "header.spice").read_text()
-    if ".param MC_MM_SWITCH=1" not in text:
-        raise measure.MeasureError("the sample header has no mismatch switch")
+    source = Path(arguments.header) if arguments.header else sample / "header.spice"
+    text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=\d$", ".param MC_MM_SWITCH=0", source.read_text())
+    if count != 1:
+        raise measure.MeasureError(f"{source} has no single mismatch switch")
     header = folder / "nominal.spice"
-    header.write_text(text.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"))
+    header.write_text(text)
+    if arguments.compare:
+        compare(sample, folder, header, arguments.compare, vdd, band)
+        return
     cells = current_cells(sample, folder)
 
     # nominal run, then the probes seven at a time
