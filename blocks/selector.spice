@@ -17,20 +17,20 @@ xnsel seln sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * line branch
 * Select devices sit on the output side, so the unselected input only moves an
 * internal node and never shares charge with outb.
-* wide to keep the stack's drive with the longer input device
-xnls outb seln nl vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* times the rising output edge, so long for a 12 mV threshold (24 mV at 0.84/0.15, 1 sigma)
-xnl nl line vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.2 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnls outb seln nl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* times the rising output edge, so long for a 9 mV threshold (24 mV at 0.84/0.15, 1 sigma)
+xnl nl line vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpls outb sel pl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpl pl line vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * reference branch, mirror of the line branch
-xnrs outb sel nr vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr nr ref vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.2 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnrs outb sel nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnr nr ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xprs outb seln pr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpr pr ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * output inverter, W for 15 fF of detector input and wire
 xpo out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xno out outb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wider than the P/N ratio asks, to offset the slower rise of outb behind the longer xnl
+xno out outb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends selector
