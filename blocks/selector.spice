@@ -31,6 +31,6 @@ xpr pr ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94
 
 * output inverter, W for 15 fF of detector input and wire
 xpo out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wider than the P/N ratio asks, to offset the slower rise of outb behind the longer xnl
+* wider than the P/N ratio asks, to offset the slower fall of line behind the larger xnl and xnr gates
 xno out outb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends selector

@@ -9,7 +9,7 @@
 * mismatch. Every tap carries this gate, so the input is kept near 3.3 fF.
 * pfet for equal rise and fall delay with xn1
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3 as=0.3 pd=2.68 ps=2.68
-* drive as the old 0.5/0.15
+* W/L for the drive of a 0.5/0.15 device
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output inverter
