@@ -76,8 +76,8 @@ cload_ph7 ph7 0 15f
 cload_pfd_ref pfd_ref 0 15f
 
 * correction circuit on every tap, selector held on the line
-xcorr tap0 ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tb8 0 ph0
-+ hold early late ref_miss switched vdd 0 correction
+xcorr tap0 ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tb8 0 0 ph0
++ hold early late ref_miss switched steer_up steer_dn vdd 0 correction
 cload_ph0 ph0 0 15f
 
 .options method=trap
