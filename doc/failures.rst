@@ -39,6 +39,19 @@ Offset fit extrapolated
    not contain the zero, and read 47.4 ps (tt). The offsets were widened, and a pair 8 ps either side of
    the fitted zero now gives the figure. This was a testbench fault.
 
+Offset read before the dummy node settled
+   The ``offset`` bench gave -22 ps of systematic offset at tt, which was taken for unequal up and down
+   switching. The detector's arming edge gives a 2.3 ns ``dn`` pulse that drove the pump's 0.5 pF dummy
+   node 400 mV off ``vctrl``, and it took 25 ns to return, well into the fit. The dummy hold is now
+   0.1 pF and the fit starts at the eighth cycle, and the settled first-cut pump gave -1.7 ps. Together
+   with a PMOS source mirror of four times the area (the low-threshold device has the kit's widest
+   threshold spread) and an up switch trimmed to turn on with the down switch, the worst of 10 samples
+   fell from 70.3 to 23.0 ps (``offset``, tt, schematic, five attempts).
+
+Pump bench deck stopped by KLU
+   With KLU from the corner header, ``benches/design/pump.sp`` found -40 mA on ``vctrl`` at its 0.9 V
+   operating points while every device carried picoamps. The deck now uses the sparse solver.
+
 Delay line
 ----------
 
@@ -121,6 +134,14 @@ Power over the budget
    1.6 mW of the budget, and the whole loop drew 6.04 mW with the first follower (``loop`` at tt, before
    the change), over the 6 mW limit. The follower now carries five units of bias current instead of
    eight, which saves 0.1 mW.
+
+Detector copies pulsing every period
+   With the strike recovery circuits in, the loop drew 6.02 mW at tt (``loop``). The detector copies that
+   load ``ph1`` to ``ph6`` armed and pulsed every period, because each pair of phases is an eighth of a
+   period apart, and each drew 164 µW (``benches/design/pfd_copies.sp``, tt). Their ``hold`` inputs are now
+   tied high, so they keep their input devices on the phases but never pulse, and the loop draws 5.53 mW
+   with 2.4 ps of interval error (``loop``, tt, schematic). A copy held this way leads the running
+   detector's input by 3.0 ps at tt, against 6.2 ps for a copy with ``start`` held low.
 
 Band 3 at the ff_hot crossing (open)
    At ff, 1.71 V and 125 °C band 3 stops at 0.529 V and passes no edge at the lower threshold (``line`` at
@@ -348,6 +369,15 @@ Tap spacing over 20 ps (open)
    so the tap buffers and selectors need larger devices. That run drew the pump and replica mirrors as
    single devices, because they carried ``m`` without the kit's ``mult``, which is now set. This was the
    first attempt.
+
+Tap spacing, second and third attempts (open)
+   The tap buffer's 0.5/0.15 input NMOS alone gave 7.3 ps rms of a 7.96 ps path sigma
+   (``benches/design/tap_path.py``, tt), because its threshold spread of 44 mV turns into delay on the
+   tap's 164 ps rise. It is now 0.84/0.3 and the selector's input 1.5/0.25, with rise and fall rebalanced
+   after the first resize lengthened the phases' high time by 58 ps at ss_hot. The worst of 30 samples
+   fell from 40.2 to 23.1 ps with one sample over 20 ps (``spacing``, tt, schematic), at 125 µW more at
+   tt, and band 0 gives 1.247 ns at the upper threshold at ss_hot (``tap_path.py``, against the 1.25 ns
+   budget). The remaining sample's error is not explained by the paths' own devices.
 
 Phase tracking in lock (open)
    In the ``agreement`` bench a line 120 ps early raised ``ref_miss`` and cleared ``locked`` for 77 ns
