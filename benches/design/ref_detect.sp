@@ -53,7 +53,10 @@ let timeout_high_ns = (t_lost_high - t_last_rise)*1e9
 let return_ns = (t_back - t_first_rise)*1e9
 let return_edges = floor((t_back - t_first_rise)/$&period) + 1
 let power_uw = -supply_current*$&half*2e6
-print timeout_low_ns timeout_high_ns return_ns return_edges present_min_v present_min_return_v power_uw
+
+* margin against the longer phase of a 40/60 reference at 400 MHz
+let margin_ns = min(timeout_low_ns, timeout_high_ns) - 0.6*$&period*1e9
+print timeout_low_ns timeout_high_ns margin_ns return_ns return_edges present_min_v present_min_return_v power_uw
 
 echo "ref_detect: 640 MHz running"
 alter @vclock[pulse] = [ 0 1 1n 100p 100p 681.25p 1.5625n ]
@@ -62,5 +65,17 @@ alter @vstuck[pwl] = [ 0 0 100n 0 ]
 tran 5p 30n
 meas tran present_min_640_v min v(present) from=5n to=30n
 print present_min_640_v
+
+echo "ref_detect: 400 MHz running at 40 % duty"
+alter @vclock[pulse] = [ 0 1 1n 100p 100p 900p 2.5n ]
+tran 5p 30n
+meas tran present_min_duty40_v min v(present) from=5n to=30n
+print present_min_duty40_v
+
+echo "ref_detect: 400 MHz running at 60 % duty"
+alter @vclock[pulse] = [ 0 1 1n 100p 100p 1.4n 2.5n ]
+tran 5p 30n
+meas tran present_min_duty60_v min v(present) from=5n to=30n
+print present_min_duty60_v
 .endc
 .end
