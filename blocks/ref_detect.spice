@@ -17,16 +17,16 @@ xn_buf ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * where the MIM capacitor follows its own 15 % corner.
 
 * low-phase timer
-xr_low timer_low ref_d vss sky130_fd_pr__res_xhigh_po_0p69 l=34
+xr_low timer_low ref_d vss sky130_fd_pr__res_xhigh_po_0p69 l=59
 * gate area for about 60 fF in inversion
-xc_low vss timer_low vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xc_low vss timer_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * precharge, wide enough to refill an empty timer within one 640 MHz half period
 xp_pre_low timer_low ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high-phase timer
-xr_high timer_high ref_b vss sky130_fd_pr__res_xhigh_po_0p69 l=34
+xr_high timer_high ref_b vss sky130_fd_pr__res_xhigh_po_0p69 l=59
 * as the low-phase timer
-xc_high vss timer_high vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xc_high vss timer_high vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_pre_high timer_high ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold at 0.6 vdd from matched units
