@@ -11,27 +11,29 @@ xn_buf ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * Time the low and the high phase apart. Each timer is held at vdd in one
 * phase and run down through its resistor in the other, so a stuck reference
 * of either level runs one timer out and no duty cycle can trip it.
-* The resistors are xhigh_po because this kit gives that body no temperature
-* coefficient. The capacitors are nfet gates, which stay inverted down to the
-* 0.6 vdd threshold and move about 2 % over the corners, where a MIM capacitor
-* moves 15 % with its own corner.
+* The capacitors are nfet gates, which stay inverted down to the 0.6 vdd
+* threshold and move about 2 % over the corners, where a MIM capacitor moves
+* 15 % with its own corner.
+* Keep xhigh_po out of the timers and the bias. Its body is an expression
+* resistor in this kit, and ngspice drops the -2.5e-3/K tc1 of its model card,
+* so a timer built on it shows none of the drift that the card predicts.
 
 * low-phase timer
 * l sets the time-out, 5 ns at tt
-xr_low timer_low ref_d vss sky130_fd_pr__res_xhigh_po_0p69 l=52
+xr_low timer_low ref_d vss sky130_fd_pr__res_high_po_0p35 l=156
 * about 30 fF, large against the comparator's gate and the drains
 xc_low vss timer_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * precharge, wide enough to refill an empty timer within one 640 MHz half period
 xp_pre_low timer_low ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high-phase timer
-xr_high timer_high ref_b vss sky130_fd_pr__res_xhigh_po_0p69 l=52
+xr_high timer_high ref_b vss sky130_fd_pr__res_high_po_0p35 l=156
 * as the low-phase timer
 xc_high vss timer_high vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_pre_high timer_high ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * set the threshold at 0.6 vdd
-* matched units of about 260 kohm, 1.4 uA in the divider
+* matched units of about 260 kohm, 1.4 uA in the divider, the ratio free of any tc
 xr_top1 vdd ref_mid1 vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 xr_top2 ref_mid1 threshold vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 xr_bottom1 threshold ref_mid2 vss sky130_fd_pr__res_xhigh_po_0p35 l=35
@@ -42,11 +44,11 @@ xc_threshold threshold vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * bias the tails
 * about 4 uA, mirrored 1 to 1 into each tail
-xr_bias vdd bias vss sky130_fd_pr__res_xhigh_po_0p35 l=35
+xr_bias vdd bias vss sky130_fd_pr__res_high_po_0p35 l=275
 xn_bias bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compare the low-phase timer with the threshold
-* The comparator takes 1.2 to 2 ns of the time-out, so a change of tail
+* The comparator takes 1.3 to 2.1 ns of the time-out, so a change of tail
 * current or of its load moves the time-out. Retune l of xr_low and xr_high.
 * L of 0.5 on the pair and the mirror for a small offset, small W for a light output
 xn_tail_low tail_low bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
