@@ -94,17 +94,38 @@ BENCHES = {
 }
 
 
-def spacing(count, period):
-    # whole periods, so every window sees its strike at the planned phase
-    length = (STOP_NS - FIRST_NS - LAST_WINDOW_NS) * 1e-9 / count
-    return np.floor(length / period) * period
+# Strike spacing of each plan in reference periods. Each holds the slowest
+# recovery seen (selector back on the line and the phase error under 50 ps),
+# one period for the strike's phase and one for the window boundary.
+WINDOW_PERIODS = {
+    "strike_early": 6,
+    "strike_stage6": 6,
+    "strike_late": 10,
+    "strike_bias": 8,
+    "strike_pump": 13,
+    "strike_filter": 13,
+}
 
 
-def strike_times(plan, rises, period):
+def spacing(name, period):
+    return WINDOW_PERIODS[name] * period
+
+
+def run_ns(name, period):
+    # whole nanoseconds from the first strike window to the end of the last
+    length = FIRST_NS + len(BENCHES[name]) * spacing(name, period) * 1e9 + LAST_WINDOW_NS
+    needed = int(np.ceil(length - 1e-6))
+    if needed > STOP_NS:
+        raise MeasureError(f"{name} needs {needed} ns at a {period * 1e9:g} ns period, "
+                           f"over the {STOP_NS} ns run")
+    return needed
+
+
+def strike_times(name, rises, period):
     # rises maps each timing node to the phase of its rising edge
-    step = spacing(len(plan), period)
+    step = spacing(name, period)
     times = []
-    for k, (_, _, timing, share) in enumerate(plan):
+    for k, (_, _, timing, share) in enumerate(BENCHES[name]):
         if timing not in rises:
             raise MeasureError(f"no rising edge of {timing} to time a strike from")
         phase = np.mod(rises[timing] + share * period, period)
@@ -122,13 +143,29 @@ def strike_lines(plan, times):
     return "* strikes, 1 pC each\n" + "\n".join(lines)
 
 
-def deck(template, vctrl, band, period, strikes):
+# Recovery nodes written beside the figures' waveforms, for diagnosis only
+DIAGNOSIS = [
+    "xdut.tap8", "xdut.step", "hold", "early", "late", "ref_miss", "locked",
+    "xdut.steer_up", "xdut.steer_dn", "xdut.xcorr.late_w", "xdut.xcorr.early_w",
+    "xdut.xcorr.gap", "xdut.xcorr.clean", "xdut.xcorr.fault_last", "xdut.xcorr.levels_same",
+    "xdut.xcorr.stopped", "xdut.pbias", "xdut.nbias", "xdut.nslow", "xdut.up", "xdut.dn",
+]
+
+
+def deck(template, vctrl, band, period, strikes, stop_ns):
     lines = {
         ".param period=": f".param period={period:.6g}",
         "* strikes": strikes,
-        ".tran 10p ": f".tran 10p {STOP_NS}n 0 40p",
+        ".tran 10p ": f".tran 10p {stop_ns}n 0 40p",
     }
-    return lock_search.fill_deck(template, vctrl, band, lines)
+    text = lock_search.fill_deck(template, vctrl, band, lines)
+
+    # write the recovery nodes after the figures' waveforms
+    written = [line for line in text.splitlines() if line.startswith("wrdata strike.wr ")]
+    if len(written) != 1:
+        raise MeasureError("the strike deck has no single 'wrdata strike.wr' line")
+    diagnosis = " ".join(f"v({node})" for node in DIAGNOSIS)
+    return text.replace(written[0], f"{written[0]}\nwrdata strike_nodes.wr {diagnosis}")
 
 
 def line_nodes(plan):
@@ -150,6 +187,7 @@ def main():
     name = sys.argv[1]
     period = PERIOD if len(sys.argv) == 2 else float(sys.argv[2]) * 1e-9
     plan = BENCHES[name]
+    stop_ns = run_ns(name, period)
     folder, vdd = measure.environment()
     started = clock.monotonic()
 
@@ -162,12 +200,12 @@ def main():
     measure.progress(f"strike_bench: band {band}, lock at {vctrl:.4f} V on the line alone")
 
     # run the strikes
-    times = strike_times(plan, phases_by_timing(plan, phases), period)
+    times = strike_times(name, phases_by_timing(plan, phases), period)
     for (node, direction, timing, share), moment in zip(plan, times):
         measure.progress(f"strike_bench: {node} {direction} at {moment * 1e9:.3f} ns "
                          f"({share:+.3f} of a period after {timing} rises)")
     template = (lock_search.ROOT / "benches" / "strike_loop.sp").read_text()
-    text = deck(template, vctrl, band, period, strike_lines(plan, times))
+    text = deck(template, vctrl, band, period, strike_lines(plan, times), stop_ns)
     (folder / "strikes.txt").write_text("".join(f"{value:.6e}\n" for value in times))
     prepared = clock.monotonic() - started
     _, run_seconds = lock_search.run_ngspice(text, folder, name)
@@ -178,7 +216,7 @@ def main():
         ("search_wall_s", prepared),
         ("run_wall_s", run_seconds),
         ("search_share_pct", 100 * prepared / run_seconds),
-        ("simulated_ns", STOP_NS),
+        ("simulated_ns", stop_ns),
     ])
     strike_post.main()
 

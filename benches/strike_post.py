@@ -15,37 +15,52 @@ START_SPAN_NS = 60
 
 
 def first_disturbance(time, values, level, strike, stop, period):
-    # Compare every tb8 edge after the strike with the edges of the period
-    # before it, moved on by whole periods. Return the time at which the
-    # first edge is missing, moved or added, or None.
+    # Continue the last rising and falling tb8 edges before the strike by the
+    # line's own last period, and return the time at which the first edge
+    # after them is missing, moved or added, or None.
     rises = measure.edges(time, values, level)
     falls = measure.edges(time, values, level, rising=False)
+    rises_before = rises[(rises < strike) & (rises >= strike - 3 * period)]
+    falls_before = falls[(falls < strike) & (falls >= strike - 3 * period)]
+    if len(rises_before) < 2 or len(falls_before) < 1:
+        raise MeasureError(f"tb8 has no whole period before the strike at {strike * 1e9:.3f} ns")
+    own_period = rises_before[-1] - rises_before[-2]
+    if abs(own_period - period) > measure.CYCLE_TOLERANCE * period:
+        raise MeasureError(f"tb8 runs at {own_period * 1e9:.3f} ns before the strike at {strike * 1e9:.3f} ns")
+
+    # list the expected and actual edges after the seeds
+    seeds = [(rises_before[-1], 1), (falls_before[-1], -1)]
+    last_seed = max(rises_before[-1], falls_before[-1])
+    expected = sorted((seed + k * own_period, kind) for seed, kind in seeds
+                      for k in range(1, int((stop - seed) / own_period) + 1))
     edges = np.concatenate([rises, falls])
     kinds = np.concatenate([np.ones(len(rises)), -np.ones(len(falls))])
     order = np.argsort(edges)
-    edges, kinds = edges[order], kinds[order]
+    actual = [(edge, kind) for edge, kind in zip(edges[order], kinds[order]) if last_seed < edge < stop]
 
-    before = (edges >= strike - period) & (edges < strike)
-    if np.count_nonzero(before) < 2:
-        raise MeasureError(f"tb8 has no whole period before the strike at {strike * 1e9:.3f} ns")
-    pattern = list(zip(edges[before] - (strike - period), kinds[before]))
-    actual = [(edge, kind) for edge, kind in zip(edges, kinds) if strike <= edge < stop]
-
+    # compare them in order
     tolerance = GAP_SHARE * period
-    expected = []
-    start = strike
-    while start < stop:
-        expected += [(start + offset, kind) for offset, kind in pattern if start + offset < stop]
-        start += period
     for index, (moment, kind) in enumerate(expected):
         if index >= len(actual):
-            return moment
+            return max(moment, strike)
         edge, actual_kind = actual[index]
         if actual_kind != kind or abs(edge - moment) > tolerance:
-            return min(edge, moment)
+            return max(min(edge, moment), strike)
     if len(actual) > len(expected):
         return actual[len(expected)][0]
     return None
+
+
+def recovery(fb_rises, errors, on_reference, strike, stop):
+    # Time from the strike to the first fb edge from which every edge of the
+    # window is back on the line and within the settling limit, or None.
+    inside = (fb_rises > strike) & (fb_rises < stop)
+    good = (np.abs(errors[inside]) < measure.SETTLED_PS * 1e-12) & ~on_reference[inside]
+    if len(good) == 0 or not good[-1]:
+        return None
+    bad = np.flatnonzero(~good)
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    return fb_rises[inside][first] - strike
 
 
 def start_error(time, start_wave, ref_rises, fb_rises, level):
@@ -98,7 +113,9 @@ def main():
             raise MeasureError(f"window {k + 1} does not hold its strike; strikes must be over a period apart")
 
     # measure each window
+    on_reference = np.interp(fb_rises, time, wave["sel"]) > level
     missed, duty_min, duty_max, steps, pulse_min, before, margins = [], [], [], [], [], [], []
+    recoveries = []
     undetected, failures = 0, []
     for k, strike in enumerate(strikes, start=1):
         start, stop = bounds[k - 1], bounds[k]
@@ -108,6 +125,10 @@ def main():
         if not np.any(inside):
             raise MeasureError(f"window {k}: no fb edge")
         final_error = errors[inside][-1]
+        final_on_reference = on_reference[inside][-1]
+        recovered = recovery(fb_rises, errors, on_reference, strike, stop)
+        if recovered is not None:
+            recoveries.append(recovered)
         earlier = fb_rises < strike
         if not np.any(earlier):
             raise MeasureError(f"window {k}: no fb edge before the strike")
@@ -144,11 +165,14 @@ def main():
             f"strike_post: window {k} from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
             f"missed {missed[-1]}, duty {duty.min() * 100:.1f} to {duty.max() * 100:.1f} %, "
             f"shortest pulse {pulse_min[-1] * 100:.1f} %, vctrl step {steps[-1] * 1e3:.2f} mV, "
-            f"phase error {before[-1] * 1e12:.1f} ps before, {final_error * 1e12:.1f} ps at the end, {shown_gap}")
+            f"phase error {before[-1] * 1e12:.1f} ps before, {final_error * 1e12:.1f} ps at the end, {shown_gap}, "
+            + (f"recovered {recovered * 1e9:.2f} ns after the strike" if recovered is not None else "not recovered"))
         if abs(final_error) >= measure.SETTLED_PS * 1e-12:
             failures.append(
                 f"window {k}: phase error {final_error * 1e12:.1f} ps at the last fb edge, "
                 f"not back under {measure.SETTLED_PS:.0f} ps")
+        if final_on_reference:
+            failures.append(f"window {k}: the selector still passes the reference at the last fb edge")
 
     # count selector transitions and search signals over the windows
     span = time >= bounds[0]
@@ -174,6 +198,8 @@ def main():
     ]
     if margins:
         figures.append(("gap_margin_ps", min(margins) * 1e12))
+    if len(recoveries) == len(strikes):
+        figures.append(("recovery_max_ns", max(recoveries) * 1e9))
     figures += [(f"sel_enable_at_strike_{k}", value) for k, value in enumerate(enabled, start=1)]
     for k in range(1, len(strikes) + 1):
         figures += [

@@ -35,8 +35,8 @@ def write_wr(path, signals):
     waves.write_wr(path, STOP, signals)
 
 
-FIRST = {"removed": [1], "runts": [], "wide": 4, "duty": 0.45, "step": 0.01, "gap": 400 * PS}
-SECOND = {"removed": [], "runts": [1, 4], "wide": 6, "duty": 0.55, "step": -0.03, "gap": 150 * PS}
+FIRST = {"removed": [1], "runts": [], "wide": 4, "duty": 0.45, "step": 0.01, "gap": 400 * PS, "held": 8 * NS}
+SECOND = {"removed": [], "runts": [1, 4], "wide": 6, "duty": 0.55, "step": -0.03, "gap": 150 * PS, "held": 10 * NS}
 
 
 def strike_run(folder, windows, start_error_ps=12.0, final_error_ps=0.0, drop=None, **levels):
@@ -52,7 +52,7 @@ def strike_run(folder, windows, start_error_ps=12.0, final_error_ps=0.0, drop=No
         # tb8 runs 100 ps ahead of ref and loses its pulse of cycle 1
         gap = ref[base + 1][0] - 100 * PS
         tb8_removed.append(base + 1)
-        moves.append((gap - window["gap"], gap + 8 * NS))
+        moves.append((gap - window["gap"], gap + window["held"]))
     ph0 = [pulse for n, pulse in enumerate(ph0) if n not in removed] + runts
     tb8 = [(rise - 100 * PS, fall - 100 * PS) for n, (rise, fall) in enumerate(ref) if n not in tb8_removed]
 
@@ -114,6 +114,9 @@ def test_worst_window_in_both_orders(tmp_path, order):
     assert figures["switchovers"] == 4
     assert figures["unsettled_windows"] == 0
 
+    # the selector returns 10 ns after the 100 ps early gap, 0.3 ns after a strike's period
+    assert figures["recovery_max_ns"] == pytest.approx(13.7, abs=0.01)
+
     # check each window against its own contents
     for k, window in enumerate(windows, start=1):
         assert figures[f"missed_{k}"] == len(window["removed"]) + len(window["runts"])
@@ -143,6 +146,16 @@ def test_slow_recovery_prints_and_fails(tmp_path):
     assert result.returncode != 0
     assert "window 1: phase error 60.0 ps" in result.stderr
     assert figures["unsettled_windows"] == 1
+
+
+def test_selector_left_on_the_reference_fails(tmp_path):
+    strike_run(tmp_path, [dict(FIRST, held=37 * NS), SECOND])
+    result, figures = post(tmp_path)
+    assert result.returncode != 0
+    assert "window 1: the selector still passes the reference" in result.stderr
+    assert "window 2: the selector" not in result.stderr
+    assert figures["unsettled_windows"] == 1
+    assert "recovery_max_ns" not in figures
 
 
 def test_recovery_at_49_ps_passes(tmp_path):
@@ -227,3 +240,37 @@ def test_gap_without_a_period_before_fails():
     time, values = tb8_wave(clock(0.3 * T))
     with pytest.raises(MeasureError, match="no whole period before"):
         strike_post.first_disturbance(time, values, LEVEL, 0.5 * NS, 10 * NS, T)
+
+
+def test_gap_follows_the_line_own_period():
+    # a line 60 ps slow a period, struck 1 ps after a rising edge, shows no gap
+    pulses = clock(0.3 * T)
+    slow = [(0.3 * T + n * 2.06 * NS, 0.3 * T + n * 2.06 * NS + T / 2) for n in range(1, 70)]
+    time, values = tb8_wave(slow)
+    strike = slow[20][0] + 1 * PS
+    assert strike_post.first_disturbance(time, values, LEVEL, strike, strike + 20 * NS, T) is None
+
+    # a pulse lost two periods later is found at its place
+    lost = [pulse for n, pulse in enumerate(slow) if n != 22]
+    time, values = tb8_wave(lost)
+    found = strike_post.first_disturbance(time, values, LEVEL, strike, strike + 20 * NS, T)
+    assert found == pytest.approx(slow[22][0], abs=1 * PS)
+    assert len(pulses) > 22
+
+
+def test_gap_with_a_line_far_off_the_period_fails():
+    wide = [(n * 3 * NS, n * 3 * NS + 1.5 * NS) for n in range(1, 40)]
+    time, values = tb8_wave(wide)
+    with pytest.raises(MeasureError, match="tb8 runs at 3.000 ns"):
+        strike_post.first_disturbance(time, values, LEVEL, 40.1 * NS, 60 * NS, T)
+
+
+def test_recovery_known_answer():
+    fb = np.arange(1, 21) * T
+    errors = np.array([0, 0, 0, 80, 20, 60, 30, 10, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    on_reference = np.zeros(20, dtype=bool)
+    on_reference[8:11] = True
+    # last bad edge is the one at 22 ns (on the reference), so the 24 ns edge starts the recovery
+    assert strike_post.recovery(fb, errors, on_reference, 7 * NS, 41 * NS) == pytest.approx(17 * NS)
+    assert strike_post.recovery(fb, errors, ~on_reference, 7 * NS, 41 * NS) is None
+    assert strike_post.recovery(fb, -errors, np.zeros(20, dtype=bool), 7 * NS, 41 * NS) == pytest.approx(7 * NS)
