@@ -57,7 +57,11 @@ xndum7 dum7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * the inverter and the four flop pins of each polarity that every tap carries.
 xpib0 ib0 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnib0 ib0 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdum_a0 ref ib0 dum_qa0 vdd vss tspc_dff
+* The flop clocked by ib0 keeps use_ref until the reference falls, and gates
+* on ref stand in for its data pin.
+xhold_last use_ref_n ib0 use_ref_n_last vdd vss tspc_dff
+xpdum_a0 vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xndum_a0 vss ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The second flop, clocked by ref, holds the raw window reading of the period
 * before for the steering, and MOS gates on ib0 stand in for its data pin.
 xfault_last raw_fault ref fault_last vdd vss tspc_dff
@@ -190,12 +194,14 @@ xgap_seen gap ref_dly gap_seen vdd vss tspc_dff
 * last value. Each timer is held at vdd in one phase of tap 8 and drained by
 * a weak sink, so it falls only when tap 8 stays in the other phase for tens
 * of nanoseconds. A sink draws current only while its timer is held.
+* The sinks are 0.65 wide, because at 0.42 by 20 the kit's ss bin has a
+* negative Pclm and the simulator stops. The MIMs grew with their current.
 xphold_high timer_high t8_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndrain_high timer_high vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcap_alive_high timer_high vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xndrain_high timer_high vdd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xcap_alive_high timer_high vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xphold_low timer_low t8_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xndrain_low timer_low vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcap_alive_low timer_low vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xndrain_low timer_low vdd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xcap_alive_low timer_low vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xpstopa stopped timer_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpstopb stopped timer_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnstopa stopped timer_high stop_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -343,6 +349,10 @@ xnur use_ref_n use_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * early_w and late_w reach fault directly, because the path through clean
 * takes half a nanosecond while the detector pumps. early_w also reaches hold
 * itself, two gates after a reference edge goes missing.
+* After a return to the line, hold falls only once the reference has fallen
+* again (use_ref_n_last). Released in the low half just before a rising
+* edge, the detector's flops were not yet loaded and missed that reference
+* edge, which pumped down for a whole period (38 to 44 mV at tt).
 xplwn late_w_n late_w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnlwn late_w_n late_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpfta fault gap_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -361,10 +371,12 @@ xpholda hold use_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=
 xpholdb hold gap_enabled_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpholdc hold ref_miss_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpholdd hold early_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpholde hold use_ref_n_last vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xnholda hold use_ref_n hold_m1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnholdb hold_m1 gap_enabled_n hold_m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnholdc hold_m2 ref_miss_n hold_m3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnholdd hold_m3 early_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnholdd hold_m3 early_b hold_m4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnholde hold_m4 use_ref_n_last vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * invert early_w
 * It keeps the output load off early_w, which starts the hold path.
