@@ -103,7 +103,7 @@ WINDOW_PERIODS = {
     "strike_late": 10,
     "strike_bias": 8,
     "strike_pump": 13,
-    "strike_filter": 13,
+    "strike_filter": 16,
 }
 
 
