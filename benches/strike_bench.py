@@ -100,7 +100,7 @@ BENCHES = {
 WINDOW_PERIODS = {
     "strike_early": 6,
     "strike_stage6": 6,
-    "strike_late": 10,
+    "strike_late": 7,
     "strike_bias": 8,
     "strike_pump": 13,
     "strike_filter": 16,
