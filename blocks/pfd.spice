@@ -8,9 +8,11 @@ xp_ref_load_clk ref_set ref ref_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=
 xn_ref_clear ref_set rst_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_ref_set_inv ref_set_b ref_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_ref_set_inv ref_set_b ref_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak keeper, long so that load and clear win
+* Weak keeper, its pull-down split over a tail held on. A single long device lost
+* the precharge to the keeper at ss_cold, and a longer switching gate cost power.
 xp_ref_set_keep ref_set ref_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_ref_set_keep ref_set ref_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_ref_set_keep ref_set ref_set_b ref_keep_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_ref_set_keep_tail ref_keep_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_ref_reset ref_q_b ref_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_ref_fire_clk ref_q_b ref ref_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_ref_fire_set ref_n2 ref_set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -26,9 +28,10 @@ xp_fb_load_clk fb_set fb fb_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37
 xn_fb_clear fb_set rst_fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_fb_set_inv fb_set_b fb_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_fb_set_inv fb_set_b fb_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak keeper, long so that load and clear win
+* weak keeper, pull-down split as in the reference flop
 xp_fb_set_keep fb_set fb_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_fb_set_keep fb_set fb_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_fb_set_keep fb_set fb_set_b fb_keep_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_fb_set_keep_tail fb_keep_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_fb_reset fb_q_b fb_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_fb_fire_clk fb_q_b fb fb_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_fb_fire_set fb_n2 fb_set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -38,40 +41,42 @@ xn_fb_q_keep fb_q_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.1
 xp_fb_q dn fb_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_fb_q dn fb_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* arm flop, set by the first fb rise after start
+* arm flop, set by the first ref rise after start
 xp_arm_load arm_n1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xp_arm_load_clk arm_set fb arm_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_arm_load_clk arm_set ref arm_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn_arm_clear arm_set start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_arm_set_inv arm_set_b arm_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_arm_set_inv arm_set_b arm_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak keeper, long so that load and clear win
+* weak keeper, pull-down split as in the reference flop
 xp_arm_set_keep arm_set arm_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_arm_set_keep arm_set arm_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_arm_set_keep arm_set arm_set_b arm_keep_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_arm_set_keep_tail arm_keep_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_arm_reset arm_q_b arm_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn_arm_fire_clk arm_q_b fb arm_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_arm_fire_clk arm_q_b ref arm_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_arm_fire_set arm_n2 arm_set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_arm_q_keep arm_q_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_arm_q_keep arm_q_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* output driver for the pump gates and 5 fF of wire
+* drives both reset gates
 xp_arm_q armed arm_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_arm_q armed arm_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Keep this idle copy of the arm flop on ref so that both inputs carry the same load.
+* Keep this idle copy of the arm flop on fb so that both inputs carry the same load.
 * input load twin
 xp_twin_load twin_n1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xp_twin_load_clk twin_set ref twin_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_twin_load_clk twin_set fb twin_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn_twin_clear twin_set start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_twin_set_inv twin_set_b twin_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_twin_set_inv twin_set_b twin_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak keeper, long so that load and clear win
+* weak keeper, pull-down split as in the reference flop
 xp_twin_set_keep twin_set twin_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_twin_set_keep twin_set twin_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_twin_set_keep twin_set twin_set_b twin_keep_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_twin_set_keep_tail twin_keep_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_twin_reset twin_q_b twin_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn_twin_fire_clk twin_q_b ref twin_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_twin_fire_clk twin_q_b fb twin_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_twin_fire_set twin_n2 twin_set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_twin_q_keep twin_q_b twin_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_twin_q_keep twin_q_b twin_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* output driver for the pump gates and 5 fF of wire
+* same driver as the arm flop
 xp_twin_q twin_q twin_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_twin_q twin_q twin_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -80,7 +85,10 @@ xn_both_up both_late_b up both_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 xn_both_dn both_n1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_both_up both_late_b up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_both_dn both_late_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Release the reference flop only once armed, so that the arming fb edge itself sets dn.
+
+* Hold both flops in reset until armed. The first fb edge they take is then the
+* line's copy of the arming ref edge, which pairs with the next ref edge.
+* reference flop reset
 xp_rst_ref_both rst_ref both_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_rst_ref_enable rst_ref armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_rst_ref_hold rst_ref hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -90,10 +98,10 @@ xn_rst_ref_hold rst_ref_n2 hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 
 
 * feedback flop reset
 xp_rst_fb_both rst_fb both_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp_rst_fb_enable rst_fb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_rst_fb_enable rst_fb armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_rst_fb_hold rst_fb hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_rst_fb_both rst_fb both_late_b rst_fb_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn_rst_fb_enable rst_fb_n1 start rst_fb_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn_rst_fb_enable rst_fb_n1 armed rst_fb_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn_rst_fb_hold rst_fb_n2 hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * control inverters
