@@ -35,7 +35,7 @@ module llatik_logic (
     logic       v_low_synced, v_high_synced, s_low_synced, s_high_synced;
     logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
     logic       miss_seen, miss_pending;
-    logic       frozen, ref_lost, track;
+    logic       frozen, ref_lost, track, samples_ready;
     logic       lock_lost, count_clear;
     logic       enable, restart, override;
     logic [1:0] override_band;
@@ -107,6 +107,7 @@ module llatik_logic (
 
     ref_monitor ref_monitor (
         .clk(clk_div),
+        .rst_n,
         .reset_n,
         .present,
         .freeze,
@@ -114,13 +115,17 @@ module llatik_logic (
         .ref_lost
     );
 
+    // Count no sample that still holds a synchroniser's reset value, because a
+    // strapped start reaches RUN before early and late have passed through.
+    reset_sync sample_sync (.clk(clk_div), .rst_n(reset_n), .reset_n(samples_ready));
+
     // freeze or ref_miss clears the lock detector at once
     assign detector_clear_n = reset_n && !freeze && !ref_miss && !miss_pending;
 
     lock_detector lock_detector (
         .clk(clk_div),
         .clear_n(detector_clear_n),
-        .active(track),
+        .active(track && samples_ready),
         .early(early_synced),
         .late(late_synced),
         .masked,
@@ -160,6 +165,7 @@ module llatik_logic (
     registers registers (
         .clk(clk_div),
         .reset_n,
+        .strapped(strap_override_used),
         .reg_addr,
         .reg_wdata,
         .reg_write,

@@ -4,6 +4,7 @@
 
 module ref_monitor (
     input  logic clk,
+    input  logic rst_n,
     input  logic reset_n,
     input  logic present,
     output logic freeze,
@@ -52,8 +53,10 @@ module ref_monitor (
     // The terms overlap, so freeze has no gap before the wait starts.
     assign freeze = !present || fall_pending || waiting;
 
-    // set at once, released on clk_div, held through reset for the sequencer
-    reset_sync freeze_sync (.clk, .rst_n(reset_n && !freeze), .reset_n(thawed));
+    // Set frozen at once and release it on clk_div. It is reset from the rst_n
+    // pin, so after reset it falls on the same edge as reset_n and holds no
+    // start back.
+    reset_sync freeze_sync (.clk, .rst_n(rst_n && !freeze), .reset_n(thawed));
     assign frozen = !thawed;
 
 endmodule

@@ -5,6 +5,7 @@
 module registers (
     input  logic       clk,
     input  logic       reset_n,
+    input  logic       strapped,
     input  logic [1:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_write,
@@ -30,8 +31,16 @@ module registers (
     localparam logic [1:0] COUNT   = 2'd2;
     localparam logic [1:0] SAMPLES = 2'd3;
 
+    // A strapped start claims lock, so it takes two samples to lock until the
+    // counts are written.
+    localparam logic [3:0] STRAPPED_LOCK = 4'd1;
+
     logic lock_lost_flag, ref_lost_flag, ref_miss_flag;
     logic control_write, status_write;
+    logic samples_written;
+    logic [3:0] lock_setting;
+
+    assign lock_samples = strapped && !samples_written ? STRAPPED_LOCK : lock_setting;
 
     assign control_write = reg_write && reg_addr == CONTROL;
     assign status_write  = reg_write && reg_addr == STATUS;
@@ -40,12 +49,13 @@ module registers (
     // control and lock counts
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            enable         <= 1'b1;
-            restart        <= 1'b0;
-            override       <= 1'b0;
-            override_band  <= 2'd0;
-            lock_samples   <= 4'd15;
-            unlock_samples <= 4'd3;
+            enable          <= 1'b1;
+            restart         <= 1'b0;
+            override        <= 1'b0;
+            override_band   <= 2'd0;
+            lock_setting    <= 4'd15;
+            unlock_samples  <= 4'd3;
+            samples_written <= 1'b0;
         end else begin
             restart <= 1'b0;
 
@@ -59,8 +69,9 @@ module registers (
             end
 
             if (reg_write && reg_addr == SAMPLES) begin
-                lock_samples   <= reg_wdata[3:0];
-                unlock_samples <= reg_wdata[7:4];
+                lock_setting    <= reg_wdata[3:0];
+                unlock_samples  <= reg_wdata[7:4];
+                samples_written <= 1'b1;
             end
         end
 

@@ -117,14 +117,15 @@ module sequencer (
         end else begin
             case (state)
                 INIT: begin
-                    // first start: the strapped band as it is, else search
+                    // First start. A strapped band claims lock, so it starts
+                    // on the first edge out of reset with no preset or settling.
                     overridden_next = 1'b0;
                     timer_next      = 7'd0;
                     if (!frozen) begin
                         if (strap_override) begin
-                            band_next         = strap_band;
-                            after_settle_next = RUN;
-                            state_next        = SETTLE;
+                            band_next  = strap_band;
+                            start_next = 1'b1;
+                            state_next = RUN;
                         end else begin
                             band_next         = 2'd0;
                             after_settle_next = SEARCH;

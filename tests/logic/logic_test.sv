@@ -451,9 +451,9 @@ module logic_test;
             seen |= preset || band != 2'd2;
         end
         check("start in band 2 with no preset", start && !seen && band == 2'd2);
-        check("start within 8 cycles of reset", count <= 8);
+        check("start within 3 cycles of reset", count <= 3);
         wait_locked(40, count);
-        check("locked 16 samples after start", locked && count >= 15 && count <= 17);
+        check("locked 2 samples after start", locked && count >= 2 && count <= 4);
         cycles(100);
         check("strapped band kept, straps sampled in reset", locked && band == 2'd2 && preset_rises == 0);
 
@@ -468,6 +468,44 @@ module logic_test;
         wait_locked(200, count);
         cycles(80);
         check("lock again in band 2, no search", locked && band == 2'd2 && band_trace == "22");
+
+        // strapped start, edge by edge
+        $display("-- strapped start on the first edge out of reset");
+        model_on       = 1'b0;
+        {v_low, v_high, s_low, s_high, early, late} = '0;
+        strap_override = 1'b1;
+        strap_band     = 2'd1;
+        rst_n          = 1'b0;
+        cycles(3);
+        rst_n = 1'b1;
+        #2 strap_override = 1'b0;
+        strap_band = 2'd0;
+        rises = 0;
+        count = 0;
+        seen  = 1'b0;
+        for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+            @(posedge clk_div);
+            #1;
+            if (start && rises == 0)
+                rises = edge_count;
+            if (locked && count == 0)
+                count = edge_count;
+            seen |= preset;
+        end
+        $display("       start on edge %0d, locked on edge %0d after reset", rises, count);
+        check("start on the third clk_div edge after reset", rises == 3);
+        check("no preset in a strapped start", !seen && band == 2'd1);
+
+        // The first sample to pass the synchroniser is taken on the start edge
+        // and counted two edges later, so two samples lock on edge 6.
+        check("locked on edge 6, with no synchroniser reset value counted", count == 6);
+        check("sel_enable with locked", sel_enable);
+        read_register(2'd3, value);
+        check("strapped start reads two samples to lock, four to unlock", value == 8'h31);
+        write_register(2'd3, 8'h3f);
+        read_register(2'd3, value);
+        check("written lock counts replace the strapped one", value == 8'h3f);
+        model_on = 1'b1;
 
         // hold and late together
         $display("-- hold and late together");
