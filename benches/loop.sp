@@ -20,7 +20,8 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* reset with the band strapped, so the loop starts with no preset
+* Reset with the band strapped, so the loop starts with no preset on the third
+* clk_div edge.
 vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vstrap1 strap_band1 0 {strap1*vdd}
 vstrap0 strap_band0 0 {strap0*vdd}

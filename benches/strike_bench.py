@@ -13,12 +13,12 @@ from measure import MeasureError
 
 PERIOD = 2e-9
 
-# The logic raises start about 104 ns after reset, through its reset and
-# freeze synchronisers, and sel_enable two samples later. The detector's
-# first comparison after start pumps down for about a period even from lock,
-# so the first strike waits for the loop to come back.
-FIRST_NS = 142
-STOP_NS = 250
+# A strapped start raises start on the third clk_div edge after reset (about
+# 42 ns) and sel_enable three edges later, once two samples have passed the
+# synchroniser. The first strike follows sel_enable. The windows keep the
+# length they had with the first strike at 142 ns and the run at 250 ns.
+FIRST_NS = 96
+STOP_NS = 204
 LAST_WINDOW_NS = 4
 
 # Struck nodes, as the whole loop names them. Each strike is timed from the

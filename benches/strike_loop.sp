@@ -23,15 +23,12 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* reset with the band strapped, then lock after two samples
-* Address 3 takes the lock counts: 2 samples to lock (1), 4 to unlock (3).
+* Reset with the band strapped. The strapped start raises start on the third
+* clk_div edge and locks after two samples, with no register write.
 vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vstrap1 strap_band1 0 {strap1*vdd}
 vstrap0 strap_band0 0 {strap0*vdd}
 vstrap strap_override 0 {vdd}
-vwrite reg_write 0 pwl(0 0 34n 0 34.1n {vdd} 50n {vdd} 50.1n 0)
-vaddr reg_addr 0 {vdd}
-vdata_high reg_high 0 {vdd}
 vlow reg_low 0 0
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
@@ -39,8 +36,8 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + v_low v_high s_low s_high present early late hold ref_miss switched vdd 0 llatik
 
 xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss switched
-+ strap_band1 strap_band0 strap_override reg_addr reg_addr reg_write
-+ reg_low reg_low reg_high reg_high reg_low reg_low reg_low reg_high
++ strap_band1 strap_band0 strap_override reg_low reg_low reg_low
++ reg_low reg_low reg_low reg_low reg_low reg_low reg_low reg_low
 + band1_in band0_in preset_in start_in freeze_in sel_enable_in locked cal_fail vdd 0 logic_harness
 
 * strikes
