@@ -14,8 +14,8 @@ from measure import MeasureError
 PERIOD = 2e-9
 START_ERROR = PERIOD / 4
 
-# first look at the run, from the searched error curve; start rises near 104 ns
-START_NS = 120
+# first look at the run, from the searched error curve; start rises near 42 ns
+START_NS = 60
 PUMP_LOW = 96e-6
 FILTER = 5e-12
 SHORTEST_NS = 200
@@ -36,8 +36,9 @@ WRITE = [
 
 def start_point(levels, errors):
     # Prefer a line a quarter period early, the side from which the product's
-    # preset approaches lock. The detector arms on the first fb edge after
-    # start, so a late line gets one wrong-way pulse of T minus the error first.
+    # preset approaches lock. The detector pairs an fb edge more than about
+    # 0.3 ns behind its reference edge with the next reference edge instead,
+    # so a line a quarter period late starts the wrong way.
     for target in (-START_ERROR, START_ERROR):
         value = lock_search.crossing(levels, errors, target)
         if value is not None:
