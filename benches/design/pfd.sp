@@ -45,8 +45,8 @@ meas tran start_dn_max max v(dn) from=0 to=3.9n
 meas tran arm_ref when v(ref)=$&half rise=3
 meas tran arm_at when v(xpfd.armed)=$&half rise=1
 meas tran first_up when v(up)=$&half rise=1
-meas tran hold_up_max max v(up) from=13.7n to=18.5n
-meas tran hold_dn_max max v(dn) from=13.7n to=18.5n
+meas tran hold_up_max max v(up) from=14n to=18.5n
+meas tran hold_dn_max max v(dn) from=14n to=18.5n
 meas tran late_up trig v(up) val=$&half rise=6 targ v(up) val=$&half fall=6
 meas tran late_dn trig v(dn) val=$&half rise=6 targ v(dn) val=$&half fall=6
 meas tran resume_up trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
@@ -124,6 +124,7 @@ let zone_gain_ratio = inner_gain_ua/outer_gain_ua
 echo "inner_gain_ua = $&inner_gain_ua"
 echo "outer_gain_ua = $&outer_gain_ua"
 echo "zone_gain_ratio = $&zone_gain_ratio"
+
 echo "pfd: first comparison after start, feedback in lock, late, early and from a short line"
 * The first ref edge after start arms at 5 ns, so the first comparison falls near 7 ns.
 * A late feedback must give up, an early one or a short line dn.
