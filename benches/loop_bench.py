@@ -93,13 +93,17 @@ def main():
         raise MeasureError(f"band {band} has no lock point between the clamps")
     gain = lock_search.slope(levels, errors, lock)
 
-    # Look beyond the clamps where the window holds no quarter-period error.
-    # The slow end keeps every band passing edges far below the lower clamp.
-    try:
-        vctrl, target = start_point(levels, errors)
-    except MeasureError:
+    # Look beyond the clamps where the window holds no quarter-period early
+    # error, before settling for a late start. The slow end keeps every band
+    # passing edges far below the lower clamp, and the pump's fast clamp blocks
+    # only the up current, which an early start does not need.
+    vctrl = lock_search.crossing(levels, errors, -START_ERROR)
+    target = -START_ERROR
+    if vctrl is None:
         low = lock_search.V_LOW * vdd
-        extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, vdd - 0.5), (band, vdd - 0.2)]
+        high = lock_search.V_HIGH * vdd
+        extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, high + 0.06),
+                 (band, vdd - 0.5), (band, vdd - 0.35), (band, vdd - 0.2)]
         results, spent, _ = lock_search.evaluate(folder, "extend", extra, PERIOD, vdd)
         shown = ", ".join(f"{value:.2f} V: {error * 1e12:.0f} ps" for (_, value), error in zip(extra, results))
         measure.progress(f"loop_bench: beyond the clamps {shown}")
