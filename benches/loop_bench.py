@@ -14,8 +14,8 @@ from measure import MeasureError
 PERIOD = 2e-9
 START_ERROR = PERIOD / 4
 
-# first look at the run, from the searched error curve; start rises near 104 ns
-START_NS = 120
+# first look at the run, from the searched error curve; start rises near 42 ns
+START_NS = 60
 PUMP_LOW = 96e-6
 FILTER = 5e-12
 SHORTEST_NS = 200
@@ -36,8 +36,9 @@ WRITE = [
 
 def start_point(levels, errors):
     # Prefer a line a quarter period early, the side from which the product's
-    # preset approaches lock. The detector arms on the first fb edge after
-    # start, so a late line gets one wrong-way pulse of T minus the error first.
+    # preset approaches lock. The detector pairs an fb edge more than about
+    # 0.3 ns behind its reference edge with the next reference edge instead,
+    # so a line a quarter period late starts the wrong way.
     for target in (-START_ERROR, START_ERROR):
         value = lock_search.crossing(levels, errors, target)
         if value is not None:
@@ -92,13 +93,17 @@ def main():
         raise MeasureError(f"band {band} has no lock point between the clamps")
     gain = lock_search.slope(levels, errors, lock)
 
-    # Look beyond the clamps where the window holds no quarter-period error.
-    # The slow end keeps every band passing edges far below the lower clamp.
-    try:
-        vctrl, target = start_point(levels, errors)
-    except MeasureError:
+    # Look beyond the clamps where the window holds no quarter-period early
+    # error, before settling for a late start. The slow end keeps every band
+    # passing edges far below the lower clamp, and the pump's fast clamp blocks
+    # only the up current, which an early start does not need.
+    vctrl = lock_search.crossing(levels, errors, -START_ERROR)
+    target = -START_ERROR
+    if vctrl is None:
         low = lock_search.V_LOW * vdd
-        extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, vdd - 0.5), (band, vdd - 0.2)]
+        high = lock_search.V_HIGH * vdd
+        extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, high + 0.06),
+                 (band, vdd - 0.5), (band, vdd - 0.35), (band, vdd - 0.2)]
         results, spent, _ = lock_search.evaluate(folder, "extend", extra, PERIOD, vdd)
         shown = ", ".join(f"{value:.2f} V: {error * 1e12:.0f} ps" for (_, value), error in zip(extra, results))
         measure.progress(f"loop_bench: beyond the clamps {shown}")
