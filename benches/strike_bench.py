@@ -15,10 +15,10 @@ PERIOD = 2e-9
 
 # A strapped start raises start on the third clk_div edge after reset (about
 # 42 ns) and sel_enable three edges later, once two samples have passed the
-# synchroniser. The first strike follows sel_enable. The windows keep the
-# length they had with the first strike at 142 ns and the run at 250 ns.
+# synchroniser. The first strike follows sel_enable. Each plan's run ends
+# with its last window, within the 250 ns that a strike run may last.
 FIRST_NS = 96
-STOP_NS = 204
+STOP_NS = 250
 LAST_WINDOW_NS = 4
 
 # Struck nodes, as the whole loop names them. Each strike is timed from the
