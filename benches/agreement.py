@@ -26,12 +26,19 @@ EDGE = 100e-12
 # step stays well inside both.
 STEP = -80e-12
 FIRST_RISE = 1e-9
-STEP_RISE = 70
-STOP_NS = 250
 
-# lock estimate from the model's table, checked on the transistors
-SPAN_V = 0.03
-WIDE_SPAN_V = 0.09
+# transistor timing
+# The loop starts from the model's table a little early, because a line in
+# lock gives the detector's first comparison one wrong-way pulse of a whole
+# period. start rises before the first feedback edge, sel_enable a few
+# periods before the step, and the run ends after the samples it needs.
+START_EARLY = 60e-12
+START_AT = 2e-9
+ENABLE_RISE = 6
+STEP_RISE = 9
+AFTER_RISES = 25
+
+# secant of the model's gain
 GAIN_SPAN_V = 0.05
 
 # model timing, in periods
@@ -45,7 +52,7 @@ MODEL_TIMEOUT_S = 300
 FIT_HIGH = 0.8
 FIT_LOW = 0.2
 SETTLED_SHARE = 0.1
-LEAST_SAMPLES = 30
+LEAST_SAMPLES = 24
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -323,54 +330,40 @@ def run_model(folder, parameters_path, settings_path):
 
 # Transistor run
 
-def find_lock(folder, parameters, band, vdd):
-    # Check the model's lock estimate on the open loop, then widen once.
-    estimate = vctrl_for_rise(parameters, band, PERIOD)
-    if estimate is None:
-        raise MeasureError(f"the model's band {band} does not reach the period inside the clamps")
-    seconds = 0.0
-    voltages, errors = [], []
-    for span in (SPAN_V, WIDE_SPAN_V):
-        points = [(band, estimate - span), (band, estimate + span)]
-        results, spent, _ = lock_search.evaluate(folder, "polish", points, PERIOD, vdd)
-        seconds += spent
-        voltages += [value for _, value in points]
-        errors += results
-        shown = ", ".join(f"{value:.3f} V: {error * 1e12:.0f} ps" for value, error in zip(voltages, errors))
-        measure.progress(f"agreement: open loop in band {band}, {shown}")
-        lock = lock_search.crossing(voltages, errors, 0.0)
-        if lock is not None:
-            return lock, estimate, seconds
-    raise MeasureError(f"band {band} has no lock within {WIDE_SPAN_V} V of the model's {estimate:.3f} V")
-
-
 def flag_edges(time, values, level, begin, rising=True):
     found = measure.edges(time, values, level, rising)
     return int(np.count_nonzero(found >= begin))
 
 
-def run_transistors(folder, band, lock, vdd):
+def rise_time(index, period=PERIOD, first=FIRST_RISE):
+    # pad time of reference rise number index, counted from 0, before the step
+    return first + index * period
+
+
+def run_transistors(folder, band, vctrl, vdd):
     template = (ROOT / "benches" / "agreement.sp").read_text()
-    stimulus = reference_pwl(vdd, PERIOD, STEP, STEP_RISE, STOP_NS * 1e-9)
-    deck = lock_search.fill_deck(template, lock, band, {"vref ref_source": stimulus})
+    stop = rise_time(STEP_RISE) + (AFTER_RISES + 1) * (PERIOD + STEP)
+    stimulus = reference_pwl(vdd, PERIOD, STEP, STEP_RISE, stop)
+    timing = {".param start_at": f".param start_at={START_AT:.6g}",
+              ".param enable_at": f".param enable_at={rise_time(ENABLE_RISE) + PERIOD / 2:.6g}",
+              ".param stop_at": f".param stop_at={stop:.6g}"}
+    deck = lock_search.fill_deck(template, vctrl, band, {"vref ref_source": stimulus, **timing})
+    measure.progress(f"agreement: transistors from {vctrl:.4f} V in band {band}, {stop * 1e9:.0f} ns")
     _, seconds = lock_search.run_ngspice(deck, folder, "agreement")
-    names = ["ref", "fb", "vctrl", "sel_enable", "hold", "switched", "start", "preset", "locked"]
+    names = ["ref", "fb", "vctrl", "sel_enable", "hold", "switched", "start", "early", "late"]
     return measure.read_wr(folder / "agreement.wr", names), seconds
 
 
 def transistor_checks(wave, response, vdd):
-    # The loop must start strapped, be locked at the step, and keep lock.
+    # The loop must be started and enabled at the step, and stay in its window.
     time = wave["time"]
     level = vdd / 2
-    if np.max(wave["preset"]) > level:
-        raise MeasureError("preset rose in a run that starts from the strapped band")
     starts = measure.edges(time, wave["start"], level)
     if len(starts) == 0:
         raise MeasureError("start never rose")
     step_time = response["step_time"]
     if np.interp(step_time, time, wave["sel_enable"]) < level:
-        raise MeasureError(f"sel_enable is low at the step ({step_time * 1e9:.1f} ns): the loop is not locked")
-    after = time >= step_time
+        raise MeasureError(f"sel_enable is low at the step ({step_time * 1e9:.1f} ns)")
     # switched toggles at every move to the reference
     toggles = (flag_edges(time, wave["switched"], level, step_time)
                + flag_edges(time, wave["switched"], level, step_time, rising=False))
@@ -378,33 +371,33 @@ def transistor_checks(wave, response, vdd):
         "start_ns": starts[0] * 1e9,
         "hold_rises": flag_edges(time, wave["hold"], level, step_time),
         "switchovers": toggles,
-        "lock_held": int(np.min(wave["locked"][after]) > level),
+        "window_flags": flag_edges(time, wave["early"], level, step_time)
+                        + flag_edges(time, wave["late"], level, step_time),
     }
 
 
 def step_faults(checks, model_hold, model_switched, model_lock_held):
     faults = []
     for name, count in [("hold rose", checks["hold_rises"]), ("switched toggled", checks["switchovers"]),
+                        ("early or late rose", checks["window_flags"]),
                         ("the model's hold rose", model_hold), ("the model's switched toggled", model_switched)]:
         if count:
             faults.append(f"{name} {count} times")
-    if not checks["lock_held"]:
-        faults.append("locked fell")
     if not model_lock_held:
         faults.append("the model's locked fell")
     return faults
 
 
 def start_error(wave, start_ns, vdd):
-    # mean error of the open loop before start, the start's distance from lock
+    # error of the first feedback edge after start, the start's distance from lock
     level = vdd / 2
     ref_rises = measure.edges(wave["time"], wave["ref"], level)
     fb_rises = measure.edges(wave["time"], wave["fb"], level)
-    fb_rises = fb_rises[(fb_rises > 20e-9) & (fb_rises < start_ns * 1e-9)]
+    fb_rises = fb_rises[fb_rises > start_ns * 1e-9]
     if len(fb_rises) == 0:
-        raise MeasureError("no fb rise between 20 ns and start")
-    _, errors = pair_edges(ref_rises, fb_rises)
-    return float(np.mean(errors))
+        raise MeasureError("no fb rise after start")
+    _, errors = pair_edges(ref_rises, fb_rises[:1])
+    return float(errors[0])
 
 
 def main():
@@ -413,21 +406,23 @@ def main():
     parameters = read_parameters(parameters_path)
     started = clock.monotonic()
 
-    # lock in the band the model picks
+    # start a little early in the band the model picks
     band, reason = model_band(parameters, PERIOD)
     measure.progress(f"agreement: model picks band {band} ({reason})")
-    lock, estimate, search_seconds = find_lock(folder, parameters, band, vdd)
-    measure.progress(f"agreement: lock at {lock:.4f} V on the open loop, model {estimate:.4f} V")
+    estimate = vctrl_for_rise(parameters, band, PERIOD)
+    begin = vctrl_for_rise(parameters, band, PERIOD - START_EARLY)
+    if estimate is None or begin is None:
+        raise MeasureError(f"the model's band {band} does not reach the period inside the clamps")
 
     # transistor step
-    wave, run_seconds = run_transistors(folder, band, lock, vdd)
+    wave, run_seconds = run_transistors(folder, band, begin, vdd)
     level = vdd / 2
     ref_rises = measure.edges(wave["time"], wave["ref"], level)
     fb_rises = measure.edges(wave["time"], wave["fb"], level)
     transistor = step_response(ref_rises, fb_rises, PERIOD, STEP)
     checks = transistor_checks(wave, transistor, vdd)
     begin_error = start_error(wave, checks["start_ns"], vdd)
-    measure.progress(f"agreement: transistors {begin_error * 1e12:.1f} ps before start, "
+    measure.progress(f"agreement: transistors {begin_error * 1e12:.1f} ps at start, "
                      f"{transistor['aligned'] * 1e12:.1f} ps before the step at "
                      f"{transistor['step_time'] * 1e9:.2f} ns, {len(transistor['errors'])} samples after it")
     if len(transistor["errors"]) < LEAST_SAMPLES:
@@ -484,7 +479,7 @@ def main():
         ("worst_period", worst),
         ("period_step_ps", STEP * 1e12),
         ("band", band),
-        ("lock_vctrl_v", lock),
+        ("start_vctrl_v", begin),
         ("model_lock_vctrl_v", model_lock),
         ("start_error_ps", begin_error * 1e12),
         ("start_ns", checks["start_ns"]),
@@ -497,12 +492,11 @@ def main():
         ("share_formula", share_formula),
         ("switchovers", checks["switchovers"]),
         ("hold_rises", checks["hold_rises"]),
-        ("lock_held", checks["lock_held"]),
+        ("window_flags", checks["window_flags"]),
         ("model_switchovers", model_switched),
         ("model_hold_rises", model_hold),
         ("model_lock_held", model_lock_held),
         ("model_assertions", int(model_run["summary"]["agreement_end"].get("assertions", -1))),
-        ("search_wall_s", search_seconds),
         ("run_wall_s", run_seconds),
         ("model_wall_s", model_seconds),
         ("agreement_wall_s", clock.monotonic() - started),

@@ -1,17 +1,18 @@
 Llatik reference period step at 500 MHz
 * benches/agreement.py fills in the includes, the strapped band, the
-* lock vctrl and the stepped reference.
+* starting vctrl, the times and the stepped reference.
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
 .include blocks/llatik.spice
-.include benches/logic_harness.spice
-.model logic d_cosim simulation="$ROOT/build/cosim/llatik_logic_cosim.so" delay=300p
 
 .param period=2n
 .param vctrl_start=0.86
 .param strap1=1
 .param strap0=0
+.param start_at=2n
+.param enable_at=20n
+.param stop_at=80n
 
 vdd vdd 0 {vdd}
 
@@ -20,31 +21,28 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* reset with the band strapped, then lock after two samples
-* Address 3 takes the lock counts: 2 samples to lock (1), 4 to unlock (3).
-vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
-vstrap1 strap_band1 0 {strap1*vdd}
-vstrap0 strap_band0 0 {strap0*vdd}
-vstrap strap_override 0 {vdd}
-vwrite reg_write 0 pwl(0 0 34n 0 34.1n {vdd} 50n {vdd} 50.1n 0)
-vaddr reg_addr 0 {vdd}
-vdata_high reg_high 0 {vdd}
-vlow reg_low 0 0
+* logic outputs as the logic holds them in lock, through the top level's kit buffers
+* The logic is left out, because its reset and lock count take some 100 ns
+* before sel_enable rises. start rises before the first feedback edge and
+* sel_enable a few periods before the step.
+vrst rst_n 0 {vdd}
+vband1 band1_in 0 {strap1*vdd}
+vband0 band0_in 0 {strap0*vdd}
+vpreset preset_in 0 0
+vfreeze freeze_in 0 0
+vstart start_in 0 pwl(0 0 {start_at} 0 {start_at+100p} {vdd})
+vsel sel_enable_in 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + band0_in band1_in preset_in start_in freeze_in sel_enable_in
 + v_low v_high s_low s_high present early late hold ref_miss switched vdd 0 llatik
 
-xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss switched
-+ strap_band1 strap_band0 strap_override reg_addr reg_addr reg_write
-+ reg_low reg_low reg_high reg_high reg_low reg_low reg_low reg_high
-+ band1_in band0_in preset_in start_in freeze_in sel_enable_in locked cal_fail vdd 0 logic_harness
-
 .ic v(xdut.vctrl)={vctrl_start}
 * Keep the default tolerances, because reltol=5e-3 let the operating point
-* settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
-.options method=trap
-.tran 10p 250n 0 40p
+* settle with nslow near 0 V. Set trtol=1, the value ngspice takes in every
+* deck that holds the logic, so the edges match the loop bench.
+.options method=trap trtol=1
+.tran 10p {stop_at} 0 40p
 
 .control
 set num_threads=1
@@ -55,11 +53,10 @@ let vctrl = v(xdut.vctrl)
 let sel = v(xdut.xcorr.use_ref)
 let sel_enable = v(xdut.sel_enable)
 let start = v(start_in)
-let preset = v(preset_in)
-let freeze = v(freeze_in)
 let miss = v(ref_miss)
 set wr_singlescale
 set wr_vecnames
-wrdata agreement.wr ref fb vctrl sel sel_enable hold switched start preset freeze miss locked
+wrdata agreement.wr ref fb vctrl sel sel_enable hold switched start miss early late
+rusage all
 .endc
 .end

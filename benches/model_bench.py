@@ -13,16 +13,22 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 4
-LINE_RISE_NS = 0.3
-LINE_PERIOD_NS = 4.0
-LINE_PULSES = 2
+LINE_FIRST_NS = 1.0
+LINE_WIDTH_NS = 2.0
 LINE_LIMIT_NS = 5.0
-FMAX_RATES_MHZ = [560, 640, 720, 800]
+LINE_RAMP_NS = 0.5
+LINE_SETTLE_NS = 8.0
+LINE_BAND_SETTLE_NS = 0.5
+LINE_STEP_V = 0.13
+LINE_BOTTOM_V = 0.55
+LINE_MAX_STEP_NS = 0.5
+PUMP_STEP_V = 0.02
+FMAX_RATES_MHZ = [640, 800]
 COLD_RATES_MHZ = [400, 500, 640]
 GAIN_SPAN = 0.05
-CORRECTION_SPAN = 0.2
-CORRECTION_FLAT = 3
-CORRECTION_RAMP = 24
+CORRECTION_SPAN = 0.12
+CORRECTION_FLAT = 2
+CORRECTION_RAMP = 14
 CORRECTION_RUN = 3
 OUTSIDE_MARGIN = 0.2
 STEER_LEVELS = [0.7, 1.1]
@@ -34,6 +40,8 @@ STEP_LEVEL = 0.9
 STEP_AMPLITUDES = [0.04 + 0.01 * index for index in range(17)]
 STEP_HOLD = 300.0
 STEP_SPACING = 800.0
+STEP_RAMP = 250.0
+STEP_FINE_V = 0.001
 NGSPICE_TIMEOUT_S = 1500
 MODEL_TIMEOUT_S = 600
 
@@ -217,19 +225,66 @@ def pulse_widths(t, v, level):
 
 # Delay line
 
-def line_levels(vdd):
-    # 100 mV steps where the loop locks, and a point just below the lowest v_low. Each level
-    # costs an operating point and a transient of some 20 s at tt, so the table is kept short.
-    return [0.55, 0.62, 0.7, 0.8, 0.9, 1.0, 1.15, round(vdd - 0.1, 3)]
+def line_levels(vdd, thresholds):
+    # A point at each comparator threshold, no more than LINE_STEP_V apart between the
+    # clamps, and one point at each end, where the delay flattens. Each level costs some
+    # 35 s at tt, so the table stays short.
+    marks = [thresholds[name] for name in ["v_low", "s_low", "s_high", "v_high"]]
+    top = round(vdd - 0.1, 3)
+    levels = {LINE_BOTTOM_V, top}
+    for low, high in zip(marks[:-1], marks[1:]):
+        count = max(1, math.ceil((high - low) / LINE_STEP_V - 1e-9))
+        levels.update(round(low + (high - low) * k / count, 4) for k in range(count + 1))
+    levels = sorted(levels)
+    if levels[0] < LINE_BOTTOM_V or levels[-1] > top:
+        raise BenchError("window comparator: a threshold lies outside the line table")
+    return levels
 
 
-def pulse_train(vdd):
-    points = ["0 0"]
-    for index in range(LINE_PULSES):
-        rise = LINE_RISE_NS + index * LINE_PERIOD_NS
-        fall = rise + LINE_PERIOD_NS / 2
-        points += [f"{rise:.3f}n 0", f"{rise + 0.1:.3f}n {vdd}", f"{fall:.3f}n {vdd}", f"{fall + 0.1:.3f}n 0"]
-    return points
+def line_schedule(levels, vdd):
+    # Three edges for each band at each level, from the top level down. The first edge
+    # only precedes the two that are timed, because an edge that follows another by
+    # LINE_WIDTH_NS inside the line is delayed up to 0.1 ns more than one alone. The input
+    # ends each slot at the other level, so the slots alternate polarity. vctrl steps and
+    # the band bits change only while the line is empty.
+    t = LINE_FIRST_NS
+    order = sorted(range(len(levels)), key=lambda index: -levels[index])
+    vctrl = [f"0 {levels[order[0]]}"]
+    bits = {0: ["0 0"], 1: ["0 0"]}
+    pad = ["0 0"]
+    slots = []
+    band_now = 0
+    high = False
+    for position, index in enumerate(order):
+        if position > 0:
+            vctrl += [f"{t:.4f}n {levels[order[position - 1]]}", f"{t + LINE_RAMP_NS:.4f}n {levels[index]}"]
+            t += LINE_RAMP_NS + LINE_SETTLE_NS
+        for band in range(BANDS):
+            if band != band_now:
+                for bit in (0, 1):
+                    old, new = (vdd if band_now >> bit & 1 else 0), (vdd if band >> bit & 1 else 0)
+                    if old != new:
+                        bits[bit] += [f"{t:.4f}n {old}", f"{t + 0.05:.4f}n {new}"]
+                band_now = band
+                t += LINE_BAND_SETTLE_NS
+            begin = t
+            for edge in range(3):
+                level_from, level_to = (vdd, 0) if high else (0, vdd)
+                pad += [f"{t:.4f}n {level_from}", f"{t + 0.1:.4f}n {level_to}"]
+                high = not high
+                t += LINE_WIDTH_NS
+            slots.append({"band": band, "index": index, "begin": begin, "end": t + LINE_LIMIT_NS,
+                          "first_rising": high})
+            t += LINE_LIMIT_NS
+    return {"vctrl": vctrl, "b0": bits[0], "b1": bits[1], "pad": pad, "slots": slots, "stop": t}
+
+
+def pwl_source(name, node, points):
+    lines = [f"{name} {node} 0 pwl("]
+    for k in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[k:k + 8]))
+    lines[-1] += ")"
+    return "\n".join(lines)
 
 
 def receiver_loads(netlists):
@@ -241,15 +296,28 @@ def receiver_loads(netlists):
             "cw_clk_div clk_div 0 10f"]
 
 
-def tap_loads(netlists, sel_enable):
+def tap_loads(netlists, sel_enable, behind_buffers=True):
     # Copy the load structure of blocks/llatik.spice: tap 0 feeds the reference replica buffer,
     # whose output reaches the dummy detector selector and the correction circuit's selector.
+    # Without behind_buffers the tap buffer outputs keep only their wire, for a bench that
+    # times the taps themselves.
     deck = ["* tap buffers, hit registers and the reference replica"]
     for k in range(9):
         out = "ref_buf" if k == 0 else f"tb{k}"
         deck.append(instance(netlists, f"xtb{k}", "tap_buffer", {"in": f"tap{k}", "out": out, "vdd": "vdd", "vss": "0"}))
-        deck.append(f"xhit{k} 0 {out} 0 0 vdd vdd hit_q{k} sky130_fd_sc_hd__dfxtp_1")
+        if behind_buffers:
+            deck.append(f"xhit{k} 0 {out} 0 0 vdd vdd hit_q{k} sky130_fd_sc_hd__dfxtp_1")
         deck.append(f"cw_{out} {out} 0 20f")
+    if not behind_buffers:
+        correction = {"ref": "tap0", "ref_buf": "ref_buf", "line": "tb8", "sel_enable": sel_enable,
+                      "step": "0", "out": "ph0", "hold": "hold", "early": "early", "late": "late",
+                      "ref_miss": "ref_miss", "switched": "switched", "steer_up": "steer_up",
+                      "steer_dn": "steer_dn", "vdd": "vdd", "vss": "0"}
+        correction.update({f"tap{k}": f"tap{k}" for k in range(1, 9)})
+        deck += ["* correction circuit on the taps",
+                 instance(netlists, "xcorr", "correction", correction, spare=True),
+                 "cw_ph0 ph0 0 20f"]
+        return deck
 
     deck.append("* dummy selectors on the phases and the detector reference")
     for k in range(1, 8):
@@ -281,7 +349,7 @@ def tap_loads(netlists, sel_enable):
     return deck
 
 
-def line_deck(env, netlists, levels):
+def line_deck(env, netlists, schedule):
     vdd = env["vdd"]
     if "tap0" not in netlists.ports("delay_line"):
         raise BenchError("delay_line has no tap0, so the bench has no line input to time from")
@@ -296,8 +364,8 @@ def line_deck(env, netlists, levels):
             f".include {ROOT}/blocks/correction.spice",
             f".include {ROOT}/blocks/divider.spice",
             f"vdd vdd 0 {vdd}",
-            "* two pulses through the pad and the receiver, the second measured",
-            "vref source 0 pwl(" + " ".join(pulse_train(vdd)) + ")",
+            "* one pulse a band and level through the pad and the receiver",
+            pwl_source("vref", "source", schedule["pad"]),
             "rref source pad 50",
             "cpad pad 0 1p",
             instance(netlists, "xrx", "ref_rx", {"in": "pad", "out": "ref", "vdd": "vdd", "vss": "0"}),
@@ -305,57 +373,68 @@ def line_deck(env, netlists, levels):
             "* line and bias",
             instance(netlists, "xline", "delay_line", nodes),
             instance(netlists, "xbias", "replica_bias", bias_nodes),
-            "vvctrl vctrl 0 0.9",
-            "vb0 b0 0 0",
-            "vb1 b1 0 0",
-            *tap_loads(netlists, "0")]
+            pwl_source("vvctrl", "vctrl", schedule["vctrl"]),
+            pwl_source("vb0", "b0", schedule["b0"]),
+            pwl_source("vb1", "b1", schedule["b1"]),
+            *tap_loads(netlists, "0", behind_buffers=False)]
 
-    # Each level starts from its own operating point, so the bias nodes have settled.
+    # Keep the default tolerances, because looser ones let the slow-end bias settle near 0 V.
     deck += [".options method=trap",
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
-             "set wr_vecnames"]
-    for band in range(BANDS):
-        deck.append(f"alter vb0 dc={vdd if band & 1 else 0}")
-        deck.append(f"alter vb1 dc={vdd if band & 2 else 0}")
-        for index, level in enumerate(levels):
-            deck += [f"alter vvctrl dc={level}",
-                     f"tran 5p {LINE_RISE_NS + (LINE_PULSES - 0.5) * LINE_PERIOD_NS + LINE_LIMIT_NS}n 0 100p",
-                     f"wrdata line_{band}_{index}.wr v(tap0) v(tap8)"]
-    deck += [".endc", ".end", ""]
+             "set wr_vecnames",
+             f"tran 5p {schedule['stop']:.4f}n 0 {LINE_MAX_STEP_NS}n",
+             "wrdata line.wr v(tap0) v(tap8)",
+             ".endc", ".end", ""]
     return "\n".join(deck), "tap0"
 
 
-def line_delays(t, start, tap8, level, limit, pulses):
-    # a train of pulses: the last rise and fall of the input against the last of tap 8
-    rises0 = crossings(t, start, level, +1)
-    falls0 = crossings(t, start, level, -1)
-    if len(rises0) == 0 and len(falls0) == 0:
-        return math.nan, math.nan
-    if len(rises0) != pulses or len(falls0) != pulses:
-        raise BenchError(f"line: the line input carries {len(rises0)} pulses where {pulses} were sent")
-    rises8 = crossings(t, tap8, level, +1)
-    falls8 = crossings(t, tap8, level, -1)
-    if len(rises8) != pulses or len(falls8) != pulses:
-        return math.nan, math.nan
-    r0, f0, r8, f8 = rises0[-1], falls0[-1], rises8[-1], falls8[-1]
-    if not (r0 < r8 < r0 + limit and f0 < f8 < f0 + limit):
-        return math.nan, math.nan
-    return r8 - r0, f8 - f0
-
-
-def measure_line(env, netlists):
-    levels = line_levels(env["vdd"])
-    deck, start_node = line_deck(env, netlists, levels)
-    run_ngspice(env, "line", deck)
+def slot_delays(t, start, tap8, level, slots, levels):
+    # Each slot must carry its three input edges. A slot whose tap 8 does not repeat them,
+    # each edge after its own, marks its band and level as stopped. The last rise and the
+    # last fall are timed.
     rise = np.full((BANDS, len(levels)), np.nan)
     fall = np.full((BANDS, len(levels)), np.nan)
+    edges0 = [(x, +1) for x in crossings(t, start, level, +1)] + [(x, -1) for x in crossings(t, start, level, -1)]
+    edges8 = [(x, +1) for x in crossings(t, tap8, level, +1)] + [(x, -1) for x in crossings(t, tap8, level, -1)]
+    for slot in slots:
+        def inside(edges):
+            return sorted(edge for edge in edges if slot["begin"] <= edge[0] < slot["end"])
+        in0, in8 = inside(edges0), inside(edges8)
+        order = [+1, -1, +1] if slot["first_rising"] else [-1, +1, -1]
+        if [sign for _, sign in in0] != order:
+            raise BenchError(f"line: the line input carries {len(in0)} edges in the band {slot['band']} "
+                             f"slot at {slot['begin']:.1f} ns, where three were sent")
+        if [sign for _, sign in in8] != order:
+            continue
+        if not all(x0 < x8 < x0 + LINE_LIMIT_NS for (x0, _), (x8, _) in zip(in0, in8)):
+            continue
+        delays = {sign: x8 - x0 for (x0, sign), (x8, _) in zip(in0[1:], in8[1:])}
+        rise[slot["band"]][slot["index"]] = delays[+1]
+        fall[slot["band"]][slot["index"]] = delays[-1]
+
+    # a band that stopped must stay stopped further down
     for band in range(BANDS):
-        for index in range(len(levels)):
-            data = read_table(env["dir"] / f"line_{band}_{index}.wr", ["time", start_node, "tap8"])
-            rise[band][index], fall[band][index] = line_delays(
-                data["time"] * 1e9, data[start_node], data["tap8"], env["vdd"] / 2, LINE_LIMIT_NS, LINE_PULSES)
+        passing = ~np.isnan(rise[band])
+        if np.any(passing):
+            lowest = np.flatnonzero(passing)[0]
+            if not np.all(passing[lowest:]):
+                raise BenchError(f"line: band {band} passes at {levels[lowest]:.3f} V but not at every "
+                                 "level above it, so a stuck edge may have spoiled the table")
+    return rise, fall
+
+
+def measure_line(env, netlists, thresholds):
+    levels = line_levels(env["vdd"], thresholds)
+    schedule = line_schedule(levels, env["vdd"])
+    deck, start_node = line_deck(env, netlists, schedule)
+    print(f"model: line table at {len(levels)} levels from {levels[0]} to {levels[-1]} V, "
+          f"{schedule['stop']:.0f} ns in one run", flush=True)
+    run_ngspice(env, "line", deck)
+    data = read_table(env["dir"] / "line.wr", ["time", start_node, "tap8"])
+    rise, fall = slot_delays(data["time"] * 1e9, data[start_node], data["tap8"], env["vdd"] / 2,
+                             schedule["slots"], levels)
     if np.all(np.isnan(rise)):
         raise BenchError("line: no pulse passes in any band at any vctrl")
     for band in range(BANDS):
@@ -364,6 +443,7 @@ def measure_line(env, netlists):
             print(f"model: line band {band} passes no pulse anywhere in the control window")
         text = " ".join("-" if math.isnan(x) else f"{x:.3f}" for x in (rise[band] + fall[band]) / 2)
         print(f"model: band {band} delay (ns) at {levels[0]}..{levels[-1]} V: {text}")
+    print("model: levels (V) " + " ".join(f"{x:.3f}" for x in levels))
     return {"vctrl": np.array(levels), "rise": rise, "fall": fall}
 
 
@@ -428,21 +508,21 @@ def pump_deck(env, netlists, temp=None, title="Llatik model bench, pump current 
 
 def measure_pump(env, netlists, levels):
     vdd = env["vdd"]
-    low, high = 0.2, round(vdd - 0.1, 3)
+    low, high = round(min(levels) - 0.05, 3), round(vdd - 0.1, 3)
     deck = pump_deck(env, netlists)
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"alter vup dc={vdd}",
-             f"dc vvctrl {low} {high} 0.01",
+             f"dc vvctrl {low} {high} {PUMP_STEP_V}",
              "let source = i(vvctrl)",
              "wrdata pump_up.wr source",
              "alter vup dc=0",
              f"alter vdn dc={vdd}",
-             f"dc vvctrl {low} {high} 0.01",
+             f"dc vvctrl {low} {high} {PUMP_STEP_V}",
              "let source = i(vvctrl)",
              "wrdata pump_down.wr source",
              "alter vdn dc=0",
              f"alter vpreset dc={vdd}",
-             f"dc vvctrl {low} {high} 0.01",
+             f"dc vvctrl {low} {high} {PUMP_STEP_V}",
              "let source = i(vvctrl)",
              "wrdata pump_preset.wr source",
              ".endc", ".end", ""]
@@ -715,53 +795,77 @@ def measure_step(env, netlists):
         raise BenchError("step_detect has no step output")
     nodes = {"vctrl": "vctrl", "preset": "preset", "vdd": "vdd", "vss": "0"}
     nodes.update({port: port for port in outputs})
+    deck_start = [deck_head(env, "Llatik model bench, control step detector"),
+                  f"vdd vdd 0 {vdd}"]
+    deck_end = [instance(netlists, "xstep", "step_detect", nodes),
+                *[f"cw_{port} {port} 0 5f" for port in outputs],
+                ".options method=trap",
+                ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # coarse steps with the masked one last
     points, steps = step_points(STEP_LEVEL)
     masked = steps[-1][0]
-    deck = [deck_head(env, "Llatik model bench, control step detector"),
-            f"vdd vdd 0 {vdd}",
-            "vvctrl vctrl 0 pwl(" + " ".join(points) + ")",
-            f"vpreset preset 0 pwl(0 0 {masked - 5}n 0 {masked - 4.9}n {vdd} {masked + 100}n {vdd} {masked + 100.1}n 0)",
-            instance(netlists, "xstep", "step_detect", nodes),
-            *[f"cw_{port} {port} 0 5f" for port in outputs],
-            ".options method=trap",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 10p {masked + STEP_SPACING}n 0 0.5n",
-            "wrdata step.wr " + " ".join(f"v({port})" for port in outputs),
-            ".endc", ".end", ""]
+    deck = deck_start + [
+        pwl_source("vvctrl", "vctrl", points),
+        f"vpreset preset 0 pwl(0 0 {masked - 5}n 0 {masked - 4.9}n {vdd} {masked + 100}n {vdd} {masked + 100.1}n 0)",
+        *deck_end,
+        f"tran 10p {masked + STEP_SPACING}n 0 0.5n",
+        "wrdata step.wr " + " ".join(f"v({port})" for port in outputs),
+        ".endc", ".end", ""]
     run_ngspice(env, "step", "\n".join(deck))
     data = read_table(env["dir"] / "step.wr", ["time"] + outputs)
     flag = np.max(np.vstack([data[port] for port in outputs]), axis=0)
     result = step_figures(data["time"] * 1e9, flag, vdd / 2, steps, masked)
+
+    # Refine each threshold in 1 mV steps, because a 1 pC filter strike at ss_hot lies
+    # within a coarse step of the rising threshold.
+    amplitudes = {1: fine_amplitudes(result["threshold_up"]), -1: fine_amplitudes(result["threshold_down"])}
+    points, steps = step_points(STEP_LEVEL, amplitudes, masked=False)
+    stop = steps[-1][0] + STEP_SPACING
+    deck = deck_start + [pwl_source("vvctrl", "vctrl", points), "vpreset preset 0 0", *deck_end,
+                         f"tran 10p {stop}n 0 0.5n",
+                         "wrdata step_fine.wr " + " ".join(f"v({port})" for port in outputs),
+                         ".endc", ".end", ""]
+    run_ngspice(env, "step_fine", "\n".join(deck))
+    data = read_table(env["dir"] / "step_fine.wr", ["time"] + outputs)
+    flag = np.max(np.vstack([data[port] for port in outputs]), axis=0)
+    fine = step_thresholds(step_durations(data["time"] * 1e9, flag, vdd / 2, steps, None))
+    print(f"model: step thresholds +{result['threshold_up'] * 1e3:.0f} and -{result['threshold_down'] * 1e3:.0f} mV "
+          f"in 10 mV steps, +{fine[0] * 1e3:.1f} and -{fine[1] * 1e3:.1f} mV in 1 mV steps")
+    result["threshold_up"], result["threshold_down"] = fine
     result["sign"] = "step_up" in outputs and "step_down" in outputs
-    print(f"model: step detector trips at +{result['threshold_up'] * 1e3:.0f} and -{result['threshold_down'] * 1e3:.0f} mV, "
+    print(f"model: step detector trips at +{result['threshold_up'] * 1e3:.1f} and -{result['threshold_down'] * 1e3:.1f} mV, "
           f"lag {result['lag']:.1f} ns, "
           f"{'with' if result['sign'] else 'without'} the sign of the step")
     return result
 
 
-def step_points(level):
-    # fast steps, each held STEP_HOLD ns and ramped back over the rest of its spacing
+def step_points(level, amplitudes=None, masked=True):
+    # Fast steps, each held STEP_HOLD ns and ramped back slowly enough that the other sign
+    # stays quiet. The lagged copy then needs the rest of the spacing to catch up, because
+    # a copy left 5 mV behind by a ramp that ended 20 ns before the next step moved the
+    # thresholds by as much.
+    amplitudes = amplitudes or {1: STEP_AMPLITUDES, -1: STEP_AMPLITUDES}
     points = ["0 {:.4f}".format(level)]
     steps = []
     t = 50.0
     for sign in (1, -1):
-        for amplitude in STEP_AMPLITUDES:
+        for amplitude in amplitudes[sign]:
             top = level + sign * amplitude
             points += [f"{t:.3f}n {level:.4f}", f"{t + 0.05:.3f}n {top:.4f}",
-                       f"{t + STEP_HOLD:.3f}n {top:.4f}", f"{t + STEP_SPACING - 20:.3f}n {level:.4f}"]
+                       f"{t + STEP_HOLD:.3f}n {top:.4f}", f"{t + STEP_HOLD + STEP_RAMP:.3f}n {level:.4f}"]
             steps.append((t, sign * amplitude))
             t += STEP_SPACING
-    top = level + STEP_AMPLITUDES[-1]
-    points += [f"{t:.3f}n {level:.4f}", f"{t + 0.05:.3f}n {top:.4f}", f"{t + STEP_HOLD:.3f}n {top:.4f}",
-               f"{t + STEP_SPACING - 20:.3f}n {level:.4f}"]
-    steps.append((t, STEP_AMPLITUDES[-1]))
+    if masked:
+        top = level + STEP_AMPLITUDES[-1]
+        points += [f"{t:.3f}n {level:.4f}", f"{t + 0.05:.3f}n {top:.4f}", f"{t + STEP_HOLD:.3f}n {top:.4f}",
+                   f"{t + STEP_HOLD + STEP_RAMP:.3f}n {level:.4f}"]
+        steps.append((t, STEP_AMPLITUDES[-1]))
     return points, steps
 
 
-def step_figures(t, flag, level, steps, masked):
-    # Threshold between the largest step that stays quiet and the smallest that trips, for
-    # each sign, and the lag from how the time spent tripped grows with the log of the step,
-    # which is the lag time constant itself for a first-order lag.
+def step_durations(t, flag, level, steps, masked):
+    # time spent tripped after each step; the step at the masked time must stay quiet
     high = flag > level
     durations = {}
     for start, amplitude in steps:
@@ -773,6 +877,11 @@ def step_figures(t, flag, level, steps, masked):
                 raise BenchError("step: the detector trips while preset is high")
             continue
         durations[amplitude] = float(np.sum(np.diff(t[inside])[high[inside][:-1]]))
+    return durations
+
+
+def step_thresholds(durations):
+    # between the largest step that stays quiet and the smallest that trips, for each sign
     thresholds = []
     for sign in (1, -1):
         sized = sorted((abs(a), d) for a, d in durations.items() if a * sign > 0)
@@ -785,6 +894,14 @@ def step_figures(t, flag, level, steps, masked):
         if max(quiet) > min(tripped):
             raise BenchError("step: a larger step stays quiet where a smaller one trips")
         thresholds.append((max(quiet) + min(tripped)) / 2)
+    return thresholds
+
+
+def step_figures(t, flag, level, steps, masked):
+    # Thresholds from the steps, and the lag from how the time spent tripped grows with
+    # the log of the step, which is the lag time constant itself for a first-order lag.
+    durations = step_durations(t, flag, level, steps, masked)
+    thresholds = step_thresholds(durations)
     slopes = []
     for sign in (1, -1):
         points = [(math.log(abs(a)), d) for a, d in durations.items() if d > 0 and a * sign > 0]
@@ -796,6 +913,13 @@ def step_figures(t, flag, level, steps, masked):
     if min(slopes) <= 0:
         raise BenchError("step: the detector stays tripped for less time after a larger step")
     return {"threshold_up": thresholds[0], "threshold_down": thresholds[1], "lag": lag}
+
+
+def fine_amplitudes(threshold):
+    # 1 mV steps across the coarse step that holds the threshold
+    half = (STEP_AMPLITUDES[1] - STEP_AMPLITUDES[0]) / 2
+    count = int(round(2 * half / STEP_FINE_V))
+    return [round(threshold - half + k * STEP_FINE_V, 4) for k in range(count + 1)]
 
 
 # Highest rate
@@ -865,7 +989,7 @@ def detector_works(t, up, down, level, period, lag, after):
     return bool(np.all(np.abs(difference - lag) < 0.2 * lag))
 
 
-def ramp_setting(table, period, middle):
+def ramp_setting(table, period, middle, span=CORRECTION_SPAN):
     # Band whose lock point lies nearest the middle, preferring bands that reach both ends of
     # the ramp. The ramp is made symmetric about the lock point on its shorter side, because a
     # ramp out to the flat end of the table would pass the lock point too fast to settle.
@@ -874,8 +998,8 @@ def ramp_setting(table, period, middle):
         lock = vctrl_for_delay(table, band, period)
         if lock is None:
             continue
-        slow = vctrl_for_delay(table, band, (1 + CORRECTION_SPAN) * period)
-        fast = vctrl_for_delay(table, band, (1 - CORRECTION_SPAN) * period)
+        slow = vctrl_for_delay(table, band, (1 + span) * period)
+        fast = vctrl_for_delay(table, band, (1 - span) * period)
         candidates.append((slow is None or fast is None, abs(lock - middle), band, lock, slow, fast))
     if not candidates:
         return None
@@ -911,7 +1035,7 @@ def correction_deck(env, netlists, table, rates):
             "vb0 b0 0 {bit0}",
             "vb1 b1 0 {bit1}",
             f"vsel sel_enable 0 {vdd}",
-            *tap_loads(netlists, "sel_enable")]
+            *tap_loads(netlists, "sel_enable", behind_buffers=False)]
     deck += [".options method=trap",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for rate, (band, slow, fast) in rates.items():
@@ -1168,7 +1292,18 @@ def figures(scenarios, summary, table, pump, capacitance):
     return result, notes
 
 
-def main():
+STEP_TIMES = []
+
+
+def timed(name, function, *args):
+    start = time.time()
+    result = function(*args)
+    STEP_TIMES.append((name, time.time() - start))
+    print(f"model: {name} measurement took {STEP_TIMES[-1][1]:.0f} s", flush=True)
+    return result
+
+
+def main(agreement=False):
     started = time.time()
     env = environment()
     env["standard_cells"] = standard_cells(env, ["sky130_fd_sc_hd__dfxtp_1"])
@@ -1176,14 +1311,14 @@ def main():
     print(f"model: corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V, {env['temp']} C", flush=True)
 
     # block measurements
-    table = measure_line(env, netlists)
-    pump = measure_pump(env, netlists, table["vctrl"])
-    capacitance = measure_capacitance(env, netlists)
-    thresholds = measure_thresholds(env, netlists)
-    detector = measure_detector(env, netlists)
-    leakage = measure_leakage(env, netlists)
-    packet = measure_steering(env, netlists)
-    step = measure_step(env, netlists)
+    thresholds = timed("window", measure_thresholds, env, netlists)
+    table = timed("line", measure_line, env, netlists, thresholds)
+    pump = timed("pump", measure_pump, env, netlists, table["vctrl"])
+    capacitance = timed("capacitance", measure_capacitance, env, netlists)
+    detector = timed("detector", measure_detector, env, netlists)
+    leakage = timed("leakage", measure_leakage, env, netlists)
+    packet = timed("steering", measure_steering, env, netlists)
+    step = timed("step", measure_step, env, netlists)
     print(f"model: pump at 0.9 V up {np.interp(0.9, table['vctrl'], pump['up']) * 1e6:.1f} uA, "
           f"down {np.interp(0.9, table['vctrl'], pump['down']) * 1e6:.1f} uA")
     print(f"model: capacitance filter {capacitance['filter'] * 1e12:.3f} pF, "
@@ -1196,12 +1331,18 @@ def main():
     outside = outside_rates(table, thresholds)
     print(f"model: the line locks from {outside['lowest']:.0f} MHz (band 3 at v_low) to {outside['highest']:.0f} MHz "
           f"(band 0 at v_high); calibration must fail at {outside['low']:.0f} and {outside['high']:.0f} MHz")
-    fmax = measure_fmax(env, netlists, table)
 
-    # model
+    # The agreement bench needs only the parameters, so it skips the rate decks and the scenarios.
     parameters = env["dir"] / "model_parameters.sv"
     write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step)
-    output = run_model(env, parameters)
+    if agreement:
+        print(f"model: block measurements took {time.time() - started:.0f} s; "
+              + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in STEP_TIMES), flush=True)
+        return
+    fmax = timed("rate", measure_fmax, env, netlists, table)
+
+    # model
+    output = timed("model", run_model, env, parameters)
     scenarios, summary = parse_model(output)
     for record in scenarios:
         details = " ".join(f"{key}={value}" for key, value in record.items() if key not in ("name",))
@@ -1222,6 +1363,7 @@ def main():
         result["step_lag_ns"] = step["lag"]
 
     print(f"model: bench took {time.time() - started:.0f} s")
+    print("model: wall time by step: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in STEP_TIMES))
     for name in ["cold_lock_us", "bandwidth_min_mhz", "bandwidth_max_mhz", "bandwidth_mhz",
                  "bandwidth_step_mhz", "fmax_mhz", "steer_charge_fc", "step_threshold_up_mv",
                  "step_threshold_down_mv", "step_lag_ns",
@@ -1235,7 +1377,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(agreement=sys.argv[1:] == ["agreement"])
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -203,10 +203,10 @@ def test_shorter_period_reads_late():
 
 
 def test_step_faults_name_each_trip():
-    quiet = {"hold_rises": 0, "switchovers": 0, "lock_held": 1}
+    quiet = {"hold_rises": 0, "switchovers": 0, "window_flags": 0}
     assert agreement.step_faults(quiet, 0, 0, 1) == []
-    faults = agreement.step_faults({"hold_rises": 1, "switchovers": 0, "lock_held": 0}, 0, 2, 1)
-    assert faults == ["hold rose 1 times", "the model's switched toggled 2 times", "locked fell"]
+    faults = agreement.step_faults({"hold_rises": 1, "switchovers": 0, "window_flags": 3}, 0, 2, 1)
+    assert faults == ["hold rose 1 times", "early or late rose 3 times", "the model's switched toggled 2 times"]
     assert agreement.step_faults(quiet, 0, 0, 0) == ["the model's locked fell"]
 
 
@@ -221,19 +221,37 @@ def wave(times, **signals):
 
 
 def test_transistor_checks_known_answer():
-    print("one hold pulse and one switchover after the step, lock kept")
+    print("one hold pulse, one switchover and one late flag after the step")
     high, low = 1.8, 0.0
     columns = wave(200e-9,
-                   preset=[(0, low), (200e-9, low)],
                    start=[(0, low), (100e-9, low), (100.1e-9, high), (200e-9, high)],
                    sel_enable=[(0, low), (130e-9, low), (130.1e-9, high), (200e-9, high)],
-                   locked=[(0, low), (130e-9, low), (130.1e-9, high), (200e-9, high)],
                    hold=[(0, low), (150e-9, low), (150.1e-9, high), (151e-9, high), (151.1e-9, low), (200e-9, low)],
-                   switched=[(0, low), (150e-9, low), (150.1e-9, high), (200e-9, high)])
+                   switched=[(0, low), (150e-9, low), (150.1e-9, high), (200e-9, high)],
+                   early=[(0, low), (110e-9, low), (110.1e-9, high), (112e-9, high), (112.1e-9, low), (200e-9, low)],
+                   late=[(0, low), (160e-9, low), (160.1e-9, high), (162e-9, high), (162.1e-9, low), (200e-9, low)])
     checks = agreement.transistor_checks(columns, {"step_time": 140e-9}, high)
-    assert checks == {"start_ns": pytest.approx(100.05, abs=0.1), "hold_rises": 1, "switchovers": 1, "lock_held": 1}
+    assert checks == {"start_ns": pytest.approx(100.05, abs=0.1), "hold_rises": 1, "switchovers": 1,
+                      "window_flags": 1}
     with pytest.raises(MeasureError, match="sel_enable is low"):
         agreement.transistor_checks(columns, {"step_time": 120e-9}, high)
-    columns["preset"] = columns["start"]
-    with pytest.raises(MeasureError, match="preset rose"):
+    columns["start"] = np.zeros_like(columns["start"])
+    with pytest.raises(MeasureError, match="start never rose"):
         agreement.transistor_checks(columns, {"step_time": 140e-9}, high)
+
+
+def test_start_error_reads_the_first_edge_after_start():
+    print("fb 60 ps early from the first rise after start at 6 ns")
+    time = np.linspace(0, 20e-9, 20001)
+    rises = 1e-9 + T * np.arange(10)
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for rise in rises:
+        ref[(time >= rise) & (time < rise + T / 2)] = 1.8
+        early = rise - (60 * PS if rise > 6e-9 else 150 * PS)
+        fb[(time >= early) & (time < early + T / 2)] = 1.8
+    wave = {"time": time, "ref": ref, "fb": fb}
+    assert agreement.start_error(wave, 6.0, 1.8) == pytest.approx(-60 * PS, abs=2 * PS)
+    assert agreement.start_error(wave, 0.0, 1.8) == pytest.approx(-150 * PS, abs=2 * PS)
+    with pytest.raises(MeasureError, match="no fb rise after start"):
+        agreement.start_error(wave, 30.0, 1.8)

@@ -43,43 +43,112 @@ def test_pulse_widths_unequal_high_and_low():
 
 # Line delay
 
-def line_pulse(rise_delay, fall_delay, passes=2, pulses=2):
-    t = np.linspace(0, 12, 12001)
-    start_edges = [(0.3 + 2.0 * n, 1.3 + 2.0 * n) for n in range(pulses)]
-    tap8_edges = [(0.3 + 2.0 * n + rise_delay, 1.3 + 2.0 * n + fall_delay) for n in range(passes)]
-    return t, square(t, start_edges), square(t, tap8_edges)
+THRESHOLDS = {"v_low": 0.66, "s_low": 0.78, "s_high": 1.02, "v_high": 1.14}
 
 
-def test_line_delays_keep_rise_and_fall_apart():
-    print("line delay with a 2.0 ns rise and a 2.4 ns fall")
-    t, start, tap8 = line_pulse(2.0, 2.4)
-    rise, fall = bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
-    assert rise == pytest.approx(2.0, abs=0.01)
-    assert fall == pytest.approx(2.4, abs=0.01)
+def slot_waves(levels, delays, stuck=()):
+    # tap 0 and tap 8 for the schedule, with delays[band][index] = (rise, fall) in ns,
+    # None for a stopped line, and stuck slots whose tap-8 edges never come
+    schedule = bench.line_schedule(levels, 1.8)
+    t = np.linspace(0, schedule["stop"], int(schedule["stop"] * 200) + 1)
+    edges0, edges8 = [], []
+    for number, slot in enumerate(schedule["slots"]):
+        sign = +1 if slot["first_rising"] else -1
+        for k in range(3):
+            moment = slot["begin"] + 0.15 + k * bench.LINE_WIDTH_NS
+            edges0.append((moment, sign))
+            delay = delays[slot["band"]][slot["index"]]
+            if delay is not None and number not in stuck:
+                edges8.append((moment + (delay[0] if sign > 0 else delay[1]), sign))
+            sign = -sign
+    return t, level_wave(t, edges0), level_wave(t, edges8), schedule
 
 
-def test_line_delays_match_pulses_longer_than_the_period():
-    t, start, tap8 = line_pulse(3.1, 2.9)
-    rise, fall = bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
-    assert rise == pytest.approx(3.1, abs=0.01)
-    assert fall == pytest.approx(2.9, abs=0.01)
+def level_wave(t, edges):
+    # 1.8 V after each rise and 0 V after each fall, with 10 ps linear edges
+    v = np.zeros_like(t)
+    for moment, sign in sorted(edges):
+        ramp = np.clip((t - moment) / 0.01, 0, 1) * 1.8
+        v = np.where(t >= moment, ramp if sign > 0 else 1.8 - ramp, v)
+    return v
 
 
-def test_line_delays_mark_a_stopped_line():
-    t, start, tap8 = line_pulse(1.0, 1.0, passes=0)
-    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 6.0, 2))
-    t, start, tap8 = line_pulse(1.0, 1.0, passes=1)
-    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 6.0, 2))
-    t, start, tap8 = line_pulse(5.0, 5.0)
-    assert all(math.isnan(x) for x in bench.line_delays(t, start, tap8, 0.9, 4.0, 2))
-    flat = np.zeros_like(t)
-    assert all(math.isnan(x) for x in bench.line_delays(t, flat, flat, 0.9, 6.0, 2))
+def test_line_levels_hold_each_threshold_and_both_ends():
+    print("line levels for thresholds 0.66, 0.78, 1.02 and 1.14 V")
+    levels = bench.line_levels(1.8, THRESHOLDS)
+    for value in list(THRESHOLDS.values()) + [bench.LINE_BOTTOM_V, 1.7]:
+        assert min(abs(np.array(levels) - value)) < 1e-9
+    inside = [x for x in levels if THRESHOLDS["v_low"] <= x <= THRESHOLDS["v_high"]]
+    assert max(np.diff(inside)) <= bench.LINE_STEP_V + 1e-9
+    assert len(inside) == 5
+    assert len(levels) == 7
+    assert np.all(np.diff(levels) > 0)
 
 
-def test_line_delays_fail_on_a_wrong_input_count():
-    t, start, tap8 = line_pulse(1.0, 1.0, pulses=3)
+def test_line_levels_reject_a_threshold_off_the_table():
     with pytest.raises(bench.BenchError):
-        bench.line_delays(t, start, tap8, 0.9, 6.0, 2)
+        bench.line_levels(1.8, dict(THRESHOLDS, v_low=0.5))
+
+
+def test_line_schedule_sends_every_band_at_every_level_from_the_top():
+    levels = [0.6, 0.9, 1.2]
+    schedule = bench.line_schedule(levels, 1.8)
+    slots = schedule["slots"]
+    assert [(slot["index"], slot["band"]) for slot in slots[:5]] == [(2, 0), (2, 1), (2, 2), (2, 3), (1, 0)]
+    assert len(slots) == 12
+    assert [slot["first_rising"] for slot in slots[:3]] == [True, False, True]
+    begins = [slot["begin"] for slot in slots]
+    assert all(later >= earlier["end"] for earlier, later in zip(slots, begins[1:]))
+    assert schedule["stop"] >= slots[-1]["end"]
+
+
+def test_slot_delays_read_rise_and_fall_apart_in_every_band():
+    print("slot delays with rises of 1, 1.5, 2 and 2.5 ns and falls 0.2 ns longer")
+    levels = [0.6, 0.9, 1.2]
+    delays = [[(1.0 + 0.5 * band + 0.1 * index, 1.2 + 0.5 * band + 0.1 * index) for index in range(3)]
+              for band in range(4)]
+    t, start, tap8, schedule = slot_waves(levels, delays)
+    rise, fall = bench.slot_delays(t, start, tap8, 0.9, schedule["slots"], levels)
+    expected = np.array(delays)
+    assert np.allclose(rise, expected[:, :, 0], atol=0.01)
+    assert np.allclose(fall, expected[:, :, 1], atol=0.01)
+
+
+def test_slot_delays_mark_a_stopped_band_below_its_stop():
+    levels = [0.6, 0.9, 1.2]
+    delays = [[(1.0, 1.1)] * 3 for _ in range(3)] + [[None, (3.0, 3.2), (2.5, 2.6)]]
+    t, start, tap8, schedule = slot_waves(levels, delays)
+    rise, fall = bench.slot_delays(t, start, tap8, 0.9, schedule["slots"], levels)
+    assert math.isnan(rise[3][0]) and math.isnan(fall[3][0])
+    assert rise[3][1] == pytest.approx(3.0, abs=0.01)
+    assert not np.any(np.isnan(rise[:3]))
+
+
+def test_slot_delays_mark_a_pulse_past_the_limit():
+    levels = [0.6, 1.2]
+    late = bench.LINE_LIMIT_NS + 0.5
+    delays = [[(1.0, 1.0), (1.0, 1.0)]] * 3 + [[(late, late), (2.0, 2.0)]]
+    t, start, tap8, schedule = slot_waves(levels, delays)
+    rise, _ = bench.slot_delays(t, start, tap8, 0.9, schedule["slots"], levels)
+    assert math.isnan(rise[3][0])
+    assert rise[3][1] == pytest.approx(2.0, abs=0.01)
+
+
+def test_slot_delays_fail_when_a_band_passes_again_below_a_stop():
+    levels = [0.6, 0.9, 1.2]
+    delays = [[(1.0, 1.0)] * 3] * 3 + [[(3.0, 3.0), None, (2.0, 2.0)]]
+    t, start, tap8, schedule = slot_waves(levels, delays)
+    with pytest.raises(bench.BenchError):
+        bench.slot_delays(t, start, tap8, 0.9, schedule["slots"], levels)
+
+
+def test_slot_delays_fail_on_a_missing_input_pulse():
+    levels = [0.6, 1.2]
+    delays = [[(1.0, 1.0), (1.0, 1.0)]] * 4
+    t, start, tap8, schedule = slot_waves(levels, delays)
+    start[t > schedule["slots"][3]["begin"]] = 0.0
+    with pytest.raises(bench.BenchError):
+        bench.slot_delays(t, start, tap8, 0.9, schedule["slots"], levels)
 
 
 def table(slope=-2.0):
@@ -120,7 +189,7 @@ def test_ramp_setting_mirrors_an_end_out_of_reach():
     grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
     flat = np.array([3.0, 2.4, 2.0, 1.9, 1.85])
     rows = np.vstack([flat + 2 * band for band in range(4)])
-    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9, span=0.2)
     assert band == 0
     assert slow == pytest.approx(0.7)
     assert fast == pytest.approx(1.1)
@@ -129,7 +198,7 @@ def test_ramp_setting_mirrors_an_end_out_of_reach():
 def test_ramp_setting_prefers_a_band_that_reaches_both_ends():
     grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
     rows = np.vstack([[2.6, 2.3, 2.0, 1.9, 1.85], [3.0, 2.6, 2.2, 1.8, 1.4], [9, 9, 9, 9, 9], [9, 9, 9, 9, 9]])
-    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9, span=0.2)
     assert band == 1
     assert slow == pytest.approx(0.8)
     assert fast == pytest.approx(1.2)
@@ -140,7 +209,7 @@ def test_ramp_setting_keeps_the_ramp_symmetric():
     grid = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
     steep = np.array([3.2, 2.8, 2.0, 1.8, 1.6])
     rows = np.vstack([steep + 2 * band for band in range(4)])
-    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9)
+    band, slow, fast = bench.ramp_setting({"vctrl": grid, "rise": rows, "fall": rows}, 2.0, 0.9, span=0.2)
     assert band == 0
     assert slow == pytest.approx(0.8)
     assert fast == pytest.approx(1.0)
@@ -538,3 +607,25 @@ def test_step_figures_fail_on_a_missing_record():
     keep = t < steps[5][0]
     with pytest.raises(bench.BenchError):
         bench.step_figures(t[keep], flag[keep], 0.9, steps, masked)
+
+
+def test_fine_amplitudes_span_the_coarse_step_in_1_mv():
+    print("fine steps around a coarse threshold of 155 mV")
+    amplitudes = bench.fine_amplitudes(0.155)
+    assert amplitudes[0] == pytest.approx(0.150)
+    assert amplitudes[-1] == pytest.approx(0.160)
+    assert np.allclose(np.diff(amplitudes), 0.001)
+
+
+def test_step_thresholds_read_the_fine_steps_of_each_sign():
+    print("a rising threshold of 152.5 mV and a falling one of 83.5 mV")
+    durations = {a: (10.0 if a > 0.1525 else 0.0) for a in bench.fine_amplitudes(0.155)}
+    durations.update({-a: (5.0 if a > 0.0835 else 0.0) for a in bench.fine_amplitudes(0.085)})
+    up, down = bench.step_thresholds(durations)
+    assert up == pytest.approx(0.1525, abs=1e-6)
+    assert down == pytest.approx(0.0835, abs=1e-6)
+    swapped = {-a: d for a, d in durations.items()}
+    assert bench.step_thresholds(swapped) == pytest.approx([down, up], abs=1e-6)
+    durations[0.151] = 10.0
+    with pytest.raises(bench.BenchError):
+        bench.step_thresholds(durations)

@@ -17,18 +17,31 @@ corner. It is a model, and its figures are model figures.
 | `activity_model` | `present` falls 5 ns after the last reference edge. |
 | `divider_model` | Divide-by-eight that parks at zero while `rst_n` is low. |
 
-The line table comes from two 4 ns pulses sent through the pad and the receiver, timed from `tap0` to
-`tap8` on the second pulse, with every tap, the reference replica buffer and the correction circuit
-loaded as in `blocks/llatik.spice`. Each point starts from its own operating point, with the
-simulator's default tolerances, because looser ones let the slow-end bias settle near 0 V. A pulse
-that does not reach `tap8` within 5 ns marks the point as stopped.
+The line table comes from one transient through the pad and the receiver, timed from `tap0` to `tap8`,
+with every tap, the reference replica buffer and the correction circuit loaded as in
+`blocks/llatik.spice`. The tap buffer outputs carry only their wire, because the loads behind them
+barely reach the taps. The table holds a point at each comparator threshold, one more halfway between the
+search thresholds, and one at each end, 0.55 V and 0.1 V below `vdd`. The
+transient starts from one operating point at the top level, with the simulator's default tolerances,
+because looser ones let the slow-end bias settle near 0 V. It then steps `vctrl` down level by level
+and waits 8 ns for the bias before it sends three edges 2 ns apart in each band in turn. Only the
+second and third edges are timed, because an edge that follows another inside the line is delayed up
+to 0.1 ns more than one alone, and the loop never carries a lone edge. The band bits change only while
+the line is empty. A slot whose `tap8` edges do not repeat the input's within 5 ns marks its band and
+level as stopped, and a band that passes again below a stopped level fails the bench.
+
+Against the earlier table of one operating point and two 4 ns pulses per point, this method moved the
+delays by -14 to +30 ps at tt (the larger shifts in band 2 below 0.7 V) and took 279 s where the earlier
+one took 1029 s for the same 32 points. With single edges the rising delay of bands 2 and 3 came out up
+to 98 ps longer.
 
 The steering packet is measured as the charge that each of four steering pulses at 640 MHz moves into
 `vctrl` held at 0.7 V and 1.1 V, with `hold` high. The bench turns it into one packet capacitance and fails
 if the four values differ from it by more than 20%. The step detector is measured with steps of `vctrl`
-from 40 to 200 mV in 10 mV steps of each sign, each held for 300 ns. The threshold of each sign lies
-between the largest step that stays quiet and the smallest that trips, and the lag is the slope of the
-time spent tripped against the logarithm of the step. A step with `preset` high must not trip. A pump
+from 40 to 200 mV in 10 mV steps of each sign, each held for 300 ns, and then in 1 mV steps across the
+10 mV step that holds each threshold. The threshold of each sign lies between the largest step that
+stays quiet and the smallest that trips, and the lag is the slope of the time spent tripped against
+the logarithm of the step in the coarse run. A step with `preset` high must not trip. A pump
 without steering inputs, or a netlist without `step_detect`, gives the model no steering or no step
 detector, and the bench says so.
 
