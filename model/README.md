@@ -120,6 +120,18 @@ make -C model run PARAMETERS=$PWD/build/work/model/model_tt/spec/model/tt/model_
 The build goes to `build/model/` unless `BUILD` names another folder. There is no stored parameter file,
 because every figure must come from the blocks as they are.
 
+The bench prints the wall time of each block measurement as it goes and a summary at the end. The line
+table takes most of it. The rate decks run at 640 and 800 MHz only, because the row asks for 640 MHz,
+and the correction deck ramps the line over 14 periods from 12% slow to 12% fast of each rate.
+
+The bench `agreement` runs the same script with the argument `agreement`. It measures the blocks, writes
+the parameters and goes on to `benches/agreement.py`, leaving out the rate decks and the scenarios.
+
+| Run (signoff sim, schematic, tt) | Line table | Whole bench |
+|---|---|---|
+| One operating point per point, 8 levels | 1029 s | 25.8 min |
+| One transient, 7 levels | 273 s | 7.9 min |
+
 These plusargs (`PLUSARGS=...`) override the measured values for sizing runs. Their results are not bench
 figures.
 
