@@ -30,8 +30,9 @@ FIRST_RISE = 1e-9
 # transistor timing
 # The loop starts from the model's table a little early, because a line in
 # lock gives the detector's first comparison one wrong-way pulse of a whole
-# period. start rises before the first feedback edge, sel_enable a few
-# periods before the step, and the run ends after the samples it needs.
+# period. At tt the first edge still left the line 54 ps late from the
+# initial state, the detector pumped down for one period (30 mV), and the
+# error was within 10 ps five periods later, four before the step.
 START_EARLY = 60e-12
 START_AT = 2e-9
 ENABLE_RISE = 6

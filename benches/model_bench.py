@@ -247,9 +247,13 @@ def line_schedule(levels, vdd):
     # LINE_WIDTH_NS inside the line is delayed up to 0.1 ns more than one alone. The input
     # ends each slot at the other level, so the slots alternate polarity. vctrl steps and
     # the band bits change only while the line is empty.
-    t = LINE_FIRST_NS
+    # Find the operating point at the lowest level, where the earlier bench found its first
+    # one at every corner, and ramp to the top.
     order = sorted(range(len(levels)), key=lambda index: -levels[index])
-    vctrl = [f"0 {levels[order[0]]}"]
+    t = LINE_FIRST_NS
+    vctrl = [f"0 {levels[order[-1]]}", f"{t:.4f}n {levels[order[-1]]}",
+             f"{t + LINE_RAMP_NS:.4f}n {levels[order[0]]}"]
+    t += LINE_RAMP_NS + 2 * LINE_SETTLE_NS
     bits = {0: ["0 0"], 1: ["0 0"]}
     pad = ["0 0"]
     slots = []

@@ -172,12 +172,17 @@ that must fail. With the line as it is, 350 and 700 MHz lie inside that range at
 `edge_350` and `edge_700` lock.
 
 `strike_late_640` misses: the reference's edge reaches `ph0` 170 ps late, and the pulse is 39% of the
-period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass.
+period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass. With the
+late sample taken 50 ps after the window in place of 80 ps (140 ps after the reference), a sizing run on
+the tt parameters passed it and left no assertion failure at tt. The circuit's late request waits for
+equal levels, which the model without its change showed as an 18% runt, so the correction circuit
+needs a late path of at most about 140 ps.
 
-The step detector's thresholds follow temperature. The model bench measured +125 and -75 mV at tt and
-+155 and -85 mV at ss_hot, where 1 pC on the filter moves `vctrl` by 156 mV. At ss_hot two of the four
-`filter_strike_640_up_*` strikes then leave a runt on `ph0`. With the same parameters and a rising
-threshold of 140 mV or less, all four pass.
+The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
+-70.5 mV at tt and +106.5 and -53.5 mV at ff_cold, against +125, -75, +105 and -55 mV in 10 mV steps.
+At ff_cold 1 pC on the filter moves `vctrl` by 198 mV, and a falling strike leaves the line more than
+half a period late, so without the step's sign all four `filter_strike_640_down_*` strikes steer the
+wrong way and lose lock. With `+step_sign` on the same parameters all four pass.
 
 ## Steering sweep
 
