@@ -30,13 +30,15 @@ FIRST_RISE = 1e-9
 # transistor timing
 # The loop starts from the model's table a little early, because a line in
 # lock gives the detector's first comparison one wrong-way pulse of a whole
-# period. At tt the first edge still left the line 54 ps late from the
-# initial state, the detector pumped down for one period (30 mV), and the
-# error was within 10 ps five periods later, four before the step.
+# period. The first edge still leaves the line late, because a lone edge is
+# slower than one in a running line, so the detector pumps down for one
+# period (30 mV at tt, 43 mV at ff_cold). At ff_cold the line was then some
+# 120 ps late for five periods, and sel_enable six periods after the start
+# let the correction circuit switch over, so sel_enable waits 14 periods.
 START_EARLY = 60e-12
 START_AT = 2e-9
-ENABLE_RISE = 6
-STEP_RISE = 9
+ENABLE_RISE = 14
+STEP_RISE = 18
 AFTER_RISES = 25
 
 # secant of the model's gain
