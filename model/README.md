@@ -179,7 +179,10 @@ equal levels, which the model without its change showed as an 18% runt, so the c
 needs a late path of at most about 140 ps.
 
 The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
--70.5 mV at tt and +106.5 and -53.5 mV at ff_cold, against +125, -75, +105 and -55 mV in 10 mV steps.
+-70.5 mV at tt, +143.5 and -82.5 mV at ss_hot and +106.5 and -53.5 mV at ff_cold. The 10 mV steps
+alone gave +125, +145 and +105 mV, because they put each threshold mid-step. At ss_hot 1 pC on the
+filter moves `vctrl` by 156 mV, so the rising strikes trip the detector and all four pass. The +155 mV
+recorded here before came from an earlier revision of the step detector.
 At ff_cold 1 pC on the filter moves `vctrl` by 198 mV, and a falling strike leaves the line more than
 half a period late, so without the step's sign all four `filter_strike_640_down_*` strikes steer the
 wrong way and lose lock. With `+step_sign` on the same parameters all four pass.
