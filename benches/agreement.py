@@ -23,7 +23,8 @@ EDGE = 100e-12
 # lock window raises ref_miss in the correction circuit, which holds the
 # pump and clears the lock. A line 168 ps late at ss_hot made the tap-1
 # sampler, clocked by tap 8, read a gap and switch over for good, so the
-# step stays well inside both.
+# step stays well inside both. At ff_cold this step still put the first
+# error at 85 ps, and late_w switched over.
 STEP = -80e-12
 FIRST_RISE = 1e-9
 
