@@ -125,7 +125,14 @@ table takes most of it. The rate decks run at 640 and 800 MHz only, because the 
 and the correction deck ramps the line over 14 periods from 12% slow to 12% fast of each rate.
 
 The bench `agreement` runs the same script with the argument `agreement`. It measures the blocks, writes
-the parameters and goes on to `benches/agreement.py`, leaving out the rate decks and the scenarios.
+the parameters and goes on to `benches/agreement.py`, leaving out the rate decks and the scenarios. Its
+transistor run holds the logic's outputs with sources, as the logic holds them in lock, and lasts 87 ns.
+
+| Corner (signoff sim, schematic) | Model bench | Agreement | `step_error_pct` |
+|---|---|---|---|
+| tt | 7.9 min | 12.0 min | 3.9 % |
+| ff_cold | 10.0 min | 17.7 min | none, the 80 ps step leaves the lock window and the selector switches |
+| ss_hot | stops in 24 s | not run | the timer sinks of `blocks/correction.spice` (0.42 by 20 µm) fall in a kit bin with a negative `Pclm` at ss |
 
 | Run (signoff sim, schematic, tt) | Line table | Whole bench |
 |---|---|---|
