@@ -17,18 +17,31 @@ corner. It is a model, and its figures are model figures.
 | `activity_model` | `present` falls 5 ns after the last reference edge. |
 | `divider_model` | Divide-by-eight that parks at zero while `rst_n` is low. |
 
-The line table comes from two 4 ns pulses sent through the pad and the receiver, timed from `tap0` to
-`tap8` on the second pulse, with every tap, the reference replica buffer and the correction circuit
-loaded as in `blocks/llatik.spice`. Each point starts from its own operating point, with the
-simulator's default tolerances, because looser ones let the slow-end bias settle near 0 V. A pulse
-that does not reach `tap8` within 5 ns marks the point as stopped.
+The line table comes from one transient through the pad and the receiver, timed from `tap0` to `tap8`,
+with every tap, the reference replica buffer and the correction circuit loaded as in
+`blocks/llatik.spice`. The tap buffer outputs carry only their wire, because the loads behind them
+barely reach the taps. The table holds a point at each comparator threshold, one more halfway between the
+search thresholds, and one at each end, 0.55 V and 0.1 V below `vdd`. The
+transient starts from one operating point at the top level, with the simulator's default tolerances,
+because looser ones let the slow-end bias settle near 0 V. It then steps `vctrl` down level by level
+and waits 8 ns for the bias before it sends three edges 2 ns apart in each band in turn. Only the
+second and third edges are timed, because an edge that follows another inside the line is delayed up
+to 0.1 ns more than one alone, and the loop never carries a lone edge. The band bits change only while
+the line is empty. A slot whose `tap8` edges do not repeat the input's within 5 ns marks its band and
+level as stopped, and a band that passes again below a stopped level fails the bench.
+
+Against the earlier table of one operating point and two 4 ns pulses per point, this method moved the
+delays by -14 to +30 ps at tt (the larger shifts in band 2 below 0.7 V) and took 279 s where the earlier
+one took 1029 s for the same 32 points. With single edges the rising delay of bands 2 and 3 came out up
+to 98 ps longer.
 
 The steering packet is measured as the charge that each of four steering pulses at 640 MHz moves into
 `vctrl` held at 0.7 V and 1.1 V, with `hold` high. The bench turns it into one packet capacitance and fails
 if the four values differ from it by more than 20%. The step detector is measured with steps of `vctrl`
-from 40 to 200 mV in 10 mV steps of each sign, each held for 300 ns. The threshold of each sign lies
-between the largest step that stays quiet and the smallest that trips, and the lag is the slope of the
-time spent tripped against the logarithm of the step. A step with `preset` high must not trip. A pump
+from 40 to 200 mV in 10 mV steps of each sign, each held for 300 ns, and then in 1 mV steps across the
+10 mV step that holds each threshold. The threshold of each sign lies between the largest step that
+stays quiet and the smallest that trips, and the lag is the slope of the time spent tripped against
+the logarithm of the step in the coarse run. A step with `preset` high must not trip. A pump
 without steering inputs, or a netlist without `step_detect`, gives the model no steering or no step
 detector, and the bench says so.
 
@@ -107,6 +120,25 @@ make -C model run PARAMETERS=$PWD/build/work/model/model_tt/spec/model/tt/model_
 The build goes to `build/model/` unless `BUILD` names another folder. There is no stored parameter file,
 because every figure must come from the blocks as they are.
 
+The bench prints the wall time of each block measurement as it goes and a summary at the end. The line
+table takes most of it. The rate decks run at 640 and 800 MHz only, because the row asks for 640 MHz,
+and the correction deck ramps the line over 14 periods from 12% slow to 12% fast of each rate.
+
+The bench `agreement` runs the same script with the argument `agreement`. It measures the blocks, writes
+the parameters and goes on to `benches/agreement.py`, leaving out the rate decks and the scenarios. Its
+transistor run holds the logic's outputs with sources, as the logic holds them in lock, and lasts 87 ns.
+
+| Corner (signoff sim, schematic) | Model bench | Agreement | `step_error_pct` |
+|---|---|---|---|
+| tt | 7.9 min | 12.0 min | 3.9 % |
+| ff_cold | 10.0 min | 17.7 min | none, the 80 ps step leaves the lock window and the selector switches |
+| ss_hot | stops in 24 s | not run | the timer sinks of `blocks/correction.spice` (0.42 by 20 µm) fall in a kit bin with a negative `Pclm` at ss |
+
+| Run (signoff sim, schematic, tt) | Line table | Whole bench |
+|---|---|---|
+| One operating point per point, 8 levels | 1029 s | 25.8 min |
+| One transient, 7 levels | 273 s | 7.9 min |
+
 These plusargs (`PLUSARGS=...`) override the measured values for sizing runs. Their results are not bench
 figures.
 
@@ -147,12 +179,20 @@ that must fail. With the line as it is, 350 and 700 MHz lie inside that range at
 `edge_350` and `edge_700` lock.
 
 `strike_late_640` misses: the reference's edge reaches `ph0` 170 ps late, and the pulse is 39% of the
-period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass.
+period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass. With the
+late sample taken 50 ps after the window in place of 80 ps (140 ps after the reference), a sizing run on
+the tt parameters passed it and left no assertion failure at tt. The circuit's late request waits for
+equal levels, which the model without its change showed as an 18% runt, so the correction circuit
+needs a late path of at most about 140 ps.
 
-The step detector's thresholds follow temperature. The model bench measured +125 and -75 mV at tt and
-+155 and -85 mV at ss_hot, where 1 pC on the filter moves `vctrl` by 156 mV. At ss_hot two of the four
-`filter_strike_640_up_*` strikes then leave a runt on `ph0`. With the same parameters and a rising
-threshold of 140 mV or less, all four pass.
+The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
+-70.5 mV at tt, +143.5 and -82.5 mV at ss_hot and +106.5 and -53.5 mV at ff_cold. The 10 mV steps
+alone gave +125, +145 and +105 mV, because they put each threshold mid-step. At ss_hot 1 pC on the
+filter moves `vctrl` by 156 mV, so the rising strikes trip the detector and all four pass. The +155 mV
+recorded here before came from an earlier revision of the step detector.
+At ff_cold 1 pC on the filter moves `vctrl` by 198 mV, and a falling strike leaves the line more than
+half a period late, so without the step's sign all four `filter_strike_640_down_*` strikes steer the
+wrong way and lose lock. With `+step_sign` on the same parameters all four pass.
 
 ## Steering sweep
 
