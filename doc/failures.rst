@@ -216,7 +216,33 @@ Strike recovery, first design (not in this revision)
    device brought that to 47 µW. A displaced line reads as a sequence gap every period, so steering keyed
    on "no gap" passed one packet only, and steering keyed on the gap folded into ``late`` pushed two packets
    the wrong way after a stage-3 strike. With all of it the ``loop`` at tt drew 6.02 mW, over the 6 mW row,
-   so the design is not in this revision.
+   until the detector copies stopped pulsing (see "Detector copies pulsing every period").
+
+Pump held for good by an early reading out of lock
+   The first recovery design raised ``hold`` on every early window reading, whether or not ``sel_enable``
+   was high. A loop started 500 ps early at tt never pumped, because ``hold`` stayed high from 3.3 ns on
+   (``loop`` deck cut to 60 ns, schematic), and a cold start would stall the same way once the line
+   passed half a period. The early reading now holds the pump only while ``sel_enable`` is high.
+
+Detector kick on the return to the line
+   After a pump strike ``hold`` fell about 370 ps before a reference edge, before the detector's
+   reference flop had loaded, so it missed that edge and ``dn`` stayed on for a period, stepping
+   ``vctrl`` down 38 to 44 mV (``strike_pump``, tt). ``hold`` now also waits for a flop clocked on the
+   reference's falling edge, which gives the detector the whole low half to load, and the rerun showed
+   no step above 1.4 mV.
+
+Timer sinks that stop every ss run
+   At 0.42 by 20 µm the stopped-line timer sinks fall in a bin of the kit's ss models with a negative
+   ``Pclm``, and ngspice stops at the operating point (``benches/design/correction.sp`` at ss_cold, and
+   the model bench at ss_hot). The sinks are now 0.65 µm wide, in a bin that runs at all five corners,
+   with larger MIM capacitors to keep the timers' length.
+
+Filter strike windows too short
+   The first filter strike windows counted a window as settled while ``ph0`` was the reference itself.
+   A window now ends only once the selector is back on the line and the error is under 50 ps, and the
+   filter plan takes 16 periods, because steering takes 13 periods at tt while ``pbias`` trails
+   ``vctrl`` by about 20 mV/ns (``strike_filter``, tt). Two of its four windows still end 55 and 74 ps
+   out of lock.
 
 Window comparator and activity detector
 ---------------------------------------
@@ -239,6 +265,16 @@ No ``v_low`` at ss_cold
    at ss_cold). The tail gate now sits at 6/30 of vdd with a low-threshold pair, and the other three
    comparators use pairs and loads of L = 1 µm. The answer to a 50 mV step is now 18.5 ns at ss_cold and
    5.3 ns at ff_hot, and the threshold error of ``v_low`` grew to 3.3 to 10.4 mV.
+
+Activity detector time-out over the corners
+   The time-out of ``present`` ran from 3.73 ns at ff_cold to 7.56 ns at ss_hot against the plan's 5 ns
+   (``benches/design/ref_detect.sp``), because the timer's RC followed the resistor and MIM corners
+   together, with the resistor's temperature coefficient and the sense inverter's threshold on top.
+   The timers now charge an NMOS gate capacitor, which moves about 2 % over the corners, through high_po
+   resistors, and two comparators sense them against 0.6 vdd from a divider. The time-out is 4.05 to
+   6.07 ns over tt, ss_hot, ff_cold, ss_cold and ff_hot, at 18 µW more at tt. The xhigh_po resistor was
+   tried first, but ngspice drops the temperature coefficient of its model card, so it is used only in
+   the divider, where the ratio alone counts (seven attempts).
 
 Search of the phases deck
    ``benches/design/phases.sp`` first started its search at 0.45 V, where tap 8 never arrived, then
@@ -283,14 +319,23 @@ Wrong-way start at ff_cold
    edge falls inside the reset. This happened for 12 periods at ff_cold (e = 626 ps), once at tt
    (e = 505 ps) and not at ss_hot (e = 456 ps), in ``loop`` runs by ``signoff sim``. The bench now starts a
    quarter period early where the band reaches it, and runs until the error has stayed under 50 ps for
-   300 ns. The fix in the detector, arming on the reference when the first window sample reads late, is
-   not built.
+   300 ns. The detector now arms on the first reference edge (see "Detector kick at start").
 
 Detector kick at start
    Started 11 ps from lock at tt, the loop stepped ``vctrl`` by 35 mV on its first comparison and was
    143 ps late before it recovered at about 138 ns (a strike bench in development, ``signoff sim`` at
    tt). The reference flop is held in reset until the arming feedback edge, so the reference edge that
-   comes with it is lost and ``dn`` stays on for a whole period. It is open, with the wrong-way start.
+   comes with it is lost and ``dn`` stays on for a whole period. The detector now arms on the first
+   reference edge after ``start``, which sets neither output, and releases both flops together, so the
+   first pulses from lock are within 4 ps of the minimum pulse at all five corners
+   (``benches/design/pfd.sp``), and ``strike_early`` at tt moved ``vctrl`` by 0.2 mV at its start.
+   A line later than 250 to 350 ps (by corner) still reads as early, as a short line after a preset must.
+
+No detector pulses at ss_cold
+   At the ss_cold crossing the NMOS keeper held each set node near 1.0 V against its precharge, and the
+   detector gave no pulse (``benches/design/pfd.sp``). The keeper is now a 0.42/0.5 switching device over
+   a 0.42/1 tail that is held on, which lets the precharge win and cuts the detector's power from 177 to
+   165 µW at tt.
 
 Strike run started 70 ps from lock at ss_hot
    The first line-alone search read each point two periods after a step of ``vctrl``, before ``pbias``
@@ -386,19 +431,51 @@ Phase tracking in lock (open)
    now steps the period 80 ps shorter. In lock the correction circuit therefore tracks only about -90 to
    +80 ps of phase error before it acts.
 
-Open findings of the model
---------------------------
+Findings of the model
+---------------------
 
-These come from the ``model`` bench at tt, ss_hot and ff_cold, and are listed in ``signoff/pending``.
+These come from the ``model`` bench at tt, ss_hot and ff_cold. The first three were fixed by the strike
+recovery design, and the model bench no longer shows them.
 
 Stopped line read as locked
    With no tap-8 edges the window samplers and the sequence detector get no clock and keep in-window
-   values, so a line that passes no pulse reads as locked.
+   values, so a line that passes no pulse reads as locked. Timers on tap 8 now read a stopped line as
+   late.
 
 Runt after a tap-8 gap
    A gap at tap 8 is found an eighth of a period after the missing edge, while the reference is high, and
-   the selector switches at once, which leaves a pulse of 38 % of the period on ``ph0``.
+   the selector switches at once, which leaves a pulse of 38 % of the period on ``ph0``. The late request
+   now waits for the reference's low half.
 
 Last pulse cut by a lost reference
    When the reference stops in lock, the draining line reads as a gap while ``sel_enable`` is still high,
-   and the selector switches to the dead reference.
+   and the selector switches to the dead reference. The selector now moves only while the line and
+   ``ref_buf`` agree.
+
+Late strike at 640 MHz (open)
+   A tap-8 strike at 640 MHz leaves a ``ph0`` pulse of 39 % at every corner, because ``ph0`` rises 170 ps
+   after the reference. A run of the model with a 140 ps late path gave no assertion at tt, so the
+   correction circuit's late path must be shortened to about 140 ps.
+
+Falling filter strikes at ff_cold (open)
+   The step detector has no sign output, so after a falling filter strike the selector cannot tell which
+   way to steer, and four scenarios at ff_cold fail. With a step sign in the model only the late strike
+   at 640 MHz remains.
+
+Line table cost
+   The model bench's line table took 1029 s at tt, with 32 operating points and two 4 ns pulses each. It
+   is now one transient that steps ``vctrl`` through seven levels placed at the thresholds, with three
+   edges for each band and level, and takes 273 s, with delays within -14 to +30 ps of the old table.
+   A lone timed pulse read rise delays up to 98 ps long in bands 2 and 3, because the edge ahead of it
+   loads the shared bias, so each timed edge now follows another by 2 ns.
+
+Step threshold read mid-step
+   The step detector's threshold was read from 10 mV steps, which put it in the middle of a step, and the
+   ramp back ended 20 ns before the next step. A 250 ns ramp with a 1 mV pass moved it from +125 to
+   +120.5 mV at tt and to +143.5 mV at ss_hot, which cleared the rising filter strikes at ss_hot. This
+   was a fault of the model bench.
+
+Agreement start kick at ff_cold
+   In the ``agreement`` run at ff_cold the first lone edge left the line late, so the detector pumped
+   down for a period (43 mV), and enabling the correction circuit after 6 periods switched over. The
+   circuit is now enabled after 14 periods.
