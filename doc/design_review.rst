@@ -26,15 +26,16 @@ First review
      - serious
      - A window comparator at 20 % and 80 % of the control window clamps the pump and drives the band
        search. A band ends when ``v_low`` rises while the line is early, or after 64 samples.
-     - ``line`` prints the stop voltage and the gain at both thresholds. The model's cold start at 400,
-       500 and 640 MHz is not built yet.
+     - ``line`` prints the stop voltage and the gain at both thresholds, and the ``model`` bench starts
+       cold at 400, 500 and 640 MHz at every corner and sweeps 400 to 640 MHz in 2 % steps.
    * - DR2
      - A band that cannot reach the period has no exit, so ``cal_fail`` never rises (ss_hot, 640 MHz, an
        extracted band 0 that is 15 % slow).
      - serious
      - ``cal_fail`` when band 0 is late at ``v_high`` or band 3 is early at ``v_low``, and after the last
        band's time-out.
-     - Not built yet: the band search, its logic-bench cases and the model scenarios at 350 and 700 MHz.
+     - ``make -C rtl test`` (each exit of the search), the logic bench's ``fail_low`` and ``fail_high``
+       cases, and the model's scenarios outside the line's range at every corner.
    * - DR3
      - No reserve for extraction, and the range judged at the wrong points. An extracted line runs at 0.45 to
        0.8 of schematic speed, and a long delay near the stop voltage proves nothing.
@@ -51,14 +52,17 @@ First review
      - serious
      - The step is 2π·Q·BW/Icp periods and must stay under half a period, which caps the bandwidth at 9 MHz
        with 120 µA. A lock at twice the period is flagged by the sequence detector and read as late.
-     - Not built yet: ``strike_filter``, ``strike_pump`` and the model's filter strike at 640 MHz.
+     - ``strike_filter`` and ``strike_pump``, run at tt and not yet in CI: a 1 pC filter strike stepped
+       ``vctrl`` by 175 mV and lost no pulse (``signoff/pending``), and the model's filter strikes at
+       640 MHz at every corner.
    * - DR5
      - A late strike leaves UP on for a period and the return puts the error on ``ph0`` as a 54 % to 62 %
        duty cycle.
      - serious
      - ``hold`` holds the pump and resets the detector from the gap on. The selector returns only after two
        good periods with tap 8 inside the lock window.
-     - Not built yet: ``strike_late`` and ``strike_bias`` with a strike timed to remove a tap 8 edge.
+     - ``strike_late`` (a strike timed to remove a tap-8 edge) and ``strike_bias``, run at tt and not yet
+       in CI. Both missed 2 pulses at tt against a limit of 1 (``signoff/pending``).
    * - DR6
      - Tap 8 bypassed the tap buffer, so the last phase interval was about 88 ps short.
      - serious
@@ -69,7 +73,7 @@ First review
      - serious
      - Every raw tap carries the same correction-circuit load (two flip-flop data inputs, two clock inputs
        and one inverter), with dummy inverters where tap 8 alone feeds the window samplers.
-     - ``line`` carries every tap load. The ``spacing`` mismatch run is not built yet.
+     - ``line`` carries every tap load, and ``spacing`` runs 30 mismatch samples at tt.
    * - DR8
      - Benches that start in lock were defeated by the sequencer's preset and by 16-sample lock counts.
      - serious
@@ -93,8 +97,8 @@ First review
      - serious
      - ``ref_miss`` raises ``hold`` and blocks the selector within a stage. The logic clears ``locked``
        asynchronously and needs fresh samples after the reference returns.
-     - Logic cosimulation deck ``benches/design/logic_cosim.sp``. The transistor run at ss_hot with the
-       reference stopped is not built yet.
+     - Logic cosimulation deck ``benches/design/logic_cosim.sp``, ``make -C rtl test`` and the model's
+       ``reference_loss_*`` scenarios. A transistor run with the reference stopped is not built yet.
    * - DR12
      - CI exceeded its CPU budget with strike runs that had to reach lock first.
      - serious
@@ -129,10 +133,12 @@ state of the design as it now stands.
        ``locked`` stays high while ``ph1`` to ``ph7`` stay wrong.
      - serious
      - The lock detector drops ``locked`` when ``hold`` stays high for more than 16 samples, so the selector
-       returns and the loop reacquires. Steering the pump from ``early`` and ``late`` while the selector
-       passes the reference is not built.
-     - Still open: no filter-strike run exists yet (``strike_recovery`` in the pending list). The model's
-       filter strikes at 640 MHz lose lock.
+       returns and the loop reacquires. The pump is also steered back toward the window by one small
+       charge packet a period while the selector passes the reference.
+     - ``strike_filter`` at tt (not yet in CI) lost no pulse, and the steering brought the line back in
+       13 periods, but two windows ended 55 and 74 ps out of lock because ``pbias`` trails ``vctrl``. The
+       model's filter strikes at 640 MHz pass at tt and ss_hot and fail at ff_cold, where the step
+       detector gives no sign (``signoff/pending``).
    * - SR2
      - Sampling tap 6 in the middle of its half period leaves no time for the flip-flop, the selector and the
        50 ps margin before the gap reaches tap 8 at 640 MHz and ss_hot.
@@ -223,18 +229,18 @@ as it now stands.
      - ``pbias`` from an NMOS follower matched to the replica's own, with a short resistor in each stage, so
        the shared node has a low impedance. ``nslow`` carries 3 pF and a 40 ns filter in each stage and in
        the replica.
-     - ``benches/design/bias_strike.sp`` (open loop, vctrl held). Not met in the closed loop: a first
-       ``strike_bias`` bench, run once at tt and not yet in this revision, lost 2 pulses for ``pbias`` struck
-       up at the reference edge.
+     - ``benches/design/bias_strike.sp`` (open loop, vctrl held). Not met in the closed loop:
+       ``strike_bias``, run at tt and not yet in CI, lost 2 pulses for ``pbias`` struck up, because the
+       whole line slows at once and the selector moved 539 ps after the gap reached tap buffer 8.
    * - FR5
      - A filter strike moves the line by 0.30 to 0.38 of a period, and the switchover then holds the pump
        with tap 8 outside the lock window, so the selector never returns until the lock detector times out.
      - serious
      - Steering the pump from ``early`` and ``late`` while the selector passes the reference.
-     - Not in this revision. A first design (one MIM packet of about 0.1 pC a period) brought ``vctrl``
-       back from ±173 mV in about 8 periods at tt in a design deck, but raised the loop's power to 6.02 mW,
-       over the 6 mW row. The lock detector drops ``locked`` after 16 masked samples, so the loop
-       reacquires meanwhile.
+     - One MIM packet of about 0.1 pC a period, steered by ``early`` and ``late`` while ``hold`` is high
+       (``benches/design/pump.sp``, 76 to 138 fC at tt). ``strike_filter`` at tt brought the line back in
+       13 periods after a 175 mV step (not yet in CI, ``signoff/pending``). The loop draws 5.53 mW at tt
+       with it, after the detector copies on the phases stopped pulsing.
    * - FR6
      - The sequencer has no band search and no ``cal_fail``, so the loop sits in band 0 at ss_hot and
        ff_cold, and a calibration that cannot succeed goes unreported.
@@ -250,9 +256,9 @@ as it now stands.
      - serious
      - The reference activity detector ``ref_detect`` gives ``present`` without ``clk_div``. A fall of
        ``present`` freezes the pump and clears ``locked``, and the return presets and searches again.
-     - ``benches/design/ref_detect.sp`` (time-out 5.3 ns at tt, 7.5 ns at ss_hot, 3.7 ns at ff_cold, no
-       fall at 400 or 640 MHz) and ``make -C rtl test``. At the crossings the time-out is 4.6 ns (ss_cold)
-       and 7.0 ns (ff_hot). The model's scenario of a lost reference in lock still cuts the last pulse.
+     - ``benches/design/ref_detect.sp`` (time-out 4.93 ns at tt, 6.02 ns at ss_hot, 4.05 ns at ff_cold,
+       4.38 ns at ss_cold and 5.96 ns at ff_hot, no fall at 400 or 640 MHz with a 40/60 reference) and
+       ``make -C rtl test``. The model's scenarios of a lost reference pass.
    * - FR8
      - The ``hold`` mask is two cycles out of step with the synchronised ``early`` and ``late``, raw ``hold``
        reaches flip-flop data pins, and two ``hold`` pulses in one ``clk_div`` period cancel.
@@ -303,17 +309,16 @@ The fixes above changed the plan, and the changed parts were read once more by c
      - serious
      - Only a fall of ``present`` freezes the pump and starts a new search. A ``ref_miss`` in lock clears
        ``locked`` and the loop resumes in its band and ``vctrl``.
-     - ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no preset). Blocking the
-       selector only when no reference edge comes within half a period of tap 8 is part of the first
-       recovery design, which is not in this revision.
+     - ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no preset), and
+       ``benches/design/correction.sp``, where ``ref_miss`` blocks the selector only when no reference
+       edge comes within half a period of tap 8.
    * - PR2
      - A +1 pC filter strike speeds every stage, and the narrowest pulse appears only at taps 7 and 8, too
        late for the sequence detector.
      - serious
      - A control step detector on ``vctrl`` that moves the selector to the reference.
-     - Not in this revision. The first step detector answered 0.7 to 2.0 ns after a 1 pC filter strike
-       (``benches/design/step_detect.sp`` of that design), and a first ``strike_filter`` bench on this
-       revision lost 2 pulses at tt.
+     - ``benches/design/step_detect.sp`` (answer 0.7 to 2.0 ns after a 1 pC filter strike) and
+       ``strike_filter`` at tt, which lost no pulse (not yet in CI).
    * - PR3
      - Search thresholds that reject a lock outside them leave no accepted span at the fast end and gaps at
        the band boundaries, and a -1 pC filter strike lands up to 0.18 V below ``v_low``.
@@ -340,7 +345,7 @@ The fixes above changed the plan, and the changed parts were read once more by c
      - A ``hold`` that sticks keeps ``locked`` high for good, the shared slow-end bias is a second
        ``pbias``, and the pump has no input for the steered charge.
      - minor
-     - At most 16 masked samples in a row, ``nslow`` filtered in every stage like ``pbias``. The pump's
-       steering inputs belong to the first recovery design, not in this revision.
+     - At most 16 masked samples in a row, ``nslow`` filtered in every stage like ``pbias``, and
+       steering inputs on the pump.
      - ``make -C rtl test`` (``hold`` stuck drops ``locked``); ``benches/design/bias_strike.sp`` strikes
        ``nslow``.
