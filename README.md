@@ -13,6 +13,13 @@ passes the reference in place of the last tap and holds the pump, until the line
 inside the lock window. The selector's output is both the 0° clock and the detector's feedback, so a
 switchover leaves the control voltage alone. The other seven taps recover through the loop.
 
+While the selector passes the reference, the window samplers steer the pump back toward the lock window
+by one charge packet of about 0.1 pC a period, so a strike on the filter or the pump that moves the line
+by a third of a period is undone in about 13 periods without a new search. A control step detector on
+`vctrl` sends the selector to the reference as soon as a filter strike steps the control voltage, before
+the shortened pulse reaches the last tap. `ref_miss` blocks the selector only when no reference edge comes
+within half a period of tap 8, and a stopped line is read as late by timers on tap 8.
+
 ```
  ref_in ─► receiver ─┬─► lead stage ─ tap0 ─► replica tap buffer ─► dummy selector ──► PFD ref
                      │                 │                                              │ up/dn
@@ -133,7 +140,7 @@ The detector, pump and correction circuit decks were not run at the crossings.
 | `ph0` | output | 0° clock, corrected, for the coarse counter |
 | `ph1` to `ph7` | output | taps 1 to 7, 45° apart |
 | `rst_n` | input | asynchronous reset, released synchronously |
-| `strap_band[1:0]`, `strap_override` | input | sampled while `rst_n` is low; the override starts the loop in the strapped band with no preset and no search |
+| `strap_band[1:0]`, `strap_override` | input | sampled while `rst_n` is low; the override starts the loop in the strapped band on the first `clk_div` edge out of reset, with no preset, no search and lock after two samples |
 | `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_write` | input | register port, sampled on `clk_div` |
 | `reg_rdata[7:0]`, `locked`, `cal_fail` | output | register read data, lock status and failed calibration |
 
@@ -148,7 +155,7 @@ The loop leaves reset enabled, so a cold start needs no register write.
 | 0 | control | read, write | 0 enable, 1 restart (reads 0), 2 band override, 4:3 override band | 0x01 |
 | 1 | status | read, write 1 to clear a sticky bit | 0 locked, 1 loss of lock (sticky), 2 loss of reference (sticky), 3 `cal_fail`, 5:4 band, 6 `ref_miss` seen (sticky) | 0x00 |
 | 2 | switchovers | read, any write clears | count of moves to the reference, saturating at 255 | 0x00 |
-| 3 | lock counts | read, write | 3:0 samples to lock minus 1, 7:4 samples to unlock minus 1 | 0x3F |
+| 3 | lock counts | read, write | 3:0 samples to lock minus 1, 7:4 samples to unlock minus 1 | 0x3F, or 0x31 after a strapped reset |
 
 ## Using the project
 
