@@ -107,6 +107,12 @@ model's strike and loss figures are those of the changed circuit.
 | `ref_miss` release | When `sel_enable` falls | Two clean periods, or two periods after `sel_enable` fell, with both inputs low | `missing_edge`: the detector slips a period, `vctrl` runs to `v_high` and the loop searches again |
 | Steering count | None | 64 periods after each move | none seen; the count keeps a stuck steering off the clamps |
 
+The model's detector also differs from `blocks/pfd.spice` at start. The circuit arms on the first reference
+edge after `start`, which sets neither output, and releases the feedback flop about 0.3 ns later. The model
+still arms on the first feedback edge, which sets `down`. A model that armed as the circuit does locked at
+twice the period in the logic bench's `fail_high` case (1260 MHz at tt), which is not yet understood, so
+the change was not kept.
+
 ## Running
 
 The bench `model` in `signoff/llatik.toml` runs `benches/model_bench.py`, which measures the blocks at the
