@@ -44,7 +44,7 @@ First review
        2.8 ns (band 3, ff_cold), and the lower threshold 0.3 V above the stop voltage.
      - ``line`` at every corner, with the project rows ``line_budget_fast``, ``line_budget_slow`` and
        ``line_stop_margin``. The budgets were not met by the first line (1.555 ns at ss_hot, 2.68 ns at
-       ff_cold) and are met by the present one (1.237 ns at ss_hot and 3.02 ns at ff_cold, 0.63 V or more above a stop voltage of 0 V). At the ff_hot crossing band 3 loses an edge
+       ff_cold) and are met by the present one (1.248 ns at ss_hot and 3.03 ns at ff_cold, 0.63 V or more above a stop voltage of 0 V, CI). At the ff_hot crossing band 3 loses an edge
        at the lower threshold, which is listed in ``signoff/pending``. The extracted line is not drawn yet.
    * - DR4
      - A filter or pump strike of 1 pC moves the line by more than a period at the gain the plan allowed, so
@@ -200,7 +200,7 @@ as it now stands.
        budget, so comparator offset can clamp the up current in lock and an extracted line misses the row.
      - serious
      - Band 0 made faster, so that it gives at most 1.25 ns on the schematic at ss_hot.
-     - ``line`` at every corner, with the project row ``line_budget_fast``. Band 0 gives 0.929, 1.237 and 0.687 ns at tt, ss_hot and ff_cold.
+     - ``line`` at every corner, with the project row ``line_budget_fast``. Band 0 gives 0.937, 1.248 and 0.692 ns at tt, ss_hot and ff_cold (CI).
    * - FR2
      - The slow end is set by an always-on NMOS with its gate at vdd. Band 3 passes no pulse at the lower
        threshold at ss_hot, bands 2 and 3 swallow the first edge up to 0.8 V there, and band 3 gives only
@@ -209,8 +209,8 @@ as it now stands.
      - A slow-end current referenced to a poly resistor, shared as ``nslow`` and filtered in every stage.
        Every band must pass pulses of at least 40 % of the period from 0.23 V below the lower clamp up.
      - ``line`` at every corner, with the project rows ``line_budget_slow``, ``line_pulse`` and
-       ``line_stop_margin``. Every band passes pulses down to 0 V, the narrowest pulse is 45.4 % or more, and band 3 gives
-       3.02 ns at ff_cold. At the ff_hot crossing band 3 stops at 0.529 V. One attempt at the cause (replica
+       ``line_stop_margin``. Every band passes pulses down to 0 V, the narrowest pulse is 46.2 % or more, and band 3 gives
+       3.03 ns at ff_cold (CI). At the ff_hot crossing band 3 stops at 0.529 V. One attempt at the cause (replica
        devices built from the stage's own fingers) mended ff_hot but lost band 3's edge at ss_hot and was
        taken back (``doc/failures.rst``, ``signoff/pending``).
    * - FR3
@@ -221,7 +221,7 @@ as it now stands.
      - Dummy copies of every ``ph0``-path load on the other phases and the replica, one replica buffer on
        ``tap0``, and a dummy stage ahead of stage 1 inside the line.
      - ``benches/design/phases.sp`` (open loop, worst interval error 1.34 ps at tt, 0.66 ps at ss_hot and
-       1.13 ps at ff_cold), and ``loop`` in lock with the project row ``phase_intervals``. In lock the worst interval error is 4.0 ps at tt.
+       1.13 ps at ff_cold), and ``loop`` in lock with the project row ``phase_intervals``. In lock the worst interval error is 4.1 ps at tt (CI).
    * - FR4
      - One 1 pC strike on the shared ``pbias`` stalls the whole line, losing three output pulses and
        leaving tap 8 690 ps late.
@@ -282,12 +282,11 @@ as it now stands.
      - serious
      - KLU, and loop and strike runs that start from an open-loop search in the same bench, with the band
        strapped and ``vctrl`` set by ``.ic``.
-     - Not met. The per-bench times are in the README, from one CI run, which took 66 minutes on a loaded
-       machine. The landed CI of the last revision took 71 minutes. The loop runs now end 300 ns after
-       settling instead of at 600 ns or more, but each still took 42 to 63 minutes in that run, because
-       every deck with the logic runs at ``trtol`` 1. The two-run
-       scheme would not save time here (``doc/failures.rst``), and the agreement bench and four strike
-       benches are kept out of CI until it fits (``signoff/pending``).
+     - Not met. The per-bench times are in the README, from one CI run of this revision, which took about
+       71 minutes. The strapped start now raises ``start`` near 40 ns instead of 104 ns, the strike run
+       lasts 196 ns instead of 250, and the model bench takes 8 to 11 minutes instead of 20 to 27, but the
+       loop runs still took 55 to 69 minutes, because every deck with the logic runs at ``trtol`` 1. The
+       two-run scheme is not built, and four strike benches are kept out of CI (``signoff/pending``).
 
 Review of the changed plan
 --------------------------

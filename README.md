@@ -44,61 +44,54 @@ and starts a new search when the reference returns.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the revision before the last two
-changes, with the separate `signoff sim` runs named in the last column. That CI run had a faster detector
-reset, which was then taken back because it raised the loop's power at tt to 6.02 mW (`doc/failures.rst`),
-and the stage-3 strike bench that the stage-6 bench below replaced. The `line`, `loop`, `strike_early`,
-`spacing` and `offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the
-`model` figures are from the real-number model fed by block simulations of the schematic at the same
-corner. The corners are tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are
-not met yet are listed, with their reasons, in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision. The `line`, `loop`,
+`strike_early`, `spacing` and `offset` figures are from the schematic, simulated in ngspice with the SKY130
+models, and the `model` figures are from the real-number model fed by block simulations of the schematic
+at the same corner. `agreement` compares the model with the whole transistor loop. The corners are tt,
+ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are not met yet are listed, with
+their reasons, in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Band 0 delay at the upper threshold | ≤ 1.5625 ns (budget 1.25) | 0.929 ns | 1.237 ns | 0.687 ns | `line`, CI |
-| Band 3 delay at the lower threshold | ≥ 2.5 ns (budget 2.8) | 3.49 ns | 3.93 ns | 3.02 ns | `line`, CI |
+| Band 0 delay at the upper threshold | ≤ 1.5625 ns (budget 1.25) | 0.937 ns | 1.248 ns | 0.692 ns | `line`, CI |
+| Band 3 delay at the lower threshold | ≥ 2.5 ns (budget 2.8) | 3.50 ns | 3.95 ns | 3.03 ns | `line`, CI |
 | Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line`, CI |
-| Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 46.8 % | 46.1 % | 45.4 % | `line`, CI |
-| Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V (passes to 0 V) | 0.63 V (passes to 0 V) | 0.69 V (passes to 0 V) | `line`, CI |
-| Line gain at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.96 ns/V (1.98 T) | 2.97 ns/V (1.48 T) | 5.49 ns/V (2.74 T) | `line`, CI |
+| Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 48.0 % | 47.0 % | 46.2 % | `line`, CI |
+| Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V | 0.63 V | 0.69 V | `line`, CI |
+| Slope of the open-loop search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 2.39 ns/V (1.2 T) | 2.80 ns/V (1.4 T) | 3.41 ns/V (1.7 T) | `loop` search, CI |
 | Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI |
-| Settling time, from t = 0 (start rises near 104 ns) | ≤ 1000 ns | 162 ns | 188 ns | 148 ns | `loop`, CI |
-| Static phase error | ≤ 50 ps | 4.4 ps | 0.5 ps | 1.2 ps | `loop`, CI |
-| Worst phase interval error in lock | ≤ 5 ps at tt | 3.3 ps | 3.5 ps | 2.8 ps | `loop`, CI |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.94 mW | 5.01 mW | 7.26 mW | `loop`, CI (tt by `signoff sim`) |
-| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | 0 | 0 | `strike_early`, `signoff sim` |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.4 % | 46.4 to 52.7 % | 47.6 to 50.2 % | `strike_early`, `signoff sim` |
-| Selector switchovers in the strike run | | 16 | 16 | 16 | `strike_early`, `signoff sim` |
-| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 40.2 ps | | | `spacing`, CI |
-| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 67.8 ps | | | `offset`, `signoff sim` |
-| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.51 µs | 2.09 µs | 2.23 µs | `model`, CI |
-| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.8 to 6.7 MHz | 2.6 to 3.3 MHz | 10.2 to 14.5 MHz | `model`, CI |
-| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 11.9 MHz | `model`, CI |
-| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 800 MHz | 800 MHz | `model` (block runs), CI |
-| Model assertion failures | 0 | 5 | 4 | 6 | `model`, CI |
-| Model scenarios run | ≥ 6 | 42 | 42 | 42 | `model`, CI |
-| Logic bench failures, of 9 cases | 0 | 1 | | | `logic`, CI |
+| Settling time, from t = 0 (start rises near 40 ns) | ≤ 1000 ns | 214 ns | 306 ns | 94 ns | `loop`, CI |
+| Static phase error | ≤ 50 ps | 2.7 ps | 2.1 ps | 1.3 ps | `loop`, CI |
+| Worst phase interval error in lock | ≤ 5 ps at tt | 4.1 ps | 3.3 ps | 2.2 ps | `loop`, CI |
+| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.64 mW | 4.66 mW | 6.75 mW | `loop`, CI |
+| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (a window unrecovered) | 0 | `strike_early`, CI |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.8 % | 46.2 to 52.8 % in seven windows | 47.9 to 51.8 % | `strike_early`, CI |
+| Selector switchovers in the strike run | | 16 | 16 | 16 | `strike_early`, CI |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 22.5 ps in 29 samples (one over 20, one timed out) | | | `spacing`, CI |
+| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI |
+| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.47 µs | 2.11 µs | 3.27 µs | `model`, CI |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.8 to 6.9 MHz | 2.6 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, CI |
+| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.2 MHz | `model`, CI |
+| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 640 MHz | 800 MHz | `model` (block runs), CI |
+| Model assertion failures | 0 | 1 | 1 | 5 | `model`, CI |
+| Model scenarios run | ≥ 6 | 55 | 55 | 55 | `model`, CI |
+| Model against transistors, 80 ps period step | ≤ 20 % | 8.6 % | 4.4 % | 5.3 % | `agreement`, CI |
+| Logic bench failures, of 16 cases | 0 | 0 | | | `logic`, CI |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, CI |
-
-The strike figures come from `signoff sim` runs of this revision's `strike_early` at each corner, tt and
-ss_hot with the restored detector reset and ff_cold with the faster one. The run starts 6 to 27 ps from
-lock, and its search costs 15 to 17 % of the run's wall time. The offset figure comes from a `signoff sim`
-run with the restored reset. With the restored reset, a `signoff sim` run of `loop` at tt gave 164 ns,
-2.9 ps, 4.0 ps of interval error and 5.94 mW, and the power in the table is from that run; the CI run
-with the faster reset gave 6.02 mW.
 
 The `loop` bench first searches the band and the lock point on the open loop at the corner, applying the
 sequencer's own rule, then starts the whole transistor loop with the band strapped and `vctrl` set a
-quarter period away from lock, early where the band reaches it. ngspice pauses at checkpoints, and the run
-goes on until the phase error has stayed under 50 ps for 300 ns, up to 1.3 µs.
+quarter period early. A strapped start raises `start` on the first `clk_div` edge out of reset, near
+40 ns, and the detector arms on the first reference edge after it. ngspice pauses at checkpoints, and the
+run goes on until the phase error has stayed under 50 ps for 300 ns, up to 1.3 µs.
 
 `strike_early` finds the lock point on the line alone (receiver, line, replica bias, tap buffers and their
-loads), which matched the whole loop's open-loop error within 10 ps at the three corners, and starts the
-whole loop 6 to 14 ps from lock. It strikes the node between the inverters of stage 6 and of stage 1 with
-1 pC at four times across the period each, in both polarities, one strike a window, in a 250 ns run. The
-same script holds the plans of `strike_late`, `strike_bias`, `strike_pump` and `strike_filter`. They are
-not in `signoff/llatik.toml` yet because CI would pass 60 minutes, and their results from single runs at tt
-are in `signoff/pending`.
+loads) and starts the whole loop 6 to 28 ps from lock. It strikes the node between the inverters of
+stage 6 and of stage 1 with 1 pC at four times across the period each, in both polarities, one strike a
+window of six periods, in a 196 ns run from the first strike at 96 ns. The same script holds the plans of
+`strike_late`, `strike_bias`, `strike_pump` and `strike_filter`, which were run at tt by `signoff sim`. Each
+misses a row there, and running all four at three corners would take CI well past 60 minutes, so they are
+not in `signoff/llatik.toml`. Their results are in `signoff/pending`.
 
 `spacing` runs the top level open loop at 500 MHz with `vctrl` found for a 2 ns line, once for each of 30
 mismatch seeds, and `offset` runs the detector, pump and filter for 10 seeds and fits the feedback offset
@@ -106,12 +99,12 @@ at which `vctrl` stops drifting. Both use the kit's mismatch models at tt.
 
 The `agreement` bench (`python3 benches/model_bench.py agreement`) measures the blocks as `model` does,
 then shortens the reference period by 80 ps in lock on the whole transistor loop and on the model, and
-compares the phase error period by period. It is not in `signoff/llatik.toml` yet, because CI would pass
-60 minutes with it. Run by `signoff sim` it gave 3.3 % at tt (a 150 ps step) and 15.5 % at ss_hot
-(80 ps), against 20 %.
+compares the phase error period by period. Its transistor run holds the logic's outputs with sources, as
+the logic holds them in lock, so the model's lock detector stands in for the logic's there.
 
-Transistor counts, from the netlists: 1749 in the top level with the kit cells, of which the correction
-circuit holds 656.
+The recovery circuits, the held detector copies on the phases, the resized tap paths and the new activity
+detector are in this revision. The loop's power at tt went from 6.02 mW with the recovery circuits and
+pulsing detector copies to the figure above.
 
 ### Crossings
 
@@ -170,8 +163,8 @@ that are missing, and stops if `signoff` or the PDK is absent. Both commands bel
 
 | Command | What it does | Results | Time on 8 cores |
 |---|---|---|---|
-| `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 41 min at tt with the machine loaded (`signoff sim`) |
-| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 66 min in the CI run above |
+| `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 64 min at tt in the CI run above |
+| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 71 min in the CI run above |
 
 `make design` runs the block design decks in `benches/design/` outside CI, at tt or at the corner that
 `CORNER=` names (any corner of the limits file), and keeps their logs in `build/design/CORNER/`. Each deck
@@ -181,28 +174,23 @@ one at a time at ss_cold and ff_hot for this revision, and the target has not be
 ## Simulation time
 
 Each run takes one core. The times below are wall-clock times from the CI run named above, read from the
-run folders. Eight runs shared the 8-core machine, and for most of the run three more `signoff sim` runs of
-the strike bench and the loop ran beside them, so the times are longer than on an idle machine.
+run folders, with the eight cores shared by eight runs.
 
 | Bench | tt | ss_hot | ff_cold | Simulated |
 |---|---|---|---|---|
-| `loop` | 45 min (search 6.4 min) | 42 min (search 8.2 min) | 63 min (search 11.4 min) | 452 to 492 ns of the whole loop, after the search |
-| `strike_early` (stage-3 bench of that run) | 35 min (search 9.4 min) | 31 min (search 9.2 min) | 45 min (search 15.5 min) | 295 ns, after the search |
-| `line` | 18 min | 16 min | 30 min | |
-| `model` | 20 min | 23 min | 27 min | block runs, then the model |
-| `spacing` | 19 min for 30 samples | | | one open-loop run of the top level a sample |
-| `offset` | about 1 min for 10 samples | | | |
+| `loop` | 64 min (search 10.7 min) | 55 min (search 8.8 min) | 69 min (search 12.0 min) | until 300 ns after settling: 518, 610 and 398 ns |
+| `strike_early` | 23 min (search 2.7 min) | 17 min (search 1.9 min) | 34 min (search 4.8 min) | 196 ns |
+| `line` | 17 min | 16 min | 29 min | |
+| `model` | 8 min | 8 min | 11 min | block runs, then the model |
+| `agreement` | 15 min | 12 min | 20 min | block runs, then 87 ns of the whole loop |
+| `spacing` | about 2 min a sample, 30 samples | | | one open-loop run of the top level a sample |
+| `offset` | under 1 min a sample, 10 samples | | | |
 | `logic`, `reset` | under 10 s | | | |
 
-The stage-6 strike bench that replaced the stage-3 one took 28, 22 and 37 minutes at tt, ss_hot and
-ff_cold in `signoff sim` runs (250 ns, search 15 to 17 % of the run), with the machine loaded the same way.
-
-The whole `.ci/run` took 66 minutes, with the ff_cold loop run as its longest path, against the 60 minutes
-that the plan allows on 8 cores, and the landed CI of the previous revision took 71 minutes. Every loop
-run is over the 30 minutes a corner beyond which the specification asks for its two-run scheme. A
-behavioural line would not make the runs cheaper here (`doc/failures.rst`), and most of the cost comes from
-ngspice's tighter truncation tolerance in every deck that holds the logic. The `agreement` bench (about
-35 minutes a corner) and the four other strike benches (15 to 30 minutes a run) are therefore not in the
+The whole `signoff run` took 70 minutes and `.ci/run` about 71, against the 60 minutes that the plan allows
+on 8 cores, with the ff_cold loop as its longest path. Every loop run is over the 30 minutes a corner beyond
+which the specification asks for its two-run scheme, which is not built (`signoff/pending`). The four other
+strike benches, at 170 to 228 ns a run, would add about 300 core-minutes, so they are not in the
 configuration yet.
 
 ## Files
