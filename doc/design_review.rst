@@ -103,9 +103,9 @@ First review
      - CI exceeded its CPU budget with strike runs that had to reach lock first.
      - serious
      - Strike runs start in lock and last at most 250 ns; the loop run lasts at most 0.8 µs.
-     - The per-bench times in the README, from one CI run. The strike run lasts 250 ns and starts 11 to
-       27 ps from lock, and its line-alone search costs 15 to 16 % of it (``strike_early`` by ``signoff sim``
-       at tt and ss_hot). The loop runs about 470 ns. The CPU budget itself is not met (FR11).
+     - The per-bench times in the README, from one CI run. The strike run lasts 196 ns and starts 6 to
+       28 ps from lock, and its line-alone search costs 12 to 16 % of it (``strike_early``, CI). The loop
+       runs 398 to 610 ns. The CPU budget itself is not met (FR11).
    * - DR13
      - The switchover count sampled a 6 ns event on a 16 ns clock.
      - minor
