@@ -806,34 +806,28 @@ def measure_step(env, netlists):
                 ".options method=trap",
                 ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
+    def run_steps(name, points, preset, stop):
+        deck = deck_start + [pwl_source("vvctrl", "vctrl", points), preset, *deck_end,
+                             f"tran 10p {stop}n 0 0.5n",
+                             f"wrdata {name}.wr " + " ".join(f"v({port})" for port in outputs),
+                             ".endc", ".end", ""]
+        run_ngspice(env, name, "\n".join(deck))
+        data = read_table(env["dir"] / f"{name}.wr", ["time"] + outputs)
+        return data["time"] * 1e9, np.max(np.vstack([data[port] for port in outputs]), axis=0)
+
     # coarse steps with the masked one last
     points, steps = step_points(STEP_LEVEL)
     masked = steps[-1][0]
-    deck = deck_start + [
-        pwl_source("vvctrl", "vctrl", points),
-        f"vpreset preset 0 pwl(0 0 {masked - 5}n 0 {masked - 4.9}n {vdd} {masked + 100}n {vdd} {masked + 100.1}n 0)",
-        *deck_end,
-        f"tran 10p {masked + STEP_SPACING}n 0 0.5n",
-        "wrdata step.wr " + " ".join(f"v({port})" for port in outputs),
-        ".endc", ".end", ""]
-    run_ngspice(env, "step", "\n".join(deck))
-    data = read_table(env["dir"] / "step.wr", ["time"] + outputs)
-    flag = np.max(np.vstack([data[port] for port in outputs]), axis=0)
-    result = step_figures(data["time"] * 1e9, flag, vdd / 2, steps, masked)
+    preset = f"vpreset preset 0 pwl(0 0 {masked - 5}n 0 {masked - 4.9}n {vdd} {masked + 100}n {vdd} {masked + 100.1}n 0)"
+    time_ns, flag = run_steps("step", points, preset, masked + STEP_SPACING)
+    result = step_figures(time_ns, flag, vdd / 2, steps, masked)
 
     # Refine each threshold in 1 mV steps, because a 1 pC filter strike at ss_hot lies
     # within a coarse step of the rising threshold.
     amplitudes = {1: fine_amplitudes(result["threshold_up"]), -1: fine_amplitudes(result["threshold_down"])}
     points, steps = step_points(STEP_LEVEL, amplitudes, masked=False)
-    stop = steps[-1][0] + STEP_SPACING
-    deck = deck_start + [pwl_source("vvctrl", "vctrl", points), "vpreset preset 0 0", *deck_end,
-                         f"tran 10p {stop}n 0 0.5n",
-                         "wrdata step_fine.wr " + " ".join(f"v({port})" for port in outputs),
-                         ".endc", ".end", ""]
-    run_ngspice(env, "step_fine", "\n".join(deck))
-    data = read_table(env["dir"] / "step_fine.wr", ["time"] + outputs)
-    flag = np.max(np.vstack([data[port] for port in outputs]), axis=0)
-    fine = step_thresholds(step_durations(data["time"] * 1e9, flag, vdd / 2, steps, None))
+    time_ns, flag = run_steps("step_fine", points, "vpreset preset 0 0", steps[-1][0] + STEP_SPACING)
+    fine = step_thresholds(step_durations(time_ns, flag, vdd / 2, steps, None))
     print(f"model: step thresholds +{result['threshold_up'] * 1e3:.0f} and -{result['threshold_down'] * 1e3:.0f} mV "
           f"in 10 mV steps, +{fine[0] * 1e3:.1f} and -{fine[1] * 1e3:.1f} mV in 1 mV steps")
     result["threshold_up"], result["threshold_down"] = fine
