@@ -118,11 +118,16 @@ All figures are from the schematic.
 | Receiver | `ref_rx.sp` | duty error at 500 MHz | +7.5 ps | −5.5 ps | within 1 % |
 | Tap buffer | `tap_buffer.sp` | delay, rise minus fall | 174 ps, 2.8 ps | 131 ps, 3.6 ps | works |
 | Divider and TSPC flop | `divider.sp` | divide by 8 at 400, 500 and 700 MHz, reset, power at 500 MHz | works, 33 µW | works, 37 µW | within 0.2 mW |
-| Activity detector | `ref_detect.sp` | time to `present` low after the last edge | 4.6 ns | 7.0 ns | works, 7.0 ns is 40 % over the plan's 5 ns |
+| Activity detector | `ref_detect.sp` | time to `present` low after the last edge | 4.38 ns | 5.96 ns | works, within 25 % of the plan's 5 ns |
 | Window comparator | `window_comparator.sp` | answer of `v_low` to a 50 mV step | 18.5 ns | 5.3 ns | works after the fix in `doc/failures.rst` |
 | Delay line | `line` | every line row | all met (1.143 and 3.366 ns, overlap 42.5 %, pulse 45.5 %, margin 0.627 V) | band 3 stops at 0.529 V, margin 0.098 V | fails at ff_hot |
 
-The detector, pump and correction circuit decks were not run at the crossings.
+| Detector | `pfd.sp` | minimum pulse, widest first pulse from lock less the minimum | 559 ps, 3.6 ps | 318 ps, 1.6 ps | works after the keeper fix in `doc/failures.rst` |
+| Pump | `pump.sp` | up and down current at 0.9 V, worst mismatch over the window | 112.5 and 116.4 µA, 4.9 % | 122.1 and 117.9 µA, 6.0 % | ff_hot mismatch over the plan's 5 % (`signoff/pending`) |
+| Correction circuit | `correction.sp` | lead of the selector over the gap, shortest output pulse | 38.7 ps, 38.3 % | 109 ps, 43.5 % | ss_cold under 50 ps and 40 % (`signoff/pending`) |
+
+The ff_hot correction figures come from the circuit before its timer sinks were widened, and the
+ss_cold ones from the circuit after.
 
 ## Ports
 
