@@ -6,16 +6,18 @@
 + band1 band0 preset start freeze sel_enable locked cal_fail vdd vss
 
 * input bridges
-abridge_in [clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss switched
+* The top level has one activity detector yet, so it feeds both of the
+* logic's activity inputs.
+abridge_in [clk_div rst_n v_low v_high s_low s_high present present early late hold ref_miss switched
 + strap_band1 strap_band0 strap_override reg_addr1 reg_addr0 reg_write
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [d_clk_div d_rst_n d_v_low d_v_high d_s_low d_s_high d_present d_early d_late d_hold d_ref_miss d_switched
++ [d_clk_div d_rst_n d_v_low d_v_high d_s_low d_s_high d_present_a d_present_b d_early d_late d_hold d_ref_miss d_switched
 + d_strap_band1 d_strap_band0 d_strap_override d_reg_addr1 d_reg_addr0 d_reg_write
 + d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4 d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0] harness_adc
 .model harness_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * logic, both vectors MSB first
-alogic [d_clk_div d_rst_n d_v_low d_v_high d_s_low d_s_high d_present d_early d_late d_hold d_ref_miss d_switched
+alogic [d_clk_div d_rst_n d_v_low d_v_high d_s_low d_s_high d_present_a d_present_b d_early d_late d_hold d_ref_miss d_switched
 + d_strap_band1 d_strap_band0 d_strap_override d_reg_addr1 d_reg_addr0 d_reg_write
 + d_reg_wdata7 d_reg_wdata6 d_reg_wdata5 d_reg_wdata4 d_reg_wdata3 d_reg_wdata2 d_reg_wdata1 d_reg_wdata0]
 + [d_band1 d_band0 d_preset d_start d_freeze d_sel_enable d_locked d_cal_fail

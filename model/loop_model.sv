@@ -99,7 +99,7 @@ module loop_model (
 
     llatik_logic control (
         .clk_div, .rst_n,
-        .v_low, .v_high, .s_low, .s_high, .present,
+        .v_low, .v_high, .s_low, .s_high, .present_a(present), .present_b(present),
         .early, .late, .hold, .ref_miss, .switched,
         .strap_band, .strap_override,
         .reg_addr(2'd0), .reg_wdata(8'd0), .reg_write(1'b0),

@@ -9,7 +9,8 @@ module llatik_logic (
     input  logic       v_high,
     input  logic       s_low,
     input  logic       s_high,
-    input  logic       present,
+    input  logic       present_a,
+    input  logic       present_b,
     input  logic       early,
     input  logic       late,
     input  logic       hold,
@@ -36,6 +37,7 @@ module llatik_logic (
     logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
     logic       miss_seen, miss_pending;
     logic       frozen, ref_lost, track, samples_ready;
+    logic       present;
     logic       lock_lost, count_clear;
     logic       enable, restart, override;
     logic [1:0] override_band;
@@ -104,6 +106,10 @@ module llatik_logic (
         .clear(count_clear),
         .count(switch_count)
     );
+
+    // Two independent activity detectors watch the reference. A strike can
+    // hold one of them low for about 2 ns, so only both low is a loss.
+    assign present = present_a || present_b;
 
     ref_monitor ref_monitor (
         .clk(clk_div),

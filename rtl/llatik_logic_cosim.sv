@@ -13,32 +13,34 @@
 //   4         v_high           start
 //   5         s_low            freeze
 //   6         s_high           sel_enable
-//   7         present          locked
-//   8         early            cal_fail
-//   9         late             reg_rdata[7]
-//   10        hold             reg_rdata[6]
-//   11        ref_miss         reg_rdata[5]
-//   12        switched         reg_rdata[4]
-//   13        strap_band[1]    reg_rdata[3]
-//   14        strap_band[0]    reg_rdata[2]
-//   15        strap_override   reg_rdata[1]
-//   16        reg_addr[1]      reg_rdata[0]
-//   17        reg_addr[0]
-//   18        reg_write
-//   19..26    reg_wdata[7..0]
+//   7         present_a        locked
+//   8         present_b        cal_fail
+//   9         early            reg_rdata[7]
+//   10        late             reg_rdata[6]
+//   11        hold             reg_rdata[5]
+//   12        ref_miss         reg_rdata[4]
+//   13        switched         reg_rdata[3]
+//   14        strap_band[1]    reg_rdata[2]
+//   15        strap_band[0]    reg_rdata[1]
+//   16        strap_override   reg_rdata[0]
+//   17        reg_addr[1]
+//   18        reg_addr[0]
+//   19        reg_write
+//   20..27    reg_wdata[7..0]
 module llatik_logic_cosim (
-    input  logic [25:0] pins_in,
+    input  logic [26:0] pins_in,
     output logic [15:0] pins_out
 );
 
     llatik_logic logic_core (
-        .clk_div       (pins_in[25]),
-        .rst_n         (pins_in[24]),
-        .v_low         (pins_in[23]),
-        .v_high        (pins_in[22]),
-        .s_low         (pins_in[21]),
-        .s_high        (pins_in[20]),
-        .present       (pins_in[19]),
+        .clk_div       (pins_in[26]),
+        .rst_n         (pins_in[25]),
+        .v_low         (pins_in[24]),
+        .v_high        (pins_in[23]),
+        .s_low         (pins_in[22]),
+        .s_high        (pins_in[21]),
+        .present_a     (pins_in[20]),
+        .present_b     (pins_in[19]),
         .early         (pins_in[18]),
         .late          (pins_in[17]),
         .hold          (pins_in[16]),

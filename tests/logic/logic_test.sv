@@ -41,7 +41,7 @@ module logic_test;
     int passed = 0;
     int failed = 0;
 
-    llatik_logic dut (.*);
+    llatik_logic dut (.*, .present_a(present), .present_b(present));
 
     // clk_div stops with the reference
     always #(PERIOD / 2) if (clock_run || clk_div) clk_div = ~clk_div;

@@ -26,7 +26,7 @@ module reset_test;
     int checks = 0;
     logic preset_seen = 1'b0, start_seen = 1'b0, locked_seen = 1'b0;
 
-    llatik_logic dut (.*);
+    llatik_logic dut (.*, .present_a(present), .present_b(present));
 
     always #(PERIOD / 2) clk_div = !clk_div;
 
