@@ -102,10 +102,12 @@ First review
    * - DR12
      - CI exceeded its CPU budget with strike runs that had to reach lock first.
      - serious
-     - Strike runs start in lock and last at most 250 ns; the loop run lasts at most 0.8 µs.
-     - The per-bench times in the README, from one CI run. The strike run lasts 196 ns and starts 6 to
-       28 ps from lock, and its line-alone search costs 12 to 16 % of it (``strike_early``, CI). The loop
-       runs 398 to 610 ns. The CPU budget itself is not met (FR11).
+     - Strike runs start in lock and last at most 250 ns. The loop run was first capped at 0.8 µs, and
+       PR4 replaced the cap by a run until settled, up to 1.3 µs.
+     - Not met. The per-bench times are in the README, from one CI run. The strike run lasts 196 ns and
+       starts 6 to 28 ps from lock, and its line-alone search takes 8 to 14 % of the bench's wall time
+       (``strike_early``, CI). The loop runs 398 to 610 ns. The whole CI run took about 71 minutes on 8
+       cores, far over the 180 CPU-minutes of this fix, with four strike benches left out (FR11, CR14).
    * - DR13
      - The switchover count sampled a 6 ns event on a 16 ns clock.
      - minor
@@ -145,7 +147,10 @@ state of the design as it now stands.
      - serious
      - Each tap is sampled an eighth of a period after each edge, from tap k-3, so the gap is seen a quarter
        period before it reaches tap 8.
-     - The stage 6 strike at 640 MHz and ss_hot is not run yet (``strike_640mhz`` in the pending list).
+     - The stage 6 strike at 640 MHz and ss_hot was run once through ``signoff sim`` on the strike bench's
+       stage-6 plan. It lost no pulse, but the selector reached the reference only 22 ps ahead of the gap
+       at tap buffer 8, against 50 ps (``strike_640mhz`` in the pending list). The late request's own
+       branch (CR4) is the fix that is planned.
    * - SR3
      - After a long loss of reference ``vctrl`` has drifted to a rail and the loop restarts from there
        without a preset, and may lock at twice the period or at the fast end.
@@ -166,8 +171,10 @@ state of the design as it now stands.
        middle, which reaches ``ph0`` as a 37.5 % pulse.
      - serious
      - Each tap is also sampled an eighth of a period before its next edge.
-     - ``strike_early`` strikes a quarter and three quarters into each half period. A sweep of the strike
-       time across the period is not run yet (``strike_time_sweep``).
+     - ``strike_early`` strikes stages 6 and 1 at four times across the period each, in both polarities
+       (CI at tt, ss_hot and ff_cold). The sweep of every node at sixteen times a period is not built yet
+       (``strike_sweep`` in the pending list). Moves of an edge by less than an eighth of a period still
+       pass unseen (CR3).
    * - SR6
      - ``ref_miss`` takes an extra or early line edge after a strike for a lost reference, blocks the
        selector when it is needed, freezes the pump and clears ``locked``. At cold start it fires on every
@@ -238,9 +245,11 @@ as it now stands.
      - serious
      - Steering the pump from ``early`` and ``late`` while the selector passes the reference.
      - One MIM packet of about 0.1 pC a period, steered by ``early`` and ``late`` while ``hold`` is high
-       (``benches/design/pump.sp``, 76 to 138 fC at tt). ``strike_filter`` at tt brought the line back in
-       13 periods after a 175 mV step (not yet in CI, ``signoff/pending``). The loop draws 5.53 mW at tt
-       with it, after the detector copies on the phases stopped pulsing.
+       (``benches/design/pump.sp``, 76 to 138 fC at tt). The loop draws 5.64 mW at tt with it (``loop``,
+       CI), after the detector copies on the phases stopped pulsing. Not yet shown in the closed loop. The
+       ``strike_filter`` figures quoted before (the line back in 13 periods after a 175 mV step) came
+       from a 274 ns run of an earlier revision that the present bench cannot make, and the bench is not
+       in CI (CR5, CR15).
    * - FR6
      - The sequencer has no band search and no ``cal_fail``, so the loop sits in band 0 at ss_hot and
        ff_cold, and a calibration that cannot succeed goes unreported.
@@ -308,9 +317,12 @@ The fixes above changed the plan, and the changed parts were read once more by c
      - serious
      - Only a fall of ``present`` freezes the pump and starts a new search. A ``ref_miss`` in lock clears
        ``locked`` and the loop resumes in its band and ``vctrl``.
-     - ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no preset), and
-       ``benches/design/correction.sp``, where ``ref_miss`` blocks the selector only when no reference
-       edge comes within half a period of tap 8.
+     - The logic's part by ``make -C rtl test`` (``ref_miss`` with ``present`` high resumes with no
+       preset) and the model's ``missing_edge`` case. The selector's blocking by
+       ``benches/design/correction.sp`` at tt, ss_cold and ff_hot, where ``ref_miss`` blocks the selector
+       only when no reference edge comes within half a period of tap 8. No strike bench in CI yet prints
+       ``ref_miss``, ``freeze`` and ``preset`` for a filter or late strike (``strike_filter`` and
+       ``strike_late`` are not in CI).
    * - PR2
      - A +1 pC filter strike speeds every stage, and the narrowest pulse appears only at taps 7 and 8, too
        late for the sequence detector.

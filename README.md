@@ -121,7 +121,6 @@ All figures are from the schematic.
 | Activity detector | `ref_detect.sp` | time to `present` low after the last edge | 4.38 ns | 5.96 ns | works, within 25 % of the plan's 5 ns |
 | Window comparator | `window_comparator.sp` | answer of `v_low` to a 50 mV step | 18.5 ns | 5.3 ns | works after the fix in `doc/failures.rst` |
 | Delay line | `line` | every line row | all met (1.143 and 3.366 ns, overlap 42.5 %, pulse 45.5 %, margin 0.627 V) | band 3 stops at 0.529 V, margin 0.098 V | fails at ff_hot |
-
 | Detector | `pfd.sp` | minimum pulse, widest first pulse from lock less the minimum | 559 ps, 3.6 ps | 318 ps, 1.6 ps | works after the keeper fix in `doc/failures.rst` |
 | Pump | `pump.sp` | up and down current at 0.9 V, worst mismatch over the window | 112.5 and 116.4 µA, 4.9 % | 122.1 and 117.9 µA, 6.0 % | ff_hot mismatch over the plan's 5 % (`signoff/pending`) |
 | Correction circuit | `correction.sp` | lead of the selector over the gap, shortest output pulse | 38.7 ps, 38.3 % | 109 ps, 43.5 % | ss_cold under 50 ps and 40 % (`signoff/pending`) |
