@@ -7,7 +7,9 @@ import measure
 from measure import MeasureError
 
 TAIL = 100e-9
-MARGIN = 300e-9
+
+# run on this long after settling
+MARGIN = 200e-9
 PHASES = [f"ph{k}" for k in range(8)]
 
 

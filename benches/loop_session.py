@@ -6,10 +6,10 @@ import subprocess
 import time as clock
 
 import measure
+from loop_post import MARGIN
 from measure import MeasureError
 
-# time kept after settling, and a little beyond it so the post never falls short
-MARGIN = 300e-9
+# a little beyond the time kept after settling, so the post never falls short
 SPARE = 4e-9
 
 # look again after this while the error is still above the settled band
