@@ -35,6 +35,13 @@ module sequencer (
     localparam logic [2:0] CLAMP_COUNT = 3'd4;
     localparam logic [6:0] GRACE_LAST  = 7'd15;
 
+    // A steered move holds the pump for at most 8 samples and the lock
+    // detector masks at most 16 in a row, and the flag filter and its
+    // synchroniser lag about 7 more. A recovery therefore clears a clamp within
+    // 31 samples even if none were masked, so only 32 unmasked samples at a
+    // clamp mean the band has run out.
+    localparam logic [5:0] CLAMP_PERSIST = 6'd32;
+
     typedef enum logic [3:0] {
         INIT,
         IDLE,
@@ -56,7 +63,9 @@ module sequencer (
     logic       run_locked, run_locked_next;
     logic       left_high, left_high_next;
     logic       preset_next, start_next, cal_fail_next;
+    logic [5:0] clamp_count, clamp_count_next;
     logic       early_at_low, late_at_high, band_timeout;
+    logic       lock_clear, too_fast, too_slow;
 
     // The strap band shows from reset on, so a bench that starts in lock
     // never sees band 0.
@@ -68,6 +77,12 @@ module sequencer (
     assign early_at_low = early_count == CLAMP_COUNT;
     assign late_at_high = late_count == CLAMP_COUNT;
     assign band_timeout = timer == BAND_LAST;
+
+    // A lock held at a clamp is no lock. At v_low the band is too fast, and at
+    // v_high too slow.
+    assign lock_clear = locked && !v_low_filtered && !v_high_filtered;
+    assign too_fast   = early_at_low || (locked && v_low_filtered);
+    assign too_slow   = late_at_high || (locked && v_high_filtered);
 
     always_comb begin
         state_next         = state;
@@ -84,6 +99,7 @@ module sequencer (
         early_count_next   = early_count;
         late_count_next    = late_count;
         left_high_next     = left_high;
+        clamp_count_next   = 6'd0;
 
         // count unmasked samples at a clamp, line early at v_low or late at v_high
         if (!masked) begin
@@ -179,9 +195,17 @@ module sequencer (
                 end
 
                 SEARCH: begin
-                    // judge the band
+                    // Judge the band. Nearer mid-window is ranked by the flags:
+                    // inside s_low and s_high, then past one of them, and a lock
+                    // at a clamp is never taken. A later band locks at a higher
+                    // vctrl, so it wins over a candidate on the same side. A tie
+                    // across the window (candidate below s_low, this band above
+                    // s_high) goes to the candidate, because the line's gain and
+                    // with it the loop bandwidth fall toward the fast end of a
+                    // band (band 1 above s_high has a fifth of band 0's gain
+                    // below s_low in the model's table at tt).
                     timer_next = timer + 7'd1;
-                    if (locked && s_low_filtered && band_reg != 2'd3) begin
+                    if (lock_clear && s_low_filtered && band_reg != 2'd3) begin
                         has_candidate_next = 1'b1;
                         candidate_next     = band_reg;
                         band_next          = band_reg + 2'd1;
@@ -189,26 +213,26 @@ module sequencer (
                         preset_next        = 1'b1;
                         start_next         = 1'b0;
                         state_next         = PRESET;
-                    end else if (locked) begin
+                    end else if (lock_clear && !(s_high_filtered && has_candidate)) begin
                         state_next = RUN;
-                    end else if (early_at_low && band_reg == 2'd3) begin
+                    end else if (too_fast && band_reg == 2'd3) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
-                    end else if (early_at_low || (band_timeout && band_reg != 2'd3)) begin
+                    end else if (too_fast || (band_timeout && band_reg != 2'd3)) begin
                         band_next   = band_reg + 2'd1;
                         timer_next  = 7'd0;
                         preset_next = 1'b1;
                         start_next  = 1'b0;
                         state_next  = PRESET;
-                    end else if ((late_at_high || band_timeout) && has_candidate) begin
+                    end else if ((lock_clear || too_slow || band_timeout) && has_candidate) begin
                         band_next         = candidate;
                         after_settle_next = CONFIRM;
                         timer_next        = 7'd0;
                         preset_next       = 1'b1;
                         start_next        = 1'b0;
                         state_next        = PRESET;
-                    end else if (late_at_high || band_timeout) begin
+                    end else if (too_slow || band_timeout) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
@@ -218,9 +242,9 @@ module sequencer (
                 CONFIRM: begin
                     // back in the candidate band, accept its lock
                     timer_next = timer + 7'd1;
-                    if (locked) begin
+                    if (lock_clear) begin
                         state_next = RUN;
-                    end else if (early_at_low || late_at_high || band_timeout) begin
+                    end else if (too_fast || too_slow || band_timeout) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
@@ -228,12 +252,20 @@ module sequencer (
                 end
 
                 RUN: begin
-                    // Search again after a loss of lock at a clamp. A strapped
-                    // band runs unlocked from the preset level first, so only a
-                    // lock that was held counts.
+                    // Search again only when a clamp outlasts the steered
+                    // recovery, counting unmasked samples. A strapped band runs
+                    // unlocked from the preset level first, so only a lock that
+                    // was held counts.
                     if (locked)
                         run_locked_next = 1'b1;
-                    if (run_locked && !locked && !overridden && (v_low_filtered || v_high_filtered)) begin
+                    clamp_count_next = clamp_count;
+                    if (!masked) begin
+                        if (!(v_low_filtered || v_high_filtered))
+                            clamp_count_next = 6'd0;
+                        else if (clamp_count != CLAMP_PERSIST)
+                            clamp_count_next = clamp_count + 6'd1;
+                    end
+                    if (run_locked && !overridden && clamp_count == CLAMP_PERSIST) begin
                         start_next = 1'b0;
                         state_next = IDLE;
                     end
@@ -265,6 +297,7 @@ module sequencer (
             early_count   <= 3'd0;
             late_count    <= 3'd0;
             left_high     <= 1'b0;
+            clamp_count   <= 6'd0;
         end else begin
             state         <= state_next;
             after_settle  <= after_settle_next;
@@ -280,6 +313,7 @@ module sequencer (
             early_count   <= early_count_next;
             late_count    <= late_count_next;
             left_high     <= left_high_next;
+            clamp_count   <= clamp_count_next;
         end
 
 endmodule
