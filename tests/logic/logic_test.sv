@@ -22,6 +22,7 @@ module logic_test;
     logic       rst_n = 1'b0;
     logic       v_low = 1'b0, v_high = 1'b0, s_low = 1'b0, s_high = 1'b0;
     logic       present = 1'b1;
+    logic       detector_a = 1'b1, detector_b = 1'b1;
     logic       early = 1'b1, late = 1'b0;
     logic       hold = 1'b0, ref_miss = 1'b0, switched = 1'b0;
     logic [1:0] strap_band = 2'd0;
@@ -41,7 +42,8 @@ module logic_test;
     int passed = 0;
     int failed = 0;
 
-    llatik_logic dut (.*, .present_a(present), .present_b(present));
+    // each activity detector can also fall alone, as after a strike
+    llatik_logic dut (.*, .present_a(present && detector_a), .present_b(present && detector_b));
 
     // clk_div stops with the reference
     always #(PERIOD / 2) if (clock_run || clk_div) clk_div = ~clk_div;
@@ -105,6 +107,9 @@ module logic_test;
     int    preset_rises = 0;
     always @(posedge start) band_trace = {band_trace, $sformatf("%0d", band)};
     always @(posedge preset) preset_rises++;
+
+    int freeze_rises = 0;
+    always @(posedge freeze) freeze_rises++;
 
     task automatic check(input string name, input logic condition);
         if (condition === 1'b1) begin
@@ -180,6 +185,47 @@ module logic_test;
         #3 present = 1'b0;
         #(gap) present = 1'b1;
         #1 clock_run = 1'b1;
+    endtask
+
+    // wait for a given band trace
+    task automatic wait_trace(input string trace, input int limit);
+        int waited = 0;
+        while (band_trace != trace && waited < limit) begin
+            cycles(1);
+            waited++;
+        end
+    endtask
+
+    // Drop one activity detector, or both, for a time while the clock runs.
+    // Nothing may move for one alone.
+    task automatic drop_detector(input string name, input logic drop_a, input logic drop_b, input real gap);
+        int         presets_before, freezes_before;
+        logic [1:0] band_before;
+        logic       kept;
+        presets_before = preset_rises;
+        freezes_before = freeze_rises;
+        band_before    = band;
+        kept           = locked;
+        @(posedge clk_div);
+        #3;
+        if (drop_a) detector_a = 1'b0;
+        if (drop_b) detector_b = 1'b0;
+        fork
+            #(gap);
+            while (detector_a == !drop_a && detector_b == !drop_b) begin
+                #0.5;
+                kept &= locked && !freeze;
+            end
+        join_any
+        disable fork;
+        detector_a = 1'b1;
+        detector_b = 1'b1;
+        repeat (40) begin
+            cycles(1);
+            kept &= locked && !freeze;
+        end
+        check($sformatf("%s: no freeze, locked, band and preset kept", name),
+              kept && freeze_rises == freezes_before && preset_rises == presets_before && band == band_before);
     endtask
 
     logic [7:0] value;
@@ -431,6 +477,177 @@ module logic_test;
         check("relock needs 16 fresh samples", count >= 16 && count <= 20);
         read_register(2'd1, value);
         check("sticky ref_miss set", value[6]);
+
+        // locks at a clamp during the search
+        $display("-- band 0 locks at v_low, lock in band 1");
+        reset_with(0.35, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_trace("01", 400);
+        wait_locked(200, count);
+        cycles(80);
+        check("lock at v_low not taken, band 1 accepted", locked && band == 2'd1 && band_trace == "01" && !v_low);
+
+        $display("-- band 3 locks at v_low");
+        reset_with(0.1, 0.1, 0.1, 0.35, 4'b1111, 0.5);
+        seen = 1'b0;
+        count = 0;
+        while (!cal_fail && count < 1000) begin
+            cycles(1);
+            count++;
+            seen |= dut.sequencer.state.name() == "RUN";
+        end
+        check("cal_fail after band 3 locks at v_low", cal_fail && band == 2'd3 && band_trace == "0123");
+        check("no run with a lock at v_low", !seen && !start);
+
+        $display("-- band 0 locks at v_high");
+        reset_with(0.65, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_cal_fail(400, count);
+        check("cal_fail after band 0 locks at v_high", cal_fail && band == 2'd0 && band_trace == "0");
+
+        $display("-- candidate band 0, band 1 locks at v_high");
+        reset_with(0.40, 0.65, 0.5, 0.5, 4'b1111, 0.5);
+        wait_trace("010", 600);
+        wait_locked(200, count);
+        cycles(80);
+        check("return to candidate band 0", locked && band == 2'd0 && band_trace == "010" && !v_high && !cal_fail);
+
+        // nearer lock, ranked by the search flags
+        $display("-- candidate below s_low, next band above s_high");
+        reset_with(0.40, 0.60, 0.5, 0.5, 4'b1111, 0.5);
+        wait_trace("01", 400);
+        wait_locked(200, count);
+        check("band 1 locks above s_high", locked && band == 2'd1 && s_high && !v_high);
+        wait_trace("010", 200);
+        wait_locked(200, count);
+        cycles(80);
+        check("tie across the window goes to candidate band 0", locked && band == 2'd0 && band_trace == "010" && s_low);
+        check("one preset for the return", preset_rises == 3 && !cal_fail);
+
+        $display("-- candidate below s_low, next band inside");
+        reset_with(0.40, 0.50, 0.5, 0.5, 4'b1111, 0.5);
+        wait_trace("01", 400);
+        wait_locked(200, count);
+        cycles(80);
+        check("band 1 inside the search window wins", locked && band == 2'd1 && band_trace == "01" && preset_rises == 2);
+
+        $display("-- two bands below s_low, the third inside");
+        reset_with(0.38, 0.40, 0.50, 0.5, 4'b1111, 0.5);
+        wait_trace("012", 800);
+        wait_locked(200, count);
+        cycles(80);
+        $display("       trace %s, band %0d, locked %0d, cal_fail %0d", band_trace, band, locked, cal_fail);
+        check("later band below s_low replaces the candidate, band 2 wins",
+              locked && band == 2'd2 && band_trace == "012" && !cal_fail);
+
+        $display("-- bands 2 and 3 below s_low");
+        reset_with(0.1, 0.1, 0.38, 0.40, 4'b1111, 0.5);
+        wait_trace("0123", 1000);
+        wait_locked(200, count);
+        cycles(80);
+        check("band 3 below s_low beats candidate band 2", locked && band == 2'd3 && band_trace == "0123" && !cal_fail);
+
+        // clamps while running
+        $display("-- clamp touched in run and released");
+        reset_with(0.5, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_locked(200, count);
+        cycles(20);
+        rises = preset_rises;
+        lock0 = 0.65;
+        count = 0;
+        while (!v_high && count < 40) begin
+            cycles(1);
+            count++;
+        end
+        cycles(14);
+        check("v_high held for 14 samples", v_high);
+        lock0 = 0.5;
+        wait_locked(200, count);
+        cycles(80);
+        check("no new search, lock regained in band 0", locked && band == 2'd0 && preset_rises == rises);
+
+        $display("-- clamp in run while hold masks the samples");
+        rises = preset_rises;
+        lock0 = 0.65;
+        count = 0;
+        while (!v_high && count < 40) begin
+            cycles(1);
+            count++;
+        end
+        cycles(8);
+        repeat (3) begin
+            hold = 1'b1;
+            cycles(14);
+            hold = 1'b0;
+            cycles(6);
+        end
+        check("v_high for 68 samples, 26 unmasked", v_high);
+        lock0 = 0.5;
+        wait_locked(200, count);
+        cycles(80);
+        check("masked samples at a clamp not counted, no new search", locked && band == 2'd0 && preset_rises == rises);
+
+        $display("-- clamp in run that persists");
+        rises = preset_rises;
+        band_trace = "";
+        lock0 = 0.65;
+        count = 0;
+        while (!v_high && count < 40) begin
+            cycles(1);
+            count++;
+        end
+        count = 0;
+        while (preset_rises == rises && count < 100) begin
+            cycles(1);
+            count++;
+        end
+        $display("       preset %0d samples after v_high", count);
+        check("new search 32 unmasked samples after the filter", preset_rises == rises + 1 && count >= 33 && count <= 40);
+        check("search from band 0", band == 2'd0);
+        wait_cal_fail(400, count);
+        check("band 0 at v_high again gives cal_fail, not a lock at the clamp", cal_fail && band_trace == "0");
+
+        // one activity detector alone
+        $display("-- one activity detector low");
+        reset_with(0.5, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_locked(200, count);
+        cycles(20);
+        drop_detector("present_a low for 2 ns", 1'b1, 1'b0, 2.0);
+        drop_detector("present_a low for 100 ns", 1'b1, 1'b0, 100.0);
+        drop_detector("present_b low for 2 ns", 1'b0, 1'b1, 2.0);
+        drop_detector("present_b low for 100 ns", 1'b0, 1'b1, 100.0);
+
+        $display("-- both activity detectors low");
+        rises = preset_rises;
+        @(posedge clk_div);
+        #3 detector_a = 1'b0;
+        #20;
+        check("one detector low, no freeze", !freeze && locked);
+        detector_b = 1'b0;
+        #0.5;
+        check("both low: freeze at once", freeze);
+        check("both low: locked and sel_enable clear at once", !locked && !sel_enable);
+        #30 detector_a = 1'b1;
+        #0.5;
+        check("freeze kept with one detector back", freeze);
+        count = 0;
+        seen  = 1'b0;
+        while (freeze && count < 60) begin
+            @(posedge clk_div);
+            #1;
+            count++;
+            seen |= preset;
+            if (count == 3)
+                detector_b = 1'b1;
+        end
+        $display("       freeze released %0d cycles after present returned", count);
+        check("freeze released 32 to 35 cycles after present returned", count >= 32 && count <= 35 && !seen);
+        count = 0;
+        while (!preset && count < 10) begin
+            cycles(1);
+            count++;
+        end
+        check("search again from band 0 after the return", preset && band == 2'd0 && preset_rises == rises + 1);
+        wait_locked(200, count);
+        check("lock after the return", locked && band == 2'd0);
 
         // strap override
         $display("-- strap override, band 2, start in lock");
