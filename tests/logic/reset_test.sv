@@ -23,6 +23,8 @@ module reset_test;
     assign outputs = {band, preset, start, freeze, sel_enable, locked, cal_fail, reg_rdata};
 
     logic [15:0] ever_unknown = '0;
+    logic [15:0] ever_checked = '0;
+    logic [15:0] known;
     int checks = 0;
     logic preset_seen = 1'b0, start_seen = 1'b0, locked_seen = 1'b0;
 
@@ -33,11 +35,13 @@ module reset_test;
     // mark unknown output bits
     task automatic check(input string when);
         int bits = 0;
-        for (int i = 0; i < $bits(outputs); i++)
+        for (int i = 0; i < $bits(outputs); i++) begin
+            ever_checked[i] = 1'b1;
             if ($isunknown(outputs[i])) begin
                 ever_unknown[i] = 1'b1;
                 bits++;
             end
+        end
         if (bits > 0) $display("reset_test: %0d unknown output bits %s: %b", bits, when, outputs);
         checks++;
     endtask
@@ -78,12 +82,15 @@ module reset_test;
         end
 
         $display("reset_test: %0d checks of %0d output bits", checks, $bits(outputs));
+        known = ever_checked & ~ever_unknown;
         $display("reset_test: preset %0s, start %0s, lock %0s, band %0d", preset_seen ? "seen" : "missing",
                  start_seen ? "seen" : "missing", locked_seen ? "seen" : "missing", band);
         if (!(preset_seen && start_seen && locked_seen))
             $display("reset_test: FAIL, the loop did not run through preset, search and lock");
         $display("unknown_outputs = %0d", $countones(ever_unknown));
-        $display("outputs_checked = %0d", $bits(outputs));
+        $display("outputs_checked = %0d", $countones(known));
+        if (ever_unknown != '0)
+            $fatal(1, "unknown output bits %b", ever_unknown);
         if (!(preset_seen && start_seen && locked_seen))
             $fatal(1, "sequence incomplete");
         $finish;
