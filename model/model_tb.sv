@@ -768,6 +768,174 @@ module model_tb;
                          presets, relocked, pulses, selector, verdict(ok)));
     endtask
 
+    // Scale the line's delay in one band only, as a line whose band step is wider
+    task automatic scale_band(input logic [1:0] scaled, input real scale);
+        forever begin
+            loop.delay_scale = loop.band == scaled ? scale : 1.0;
+            @(loop.band);
+        end
+    endtask
+
+    // A search that meets a clamp must end in cal_fail or in a lock off the clamps.
+    // want_band < 0 takes any band, and want_fail asks for cal_fail.
+    task automatic search_clamp(input string name, input real rate_mhz, input int scaled, input real scale,
+                                input int want_band, input bit want_fail);
+        real began, clamp_vctrl;
+        bit locked, ok, at_clamp;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        clamp_vctrl = 0.0;
+        at_clamp = 1'b0;
+        fork
+            if (scaled >= 0)
+                scale_band(scaled[1:0], scale);
+            forever begin
+                #(10.0);
+                if (loop.control.lock_detected && !inside_clamps(loop.vctrl)) begin
+                    at_clamp = 1'b1;
+                    clamp_vctrl = loop.vctrl;
+                end
+            end
+        join_none
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        disable fork;
+        loop.delay_scale = 1.0;
+        ok = (want_fail ? loop.cal_fail && !loop.locked
+                        : locked && loop.locked && inside_clamps(loop.vctrl) && !loop.cal_fail
+                          && (want_band < 0 || loop.band == want_band))
+             && at_clamp && loop.assertion_failures == failures;
+        report($sformatf("%s rate_mhz=%0.1f scaled_band=%0d scale=%0.3f clamp_lock_vctrl=%0.4f locked=%0d cal_fail=%0d band=%0d vctrl=%0.4f presets=%0d assertions=%0d expectation=%s",
+                         name, rate_mhz, scaled, scale, clamp_vctrl, loop.locked, loop.cal_fail, loop.band,
+                         loop.vctrl, presets, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Adjacent bands locking on both sides of the search window. Band 0 locks below
+    // s_low at 690 MHz, and band 1, slowed by 17%, above s_high. By the tie rule
+    // the search returns to band 0.
+    task automatic adjacent_bands();
+        real began, candidate_vctrl, next_vctrl;
+        bit locked, ok;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(690.0);
+        candidate_vctrl = 0.0;
+        next_vctrl = 0.0;
+        fork
+            scale_band(2'd1, 1.174);
+            forever begin
+                #(10.0);
+                if (loop.control.lock_detected && loop.band == 2'd0 && candidate_vctrl == 0.0)
+                    candidate_vctrl = loop.vctrl;
+                if (loop.control.lock_detected && loop.band == 2'd1)
+                    next_vctrl = loop.vctrl;
+            end
+        join_none
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        disable fork;
+        loop.delay_scale = 1.0;
+        ok = locked && loop.locked && loop.band == 2'd0 && presets == 3 && !loop.cal_fail
+             && candidate_vctrl > V_LOW && candidate_vctrl < S_LOW && next_vctrl > S_HIGH && next_vctrl < V_HIGH
+             && loop.assertion_failures == failures;
+        report($sformatf("adjacent_bands rate_mhz=690.0 band0_vctrl=%0.4f band1_vctrl=%0.4f band=%0d vctrl=%0.4f presets=%0d cal_fail=%0d assertions=%0d expectation=%s",
+                         candidate_vctrl, next_vctrl, loop.band, loop.vctrl, presets, loop.cal_fail,
+                         loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Move the lock point past v_high in lock and back, by scaling the line's delay
+    // up to a peak and down again over ramp_ns each way. With keep the delay stays at the peak.
+    task automatic clamp_excursion(input string name, input real peak, input real ramp_ns, input real top_ns,
+                                   input bit keep);
+        real began, vctrl, touched_at, searched_at;
+        bit locked, relocked, touched, dropped, ok;
+        logic [1:0] band;
+        int failures, searches;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        band = loop.band;
+        vctrl = loop.vctrl;
+        presets = 0;
+        touched = 1'b0;
+        dropped = 1'b0;
+        touched_at = -1.0;
+        searched_at = -1.0;
+        fork
+            begin
+                for (int step = 1; step <= int'(ramp_ns / 10.0); step++) begin
+                    loop.delay_scale = 1.0 + (peak - 1.0) * step * 10.0 / ramp_ns;
+                    #(10.0);
+                end
+                #(top_ns);
+                if (!keep)
+                    for (int step = int'(ramp_ns / 10.0) - 1; step >= 0; step--) begin
+                        loop.delay_scale = 1.0 + (peak - 1.0) * step * 10.0 / ramp_ns;
+                        #(10.0);
+                    end
+            end
+            forever begin
+                #(1.0);
+                if (loop.control.v_high_filtered && !touched) begin
+                    touched = 1'b1;
+                    touched_at = $realtime;
+                end
+                if (!loop.locked)
+                    dropped = 1'b1;
+                if (loop.preset && searched_at < 0.0)
+                    searched_at = $realtime;
+            end
+        join_any
+        #(3000.0);
+        disable fork;
+        searches = presets;
+        wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        #(500.0);
+        if (keep)
+            ok = locked && touched && searches > 0 && searched_at - touched_at >= 32.0 * 8.0 * period
+                 && relocked && inside_clamps(loop.vctrl) && !loop.cal_fail;
+        else
+            ok = locked && touched && searches == 0 && relocked && loop.band == band && !loop.cal_fail;
+        ok = ok && loop.assertion_failures == failures;
+        loop.delay_scale = 1.0;
+        report($sformatf("%s peak_scale=%0.3f ramp_ns=%0.0f top_ns=%0.0f v_high_filtered=%0d lock_dropped=%0d presets=%0d search_after_ns=%0.1f band=%0d->%0d vctrl=%0.4f->%0.4f relocked=%0d assertions=%0d expectation=%s",
+                         name, peak, ramp_ns, top_ns, touched, dropped, searches,
+                         searched_at < 0.0 ? -1.0 : searched_at - touched_at, band, loop.band, vctrl, loop.vctrl,
+                         relocked, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // A charge on the filter in lock that takes vctrl past v_high; the steered
+    // recovery brings it back with no new search
+    task automatic clamp_strike(input string name, input real over);
+        real began, vctrl, peak;
+        bit locked, relocked, held, ok;
+        logic [1:0] band;
+        int failures;
+        failures = loop.assertion_failures;
+        power_up(500.0);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(300.0);
+        band = loop.band;
+        vctrl = loop.vctrl;
+        presets = 0;
+        @(posedge reference);
+        #(period / 4.0);
+        loop.pump.inject((V_HIGH + over - loop.vctrl) * CAPACITANCE);
+        peak = loop.vctrl;
+        stay(2000.0, held);
+        if (!held)
+            wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
+        else
+            relocked = 1'b1;
+        ok = locked && peak > V_HIGH && presets == 0 && relocked && loop.locked && loop.band == band
+             && !loop.cal_fail && loop.assertion_failures == failures;
+        report($sformatf("%s charge_pc=%0.3f vctrl=%0.4f->%0.4f->%0.4f lock_held=%0d presets=%0d band=%0d->%0d relocked=%0d assertions=%0d expectation=%s",
+                         name, (peak - vctrl) * CAPACITANCE * 1.0e12, vctrl, peak, loop.vctrl, held, presets,
+                         band, loop.band, relocked, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
     // Logic cases, a short set for the logic bench
     task automatic logic_cases();
         bit ok;
@@ -787,6 +955,21 @@ module model_tb;
         strap_start();
         missing_edge();
         extra_edge();
+
+        // a lock at a clamp, or a tie across the window, in the search
+        adjacent_bands();
+        search_clamp("clamp_low_band0", 1000.0 / (line_delay(2'd0, V_LOW, 1'b1) + 0.03), -1, 1.0, 1, 1'b0);
+        search_clamp("clamp_low_band3", 1000.0 / (line_delay(2'd3, V_LOW, 1'b1) + 0.05), -1, 1.0, -1, 1'b1);
+        search_clamp("clamp_high_band0", 1000.0 / (line_delay(2'd0, V_HIGH, 1'b1) - 0.03), -1, 1.0, -1, 1'b1);
+        search_clamp("clamp_high_candidate", 690.0, 1, 1.225, 0, 1'b0);
+
+        // band 0 slowed until it is 50 ps slow at v_high at 700 MHz, as at ss_hot
+        search_clamp("fast_end_700", 700.0, 0, (1000.0 / 700.0 + 0.05) / line_delay(2'd0, V_HIGH, 1'b1), -1, 1'b1);
+
+        // clamps in lock
+        clamp_excursion("clamp_touch_run", 1.45, 300.0, 50.0, 1'b0);
+        clamp_strike("clamp_touch_strike", 0.10);
+        clamp_excursion("clamp_persist_run", 1.40, 400.0, 0.0, 1'b1);
     endtask
 
     initial begin : scenarios_run

@@ -36,7 +36,8 @@ module llatik_logic (
     logic       v_low_synced, v_high_synced, s_low_synced, s_high_synced;
     logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
     logic       miss_seen, miss_pending;
-    logic       frozen, ref_lost, track, samples_ready;
+    logic       frozen, ref_lost, track, running, samples_ready;
+    logic       lock_detected;
     logic       present;
     logic       lock_lost, count_clear;
     logic       enable, restart, override;
@@ -137,7 +138,7 @@ module llatik_logic (
         .masked,
         .lock_samples,
         .unlock_samples,
-        .locked,
+        .locked(lock_detected),
         .lock_lost
     );
 
@@ -151,7 +152,7 @@ module llatik_logic (
         .override_band,
         .strap_override(strap_override_used),
         .strap_band(strap_band_used),
-        .locked,
+        .locked(lock_detected),
         .early(early_synced),
         .late(late_synced),
         .masked,
@@ -165,8 +166,13 @@ module llatik_logic (
         .preset,
         .start,
         .track,
+        .running,
         .cal_fail
     );
+
+    // A lock that the search has not taken, at a clamp or in a band it leaves,
+    // must not reach the pins or the selector.
+    assign locked = lock_detected && running;
 
     registers registers (
         .clk(clk_div),

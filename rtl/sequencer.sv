@@ -26,6 +26,7 @@ module sequencer (
     output logic       preset,
     output logic       start,
     output logic       track,
+    output logic       running,
     output logic       cal_fail
 );
 
@@ -65,7 +66,8 @@ module sequencer (
     logic       preset_next, start_next, cal_fail_next;
     logic [5:0] clamp_count, clamp_count_next;
     logic       early_at_low, late_at_high, band_timeout;
-    logic       lock_clear, too_fast, too_slow;
+    logic       lock_clear, too_fast, too_slow, lock_high;
+    logic       high_waited, high_waited_next;
 
     // The strap band shows from reset on, so a bench that starts in lock
     // never sees band 0.
@@ -79,10 +81,17 @@ module sequencer (
     assign band_timeout = timer == BAND_LAST;
 
     // A lock held at a clamp is no lock. At v_low the band is too fast, and at
-    // v_high too slow.
+    // v_high too slow. The line's gain above v_high is small, so a line coming
+    // down from the preset toward a lock just inside the clamp can read locked
+    // with v_high still up. The band timer restarts once at the first lock seen
+    // at v_high, and only a lock still there when it runs out is too slow.
     assign lock_clear = locked && !v_low_filtered && !v_high_filtered;
+    assign lock_high  = locked && v_high_filtered;
     assign too_fast   = early_at_low || (locked && v_low_filtered);
-    assign too_slow   = late_at_high || (locked && v_high_filtered);
+    assign too_slow   = late_at_high || (lock_high && high_waited && band_timeout);
+
+    // show a lock only once it is taken
+    assign running = state == RUN;
 
     always_comb begin
         state_next         = state;
@@ -100,6 +109,7 @@ module sequencer (
         late_count_next    = late_count;
         left_high_next     = left_high;
         clamp_count_next   = 6'd0;
+        high_waited_next   = high_waited;
 
         // count unmasked samples at a clamp, line early at v_low or late at v_high
         if (!masked) begin
@@ -189,6 +199,7 @@ module sequencer (
                         early_count_next = 3'd0;
                         late_count_next  = 3'd0;
                         left_high_next   = 1'b0;
+                        high_waited_next = 1'b0;
                         start_next       = 1'b1;
                         state_next       = after_settle;
                     end
@@ -205,6 +216,10 @@ module sequencer (
                     // band (band 1 above s_high has a fifth of band 0's gain
                     // below s_low in the model's table at tt).
                     timer_next = timer + 7'd1;
+                    if (lock_high && !high_waited) begin
+                        high_waited_next = 1'b1;
+                        timer_next       = 7'd0;
+                    end
                     if (lock_clear && s_low_filtered && band_reg != 2'd3) begin
                         has_candidate_next = 1'b1;
                         candidate_next     = band_reg;
@@ -219,7 +234,7 @@ module sequencer (
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
-                    end else if (too_fast || (band_timeout && band_reg != 2'd3)) begin
+                    end else if (too_fast || (band_timeout && band_reg != 2'd3 && !lock_high)) begin
                         band_next   = band_reg + 2'd1;
                         timer_next  = 7'd0;
                         preset_next = 1'b1;
@@ -242,6 +257,10 @@ module sequencer (
                 CONFIRM: begin
                     // back in the candidate band, accept its lock
                     timer_next = timer + 7'd1;
+                    if (lock_high && !high_waited) begin
+                        high_waited_next = 1'b1;
+                        timer_next       = 7'd0;
+                    end
                     if (lock_clear) begin
                         state_next = RUN;
                     end else if (too_fast || too_slow || band_timeout) begin
@@ -298,6 +317,7 @@ module sequencer (
             late_count    <= 3'd0;
             left_high     <= 1'b0;
             clamp_count   <= 6'd0;
+            high_waited   <= 1'b0;
         end else begin
             state         <= state_next;
             after_settle  <= after_settle_next;
@@ -314,6 +334,7 @@ module sequencer (
             late_count    <= late_count_next;
             left_high     <= left_high_next;
             clamp_count   <= clamp_count_next;
+            high_waited   <= high_waited_next;
         end
 
 endmodule

@@ -514,8 +514,14 @@ module logic_test;
         $display("-- candidate below s_low, next band above s_high");
         reset_with(0.40, 0.60, 0.5, 0.5, 4'b1111, 0.5);
         wait_trace("01", 400);
-        wait_locked(200, count);
-        check("band 1 locks above s_high", locked && band == 2'd1 && s_high && !v_high);
+        count = 0;
+        seen  = 1'b0;
+        while (!dut.lock_detected && count < 200) begin
+            cycles(1);
+            count++;
+            seen |= locked;
+        end
+        check("band 1 locks above s_high, not shown on locked", dut.lock_detected && band == 2'd1 && s_high && !v_high && !seen && !locked);
         wait_trace("010", 200);
         wait_locked(200, count);
         cycles(80);
