@@ -182,7 +182,7 @@ module llatik_logic (
         .reg_wdata,
         .reg_write,
         .locked,
-        .lock_lost,
+        .lock_lost(lock_lost && running),
         .ref_lost,
         .ref_missed(miss_seen),
         .cal_fail,

@@ -500,8 +500,31 @@ module logic_test;
 
         $display("-- band 0 locks at v_high");
         reset_with(0.65, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        count = 0;
+        while (!dut.lock_detected && count < 200) begin
+            cycles(1);
+            count++;
+        end
         wait_cal_fail(400, count);
+        $display("       cal_fail %0d samples after the lock at v_high", count);
         check("cal_fail after band 0 locks at v_high", cal_fail && band == 2'd0 && band_trace == "0");
+        check("lock at v_high waited out for a band time-out", count >= 64 && count <= 70);
+        read_register(2'd1, value);
+        check("no lock shown, no loss of lock recorded", !value[0] && !value[1]);
+
+        $display("-- band 0 reads locked at v_high on its way down");
+        reset_with(0.65, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        count = 0;
+        while (!dut.lock_detected && count < 200) begin
+            cycles(1);
+            count++;
+        end
+        cycles(40);
+        check("lock at v_high not shown", !locked && v_high && !cal_fail);
+        lock0 = 0.55;
+        wait_locked(100, count);
+        cycles(80);
+        check("lock taken once v_high falls", locked && band == 2'd0 && band_trace == "0" && !cal_fail);
 
         $display("-- candidate band 0, band 1 locks at v_high");
         reset_with(0.40, 0.65, 0.5, 0.5, 4'b1111, 0.5);
