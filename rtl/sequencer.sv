@@ -36,11 +36,10 @@ module sequencer (
     localparam logic [2:0] CLAMP_COUNT = 3'd4;
     localparam logic [6:0] GRACE_LAST  = 7'd15;
 
-    // A steered move holds the pump for at most 8 samples and the lock
-    // detector masks at most 16 in a row, and the flag filter and its
-    // synchroniser lag about 7 more. A recovery therefore clears a clamp within
-    // 31 samples even if none were masked, so only 32 unmasked samples at a
-    // clamp mean the band has run out.
+    // A steered move holds the pump for at most 8 samples, and a hold that
+    // lasts 16 drops lock. With the flag filter's and synchroniser's lag of
+    // about 7, any recovery is over within 31 samples even if none were masked,
+    // so 32 unmasked samples at a clamp mean the band has run out.
     localparam logic [5:0] CLAMP_PERSIST = 6'd32;
 
     typedef enum logic [3:0] {
@@ -67,7 +66,7 @@ module sequencer (
     logic [5:0] clamp_count, clamp_count_next;
     logic       early_at_low, late_at_high, band_timeout;
     logic       lock_clear, too_fast, too_slow, lock_high;
-    logic       high_waited, high_waited_next;
+    logic       high_waited, high_waited_next, high_wait_start, band_over;
 
     // The strap band shows from reset on, so a bench that starts in lock
     // never sees band 0.
@@ -85,10 +84,12 @@ module sequencer (
     // down from the preset toward a lock just inside the clamp can read locked
     // with v_high still up. The band timer restarts once at the first lock seen
     // at v_high, and only a lock still there when it runs out is too slow.
-    assign lock_clear = locked && !v_low_filtered && !v_high_filtered;
-    assign lock_high  = locked && v_high_filtered;
-    assign too_fast   = early_at_low || (locked && v_low_filtered);
-    assign too_slow   = late_at_high || (lock_high && high_waited && band_timeout);
+    assign lock_clear      = locked && !v_low_filtered && !v_high_filtered;
+    assign lock_high       = locked && v_high_filtered;
+    assign high_wait_start = lock_high && !high_waited;
+    assign band_over       = band_timeout && !high_wait_start;
+    assign too_fast        = early_at_low || (locked && v_low_filtered);
+    assign too_slow        = late_at_high || (high_waited && band_timeout && !lock_clear);
 
     // show a lock only once it is taken
     assign running = state == RUN;
@@ -216,7 +217,7 @@ module sequencer (
                     // band (band 1 above s_high has a fifth of band 0's gain
                     // below s_low in the model's table at tt).
                     timer_next = timer + 7'd1;
-                    if (lock_high && !high_waited) begin
+                    if (high_wait_start) begin
                         high_waited_next = 1'b1;
                         timer_next       = 7'd0;
                     end
@@ -234,20 +235,20 @@ module sequencer (
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
-                    end else if (too_fast || (band_timeout && band_reg != 2'd3 && !lock_high)) begin
+                    end else if (too_fast || (band_over && band_reg != 2'd3 && !high_waited)) begin
                         band_next   = band_reg + 2'd1;
                         timer_next  = 7'd0;
                         preset_next = 1'b1;
                         start_next  = 1'b0;
                         state_next  = PRESET;
-                    end else if ((lock_clear || too_slow || band_timeout) && has_candidate) begin
+                    end else if ((lock_clear || too_slow || band_over) && has_candidate) begin
                         band_next         = candidate;
                         after_settle_next = CONFIRM;
                         timer_next        = 7'd0;
                         preset_next       = 1'b1;
                         start_next        = 1'b0;
                         state_next        = PRESET;
-                    end else if (too_slow || band_timeout) begin
+                    end else if (too_slow || band_over) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
@@ -257,13 +258,13 @@ module sequencer (
                 CONFIRM: begin
                     // back in the candidate band, accept its lock
                     timer_next = timer + 7'd1;
-                    if (lock_high && !high_waited) begin
+                    if (high_wait_start) begin
                         high_waited_next = 1'b1;
                         timer_next       = 7'd0;
                     end
                     if (lock_clear) begin
                         state_next = RUN;
-                    end else if (too_fast || too_slow || band_timeout) begin
+                    end else if (too_fast || too_slow || band_over) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
