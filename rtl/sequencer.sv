@@ -26,6 +26,7 @@ module sequencer (
     output logic       preset,
     output logic       start,
     output logic       track,
+    output logic       running,
     output logic       cal_fail
 );
 
@@ -34,6 +35,12 @@ module sequencer (
     localparam logic [6:0] BAND_LAST   = 7'd63;
     localparam logic [2:0] CLAMP_COUNT = 3'd4;
     localparam logic [6:0] GRACE_LAST  = 7'd15;
+
+    // A steered move holds the pump for at most 8 samples, and a hold that
+    // lasts 16 drops lock. With the flag filter's and synchroniser's lag of
+    // about 7, any recovery is over within 31 samples even if none were masked,
+    // so 32 unmasked samples at a clamp mean the band has run out.
+    localparam logic [5:0] CLAMP_PERSIST = 6'd32;
 
     typedef enum logic [3:0] {
         INIT,
@@ -56,7 +63,10 @@ module sequencer (
     logic       run_locked, run_locked_next;
     logic       left_high, left_high_next;
     logic       preset_next, start_next, cal_fail_next;
+    logic [5:0] clamp_count, clamp_count_next;
     logic       early_at_low, late_at_high, band_timeout;
+    logic       lock_clear, too_fast, too_slow, lock_high;
+    logic       high_waited, high_waited_next, high_wait_start, band_over;
 
     // The strap band shows from reset on, so a bench that starts in lock
     // never sees band 0.
@@ -68,6 +78,21 @@ module sequencer (
     assign early_at_low = early_count == CLAMP_COUNT;
     assign late_at_high = late_count == CLAMP_COUNT;
     assign band_timeout = timer == BAND_LAST;
+
+    // A lock held at a clamp is no lock. At v_low the band is too fast, and at
+    // v_high too slow. The line's gain above v_high is small, so a line coming
+    // down from the preset toward a lock just inside the clamp can read locked
+    // with v_high still up. The band timer restarts once at the first lock seen
+    // at v_high, and only a lock still there when it runs out is too slow.
+    assign lock_clear      = locked && !v_low_filtered && !v_high_filtered;
+    assign lock_high       = locked && v_high_filtered;
+    assign high_wait_start = lock_high && !high_waited;
+    assign band_over       = band_timeout && !high_wait_start;
+    assign too_fast        = early_at_low || (locked && v_low_filtered);
+    assign too_slow        = late_at_high || (high_waited && band_timeout && !lock_clear);
+
+    // show a lock only once it is taken
+    assign running = state == RUN;
 
     always_comb begin
         state_next         = state;
@@ -84,6 +109,8 @@ module sequencer (
         early_count_next   = early_count;
         late_count_next    = late_count;
         left_high_next     = left_high;
+        clamp_count_next   = 6'd0;
+        high_waited_next   = high_waited;
 
         // count unmasked samples at a clamp, line early at v_low or late at v_high
         if (!masked) begin
@@ -173,15 +200,28 @@ module sequencer (
                         early_count_next = 3'd0;
                         late_count_next  = 3'd0;
                         left_high_next   = 1'b0;
+                        high_waited_next = 1'b0;
                         start_next       = 1'b1;
                         state_next       = after_settle;
                     end
                 end
 
                 SEARCH: begin
-                    // judge the band
+                    // Judge the band. Nearer mid-window is ranked by the flags:
+                    // inside s_low and s_high, then past one of them, and a lock
+                    // at a clamp is never taken. A later band locks at a higher
+                    // vctrl, so it wins over a candidate on the same side. A tie
+                    // across the window (candidate below s_low, this band above
+                    // s_high) goes to the candidate, because the line's gain and
+                    // with it the loop bandwidth fall toward the fast end of a
+                    // band (band 1 above s_high has a fifth of band 0's gain
+                    // below s_low in the model's table at tt).
                     timer_next = timer + 7'd1;
-                    if (locked && s_low_filtered && band_reg != 2'd3) begin
+                    if (high_wait_start) begin
+                        high_waited_next = 1'b1;
+                        timer_next       = 7'd0;
+                    end
+                    if (lock_clear && s_low_filtered && band_reg != 2'd3) begin
                         has_candidate_next = 1'b1;
                         candidate_next     = band_reg;
                         band_next          = band_reg + 2'd1;
@@ -189,26 +229,26 @@ module sequencer (
                         preset_next        = 1'b1;
                         start_next         = 1'b0;
                         state_next         = PRESET;
-                    end else if (locked) begin
+                    end else if (lock_clear && !(s_high_filtered && has_candidate)) begin
                         state_next = RUN;
-                    end else if (early_at_low && band_reg == 2'd3) begin
+                    end else if (too_fast && band_reg == 2'd3) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
-                    end else if (early_at_low || (band_timeout && band_reg != 2'd3)) begin
+                    end else if (too_fast || (band_over && band_reg != 2'd3 && !high_waited)) begin
                         band_next   = band_reg + 2'd1;
                         timer_next  = 7'd0;
                         preset_next = 1'b1;
                         start_next  = 1'b0;
                         state_next  = PRESET;
-                    end else if ((late_at_high || band_timeout) && has_candidate) begin
+                    end else if ((lock_clear || too_slow || band_over) && has_candidate) begin
                         band_next         = candidate;
                         after_settle_next = CONFIRM;
                         timer_next        = 7'd0;
                         preset_next       = 1'b1;
                         start_next        = 1'b0;
                         state_next        = PRESET;
-                    end else if (late_at_high || band_timeout) begin
+                    end else if (too_slow || band_over) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
@@ -218,9 +258,13 @@ module sequencer (
                 CONFIRM: begin
                     // back in the candidate band, accept its lock
                     timer_next = timer + 7'd1;
-                    if (locked) begin
+                    if (high_wait_start) begin
+                        high_waited_next = 1'b1;
+                        timer_next       = 7'd0;
+                    end
+                    if (lock_clear) begin
                         state_next = RUN;
-                    end else if (early_at_low || late_at_high || band_timeout) begin
+                    end else if (too_fast || too_slow || band_over) begin
                         cal_fail_next = 1'b1;
                         start_next    = 1'b0;
                         state_next    = FAIL;
@@ -228,12 +272,20 @@ module sequencer (
                 end
 
                 RUN: begin
-                    // Search again after a loss of lock at a clamp. A strapped
-                    // band runs unlocked from the preset level first, so only a
-                    // lock that was held counts.
+                    // Search again only when a clamp outlasts the steered
+                    // recovery, counting unmasked samples. A strapped band runs
+                    // unlocked from the preset level first, so only a lock that
+                    // was held counts.
                     if (locked)
                         run_locked_next = 1'b1;
-                    if (run_locked && !locked && !overridden && (v_low_filtered || v_high_filtered)) begin
+                    clamp_count_next = clamp_count;
+                    if (!masked) begin
+                        if (!(v_low_filtered || v_high_filtered))
+                            clamp_count_next = 6'd0;
+                        else if (clamp_count != CLAMP_PERSIST)
+                            clamp_count_next = clamp_count + 6'd1;
+                    end
+                    if (run_locked && !overridden && clamp_count == CLAMP_PERSIST) begin
                         start_next = 1'b0;
                         state_next = IDLE;
                     end
@@ -265,6 +317,8 @@ module sequencer (
             early_count   <= 3'd0;
             late_count    <= 3'd0;
             left_high     <= 1'b0;
+            clamp_count   <= 6'd0;
+            high_waited   <= 1'b0;
         end else begin
             state         <= state_next;
             after_settle  <= after_settle_next;
@@ -280,6 +334,8 @@ module sequencer (
             early_count   <= early_count_next;
             late_count    <= late_count_next;
             left_high     <= left_high_next;
+            clamp_count   <= clamp_count_next;
+            high_waited   <= high_waited_next;
         end
 
 endmodule
