@@ -535,13 +535,15 @@ module activity_model #(
     input  logic reference,
     output logic present
 );
-    real last_edge = -1.0e9;
+    real  last_edge = -1.0e9;
+    logic held = 1'b0;
 
     initial present = 1'b0;
 
     always @(reference) begin
         last_edge = $realtime;
-        present = 1'b1;
+        if (!held)
+            present = 1'b1;
     end
 
     always begin
@@ -549,6 +551,16 @@ module activity_model #(
         if (present && $realtime - last_edge >= TIMEOUT)
             present = 1'b0;
     end
+
+    // Hold present low for a while, as a strike on the one-shot does. Once
+    // released it reads the reference again as if no strike had come.
+    task automatic hold_low(input real width);
+        held = 1'b1;
+        present = 1'b0;
+        #(width);
+        held = 1'b0;
+        present = $realtime - last_edge < TIMEOUT;
+    endtask
 endmodule
 
 

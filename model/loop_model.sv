@@ -93,13 +93,20 @@ module loop_model (
             step_sign = 1'b1;
     end
 
-    activity_model activity (.reference, .present);
+    // Two independent activity detectors, as in the circuit. The logic takes a
+    // loss only when both are low, and present is their union as the logic sees it.
+    logic present_a, present_b;
+
+    activity_model activity_a (.reference, .present(present_a));
+    activity_model activity_b (.reference, .present(present_b));
+
+    assign present = present_a || present_b;
 
     divider_model divider (.reference, .rst_n, .clk_div);
 
     llatik_logic control (
         .clk_div, .rst_n,
-        .v_low, .v_high, .s_low, .s_high, .present_a(present), .present_b(present),
+        .v_low, .v_high, .s_low, .s_high, .present_a, .present_b,
         .early, .late, .hold, .ref_miss, .switched,
         .strap_band, .strap_override,
         .reg_addr(2'd0), .reg_wdata(8'd0), .reg_write(1'b0),
