@@ -117,9 +117,11 @@ module loop_model (
     int  assertion_failures = 0;
     int  pulse_failures = 0;
     int  selector_failures = 0;
+    int  slot_failures = 0;
     real last_ph0_edge = 0.0;
     int  short_pulses_searching = 0;
     bit  in_use_at_last_edge = 1'b0;
+    bit  long_counted = 1'b0;
 
     task automatic fail(input string message);
         assertion_failures++;
@@ -132,26 +134,129 @@ module loop_model (
         in_use_at_last_edge = 1'b0;
     end
 
-    // No ph0 pulse, high or low, under 40% of the period while the clock is in use.
-    // Pulses during the search are counted apart, because the preset sweeps the
-    // line through its whole range and nothing uses ph0 before lock.
+    // No ph0 pulse, high or low, under 40% or over 60% of the period while the
+    // clock is in use. Short pulses during the search are counted apart, because
+    // the preset sweeps the line through its whole range and nothing uses ph0
+    // before lock. A long pulse counts once, when it passes 60% in use or when it
+    // ends in use.
+    task automatic watch_pulse(input real edge_time);
+        #(0.6 * period);
+        if (!power_on && last_ph0_edge == edge_time && !long_counted && (locked || use_ref)) begin
+            long_counted = 1'b1;
+            pulse_failures++;
+            fail($sformatf("ph0 %s past 60%% of the period %0.3f ns", level(ph0), period));
+        end
+    endtask
+
+    function automatic string level(input logic high);
+        string name;
+        if (high)
+            name = "high";
+        else
+            name = "low";
+        return name;
+    endfunction
+
     always @(ph0) begin
         if (!power_on && $realtime - last_ph0_edge < 0.4 * period) begin
             if (locked || use_ref || in_use_at_last_edge) begin
                 pulse_failures++;
-                fail($sformatf("ph0 %s pulse of %0.3f ns, period %0.3f ns", ph0 ? "low" : "high",
+                fail($sformatf("ph0 %s pulse of %0.3f ns, period %0.3f ns", level(!ph0),
                                $realtime - last_ph0_edge, period));
             end else
                 short_pulses_searching++;
+        end else if (!power_on && $realtime - last_ph0_edge > 0.6 * period) begin
+            if (long_counted) begin
+                if (assertion_failures <= 20)
+                    $display("  the %s pulse ended after %0.3f ns", level(!ph0), $realtime - last_ph0_edge);
+            end else if (locked || use_ref) begin
+                pulse_failures++;
+                fail($sformatf("ph0 %s pulse of %0.3f ns, period %0.3f ns", level(!ph0),
+                               $realtime - last_ph0_edge, period));
+            end
         end
         last_ph0_edge = $realtime;
         in_use_at_last_edge = locked || use_ref;
+        long_counted = 1'b0;
+        fork
+            watch_pulse($realtime);
+        join_none
     end
 
-    // the selector passes the reference only while locked and present
+    // Each reference edge that the selector passes owns the slot of half a period
+    // either side of it, which must hold exactly one ph0 rise. The selector passes
+    // an edge when it is on the reference a quarter period after it, which takes
+    // in a late request. A reference edge that fails to come while the selector
+    // passes the reference leaves its slot empty, until present falls.
+    real ph0_rises [0:7];
+    int  ph0_rise_count = 0;
+    real last_reference_rise = -1.0e9;
+
+    initial
+        for (int i = 0; i < 8; i++)
+            ph0_rises[i] = -1.0e9;
+
+    always @(posedge ph0) begin
+        ph0_rises[ph0_rise_count % 8] = $realtime;
+        ph0_rise_count++;
+    end
+
+    function automatic int rises_in_slot(input real centre);
+        int count = 0;
+        for (int i = 0; i < 8; i++)
+            if (ph0_rises[i] > centre - period / 2.0 && ph0_rises[i] <= centre + period / 2.0)
+                count++;
+        return count;
+    endfunction
+
+    task automatic check_slots(input real edge_time);
+        real centre;
+        int  found;
+        centre = edge_time;
+        #(period / 4.0);
+        while (!power_on && use_ref) begin
+            #(period / 4.0);
+            found = rises_in_slot(centre);
+            if (found != 1) begin
+                slot_failures++;
+                if (centre == edge_time)
+                    fail($sformatf("%0d ph0 rises in the slot of the reference edge at %0.3f ns", found, centre));
+                else
+                    fail($sformatf("%0d ph0 rises in the slot of a missing reference edge at %0.3f ns",
+                                   found, centre));
+            end
+            #(0.75 * period);
+            if (last_reference_rise > centre || !present)
+                break;
+            centre += period;
+        end
+    endtask
+
+    always @(posedge reference) begin
+        last_reference_rise = $realtime;
+        fork
+            check_slots($realtime);
+        join_none
+    end
+
+    // The selector passes the reference only while locked and present. Present is
+    // read as it falls and as the selector moves, because the reference edge that
+    // reaches ph0 also sets it.
     always @(posedge ph0)
-        if (use_ref && (!locked || !present)) begin
+        if (use_ref && !locked) begin
             selector_failures++;
-            fail($sformatf("selector passed the reference with locked %b, present %b", locked, present));
+            fail("selector passed the reference while unlocked");
+        end
+
+    always @(negedge present)
+        if (use_ref && !power_on) begin
+            selector_failures++;
+            fail("present fell while the selector passes the reference");
+        end
+
+    always @(posedge use_ref)
+        if (!present && !power_on) begin
+            selector_failures++;
+            fail("selector moved to the reference while present is low");
         end
 endmodule
