@@ -10,6 +10,11 @@ module model_tb;
     localparam real LOCK_CONFIRM = 1000.0;
     localparam real STRIKE_WIDTH = 0.6;
     localparam real FILTER_CHARGE = 1.0e-12;
+    localparam real ACTIVITY_FALL = 2.0;
+    localparam real VCTRL_QUIET_MV = 1.0;
+    localparam real CLAMP_OFFSET = 0.045;
+    localparam real CLAMP_NEAR = 0.01;
+    localparam real LONG_START = 0.01;
 
     logic       reference = 1'b0;
     logic       reference_on = 1'b0;
@@ -198,8 +203,22 @@ module model_tb;
         return vctrl > V_LOW && vctrl < V_HIGH;
     endfunction
 
+    // count the scenarios that missed, by the verdict that ends each line
+    int    scenario_misses = 0;
+    string missed_names = "";
+
     task automatic report(input string line);
+        string tail;
+        int    space;
         scenarios++;
+        tail = " expectation=missed";
+        if (line.len() >= tail.len() && line.substr(line.len() - tail.len(), line.len() - 1) == tail) begin
+            space = 0;
+            while (space < line.len() && line[space] != " ")
+                space++;
+            scenario_misses++;
+            missed_names = {missed_names, " ", line.substr(0, space - 1)};
+        end
         $display("scenario %s", line);
     endtask
 
@@ -516,6 +535,133 @@ module model_tb;
                          loop.assertion_failures - failures, verdict(ok)));
     endtask
 
+    // lock at one period, not at the line's copy of an earlier edge
+    function automatic bit one_period(input logic [1:0] band, input real vctrl);
+        real delay;
+        delay = line_delay(band, vctrl, 1'b1);
+        return delay > 0.75 * period && delay < 1.25 * period;
+    endfunction
+
+    // wait for a lock that lasts LOCK_CONFIRM, or for cal_fail, within LOCK_LIMIT_US
+    task automatic settle(output real settled_us);
+        int steady;
+        steady = 0;
+        for (int step = 0; step < int'(LOCK_LIMIT_US * 100.0) && !loop.cal_fail
+                           && steady < int'(LOCK_CONFIRM / 10.0); step++) begin
+            #(10.0);
+            steady = loop.locked ? steady + 1 : 0;
+        end
+        settled_us = ($realtime - released) / 1000.0;
+    endtask
+
+    // One activity input held low for 2 ns in lock, as a strike on its one-shot.
+    // The other still sees the reference, so nothing may change: no freeze, no
+    // preset, no loss of lock, the same band and vctrl, and no ph0 pulse lost.
+    task automatic activity_fall(input string name, input bit second, input real rate_mhz);
+        real began, vctrl_before, moved_mv, struck;
+        bit locked, froze, unlocked, ok;
+        logic [1:0] band_before;
+        int failures, missed;
+        failures = loop.assertion_failures;
+        power_up(rate_mhz);
+        wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
+        #(500.0);
+        band_before = loop.band;
+        vctrl_before = loop.vctrl;
+        presets = 0;
+        froze = 1'b0;
+        unlocked = 1'b0;
+        @(posedge reference);
+        #(period / 2.0);
+        clear_trackers();
+        @(posedge reference);
+        #(0.1);
+        struck = $realtime;
+        fork
+            begin
+                if (second)
+                    loop.activity_b.hold_low(ACTIVITY_FALL);
+                else
+                    loop.activity_a.hold_low(ACTIVITY_FALL);
+                #(1000.0);
+            end
+            forever begin
+                if (loop.freeze)
+                    froze = 1'b1;
+                if (!loop.locked)
+                    unlocked = 1'b1;
+                @(loop.freeze, loop.locked);
+            end
+        join_any
+        disable fork;
+        count_missed(missed);
+        moved_mv = (loop.vctrl - vctrl_before) * 1000.0;
+        ok = locked && !froze && !unlocked && presets == 0 && loop.band == band_before
+             && moved_mv < VCTRL_QUIET_MV && moved_mv > -VCTRL_QUIET_MV && missed == 0
+             && loop.assertion_failures == failures;
+        report($sformatf("%s at_ns=%0.1f input_b=%0d fall_ns=%0.1f freeze=%0d unlocked=%0d presets=%0d band=%0d->%0d vctrl_moved_mv=%0.3f missed=%0d assertions=%0d expectation=%s",
+                         name, struck, second, ACTIVITY_FALL, froze, unlocked, presets, band_before,
+                         loop.band, moved_mv, missed, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // A rate at which one band locks just past a clamp, half the lock window from
+    // it, so the lock detector reads it as locked. The search must end in another
+    // band or in cal_fail, never in a lock at the clamp.
+    task automatic clamp_lock(input string name, input logic [1:0] band, input bit high);
+        real clamp, rate_mhz, settled_us, error_ps;
+        bit at_clamp, ok;
+        int failures;
+        failures = loop.assertion_failures;
+        clamp = high ? V_HIGH : V_LOW;
+        rate_mhz = 1000.0 / (line_delay(band, clamp, 1'b1) + (high ? -CLAMP_OFFSET : CLAMP_OFFSET));
+        power_up(rate_mhz);
+        settle(settled_us);
+        at_clamp = loop.v_high || loop.v_low || loop.vctrl > V_HIGH - CLAMP_NEAR || loop.vctrl < V_LOW + CLAMP_NEAR;
+        error_ps = (line_delay(loop.band, loop.vctrl, 1'b1) - period) * 1000.0;
+        ok = loop.cal_fail && !loop.locked
+             || loop.locked && !loop.cal_fail && loop.band != band && !at_clamp && one_period(loop.band, loop.vctrl);
+        ok = ok && loop.assertion_failures == failures;
+        report($sformatf("%s rate_mhz=%0.1f clamp_band=%0d clamp_high=%0d locked=%0d cal_fail=%0d band=%0d vctrl=%0.4f at_clamp=%0d line_error_ps=%0.1f settled_us=%0.3f assertions=%0d expectation=%s",
+                         name, rate_mhz, band, high, loop.locked, loop.cal_fail, loop.band,
+                         loop.vctrl, at_clamp, error_ps, settled_us, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
+    // Strapped start with vctrl near the slow end, so the line is longer than a
+    // period when start rises, at the rate that the band locks mid-window. The
+    // loop must lock at one period or raise cal_fail, never settle at two.
+    task automatic long_line(input string name, input logic [1:0] band);
+        real rate_mhz, vctrl_start, delay_start, settled_us, periods;
+        bit started, ok;
+        int failures;
+        failures = loop.assertion_failures;
+        rate_mhz = 1000.0 / line_delay(band, (S_LOW + S_HIGH) / 2.0, 1'b1);
+        vctrl_start = V_LOW + LONG_START;
+        power_up_strapped(rate_mhz, band, vctrl_start);
+        fork
+            begin
+                @(posedge loop.start);
+                started = 1'b1;
+            end
+            begin
+                started = 1'b0;
+                #(1000.0);
+            end
+        join_any
+        disable fork;
+        delay_start = line_delay(loop.band, loop.vctrl, 1'b1);
+        settle(settled_us);
+        periods = line_delay(loop.band, loop.vctrl, 1'b1) / period;
+        ok = started && delay_start > period
+             && (loop.cal_fail && !loop.locked
+                 || loop.locked && !loop.cal_fail && one_period(loop.band, loop.vctrl))
+             && loop.assertion_failures == failures;
+        strap_override = 1'b0;
+        strap_band = 2'd0;
+        report($sformatf("%s rate_mhz=%0.1f band=%0d start_vctrl=%0.4f start_delay_periods=%0.3f started=%0d locked=%0d cal_fail=%0d vctrl=%0.4f delay_periods=%0.3f settled_us=%0.3f assertions=%0d expectation=%s",
+                         name, rate_mhz, band, vctrl_start, delay_start / period, started, loop.locked, loop.cal_fail,
+                         loop.vctrl, periods, settled_us, loop.assertion_failures - failures, verdict(ok)));
+    endtask
+
     // vctrl that moves the line's rising delay to a target, by bisection inside the table
     function automatic real vctrl_for(input logic [1:0] band, input real target);
         real low, high, middle;
@@ -739,15 +885,17 @@ module model_tb;
     endtask
 
     // An extra tap-8 pulse in lock. The pulses that the strike itself puts on ph0
-    // through tap 8 are counted apart, because no correction downstream of tap 8
-    // can remove them; the logic must not start a new search.
+    // through tap 8, and the one reference slot that holds them, are counted apart,
+    // because no correction downstream of tap 8 can remove them; the logic must not
+    // start a new search.
     task automatic extra_edge();
         real began;
         bit locked, relocked, seen, ok;
-        int failures, pulses, selector;
+        int failures, pulses, selector, slots;
         failures = loop.assertion_failures;
         pulses = loop.pulse_failures;
         selector = loop.selector_failures;
+        slots = loop.slot_failures;
         power_up(500.0);
         wait_lock(2.0 * LOCK_LIMIT_US, locked, began);
         #(300.0);
@@ -762,8 +910,9 @@ module model_tb;
         wait_lock(2.0 * LOCK_LIMIT_US, relocked, began);
         pulses = loop.pulse_failures - pulses;
         selector = loop.selector_failures - selector;
+        slots = loop.slot_failures - slots;
         ok = locked && seen && relocked && presets == 0 && !loop.cal_fail && selector == 0 && pulses <= 3
-             && loop.assertion_failures - failures == pulses;
+             && slots <= 1 && loop.assertion_failures - failures == pulses + slots;
         report($sformatf("extra_edge presets=%0d relocked=%0d strike_pulses=%0d assertions=%0d expectation=%s",
                          presets, relocked, pulses, selector, verdict(ok)));
     endtask
@@ -781,6 +930,7 @@ module model_tb;
         reference_loss("reference_loss_locked_high", 1'b1, 1'b1);
         drift("drift_slow", 1.10);
         drift("drift_fast", 0.90);
+        activity_fall("activity_fall_a", 1'b0, 500.0);
         hold_mask();
         hold_stuck();
         switch_count();
@@ -803,6 +953,7 @@ module model_tb;
             logic_cases();
             $display("summary assertion_failures %0d", loop.assertion_failures);
             $display("summary scenarios %0d", scenarios);
+            $display("summary scenario_misses %0d%s", scenario_misses, missed_names);
             $finish;
         end
 
@@ -850,11 +1001,22 @@ module model_tb;
             filter_strike($sformatf("filter_strike_640_up_%0d", quarter), FILTER_CHARGE, quarter / 4.0);
         end
 
+        activity_fall("activity_fall_a", 1'b0, 500.0);
+        activity_fall("activity_fall_b_640", 1'b1, 640.0);
+
+        clamp_lock("clamp_fast", 2'd0, 1'b1);
+        clamp_lock("clamp_slow", 2'd3, 1'b0);
+
+        long_line("long_line_band2", 2'd2);
+        long_line("long_line_band3", 2'd3);
+
         $display("summary pulse_failures %0d", loop.pulse_failures);
         $display("summary selector_failures %0d", loop.selector_failures);
+        $display("summary slot_failures %0d", loop.slot_failures);
         $display("summary short_pulses_searching %0d", loop.short_pulses_searching);
         $display("summary assertion_failures %0d", loop.assertion_failures);
         $display("summary scenarios %0d", scenarios);
+        $display("summary scenario_misses %0d%s", scenario_misses, missed_names);
         $finish;
     end
 endmodule
