@@ -1209,6 +1209,14 @@ def parse_model(text):
             if record.get("expectation") not in ("held", "missed"):
                 raise BenchError(f"model: scenario {record['name']} has no expectation")
             scenarios.append(record)
+        elif fields[:2] == ["summary", "scenario_misses"]:
+            # the count, then the name of each scenario that missed
+            if len(fields) < 3 or not fields[2].isdigit() or int(fields[2]) != len(fields) - 3:
+                raise BenchError(f"model: garbled scenario misses line '{line}'")
+            if "scenario_misses" in summary:
+                raise BenchError("model: two scenario misses lines")
+            summary["scenario_misses"] = float(fields[2])
+            summary["missed_scenarios"] = fields[3:]
         elif fields[:1] == ["summary"] and len(fields) == 3:
             try:
                 summary[fields[1]] = float(fields[2])
@@ -1220,6 +1228,17 @@ def parse_model(text):
     if int(summary["scenarios"]) != len(scenarios):
         raise BenchError(f"model: {len(scenarios)} scenario lines but a count of {int(summary['scenarios'])}")
     return scenarios, summary
+
+
+def scenario_misses(scenarios, summary):
+    # the model's own count must name exactly the scenario lines that missed
+    if "scenario_misses" not in summary:
+        raise BenchError("model: no summary scenario_misses")
+    missed = [record["name"] for record in scenarios if record["expectation"] != "held"]
+    if summary["missed_scenarios"] != missed:
+        raise BenchError(f"model: the summary names {' '.join(summary['missed_scenarios']) or 'no scenario'} "
+                         f"as missed, the scenario lines {' '.join(missed) or 'none'}")
+    return len(missed)
 
 
 def number(record, key):
@@ -1274,6 +1293,7 @@ def figures(scenarios, summary, table, pump, capacitance):
         step[rate] = number(stepped, "bandwidth_mhz")
     result = {"assertion_failures": int(summary["assertion_failures"]),
               "scenarios": int(summary["scenarios"])}
+    result["scenario_misses"] = scenario_misses(scenarios, summary)
     if len(cold) == len(COLD_RATES_MHZ):
         result["cold_lock_us"] = max(cold.values())
     if len(step) == len(COLD_RATES_MHZ) and len(formula) == len(COLD_RATES_MHZ):
@@ -1365,7 +1385,7 @@ def main(agreement=False):
     for name in ["cold_lock_us", "bandwidth_min_mhz", "bandwidth_max_mhz", "bandwidth_mhz",
                  "bandwidth_step_mhz", "fmax_mhz", "steer_charge_fc", "step_threshold_up_mv",
                  "step_threshold_down_mv", "step_lag_ns",
-                 "assertion_failures", "scenarios"]:
+                 "assertion_failures", "scenarios", "scenario_misses"]:
         if name not in result:
             print(f"model: {name} has no value, see the notes above")
             continue

@@ -381,6 +381,7 @@ def test_figures_pick_the_worst_in_either_order():
     assert result["bandwidth_mhz"] == pytest.approx(slowest * 500 / 400)
     assert result["assertion_failures"] == 1
     assert result["scenarios"] == 7
+    assert result["scenario_misses"] == 1
 
     reordered = list(reversed(scenarios))
     again, _ = bench.figures(reordered, summary, line, pump, 5e-12)
@@ -403,13 +404,15 @@ def test_figures_leave_out_a_gain_next_to_a_stopped_point():
 def test_figures_leave_out_what_an_unlocked_cold_start_cannot_give():
     text = (CASES / "model_run.txt").read_text().replace(
         "lock_us=2.000 cal_fail=0 assertions=0 expectation=held",
-        "lock_us=20.000 cal_fail=0 assertions=0 expectation=missed")
+        "lock_us=20.000 cal_fail=0 assertions=0 expectation=missed").replace(
+        "scenario_misses 1 strike_late", "scenario_misses 2 cold_500 strike_late")
     scenarios, summary = bench.parse_model(text)
     result, notes = bench.figures(scenarios, summary, table(), {"up": np.full(5, 1e-4), "down": np.full(5, 1e-4)},
                                   5e-12)
     assert "cold_lock_us" not in result
     assert "bandwidth_min_mhz" not in result and "bandwidth_mhz" not in result
     assert result["assertion_failures"] == 1
+    assert result["scenario_misses"] == 2
     assert any("500 MHz" in note for note in notes)
 
 
@@ -430,6 +433,58 @@ def test_parse_model_fails_on_a_truncated_run():
 def test_parse_model_fails_on_a_garbled_field():
     with pytest.raises(bench.BenchError):
         bench.parse_model((CASES / "model_run_garbled.txt").read_text())
+
+
+def misses_run(summary_line):
+    # three scenarios, the second and third missed
+    return ("scenario cold_400 assertions=0 expectation=held\n"
+            "scenario fail_low assertions=0 expectation=missed\n"
+            "scenario clamp_fast assertions=0 expectation=missed\n"
+            "summary assertion_failures 0\nsummary scenarios 3\n" + summary_line)
+
+
+def test_scenario_misses_count_the_named_misses():
+    print("two of three scenarios missed, named in the summary")
+    scenarios, summary = bench.parse_model(misses_run("summary scenario_misses 2 fail_low clamp_fast\n"))
+    assert bench.scenario_misses(scenarios, summary) == 2
+    scenarios, summary = bench.parse_model(misses_run("summary scenario_misses 2 fail_low clamp_fast\n").replace(
+        "expectation=missed", "expectation=held").replace("scenario_misses 2 fail_low clamp_fast", "scenario_misses 0"))
+    assert bench.scenario_misses(scenarios, summary) == 0
+
+
+def test_scenario_misses_fail_without_the_summary_line():
+    scenarios, summary = bench.parse_model(misses_run(""))
+    with pytest.raises(bench.BenchError):
+        bench.scenario_misses(scenarios, summary)
+
+
+@pytest.mark.parametrize("line", [
+    "summary scenario_misses two fail_low clamp_fast",
+    "summary scenario_misses 2 fail_low",
+    "summary scenario_misses",
+    "summary scenario_misses -2",
+    "summary scenario_misses 2.0 fail_low clamp_fast",
+])
+def test_scenario_misses_fail_on_a_garbled_line(line):
+    with pytest.raises(bench.BenchError):
+        bench.parse_model(misses_run(line + "\n"))
+
+
+@pytest.mark.parametrize("line", [
+    "summary scenario_misses 0",
+    "summary scenario_misses 1 fail_low",
+    "summary scenario_misses 2 fail_low cold_400",
+    "summary scenario_misses 2 clamp_fast fail_low",
+])
+def test_scenario_misses_fail_when_the_count_disagrees_with_the_lines(line):
+    scenarios, summary = bench.parse_model(misses_run(line + "\n"))
+    with pytest.raises(bench.BenchError):
+        bench.scenario_misses(scenarios, summary)
+
+
+def test_scenario_misses_fail_on_two_lines():
+    with pytest.raises(bench.BenchError):
+        bench.parse_model(misses_run("summary scenario_misses 2 fail_low clamp_fast\n" * 2))
 
 
 def test_read_table_fails_on_garbled_and_missing_input():
