@@ -14,7 +14,7 @@ corner. It is a model, and its figures are model figures.
 | `window_comparator_model` | `v_low`, `s_low`, `s_high` and `v_high` at the measured thresholds. |
 | `step_detector_model` | `vctrl` against a copy lagged by the measured time constant, with the measured threshold for each sign, masked while `preset` is high. |
 | `correction_model` | Thirty-two samplers on the taps, clocked by earlier taps as in the circuit, the lock window samplers (90 ps), the stopped-line check, the missing-reference check, `hold`, the selector and the steering. |
-| `activity_model` | `present` falls 5 ns after the last reference edge. |
+| `activity_model` | `present` falls 5 ns after the last reference edge. Two copies feed `present_a` and `present_b`, and a scenario can hold either low for a while (`hold_low`). |
 | `divider_model` | Divide-by-eight that parks at zero while `rst_n` is low. |
 
 The line table comes from one transient through the pad and the receiver, timed from `tap0` to `tap8`,
@@ -178,6 +178,9 @@ The assertions run through every scenario.
 | `leakage_125c` | After 30 µs without reference and with the leakage measured at 125 °C, the loop locks again within 10 µs |
 | `drift_slow`, `drift_fast` | A 10% change of line delay after lock either keeps the lock or leads to a fresh search and a new lock |
 | `filter_strike_640_down_*`, `filter_strike_640_up_*` | 1 pC on the filter at 640 MHz, at 0, 1/4, 1/2 and 3/4 of the period after a reference edge, costs no `ph0` pulse, keeps the lock and returns the selector |
+| `activity_fall_a`, `activity_fall_b_640` | `present_a` at 500 MHz or `present_b` at 640 MHz held low for 2 ns in lock gives no `freeze`, no preset and no loss of lock, and leaves the band, `vctrl` (within 1 mV) and every `ph0` pulse as they were |
+| `clamp_fast`, `clamp_slow` | At the rate that puts the lock of band 0 45 ps past `v_high`, or of band 3 45 ps past `v_low`, inside the lock window, the search ends in `cal_fail` or in a lock at one period in another band away from the clamps, never in a lock at the clamp |
+| `long_line_band2`, `long_line_band3` | A strapped start with `vctrl` 10 mV above `v_low`, at the rate that the band locks mid-window, has the line about 1.5 periods long when `start` rises, and must lock at one period or raise `cal_fail` |
 
 The lowest lockable rate is the inverse of the rising-edge delay of band 3 at `v_low`, and the highest is
 that of band 0 at `v_high`, both read from the measured line table. The bench prints both and the two rates
@@ -217,14 +220,27 @@ to 180 fC a pulse at tt, ss_hot and ff_cold. Below 15 fC the lock detector's mas
 
 ## Assertions
 
-The model counts an assertion failure in two cases:
+The model counts an assertion failure in these cases, each printed apart in the summary:
 
-- the selector passes a reference edge to `ph0` while `locked` or `present` is low;
-- a `ph0` pulse, high or low, is shorter than 40% of the period while the clock is in use, that is while
-  `locked` is high or the selector passes the reference.
+| Summary count | Failure |
+|---|---|
+| `selector_failures` | The selector passes a reference edge to `ph0` while `locked` is low, moves to the reference while `present` is low, or is on the reference when `present` falls |
+| `pulse_failures` | A `ph0` pulse, high or low, is shorter than 40% or longer than 60% of the period while the clock is in use, that is while `locked` is high or the selector passes the reference |
+| `slot_failures` | A reference edge that the selector passes does not give exactly one `ph0` rise within half a period of it |
+
+`present` is the union of the two activity inputs, as the logic sees it. It is read as it falls and as
+the selector moves, because the reference edge that reaches `ph0` also sets it. A long pulse counts once,
+at the moment it passes 60% of the period in use, or when it ends in use. The selector passes an edge when
+it is on the reference a quarter of a period after it, which takes in the late request. While the selector
+stays on the reference, a reference edge that fails to come leaves its slot empty and counts, until
+`present` falls.
 
 Short `ph0` pulses while the search sweeps the line are not assertion failures, because nothing uses `ph0`
 before lock. The model counts them apart and prints them as `short_pulses_searching`.
+
+Every scenario line ends in `expectation=held` or `expectation=missed`. The model prints the number of
+scenarios that missed, followed by their names, as `summary scenario_misses`, and the model bench prints
+it as the figure `scenario_misses`, which has a row at 0. A scenario that misses stays in the list.
 
 ## Logic bench
 
@@ -237,6 +253,7 @@ parameters and runs at no corner. It runs the model with `+logic`, which selects
 | `fail_low`, `fail_high` | Calibrations that cannot succeed set `cal_fail` |
 | `reference_loss_searching`, `reference_loss_locked`, `reference_loss_locked_high` | Freeze, unlock, fresh preset and lock after a lost reference |
 | `drift_slow`, `drift_fast` | Drift after lock |
+| `activity_fall_a` | `present_a` held low for 2 ns in lock changes nothing, as the scenario of that name |
 | `hold_mask` | `hold` and `late` rising and falling together for three `clk_div` periods, then two pulses in one period, keep the lock |
 | `hold_stuck` | A stuck `hold` drops `locked` after 16 to 20 masked samples, and the loop locks again |
 | `switch_count` | `switched` high at reset release counts nothing, and five switchovers four periods apart count five |
@@ -245,8 +262,9 @@ parameters and runs at no corner. It runs the model with `+logic`, which selects
 | `extra_edge` | An extra tap-8 pulse in lock starts no new search |
 
 A case fails when it misses its expectation or trips an assertion, and a failed case stays in the count.
-The pulses that the extra tap-8 pulse itself puts on `ph0` are counted apart in `extra_edge`, because no
-correction after tap 8 can remove them. The bench prints `failures` and `cases`.
+The pulses that the extra tap-8 pulse itself puts on `ph0`, and the one reference slot that holds them,
+are counted apart in `extra_edge`, because no correction after tap 8 can remove them. The bench prints
+`failures` and `cases`.
 
 The parameters are `tests/cases/logic_parameters.sv`, a copy of the `model_parameters.sv` that the model
 bench wrote at tt. To refresh them, run the model bench at tt and copy its file over, keeping the first
