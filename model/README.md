@@ -192,7 +192,25 @@ period. The late request must act within a tenth of the period (156 ps at 640 MH
 late sample taken 50 ps after the window in place of 80 ps (140 ps after the reference), a sizing run on
 the tt parameters passed it and left no assertion failure at tt. The circuit's late request waits for
 equal levels, which the model without its change showed as an 18% runt, so the correction circuit
-needs a late path of at most about 140 ps.
+needs a late path of at most about 140 ps. That sizing run came before the 60% bound.
+
+The 60% bound and the slot count add misses. On the logic bench's parameters (`make -C model run
+PARAMETERS=$PWD/tests/cases/logic_parameters.sv`), the late request leaves a `ph0` low pulse of 1.208 ns
+(60.4%) at 500 MHz in `strike_late` and `stopped_line_low`, because the 170 ps of the late path add to a
+tap-8 fall some 40 ps early. At 640 MHz the low pulse is 0.971 ns (62%). Sizing runs on the same
+parameters with the late sample taken earlier found the bound. At 50 ps after the window (140 ps after the
+reference) the low pulse at 640 MHz was still 0.941 ns (60.2%), and at 35 ps (125 ps) all three scenarios
+held with no assertion failure, so the late path must be at most about 125 ps. In `stopped_line_high` the
+selector waits for equal levels and moves only once the reference has risen, so `ph0` stays high for 3 ns
+and the reference edge it passes gives no rise. `reference_loss_locked_high` holds its expectation but
+trips two assertions. A reference that stops high reads as a gap with `early` low, so the selector moves
+to the dead reference at the next tap-8 rise and is still on it when `present` falls, and `ph0` stays high
+for 42 ns.
+
+The clamp and long-line scenarios miss with the logic of this revision. The search accepts the lock of
+band 0 above `v_high` at 1102 MHz and of band 3 at `v_low` at 280 MHz. From a line 1.5 periods long, the
+detector pairs edges two periods apart and pumps the line to `v_low`, where it stays unlocked with no
+`cal_fail`.
 
 The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
 -70.5 mV at tt, +143.5 and -82.5 mV at ss_hot and +106.5 and -53.5 mV at ff_cold. The 10 mV steps
