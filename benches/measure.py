@@ -130,12 +130,54 @@ def pulses(time, values, level):
     return rises[closed], falls[index[closed]]
 
 
-def missed(ref_rises, rises, falls, period, start, stop):
-    ref_count = np.count_nonzero((ref_rises >= start) & (ref_rises < stop))
-    inside = (rises >= start) & (rises < stop)
-    good = (falls[inside] - rises[inside]) >= GOOD_HIGH_FRACTION * period
-    good_count = np.count_nonzero(good)
-    return abs(ref_count - good_count) + (len(good) - good_count)
+def lock_offset(ref_rises, rises, period, moment, count=4):
+    # Take the delay from each ref edge to its ph0 edge over the last few pulses
+    # before the moment. Delays near half a period wrap, so each is taken
+    # relative to the first before the median.
+    before = rises[rises < moment][-count:]
+    if len(before) < 2:
+        raise MeasureError(f"fewer than two ph0 pulses before {moment * 1e9:.3f} ns to find the lock offset")
+    delays = phase_errors(ref_rises, before)
+    spread = (delays - delays[0] + period / 2) % period - period / 2
+    if np.ptp(spread) > CYCLE_TOLERANCE * period:
+        raise MeasureError(f"ph0 is not locked to ref before {moment * 1e9:.3f} ns: "
+                           f"its delay moves by {np.ptp(spread) * 1e12:.0f} ps")
+    return delays[0] + np.median(spread)
+
+
+def missed(ref_rises, rises, falls, period, start, stop, offset):
+    ref_rises, rises, falls = (np.asarray(values, dtype=float) for values in (ref_rises, rises, falls))
+    if not (np.isfinite(period) and period > 0 and np.isfinite(offset) and start < stop):
+        raise MeasureError("missed needs a positive period, a finite offset and a window that ends after it starts")
+    if len(ref_rises) == 0 or len(rises) == 0:
+        raise MeasureError("missed needs ref edges and ph0 pulses")
+    if len(rises) != len(falls) or not np.all(np.isfinite(np.concatenate([ref_rises, rises, falls]))):
+        raise MeasureError("ph0 rises and falls must be finite and pair up")
+    if np.any(np.diff(ref_rises) <= 0) or np.any(np.diff(rises) <= 0) or np.any(falls <= rises):
+        raise MeasureError("ref and ph0 edges must be in order, with every fall after its rise")
+
+    # give each ph0 pulse to the slot of the nearest expected edge
+    expected = ref_rises + offset
+    last = len(expected) - 1
+    position = np.searchsorted(expected, rises)
+    before = np.clip(position - 1, 0, last)
+    after = np.clip(position, 0, last)
+    nearest = np.where(rises - expected[before] < expected[after] - rises, before, after)
+    distance = rises - expected[nearest]
+    slotted = (distance >= -period / 2) & (distance < period / 2)
+
+    # count slots without exactly one good pulse
+    good = (falls - rises) >= GOOD_HIGH_FRACTION * period
+    held = np.bincount(nearest[slotted], minlength=len(expected))
+    held_good = np.bincount(nearest[slotted], weights=good[slotted], minlength=len(expected))
+    owned = (expected >= start) & (expected < stop)
+    if not np.any(owned):
+        raise MeasureError(f"no ref edge expects a ph0 edge from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    bad_slots = np.count_nonzero(owned & ~((held == 1) & (held_good == 1)))
+
+    # add pulses that lie in no slot, since no ref edge asked for them
+    stray = np.count_nonzero(~slotted & (rises >= start) & (rises < stop))
+    return bad_slots + stray
 
 
 def duty_cycles(rises, falls, period, start, stop):

@@ -119,7 +119,8 @@ def main():
     undetected, failures = 0, []
     for k, strike in enumerate(strikes, start=1):
         start, stop = bounds[k - 1], bounds[k]
-        missed.append(measure.missed(ref_rises, rises, falls, period, start, stop))
+        offset = measure.lock_offset(ref_rises, rises, period, strike)
+        missed.append(measure.missed(ref_rises, rises, falls, period, start, stop, offset))
 
         inside = (fb_rises >= start) & (fb_rises < stop)
         if not np.any(inside):

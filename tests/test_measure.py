@@ -79,58 +79,157 @@ def test_settle_time_never():
         measure.settle_time(T * np.arange(4), errors)
 
 
-# DR9 cases for missed pulses
+# missed pulses, counted by reference slot
 
-def window_count(ph0):
+def window_count(ph0, lock_before=12 * NS):
     ref_rises = rises_of(clock(60 * NS))
     ph0_times, ph0_values = ramps(ph0)
     merged = np.sort(np.concatenate([ref_rises, measure.edges(ph0_times, ph0_values, LEVEL)]))
     start, stop = measure.boundary(4 * NS, merged, T), measure.boundary(50 * NS, merged, T)
     rises, falls = measure.pulses(ph0_times, ph0_values, LEVEL)
-    return measure.missed(ref_rises, rises, falls, T, start, stop)
+    offset = measure.lock_offset(ref_rises, rises, T, lock_before)
+    return measure.missed(ref_rises, rises, falls, T, start, stop, offset)
 
 
 def test_missed_clean_clock_is_zero():
     assert window_count(clock(60 * NS)) == 0
 
 
-def test_missed_extra_runt_pulse_counts_one():
-    extra = (20 * NS + 0.6 * T, 20 * NS + 0.89 * T)
-    assert window_count(clock(60 * NS) + [extra]) == 1
+def test_missed_runt_counts_one():
+    pulses = clock(60 * NS)
+    pulses[10] = (pulses[10][0], pulses[10][0] + 0.3 * T)
+    assert window_count(pulses) == 1
 
 
-def test_missed_extra_good_pulse_counts_one():
-    extra = (20 * NS + 0.54 * T, 20 * NS + 0.96 * T)
-    assert window_count(clock(60 * NS) + [extra]) == 1
+def test_missed_pulse_just_good_counts_zero():
+    pulses = clock(60 * NS)
+    pulses[10] = (pulses[10][0], pulses[10][0] + 0.41 * T)
+    assert window_count(pulses) == 0
 
 
-def test_missed_removed_pulse_counts_one():
+def test_missed_lost_pulse_counts_one():
     pulses = clock(60 * NS)
     del pulses[10]
     assert window_count(pulses) == 1
 
 
-def test_missed_runt_pulse_counts_one():
-    runt = (20 * NS + 0.6 * T, 20 * NS + 0.9 * T)
-    assert window_count(clock(60 * NS) + [runt]) == 1
+def test_missed_added_glitch_counts_one():
+    glitch = (20 * NS + 0.6 * T, 20 * NS + 0.89 * T)
+    assert window_count(clock(60 * NS) + [glitch]) == 1
 
 
-def test_missed_cut_pulse_counts_two():
-    # A pulse cut to 30 % leaves its ref edge without a good pulse and adds a bad one.
+def test_missed_added_good_pulse_counts_one():
+    extra = (20 * NS + 0.54 * T, 20 * NS + 0.96 * T)
+    assert window_count(clock(60 * NS) + [extra]) == 1
+
+
+def test_missed_pulse_split_into_two_runts_counts_one():
     pulses = clock(60 * NS)
-    pulses[10] = (pulses[10][0], pulses[10][0] + 0.3 * T)
-    assert window_count(pulses) == 2
+    rise = pulses[10][0]
+    pulses[10:11] = [(rise, rise + 0.2 * T), (rise + 0.3 * T, rise + 0.5 * T)]
+    assert window_count(pulses) == 1
 
 
+def test_missed_lost_pulse_with_extra_good_one_counts_two():
+    pulses = clock(60 * NS)
+    del pulses[6]
+    extra = (30 * NS + 0.54 * T, 30 * NS + 0.96 * T)
+    assert window_count(pulses + [extra]) == 2
+
+
+def test_missed_lost_pulse_with_extra_runt_counts_two():
+    pulses = clock(60 * NS)
+    del pulses[6]
+    runt = (30 * NS + 0.6 * T, 30 * NS + 0.9 * T)
+    assert window_count(pulses + [runt]) == 2
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3 * T])
 @pytest.mark.parametrize("shift", [0.3 * T, -0.3 * T])
-def test_missed_phase_step_counts_zero(shift):
+def test_missed_phase_step_counts_zero(delay, shift):
+    # A late ph0 stepping early again tells a lock offset of the wrong sign,
+    # and one stepping later still tells an offset that was left out.
     pulses = [(rise + shift, fall + shift) if rise > 20 * NS else (rise, fall)
-              for rise, fall in clock(60 * NS)]
+              for rise, fall in clock(60 * NS, delay=delay)]
     assert window_count(pulses) == 0
 
 
-def test_missed_shifted_clock_counts_zero():
-    assert window_count(clock(60 * NS, delay=0.3 * T)) == 0
+def test_missed_step_past_half_a_period_loses_one_slot():
+    pulses = [(rise + 0.6 * T, fall + 0.6 * T) if rise > 20 * NS else (rise, fall)
+              for rise, fall in clock(60 * NS)]
+    assert window_count(pulses) == 1
+
+
+@pytest.mark.parametrize("delay", [0.3 * T, 0.5 * T, 0.7 * T])
+def test_missed_late_clock_counts_zero(delay):
+    pulses = clock(60 * NS, delay=delay)
+    assert window_count(pulses) == 0
+    del pulses[10]
+    assert window_count(pulses) == 1
+
+
+def test_missed_counts_only_the_window_slots():
+    ref_rises = rises_of(clock(60 * NS))
+    pulses = clock(60 * NS)
+    del pulses[20]
+    rises, falls = measure.pulses(*ramps(pulses), LEVEL)
+    lost = ref_rises[20]
+    assert measure.missed(ref_rises, rises, falls, T, lost - T / 2, lost + T / 2, 0.0) == 1
+    assert measure.missed(ref_rises, rises, falls, T, lost + T / 2, lost + 5 * T, 0.0) == 0
+    assert measure.missed(ref_rises, rises, falls, T, lost - 5 * T, lost - T / 2, 0.0) == 0
+
+
+@pytest.mark.parametrize("delay, expected", [(0.3 * T, 0.3 * T), (0.7 * T, -0.3 * T), (-0.2 * T, -0.2 * T)])
+def test_lock_offset_known(delay, expected):
+    ref_rises = rises_of(clock(60 * NS))
+    rises = rises_of(clock(60 * NS, delay=delay))
+    assert measure.lock_offset(ref_rises, rises, T, 20 * NS) == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_lock_offset_near_half_a_period_wraps():
+    ref_rises = rises_of(clock(60 * NS))
+    rises = ref_rises + T / 2 + np.where(np.arange(len(ref_rises)) % 2, 5 * PS, -5 * PS)
+    offset = measure.lock_offset(ref_rises, rises, T, 20 * NS)
+    assert offset % T == pytest.approx(T / 2, abs=0.1 * PS)
+
+
+def test_lock_offset_out_of_lock_fails():
+    ref_rises = rises_of(clock(60 * NS))
+    rises = ref_rises + 0.1 * T * np.arange(len(ref_rises))
+    with pytest.raises(MeasureError, match="not locked"):
+        measure.lock_offset(ref_rises, rises, T, 20 * NS)
+
+
+def test_lock_offset_without_pulses_fails():
+    ref_rises = rises_of(clock(60 * NS))
+    with pytest.raises(MeasureError, match="fewer than two ph0 pulses"):
+        measure.lock_offset(ref_rises, ref_rises[ref_rises > 10 * NS], T, 12.5 * NS)
+
+
+def good_inputs():
+    ref_rises = rises_of(clock(60 * NS))
+    rises, falls = measure.pulses(*ramps(clock(60 * NS)), LEVEL)
+    return dict(ref_rises=ref_rises, rises=rises, falls=falls, period=T, start=4 * NS, stop=50 * NS, offset=0.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda args: args.update(ref_rises=np.array([])), "needs ref edges"),
+    (lambda args: args.update(rises=np.array([]), falls=np.array([])), "needs ref edges and ph0 pulses"),
+    (lambda args: args.update(falls=args["falls"][:-1]), "pair up"),
+    (lambda args: args.update(ref_rises=args["ref_rises"][::-1]), "in order"),
+    (lambda args: args.update(falls=args["rises"] - PS), "every fall after its rise"),
+    (lambda args: args["rises"].__setitem__(3, np.nan), "finite"),
+    (lambda args: args.update(offset=np.nan), "finite offset"),
+    (lambda args: args.update(period=0.0), "positive period"),
+    (lambda args: args.update(start=50 * NS, stop=4 * NS), "ends after it starts"),
+    (lambda args: args.update(start=70 * NS, stop=80 * NS), "no ref edge expects"),
+])
+def test_missed_garbled_input_fails(change, message):
+    args = good_inputs()
+    assert measure.missed(**args) == 0
+    change(args)
+    with pytest.raises(MeasureError, match=message):
+        measure.missed(**args)
 
 
 def test_duty_cycles_leave_out_missed_pulses():

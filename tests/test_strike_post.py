@@ -39,9 +39,11 @@ FIRST = {"removed": [1], "runts": [], "wide": 4, "duty": 0.45, "step": 0.01, "ga
 SECOND = {"removed": [], "runts": [1, 4], "wide": 6, "duty": 0.55, "step": -0.03, "gap": 150 * PS, "held": 10 * NS}
 
 
-def strike_run(folder, windows, start_error_ps=12.0, final_error_ps=0.0, drop=None, **levels):
+def strike_run(folder, windows, start_error_ps=12.0, final_error_ps=0.0, drop=None, ph0_delay=0.0, ph0_step=0.0,
+               **levels):
     ref = clock()
-    ph0 = list(ref)
+    ph0 = [(rise + ph0_step, fall + ph0_step) if rise > STRIKES[0] + 2 * NS else (rise, fall)
+           for rise, fall in clock(ph0_delay)]
     removed, runts, tb8_removed, moves = [], [], [], []
     for base, window in zip(BASES, windows):
         rise = ph0[base + window["wide"]][0]
@@ -122,6 +124,17 @@ def test_worst_window_in_both_orders(tmp_path, order):
         assert figures[f"missed_{k}"] == len(window["removed"]) + len(window["runts"])
         assert figures[f"duty_min_{k}"] == pytest.approx(min(50, window["duty"] * 100), abs=0.1)
         assert figures[f"duty_max_{k}"] == pytest.approx(max(50, window["duty"] * 100), abs=0.1)
+
+
+@pytest.mark.parametrize("delay, step", [(0.3 * T, 0.0), (0.6 * T, 0.0), (0.3 * T, 0.3 * T), (0.3 * T, -0.3 * T)])
+def test_missed_follows_the_lock_offset(tmp_path, delay, step):
+    # a step in window 1 counts nothing when the slots follow ph0's lock offset
+    strike_run(tmp_path, [FIRST, SECOND], ph0_delay=delay, ph0_step=step)
+    result, figures = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["missed_1"] == 1
+    assert figures["missed_2"] == 2
+    assert figures["missed"] == 2
 
 
 def test_start_error_sign_and_search_signals(tmp_path):
