@@ -116,6 +116,8 @@ foreach band 0 1 2 3
   set band_high = 0
   set band_gain_low = 0
   set band_gain_high = 0
+  set band_gain_low_ok = 1
+  set band_gain_high_ok = 1
   set period_band = 2.5e-9
 
   * Take the lower threshold first at the slowest rate. Its delay, clipped to
@@ -166,6 +168,7 @@ foreach band 0 1 2 3
       end
       echo "line: band $band, point $point, vctrl = $&vc V, clock $&per s"
       tran 20p $&tstop
+      let t_in = 0
       meas tran t_in when v(tap0)=$&half rise=3
       let s1 = 0
       let s2 = 0
@@ -183,7 +186,7 @@ foreach band 0 1 2 3
       meas tran s6 when v(tap6)=$&half rise=1 td=$&s5
       meas tran s7 when v(tap7)=$&half rise=1 td=$&s6
       meas tran s8 when v(tap8)=$&half rise=1 td=$&s7
-      let passed = (s1 gt t_in) and (s2 gt s1) and (s3 gt s2) and (s4 gt s3)
+      let passed = (t_in gt 0) and (s1 gt t_in) and (s2 gt s1) and (s3 gt s2) and (s4 gt s3)
       let passed = passed and (s5 gt s4) and (s6 gt s5) and (s7 gt s6) and (s8 gt s7)
 
       * A stage that takes most of a period has let the followed edge die and
@@ -228,6 +231,14 @@ foreach band 0 1 2 3
           set band_passes_threshold = 0
         end
         echo "line: band $band, point $point, no edge crosses the line"
+
+        * clear the gains that use this point, since its delay reads 0
+        if ($point = 0) or ($point = 3)
+          set band_gain_low_ok = 0
+        end
+        if ($point = 2) or ($point = 4)
+          set band_gain_high_ok = 0
+        end
       end
       if $point = 0
         set band_low = $delay_now
@@ -279,6 +290,8 @@ foreach band 0 1 2 3
     set pulse_threshold0 = $band_pulse_threshold
     set passes0 = $band_passes
     set passes_threshold0 = $band_passes_threshold
+    set gain_low_ok0 = $band_gain_low_ok
+    set gain_high_ok0 = $band_gain_high_ok
   end
   if $band = 1
     set low1 = $band_low
@@ -289,6 +302,8 @@ foreach band 0 1 2 3
     set pulse_threshold1 = $band_pulse_threshold
     set passes1 = $band_passes
     set passes_threshold1 = $band_passes_threshold
+    set gain_low_ok1 = $band_gain_low_ok
+    set gain_high_ok1 = $band_gain_high_ok
   end
   if $band = 2
     set low2 = $band_low
@@ -299,6 +314,8 @@ foreach band 0 1 2 3
     set pulse_threshold2 = $band_pulse_threshold
     set passes2 = $band_passes
     set passes_threshold2 = $band_passes_threshold
+    set gain_low_ok2 = $band_gain_low_ok
+    set gain_high_ok2 = $band_gain_high_ok
   end
   if $band = 3
     set low3 = $band_low
@@ -309,6 +326,8 @@ foreach band 0 1 2 3
     set pulse_threshold3 = $band_pulse_threshold
     set passes3 = $band_passes
     set passes_threshold3 = $band_passes_threshold
+    set gain_low_ok3 = $band_gain_low_ok
+    set gain_high_ok3 = $band_gain_high_ok
   end
 end
 
@@ -395,6 +414,7 @@ end
 set lock_band = $&lock_band
 set lock_v = $&lock_v
 set lock_found = 0
+set lock_passed = 0
 if lock_band ge 0
   let bit1 = floor(lock_band/2)
   let bit0 = lock_band - 2*bit1
@@ -404,6 +424,7 @@ if lock_band ge 0
   alter vb1 dc=$&level1
   alter @vref[pulse] = [ 0 $&supply 1n 100p 100p 0.9n 2n ]
   set lock_found = 1
+  set lock_passed = 1
 
   * Correct the estimate twice with the slope found there, then take the
   * slope again at the corrected point.
@@ -413,6 +434,7 @@ if lock_band ge 0
       alter vctrl dc=$&vc
       echo "line: 500 MHz lock point, band $lock_band, vctrl = $&vc V"
       tran 20p 9n
+      let t_in = 0
       meas tran t_in when v(tap0)=$&half rise=3
       let s1 = 0
       let s2 = 0
@@ -430,7 +452,13 @@ if lock_band ge 0
       meas tran s6 when v(tap6)=$&half rise=1 td=$&s5
       meas tran s7 when v(tap7)=$&half rise=1 td=$&s6
       meas tran s8 when v(tap8)=$&half rise=1 td=$&s7
-      let delay = s8 - t_in
+      let passed = (t_in gt 0) and (s1 gt t_in) and (s2 gt s1) and (s3 gt s2) and (s4 gt s3)
+      let passed = passed and (s5 gt s4) and (s6 gt s5) and (s7 gt s6) and (s8 gt s7)
+      if passed = 0
+        set lock_passed = 0
+        echo "line: 500 MHz lock point, vctrl = $&vc V, no edge crosses the line"
+      end
+      let delay = (s8 - t_in)*passed
       if $side = 0
         set lock_delay_low = $&delay
       else
@@ -438,7 +466,7 @@ if lock_band ge 0
       end
       destroy all
     end
-    if $pass < 2
+    if ($pass < 2) and ($lock_passed = 1)
       let slope = ($lock_delay_low - $lock_delay_high)/0.02
       let middle = ($lock_delay_low + $lock_delay_high)/2
       let lock_v = $lock_v + (middle - 2e-9)/slope
@@ -509,10 +537,18 @@ else
 end
 if all_pass
   echo "overlap_pct = $&overlap_pct"
+else
+  echo "line: a band passes no edge at a threshold, so the overlap is left out"
+end
+if $gain_low_ok3 = 1
   echo "gain_low_ns_per_v = $slope_low3"
+else
+  echo "line: band 3 passes no edge at or just above the lower threshold, so its gain there is left out"
+end
+if $gain_high_ok3 = 1
   echo "gain_high_ns_per_v = $slope_high3"
 else
-  echo "line: a band passes no edge at a threshold, so overlap and gain are left out"
+  echo "line: band 3 passes no edge at or just below the upper threshold, so its gain there is left out"
 end
 echo "pulse_min_pct = $&pulse_min_pct"
 echo "stop_v = $&stop_v"
@@ -561,7 +597,10 @@ echo "pulse_b0_min_pct = $pulse0"
 echo "pulse_b1_min_pct = $pulse1"
 echo "pulse_b2_min_pct = $pulse2"
 echo "pulse_b3_min_pct = $pulse3"
-if $lock_found = 1
+if ($lock_found = 1) and ($lock_passed = 0)
+  echo "line: an edge is lost at the 500 MHz lock point, so its delay and gain are left out"
+end
+if ($lock_found = 1) and ($lock_passed = 1)
   let lock_gain_ns_per_v = ($lock_delay_low - $lock_delay_high)/0.02*1e9
   let lock_delay_ns = ($lock_delay_low + $lock_delay_high)/2*1e9
   echo "lock_band = $lock_band"
