@@ -288,10 +288,10 @@ def test_loop_early_feedback_reads_negative_initial_error(tmp_path):
 
 
 def test_loop_too_short_after_settling_fails(tmp_path):
-    loop_run(tmp_path, 300 * NS, settling_errors)
+    loop_run(tmp_path, 200 * NS, settling_errors)
     result, figures = post("loop_post.py", tmp_path)
     assert result.returncode != 0
-    assert "300 ns are needed" in result.stderr
+    assert "200 ns are needed" in result.stderr
     assert figures == {}
 
 
