@@ -35,12 +35,21 @@ within half a period of tap 8, and a stopped line is read as late by timers on t
                      └─► divide-by-8 (TSPC) ─► clk_div ─► logic (SystemVerilog, d_cosim in benches)
 ```
 
-After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. A band is
-left when the line is still early at the lower clamp, when the lock lies below the lower search threshold
-(the band is then kept as a candidate), or after 64 `clk_div` samples without lock. The search ends in the
-first band that locks at or above the lower search threshold, or returns to the candidate, and sets
-`cal_fail` when no band can lock. A loss of the reference (`present` low for about 5 ns) freezes the pump
-and starts a new search when the reference returns.
+After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. During the
+search a lock counts only while both clamp flags are low. A band is left when the line is still early at
+the lower clamp, when its lock lies below the lower search threshold (the band is then kept as a
+candidate), or after 64 `clk_div` samples without lock. A band whose lock still sits at the upper clamp
+after a further 64 samples is too slow, and the search goes back to the candidate or sets `cal_fail`.
+Between a candidate below `s_low` and a next band that locks above `s_high`, the candidate is kept,
+because the line's gain, and with it the loop bandwidth, falls toward the fast end of a band. `locked`
+and `sel_enable` rise only once the search has taken a lock.
+
+Once the loop runs, a clamp flag alone changes nothing, so a filter strike or a drift that touches a
+clamp is recovered in place. Only a clamp that lasts 32 unmasked `clk_div` samples, longer than any
+steered recovery, leads to a new search. The logic takes two activity inputs, `present_a` and
+`present_b`, and only both low is a loss of the reference. A loss freezes the pump at once and starts a
+new search when the reference returns. The top level has one activity detector yet, which feeds both
+inputs.
 
 ## Results
 
@@ -161,9 +170,13 @@ and fast corners and holds each figure to the specification. Only a run whose la
 `SIGNOFF PASS` is signed off. Until then it ends `SIGNOFF OPEN` and lists what is still open, which is kept
 in `signoff/pending`.
 
-The other tools are ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with NumPy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. `tools/install.sh` installs the Debian and Python packages
-that are missing, and stops if `signoff` or the PDK is absent. Both commands below call it first.
+The other tools are ngspice 45 or later with XSPICE, `d_cosim` and its Verilator generator `vlnggen`,
+Verilator, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, and the SKY130 PDK under
+`$PDK_ROOT`. `tools/install.sh` makes the three Python packages importable by the `python3` that the
+scripts run, from Debian's packages for Debian's own interpreter and with `pip` for any other, and checks
+each import again. It stops with a message if a tool is missing or too old, or if `signoff` or the PDK
+is absent. It installs no simulator, because Debian's ngspice is older than 45. Both commands below
+call it first.
 
 | Command | What it does | Results | Time on 8 cores |
 |---|---|---|---|
