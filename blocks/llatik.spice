@@ -15,8 +15,13 @@ xbuf_sel_enable sel_enable_in vss vss vdd vdd sel_enable sky130_fd_sc_hd__buf_2
 * receive the reference
 xrx ref_in ref vdd vss ref_rx
 
+* Pass the reference into the line only once start is retimed, so the line is
+* empty when the detector arms and its first feedback edge is the copy of its
+* first reference edge. The divider and the activity detector stay on ref.
+xgate ref start line_in start_retimed vdd vss line_gate
+
 * delay line and its bias
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl pbias nslow b0 b1 vdd vss delay_line
+xline line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl pbias nslow b0 b1 vdd vss delay_line
 xbias vctrl pbias nslow nbias vdd vss replica_bias
 
 * tap buffers, tap 0 as the reference replica
@@ -84,7 +89,7 @@ xp_bl7b bl_out7 vss bl_m7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0
 xn_bl7 bl_out7 tb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detector, pump, filter and window comparator
-xpfd pfd_ref ph0 start hold up dn vdd vss pfd
+xpfd pfd_ref ph0 start_retimed hold up dn vdd vss pfd
 xpump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss pump
 xfilter vctrl vss filter
 xwindow vctrl v_low v_high s_low s_high vdd vss window_comparator
@@ -98,10 +103,10 @@ xstep vctrl preset step vdd vss step_detect
 * 0.49 mW at tt. A held input loads its phase a little less than the running
 * detector loads ph0, which puts ph1 to ph7 3.0 ps ahead at tt, against 6.2 ps
 * with start tied low instead (benches/design/pfd_copies.sp).
-xpfd_dummy12 ph1 ph2 start vdd up12 dn12 vdd vss pfd
-xpfd_dummy34 ph3 ph4 start vdd up34 dn34 vdd vss pfd
-xpfd_dummy56 ph5 ph6 start vdd up56 dn56 vdd vss pfd
-xpfd_dummy7 ph7 vss start vdd up7 dn7 vdd vss pfd
+xpfd_dummy12 ph1 ph2 start_retimed vdd up12 dn12 vdd vss pfd
+xpfd_dummy34 ph3 ph4 start_retimed vdd up34 dn34 vdd vss pfd
+xpfd_dummy56 ph5 ph6 start_retimed vdd up56 dn56 vdd vss pfd
+xpfd_dummy7 ph7 vss start_retimed vdd up7 dn7 vdd vss pfd
 
 * watch the received reference
 xdetect ref present vdd vss ref_detect
@@ -139,6 +144,8 @@ cw_nslow nslow vss 20f
 cw_b0 b0 vss 30f
 cw_b1 b1 vss 30f
 cw_start start vss 5f
+cw_start_retimed start_retimed vss 5f
+cw_line_in line_in vss 5f
 cw_preset preset vss 5f
 cw_freeze freeze vss 5f
 cw_sel_enable sel_enable vss 5f
