@@ -93,6 +93,13 @@ def pwl(times, values):
     return "pwl(" + " ".join(points) + ")"
 
 
+# Open the line gate from the operating point on. The operating point can
+# leave its flops either way, and a closed gate keeps the first two edges out
+# of the line. The nodes are the master outputs of the kit flops, which their
+# slaves follow while the reference is low.
+GATE_OPEN = ".ic v(xdut.xgate.xsample.a_634_159#)={vdd} v(xdut.xgate.xretime.a_634_159#)={vdd}"
+
+
 def search_deck(points, period, vdd):
     hold = HOLD_PERIODS * period
     changes = [hold * (k + 1) for k in range(len(points) - 1)]
@@ -109,14 +116,15 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.6g} {period:
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* logic held: pump frozen, detector idle, divider in reset
+* logic held: pump frozen, divider in reset, line gate open
 vrst rst_n 0 0
 vband0 band0_in 0 {pwl(changes, bit0)}
 vband1 band1_in 0 {pwl(changes, bit1)}
 vpreset preset_in 0 0
-vstart start_in 0 0
+vstart start_in 0 {vdd}
 vfreeze freeze_in 0 {vdd}
 vsel sel_enable_in 0 0
+{GATE_OPEN.format(vdd=vdd)}
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + band0_in band1_in preset_in start_in freeze_in sel_enable_in

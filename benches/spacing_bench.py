@@ -79,14 +79,15 @@ vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - 50e-12:.6g} 100p 100p {PERIOD / 2 
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* logic held: pump frozen, detector idle, divider in reset, selector on the line
+* logic held: pump frozen, divider in reset, line gate open, selector on the line
 vrst rst_n 0 0
 vband0 band0_in 0 {vdd * (first_band & 1)}
 vband1 band1_in 0 {vdd * (first_band >> 1)}
 vpreset preset_in 0 0
-vstart start_in 0 0
+vstart start_in 0 {vdd}
 vfreeze freeze_in 0 {vdd}
 vsel sel_enable_in 0 0
+{lock_search.GATE_OPEN.format(vdd=vdd)}
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + band0_in band1_in preset_in start_in freeze_in sel_enable_in
