@@ -2,6 +2,7 @@
 # Closed loop at 500 MHz from a searched start
 
 import math
+import os
 
 import numpy as np
 
@@ -81,8 +82,66 @@ def run_length(periods):
     return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
 
 
+def forced_start(text, vdd):
+    # Band and starting vctrl from LOOP_START ("2 0.66"), which a run takes in
+    # place of the search to start the loop away from lock.
+    parts = text.split()
+    if len(parts) != 2:
+        raise MeasureError(f"LOOP_START must hold a band and a vctrl, not {text!r}")
+    try:
+        band, vctrl = int(parts[0]), float(parts[1])
+    except ValueError:
+        raise MeasureError(f"LOOP_START must hold a band and a vctrl, not {text!r}") from None
+    if band not in range(4):
+        raise MeasureError(f"LOOP_START names band {band}, not 0 to 3")
+    if not 0 < vctrl < vdd:
+        raise MeasureError(f"LOOP_START puts vctrl at {vctrl} V, outside 0 to {vdd} V")
+    return band, vctrl
+
+
+def run_loop(folder, vdd, band, vctrl, first_ns):
+    # Run the whole loop until it has held lock for 300 ns, and return the
+    # end of the run, its wall and CPU times and the first rise of start.
+    template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
+    deck = lock_search.fill_deck(template, vctrl, band)
+    session = loop_session.Session(deck, folder, "loop")
+    end = session.run_until_settled(vdd, first_ns * 1e-9, LONGEST_NS * 1e-9)
+    loop_seconds, loop_cpu = session.close(*WRITE)
+
+    # check the strap kept the preset off
+    wave = measure.read_wr(folder / "loop.wr", ["preset", "start", "vctrl"])
+    if np.max(wave["preset"]) > vdd / 2:
+        raise MeasureError("preset rose in a run that starts from the strapped band")
+    starts = measure.edges(wave["time"], wave["start"], vdd / 2)
+    if len(starts) == 0:
+        raise MeasureError("start never rose")
+    loop_lock = measure.window_mean(wave["time"], wave["vctrl"], end - loop_post.TAIL, end)
+    return end, loop_seconds, loop_cpu, starts[0], loop_lock
+
+
+def main_forced(folder, vdd, text):
+    band, vctrl = forced_start(text, vdd)
+    measure.progress(f"loop_bench: LOOP_START gives band {band} from {vctrl:.3f} V, "
+                     f"no search, first look at {SHORTEST_NS} ns")
+    end, loop_seconds, loop_cpu, start, loop_lock = run_loop(folder, vdd, band, vctrl, SHORTEST_NS)
+    measure.report([
+        ("forced_band", band),
+        ("start_vctrl_v", vctrl),
+        ("loop_lock_vctrl_v", loop_lock),
+        ("start_ns", start * 1e9),
+        ("run_ns", end * 1e9),
+        ("loop_wall_s", loop_seconds),
+        ("loop_cpu_s_per_ns", loop_cpu / (end * 1e9)),
+    ])
+    loop_post.main()
+
+
 def main():
     folder, vdd = measure.environment()
+    forced = os.environ.get("LOOP_START")
+    if forced is not None:
+        main_forced(folder, vdd, forced)
+        return
 
     # Search the band and the starting vctrl at the four thresholds alone.
     # Refining costs a further ngspice start (about 100 s of netlist expansion)
@@ -121,23 +180,9 @@ def main():
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "
         f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, first look at {first_ns:.0f} ns")
 
-    # run the whole loop until it has held lock for 300 ns
-    template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
-    deck = lock_search.fill_deck(template, vctrl, band)
-    session = loop_session.Session(deck, folder, "loop")
-    end = session.run_until_settled(vdd, first_ns * 1e-9, LONGEST_NS * 1e-9)
-    loop_seconds, loop_cpu = session.close(*WRITE)
-
-    # check the strap kept the preset off
-    wave = measure.read_wr(folder / "loop.wr", ["preset", "start", "vctrl"])
-    if np.max(wave["preset"]) > vdd / 2:
-        raise MeasureError("preset rose in a run that starts from the strapped band")
-    starts = measure.edges(wave["time"], wave["start"], vdd / 2)
-    if len(starts) == 0:
-        raise MeasureError("start never rose")
-
-    # compare the searched lock with the loop's own over the last 100 ns
-    loop_lock = measure.window_mean(wave["time"], wave["vctrl"], end - loop_post.TAIL, end)
+    # run the whole loop, and compare the searched lock with the loop's own
+    # over the last 100 ns
+    end, loop_seconds, loop_cpu, start, loop_lock = run_loop(folder, vdd, band, vctrl, first_ns)
 
     measure.report([
         ("search_band", band),
@@ -146,7 +191,7 @@ def main():
         ("search_lock_offset_ps", (loop_lock - lock) * gain * 1e12),
         ("start_vctrl_v", vctrl),
         ("gain_ns_per_v", gain * 1e9),
-        ("start_ns", starts[0] * 1e9),
+        ("start_ns", start * 1e9),
         ("run_ns", end * 1e9),
         ("search_wall_s", search_seconds),
         ("loop_wall_s", loop_seconds),
