@@ -9,8 +9,8 @@ xclock ref vss vss vdd vdd ref_b sky130_fd_sc_hd__inv_1
 * after a reference rise, which lands on the reference fall at 400 and
 * 500 MHz, so the first flop may sample it late. The second one then has a
 * whole period of settled data and moves only early in the low half.
-xsample start ref_b vss vss vdd vdd start_sampled sky130_fd_sc_hd__dfxtp_1
-xretime start_sampled ref_b vss vss vdd vdd start_retimed sky130_fd_sc_hd__dfxtp_1
+xsample ref_b start vss vss vdd vdd start_sampled sky130_fd_sc_hd__dfxtp_1
+xretime ref_b start_sampled vss vss vdd vdd start_retimed sky130_fd_sc_hd__dfxtp_1
 
 * pass the reference while the retimed start is high
 * ref on A, the input next to the output, for the shorter delay
