@@ -10,8 +10,11 @@ from measure import MeasureError
 # period earlier mark the gap's arrival at the selector
 GAP_SHARE = 0.1
 
-# open-loop phase error read over this span before start rises
-START_SPAN_NS = 60
+# The line gate keeps the line empty until start, so the start error is read
+# from the first comparisons after it. The first feedback edge crosses an
+# empty line, which is slower than a running one, and is left out.
+START_SKIP = 1
+START_EDGES = 8
 
 
 def first_disturbance(time, values, level, strike, stop, period):
@@ -64,15 +67,15 @@ def recovery(fb_rises, errors, on_reference, strike, stop):
 
 
 def start_error(time, start_wave, ref_rises, fb_rises, level):
-    # open-loop phase error before the detector starts
+    # phase error of the first comparisons after start
     begins = measure.edges(time, start_wave, level)
     if len(begins) == 0:
         raise MeasureError("start never rises")
     begin = begins[0]
-    inside = (fb_rises > begin - START_SPAN_NS * 1e-9) & (fb_rises < begin)
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError(f"fewer than four fb edges in the {START_SPAN_NS} ns before start")
-    return float(np.median(measure.phase_errors(ref_rises, fb_rises[inside]))), begin
+    after = fb_rises[fb_rises > begin][START_SKIP:START_SKIP + START_EDGES]
+    if len(after) < START_EDGES:
+        raise MeasureError(f"fewer than {START_SKIP + START_EDGES} fb edges after start")
+    return float(np.median(measure.phase_errors(ref_rises, after))), begin
 
 
 def main():
@@ -100,7 +103,7 @@ def main():
     rises, falls = measure.pulses(time, wave["ph0"], level)
     opening, begin = start_error(time, wave["start"], ref_rises, fb_rises, level)
     measure.progress(f"strike_post: start rises at {begin * 1e9:.2f} ns, "
-                     f"open-loop phase error before it {opening * 1e12:.1f} ps")
+                     f"phase error after it {opening * 1e12:.1f} ps")
     if begin > strikes[0]:
         raise MeasureError("start rises after the first strike")
 

@@ -56,9 +56,10 @@ def strike_run(folder, windows, start_error_ps=12.0, final_error_ps=0.0, drop=No
     ph0 = [pulse for n, pulse in enumerate(ph0) if n not in removed] + runts
     tb8 = [(rise - 100 * PS, fall - 100 * PS) for n, (rise, fall) in enumerate(ref) if n not in tb8_removed]
 
-    # fb is off by start_error_ps before start, and by final_error_ps at the end of window 1
+    # fb is off by start_error_ps over the first comparisons after start, and by
+    # final_error_ps at the end of window 1
     def shifted(rise, fall):
-        if rise < 40 * NS:
+        if rise < 59 * NS:
             offset = start_error_ps
         elif 80 * NS < rise < 99 * NS:
             offset = final_error_ps

@@ -14,6 +14,7 @@
 .include blocks/filter.spice
 .include blocks/window_comparator.spice
 .include blocks/ref_detect.spice
+.include blocks/line_gate.spice
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
@@ -35,14 +36,17 @@ vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* hold the loop open with the line on the selector
+* hold the loop open with the line on the selector and the line gate open
+* The operating point can leave the gate's flops either way, so their master
+* outputs start high.
 vrst rst_n 0 {vdd}
 vband0 band0_in 0 {band0*vdd}
 vband1 band1_in 0 {band1*vdd}
 vpreset preset_in 0 0
-vstart start_in 0 0
+vstart start_in 0 {vdd}
 vfreeze freeze_in 0 {vdd}
 vsel_enable sel_enable_in 0 0
+.ic v(xdut.xgate.xsample.a_634_159#)={vdd} v(xdut.xgate.xretime.a_634_159#)={vdd}
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + band0_in band1_in preset_in start_in freeze_in sel_enable_in

@@ -17,6 +17,7 @@
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
 .include blocks/step_detect.spice
+.include blocks/line_gate.spice
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
@@ -67,6 +68,8 @@ istrike4 0 xdut.vctrl exp(0 {amplitude} 60n 10p 60n 200p)
 istrike5 xdut.vctrl 0 exp(0 {amplitude} 130n 10p 130n 200p)
 
 .ic v(xdut.vctrl)={vctrl_start}
+* start with the line gate open, as in lock
+.ic v(xdut.xgate.xsample.a_634_159#)={vdd} v(xdut.xgate.xretime.a_634_159#)={vdd}
 .options method=trap
 .tran 10p 200n 0 40p
 
