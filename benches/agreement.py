@@ -37,7 +37,9 @@ FIRST_RISE = 1e-9
 # 120 ps late for five periods, and sel_enable six periods after the start
 # let the correction circuit switch over, so sel_enable waits 14 periods.
 START_EARLY = 60e-12
-START_AT = 2e-9
+# Raise start half a period after a reference rise. At 2 ns it reached the
+# line gate's first flop on the reference fall that samples it.
+START_AT = 1.5e-9
 ENABLE_RISE = 14
 STEP_RISE = 18
 AFTER_RISES = 25

@@ -19,6 +19,8 @@ NS = 1e-9
 PS = 1e-12
 T = 2 * NS
 STOP = 100 * NS
+OPEN_CURRENT = 20e-6
+CLOSED_CURRENT = 5e-6
 
 
 def sampled(signals):
@@ -41,7 +43,11 @@ def gate_run(changes, delay=300 * PS, cut=None):
     if cut is not None:
         rise, fall = passed[cut]
         passed[cut] = (rise, rise + 0.6 * (fall - rise))
+    current = []
+    for begin, end in open_spans:
+        current += [(begin, OPEN_CURRENT), (end, CLOSED_CURRENT)]
     return sampled({
+        "igate": waves.steps(CLOSED_CURRENT, current),
         "ref": waves.ramps(ref),
         "start": waves.ramps(list(zip(changes[0::2], changes[1::2]))),
         "start_retimed": waves.ramps(open_spans),
@@ -58,6 +64,8 @@ def test_known_margin_and_latency():
     assert figures["low_half_margin_ps"] == pytest.approx(700, abs=1)
     # 10.4 ns to 13.3 ns is 1.45 periods
     assert figures["latency_max_periods"] == pytest.approx(1.45, abs=0.01)
+    assert figures["power_open_uw"] == pytest.approx(36, abs=0.1)
+    assert figures["power_closed_uw"] == pytest.approx(9, abs=0.1)
 
 
 def test_later_change_sets_the_margin():

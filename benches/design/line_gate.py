@@ -74,7 +74,9 @@ vstart start_logic 0 {start_source(period, vdd, toggles)}
 xbuf_start start_logic 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 cw_start start 0 5f
 
-xgate ref start line_in start_retimed vdd 0 {subckt}
+* the gate on its own supply, for its power
+vdd_gate vdd_gate 0 {vdd}
+xgate ref start line_in start_retimed vdd_gate 0 {subckt}
 
 * lead stage input and wire
 xp_lead lead_mid line_in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -94,9 +96,10 @@ let ref = v(ref)
 let start = v(start)
 let start_retimed = v(start_retimed)
 let line_in = v(line_in)
+let igate = -i(vdd_gate)
 set wr_singlescale
 set wr_vecnames
-wrdata gate.wr ref start start_retimed line_in
+wrdata gate.wr ref start start_retimed line_in igate
 .endc
 .end
 """
@@ -134,6 +137,20 @@ def judge(wave, period, vdd):
         raise MeasureError("the retimed start changed before the first reference fall")
     after_fall = changes - ref_falls[index]
     latency = changes - starts
+
+    # power while open and while closed, a period clear of each change
+    bounds = np.concatenate([[time[0]], changes, [time[-1]]])
+    spans = {"open": [], "closed": []}
+    is_open = wave["start_retimed"][0] > level
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if end - begin > 3 * period:
+            spans["open" if is_open else "closed"].append((begin + period, end - period))
+        is_open = not is_open
+    power = {}
+    for state, chosen in spans.items():
+        if not chosen:
+            raise MeasureError(f"no span with the gate {state}")
+        power[state] = np.mean([measure.window_mean(time, wave["igate"], begin, end) for begin, end in chosen]) * vdd
     return {
         "ref_width_ps": ref_width * 1e12,
         "passed": len(rises),
@@ -143,6 +160,8 @@ def judge(wave, period, vdd):
         "change_after_fall_max_ps": float(np.max(after_fall)) * 1e12,
         "low_half_margin_ps": (period / 2 - float(np.max(after_fall))) * 1e12,
         "latency_max_periods": float(np.max(latency)) / period,
+        "power_open_uw": power["open"] * 1e6,
+        "power_closed_uw": power["closed"] * 1e6,
     }
 
 
@@ -173,7 +192,7 @@ def main():
                                 stderr=subprocess.STDOUT, check=False)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {path}; see {log}")
-    wave = measure.read_wr(folder / "gate.wr", ["ref", "start", "start_retimed", "line_in"])
+    wave = measure.read_wr(folder / "gate.wr", ["ref", "start", "start_retimed", "line_in", "igate"])
     figures = judge(wave, period, arguments.vdd)
     measure.report(list(figures.items()))
 
