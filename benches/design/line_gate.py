@@ -141,11 +141,10 @@ def judge(wave, period, vdd):
     # power while open and while closed, a period clear of each change
     bounds = np.concatenate([[time[0]], changes, [time[-1]]])
     spans = {"open": [], "closed": []}
-    is_open = wave["start_retimed"][0] > level
     for begin, end in zip(bounds[:-1], bounds[1:]):
         if end - begin > 3 * period:
+            is_open = np.interp((begin + end) / 2, time, wave["start_retimed"]) > level
             spans["open" if is_open else "closed"].append((begin + period, end - period))
-        is_open = not is_open
     power = {}
     for state, chosen in spans.items():
         if not chosen:
