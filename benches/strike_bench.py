@@ -14,10 +14,12 @@ from measure import MeasureError
 PERIOD = 2e-9
 
 # A strapped start raises start on the third clk_div edge after reset (about
-# 42 ns) and sel_enable three edges later, once two samples have passed the
-# synchroniser. The first strike follows sel_enable. Each plan's run ends
-# with its last window, within the 250 ns that a strike run may last.
-FIRST_NS = 96
+# 42 ns) and sel_enable four edges later (about 104 ns). The line gate keeps
+# the line empty until start, so the correction circuit reads a stopped line
+# as late, and the synchroniser carries that reading into the first sample.
+# The first strike follows sel_enable. Each plan's run ends with its last
+# window, within the 250 ns that a strike run may last.
+FIRST_NS = 112
 STOP_NS = 250
 LAST_WINDOW_NS = 4
 

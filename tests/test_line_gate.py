@@ -100,7 +100,7 @@ def test_closed_gate_fails():
 def test_one_flop_variant_drops_the_second_flop():
     text = line_gate.one_flop_variant(line_gate.GATE.read_text())
     assert "xretime" not in text
-    assert "start_sampled sky130" not in text
+    assert "start_sampled" not in text
     assert ".subckt line_gate_one_flop " in text
 
 

@@ -34,8 +34,8 @@ def one_flop_variant(text):
     text = text.replace(".ends line_gate", ".ends line_gate_one_flop")
     text, count = re.subn(r"^xsample ref_b start (.*) start_sampled ", r"xsample ref_b start \1 start_retimed ",
                           text, flags=re.M)
-    text, removed = re.subn(r"^xretime .*\n", "", text, flags=re.M)
-    if count != 1 or removed != 1:
+    text, removed = re.subn(r"^(xretime|cw_start_sampled) .*\n", "", text, flags=re.M)
+    if count != 1 or removed != 2:
         raise MeasureError(f"{GATE}: the two flops xsample and xretime were not found")
     return text
 
