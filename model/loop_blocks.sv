@@ -68,11 +68,25 @@ module delay_line_model (
     input  logic [8:1] strike_level,
     output logic [8:0] tap
 );
+    import model_parameters::*;
     import line_table::*;
 
     logic [8:1] free = '0;
 
     assign tap[0] = line_in;
+
+    // Print the table as the stages read it
+    initial begin
+        #0.001;
+        $display("parameter POINTS = %0d", POINTS);
+        for (int i = 0; i < POINTS; i++)
+            $display("parameter vctrl_point[%0d] = %0.9g", i, vctrl_point[i]);
+        for (int b = 0; b < 4; b++)
+            for (int i = 0; i < POINTS; i++) begin
+                $display("parameter delay_rise[%0d][%0d] = %0.9g", b, i, delay_rise[b][i]);
+                $display("parameter delay_fall[%0d][%0d] = %0.9g", b, i, delay_fall[b][i]);
+            end
+    end
 
     for (genvar k = 1; k <= 8; k++) begin : stage
         assign tap[k] = strike[k] ? strike_level[k] : free[k];
@@ -98,31 +112,43 @@ endmodule
 
 
 // Phase-frequency detector
-// The first feedback edge after start arms it and sets down itself, so the
-// first comparison pairs a reference edge with the line's copy of the edge
-// before it.
-module phase_detector_model (
+// The first reference edge after start arms it and sets neither flop. Both
+// flops leave reset ARM_DELAY later, so with the line emptied before start
+// the first feedback edge they take is the line's copy of the arming edge.
+module phase_detector_model #(
+    parameter real MIN_PULSE = 0.0,
+    parameter real ARM_DELAY = 0.3
+) (
     input  logic reference,
     input  logic feedback,
     input  logic start,
     input  logic hold,
-    input  real  min_pulse,
     output logic up,
     output logic down
 );
     logic armed = 1'b0;
+    logic arming = 1'b0;
 
     initial begin
         up = 1'b0;
         down = 1'b0;
+        #0.001;
+        $display("parameter MIN_PULSE = %0.9g", MIN_PULSE);
+        $display("design ARM_DELAY = %0.9g", ARM_DELAY);
     end
 
-    always @(posedge feedback)
-        if (start) begin
-            armed = 1'b1;
-            if (!hold)
-                down = 1'b1;
+    // arm on a reference edge
+    always @(posedge reference)
+        if (start && !armed && !arming) begin
+            arming = 1'b1;
+            #(ARM_DELAY);
+            armed = start;
+            arming = 1'b0;
         end
+
+    always @(posedge feedback)
+        if (start && !hold && armed)
+            down = 1'b1;
 
     always @(posedge reference)
         if (start && !hold && armed)
@@ -140,7 +166,7 @@ module phase_detector_model (
 
     // clear both after the reset path delay
     always @(posedge (up && down)) begin
-        #(min_pulse);
+        #(MIN_PULSE);
         up = 1'b0;
         down = 1'b0;
     end
@@ -172,6 +198,19 @@ module pump_filter_model (
     real last = 0.0;
 
     initial vctrl = 0.0;
+
+    // Print the currents and capacitances as the pump reads them
+    initial begin
+        #0.001;
+        $display("parameter VDD = %0.9g", VDD);
+        $display("parameter CAPACITANCE = %0.9g", CAPACITANCE);
+        $display("parameter STEER_CAPACITANCE = %0.9g", steer_capacitance);
+        for (int i = 0; i < POINTS; i++) begin
+            $display("parameter pump_up[%0d] = %0.9g", i, pump_up[i]);
+            $display("parameter pump_down[%0d] = %0.9g", i, pump_down[i]);
+            $display("parameter preset_current[%0d] = %0.9g", i, preset_current[i]);
+        end
+    end
 
     function automatic real net_current();
         real total;
@@ -261,6 +300,14 @@ module window_comparator_model (
 );
     import model_parameters::*;
 
+    initial begin
+        #0.001;
+        $display("parameter V_LOW = %0.9g", V_LOW);
+        $display("parameter S_LOW = %0.9g", S_LOW);
+        $display("parameter S_HIGH = %0.9g", S_HIGH);
+        $display("parameter V_HIGH = %0.9g", V_HIGH);
+    end
+
     assign v_low  = vctrl < V_LOW;
     assign s_low  = vctrl < S_LOW;
     assign s_high = vctrl > S_HIGH;
@@ -271,9 +318,12 @@ endmodule
 // Correction circuit
 // Thirty-two samplers check every tap an eighth of a period after each edge
 // and an eighth before the next, clocked by earlier taps as in the circuit.
+// They take the late sampler's delay, because they are the same flop.
 module correction_model #(
-    parameter real WINDOW = 0.09,
-    parameter real SAMPLE_DELAY = 0.08,
+    parameter real WINDOW_EARLY = 0.09,
+    parameter real WINDOW_LATE = 0.09,
+    parameter real EARLY_DELAY = 0.08,
+    parameter real LATE_DELAY = 0.08,
     parameter real LATE_LOOK = 0.2,
     parameter real STEER_WIDTH = 0.5
 ) (
@@ -306,6 +356,19 @@ module correction_model #(
 
     assign step = step_up || step_down;
 
+    // Print the timing as the samplers use it
+    initial begin
+        #0.001;
+        $display("parameter WINDOW_EARLY = %0.9g", WINDOW_EARLY);
+        $display("parameter WINDOW_LATE = %0.9g", WINDOW_LATE);
+        $display("parameter EARLY_DELAY = %0.9g", EARLY_DELAY);
+        $display("parameter LATE_DELAY = %0.9g", LATE_DELAY);
+        $display("parameter STEP_SIGN = %0d", step_sign);
+        $display("design LATE_LOOK = %0.9g", LATE_LOOK);
+        $display("design STEER_WIDTH = %0.9g", STEER_WIDTH);
+        $display("design STEER_PERIODS = %0d", steer_periods);
+    end
+
     // sample every tap four times a period
     for (genvar k = 1; k <= 8; k++) begin : sampler
         localparam int LATE_CLOCK = (k + 4) % 8 + 1;
@@ -313,27 +376,27 @@ module correction_model #(
 
         always @(posedge tap[LATE_CLOCK] or posedge clear)
             if (clear) flag_a[k] <= 1'b0;
-            else flag_a[k] <= #(SAMPLE_DELAY) tap[k];
+            else flag_a[k] <= #(LATE_DELAY) tap[k];
         always @(negedge tap[LATE_CLOCK] or posedge clear)
             if (clear) flag_b[k] <= 1'b0;
-            else flag_b[k] <= #(SAMPLE_DELAY) !tap[k];
+            else flag_b[k] <= #(LATE_DELAY) !tap[k];
         always @(posedge tap[EARLY_CLOCK] or posedge clear)
             if (clear) flag_c[k] <= 1'b0;
-            else flag_c[k] <= #(SAMPLE_DELAY) tap[k];
+            else flag_c[k] <= #(LATE_DELAY) tap[k];
         always @(negedge tap[EARLY_CLOCK] or posedge clear)
             if (clear) flag_d[k] <= 1'b0;
-            else flag_d[k] <= #(SAMPLE_DELAY) !tap[k];
+            else flag_d[k] <= #(LATE_DELAY) !tap[k];
     end
 
     assign gap = |{flag_a, flag_b, flag_c, flag_d};
 
     // lock window
-    assign #(WINDOW) reference_delayed = reference;
-    assign #(WINDOW) tap8_delayed = tap[8];
+    assign #(WINDOW_LATE) reference_delayed = reference;
+    assign #(WINDOW_EARLY) tap8_delayed = tap[8];
 
     always @(posedge tap8_delayed or posedge clear)
         if (clear) early_w <= 1'b0;
-        else early_w <= #(SAMPLE_DELAY) !reference;
+        else early_w <= #(EARLY_DELAY) !reference;
 
     always @(posedge reference_delayed or posedge clear)
         if (clear) begin
@@ -341,9 +404,9 @@ module correction_model #(
             gap_seen <= 1'b0;
             clean_last <= 1'b0;
         end else begin
-            late_w <= #(SAMPLE_DELAY) !tap[8];
-            gap_seen <= #(SAMPLE_DELAY) gap;
-            clean_last <= #(SAMPLE_DELAY) clean;
+            late_w <= #(LATE_DELAY) !tap[8];
+            gap_seen <= #(LATE_DELAY) gap;
+            clean_last <= #(LATE_DELAY) clean;
         end
 
     // Look at tap 8 again after the falling reference edge, because a line that
@@ -351,11 +414,11 @@ module correction_model #(
     // 0.2 ns more than the window after that edge, so a running tap 8 of any
     // duty from 40 to 60% has changed level between the two looks. A stopped
     // line masks early and reads late.
-    assign #(WINDOW + LATE_LOOK) reference_later = reference;
+    assign #(WINDOW_LATE + LATE_LOOK) reference_later = reference;
 
     always @(negedge reference_later or posedge clear)
         if (clear) stopped <= 1'b0;
-        else stopped <= #(SAMPLE_DELAY) tap[8] == !late_w;
+        else stopped <= #(LATE_DELAY) tap[8] == !late_w;
 
     assign early = early_w && !stopped;
     assign late = !early && (late_w || gap_seen || stopped);
@@ -463,7 +526,7 @@ module correction_model #(
 
     always @(posedge reference_delayed) begin : steering
         logic early_now, late_now;
-        #(SAMPLE_DELAY + 0.01);
+        #(LATE_DELAY + 0.01);
         early_now = early;
         late_now = late_w && !early;
         if (use_ref && !clear && steer_count < steer_periods) begin
@@ -505,6 +568,10 @@ module step_detector_model (
     initial begin
         step_up = 1'b0;
         step_down = 1'b0;
+        #0.001;
+        $display("parameter STEP_UP = %0.9g", threshold_up);
+        $display("parameter STEP_DOWN = %0.9g", threshold_down);
+        $display("parameter STEP_LAG = %0.9g", lag);
     end
 
     task automatic follow();

@@ -38,13 +38,23 @@ module loop_model (
     logic       ph0, use_ref, early, ref_miss, switched;
     logic       steer_up, steer_down, step_up, step_down, step_up_raw, step_down_raw;
     logic [7:0] reg_rdata;
+    logic       start_retimed = 1'b0;
+    logic       line_in;
+
+    // Gate the line input with start retimed on the falling reference edge,
+    // so the line, the detector and the selector all begin on one whole pulse.
+    always @(negedge reference or posedge power_on)
+        if (power_on) start_retimed <= 1'b0;
+        else start_retimed <= start;
+
+    assign line_in = reference && start_retimed;
 
     delay_line_model line (
-        .line_in(reference), .vctrl, .delay_scale, .halt, .band, .strike, .strike_level, .tap
+        .line_in, .vctrl, .delay_scale, .halt, .band, .strike, .strike_level, .tap
     );
 
-    phase_detector_model detector (
-        .reference, .feedback(ph0), .start, .hold, .min_pulse(MIN_PULSE), .up, .down
+    phase_detector_model #(.MIN_PULSE(MIN_PULSE)) detector (
+        .reference(tap[0]), .feedback(ph0), .start(start_retimed), .hold, .up, .down
     );
 
     pump_filter_model pump (
@@ -59,14 +69,26 @@ module loop_model (
 
     window_comparator_model window (.vctrl, .v_low, .s_low, .s_high, .v_high);
 
-    correction_model #(.STEER_WIDTH(STEER_WIDTH)) correction (
-        .reference, .tap, .sel_enable, .steer_periods, .step_up, .step_down, .step_sign, .clear(power_on),
+    correction_model #(
+        .WINDOW_EARLY(WINDOW_EARLY), .WINDOW_LATE(WINDOW_LATE), .EARLY_DELAY(EARLY_DELAY),
+        .LATE_DELAY(LATE_DELAY), .STEER_WIDTH(STEER_WIDTH)
+    ) correction (
+        .reference(tap[0]), .tap, .sel_enable, .steer_periods, .step_up, .step_down, .step_sign, .clear(power_on),
         .ph0, .use_ref, .hold, .early, .late, .ref_miss, .switched, .steer_up, .steer_down
     );
 
     // A threshold of 0 means the circuit has no step detector.
     assign step_up = step_threshold_up > 0.0 && step_up_raw;
     assign step_down = step_threshold_down > 0.0 && step_down_raw;
+
+    // Print the values that the scenarios read from the package
+    initial begin
+        #0.001;
+        $display("parameter CORNER = %s", CORNER);
+        $display("parameter LEAKAGE_HOT = %0.9g", LEAKAGE_HOT);
+        $display("parameter FAIL_LOW_MHZ = %0.9g", FAIL_LOW_MHZ);
+        $display("parameter FAIL_HIGH_MHZ = %0.9g", FAIL_HIGH_MHZ);
+    end
 
     // Override the steering and step detector for sizing runs
     initial begin : overrides

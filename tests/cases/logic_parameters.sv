@@ -30,5 +30,9 @@ package model_parameters;
     localparam real STEP_DOWN = 0.0705;
     localparam real STEP_LAG = 35.437;
     localparam bit  STEP_SIGN = 1'b0;
+    localparam real WINDOW_EARLY = 0.09;
+    localparam real WINDOW_LATE = 0.09;
+    localparam real EARLY_DELAY = 0.08;
+    localparam real LATE_DELAY = 0.08;
 
 endpackage
