@@ -42,6 +42,11 @@ STEP_HOLD = 300.0
 STEP_SPACING = 800.0
 STEP_RAMP = 250.0
 STEP_FINE_V = 0.001
+WINDOW_RATE_MHZ = 640
+WINDOW_OFFSETS_PS = list(range(50, 243, 12))
+WINDOW_SETTLE = 3
+WINDOW_REPEATS = 2
+WINDOW_CLEAR_PS = 40
 NGSPICE_TIMEOUT_S = 1500
 MODEL_TIMEOUT_S = 600
 
@@ -464,10 +469,10 @@ def line_gain(table, band, v, span=GAIN_SPAN):
     return -slope
 
 
-def vctrl_for_delay(table, band, target):
+def vctrl_for_delay(table, band, target, edges=("rise", "fall")):
     # first crossing of the mean delay, from the slow end up
     grid = table["vctrl"]
-    delay = (table["rise"][band] + table["fall"][band]) / 2
+    delay = sum(table[edge][band] for edge in edges) / len(edges)
     for i in range(len(grid) - 1):
         d0, d1 = delay[i], delay[i + 1]
         if math.isnan(d0) or math.isnan(d1):
@@ -1129,9 +1134,159 @@ def measure_fmax(env, netlists, table):
     return best
 
 
+# Lock window of the correction circuit
+
+def window_offsets(offsets=WINDOW_OFFSETS_PS, settle=WINDOW_SETTLE, repeats=WINDOW_REPEATS):
+    # Tap 8 lateness for each reference period in ps: a late sweep, alternate clean and
+    # late periods for the flag delay, then the same early.
+    schedule = [0] * settle
+    for sign in (+1, -1):
+        schedule += [sign * offset for offset in offsets] + [0]
+        schedule += [sign * offsets[-1], 0] * repeats
+    return schedule + [0, 0]
+
+
+def window_reference(vdd, line_delay, schedule, first=1.0, edge=0.1):
+    # Pad reference in ns whose period n is the line delay less the lateness wanted for
+    # the copy of edge n, so tap 8 meets the next reference edge that late.
+    points = ["0 0"]
+    rise = first
+    for offset in schedule:
+        length = line_delay - offset * 1e-3
+        fall = rise + length / 2
+        points += [f"{rise:.5f}n 0", f"{rise + edge:.5f}n {vdd}", f"{fall:.5f}n {vdd}", f"{fall + edge:.5f}n 0"]
+        rise += length
+    return pwl_source("vclock", "clock", points), rise
+
+
+def window_deck(env, netlists, band, vctrl, line_delay):
+    # The line runs at a fixed vctrl while the reference period changes, so tap 8 moves
+    # across both window edges. sel_enable stays low, so the selector stays on the line.
+    vdd = env["vdd"]
+    nodes = {"in": "ref", "vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow",
+             "b0": "b0", "b1": "b1", "vdd": "vdd", "vss": "0"}
+    nodes.update({f"tap{k}": f"tap{k}" for k in range(9)})
+    bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
+    source, stop = window_reference(vdd, line_delay, window_offsets())
+    deck = [deck_head(env, "Llatik model bench, correction circuit lock window"),
+            f".include {ROOT}/blocks/delay_line.spice",
+            f".include {ROOT}/blocks/correction.spice",
+            f".include {ROOT}/blocks/divider.spice",
+            f"vdd vdd 0 {vdd}",
+            source,
+            "rclock clock pad 50",
+            "cpad pad 0 1p",
+            instance(netlists, "xrx", "ref_rx", {"in": "pad", "out": "ref", "vdd": "vdd", "vss": "0"}),
+            *receiver_loads(netlists),
+            instance(netlists, "xline", "delay_line", nodes),
+            instance(netlists, "xbias", "replica_bias", bias),
+            f"vvctrl vctrl 0 {vctrl:.4f}",
+            f"vb0 b0 0 {vdd if band & 1 else 0}",
+            f"vb1 b1 0 {vdd if band & 2 else 0}",
+            *tap_loads(netlists, "0", behind_buffers=False),
+            ".options method=trap trtol=1",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop + 1:.4f}n 0 {line_delay / 50:.5f}n",
+            "wrdata lock_window.wr v(tap0) v(tap8) v(xcorr.late_w) v(xcorr.early_w)",
+            ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def window_samples(t, columns, level, period):
+    # One sample per tap-8 rise: its lateness against the nearest reference rise, the
+    # late and early flags read half a period after their clocks, and the flag rise
+    # that each clock gave, if any.
+    references = crossings(t, columns["tap0"], level, +1)
+    taps = crossings(t, columns["tap8"], level, +1)
+    flags = {name: (crossings(t, columns[name], level, +1), crossings(t, columns[name], level, -1))
+             for name in ["late_w", "early_w"]}
+    samples = []
+    for tap in taps:
+        if len(references) == 0:
+            break
+        nearest = references[int(np.argmin(np.abs(references - tap)))]
+        offset = tap - nearest
+        if abs(offset) >= period / 2:
+            continue
+        clocks = {"late_w": nearest, "early_w": tap}
+        sample = {"offset": offset, "reference": nearest, "tap": tap}
+        for name, clock in clocks.items():
+            reading = clock + period / 2
+            if reading > t[-1]:
+                sample = None
+                break
+            sample[name] = bool(np.interp(reading, t, columns[name]) > level)
+            rises = [x for x in flags[name][0] if clock <= x < reading]
+            sample[name + "_rise"] = rises[0] if rises else None
+        if sample is not None:
+            samples.append(sample)
+    return samples
+
+
+def window_edge(samples, flag, sign):
+    # The edge lies midway between the largest clean and smallest flagged lateness on
+    # its side, and every sample past it must be flagged.
+    side = [(sign * sample["offset"], sample[flag]) for sample in samples if sign * sample["offset"] > 0]
+    clean = [value for value, flagged in side if not flagged]
+    flagged = [value for value, flagged in side if flagged]
+    name = "late" if sign > 0 else "early"
+    if not clean or not flagged:
+        raise BenchError(f"lock window: the {name} edge lies outside the sweep "
+                         f"({len(clean)} clean and {len(flagged)} flagged samples)")
+    if max(clean) >= min(flagged):
+        raise BenchError(f"lock window: {flag} is clean at {max(clean) * 1e3:.0f} ps but flagged at "
+                         f"{min(flagged) * 1e3:.0f} ps, so the {name} edge is not one crossing")
+    return (max(clean) + min(flagged)) / 2
+
+
+def window_delay(samples, flag, sign, edge, clear=WINDOW_CLEAR_PS * 1e-3):
+    # Flag rise after the clock edge plus the window, from samples well past the edge
+    clock = "reference" if sign > 0 else "tap"
+    delays = [sample[flag + "_rise"] - sample[clock] - edge for sample in samples
+              if sign * sample["offset"] >= edge + clear and sample[flag] and sample[flag + "_rise"] is not None]
+    if len(delays) < 2:
+        raise BenchError(f"lock window: {len(delays)} rises of {flag} well past its edge, two needed")
+    if max(delays) - min(delays) > 0.02:
+        raise BenchError(f"lock window: the {flag} delay spreads from {min(delays) * 1e3:.0f} to "
+                         f"{max(delays) * 1e3:.0f} ps")
+    return float(np.mean(delays))
+
+
+def window_timing(samples):
+    late = window_edge(samples, "late_w", +1)
+    early = window_edge(samples, "early_w", -1)
+    return {"late": late, "early": early,
+            "late_delay": window_delay(samples, "late_w", +1, late),
+            "early_delay": window_delay(samples, "early_w", -1, early)}
+
+
+def measure_window(env, netlists, table):
+    # Run the line in the band whose point for the period lies nearest mid-window
+    period = 1e3 / WINDOW_RATE_MHZ
+    choice = ramp_setting(table, period, env["vdd"] / 2)
+    if choice is None:
+        raise BenchError(f"lock window: no band of the line reaches {WINDOW_RATE_MHZ} MHz")
+    # The rising delay sets when tap 8 rises, and lay 52 ps under the mean at tt.
+    band = choice[0]
+    vctrl = vctrl_for_delay(table, band, period, edges=("rise",))
+    if vctrl is None:
+        raise BenchError(f"lock window: band {band} has no rising delay of {period:.4f} ns")
+    run_ngspice(env, "lock_window", window_deck(env, netlists, band, vctrl, period))
+    data = read_table(env["dir"] / "lock_window.wr", ["time", "tap0", "tap8", "xcorr.late_w", "xcorr.early_w"])
+    columns = {"tap0": data["tap0"], "tap8": data["tap8"], "late_w": data["xcorr.late_w"],
+               "early_w": data["xcorr.early_w"]}
+    samples = window_samples(data["time"] * 1e9, columns, env["vdd"] / 2, period)
+    timing = window_timing(samples)
+    print(f"model: lock window at {WINDOW_RATE_MHZ} MHz, band {band}, vctrl {vctrl:.3f} V, "
+          f"{len(samples)} samples: early {timing['early'] * 1e3:.1f} ps and late {timing['late'] * 1e3:.1f} ps, "
+          f"flags {timing['early_delay'] * 1e3:.1f} and {timing['late_delay'] * 1e3:.1f} ps after the window")
+    return timing
+
+
 # Model parameters and run
 
-def write_parameters(env, path, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step):
+def write_parameters(env, path, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step,
+                     window):
     grid = table["vctrl"]
 
     def array(values):
@@ -1169,9 +1324,102 @@ def write_parameters(env, path, table, pump, capacitance, thresholds, detector, 
              f"    localparam real STEP_DOWN = {0.0 if step is None else step['threshold_down']:.6g};",
              f"    localparam real STEP_LAG = {20.0 if step is None else step['lag']:.6g};",
              f"    localparam bit  STEP_SIGN = 1'b{int(step is not None and step['sign'])};",
+             f"    localparam real WINDOW_EARLY = {window['early']:.6g};",
+             f"    localparam real WINDOW_LATE = {window['late']:.6g};",
+             f"    localparam real EARLY_DELAY = {window['early_delay']:.6g};",
+             f"    localparam real LATE_DELAY = {window['late_delay']:.6g};",
              "",
              "endpackage", ""]
     path.write_text("\n".join(lines))
+
+
+def package_values(text):
+    # Every value of the parameter package, arrays as NAME[i] or NAME[band][i]
+    values = {}
+    body = re.sub(r"//.*", "", text)
+    for kind, name, value in re.findall(r"localparam\s+(real|int|bit|string)\s+(\w+)\s*=\s*([^;]+);", body):
+        value = value.strip()
+        if kind == "string":
+            if not re.fullmatch(r'"[^"]*"', value):
+                raise BenchError(f"parameters: {name} is not a quoted string")
+            values[name] = value[1:-1]
+            continue
+        if kind == "bit":
+            match = re.fullmatch(r"1'b([01])", value)
+            if match is None:
+                raise BenchError(f"parameters: {name} is not a one-bit literal")
+            value = match.group(1)
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"parameters: {name} is not a number") from None
+    for name, entries in re.findall(r"^\s*real\s+(\w+)\s*\[[^=]*=\s*'\{(.*)\}\s*;\s*$", body, re.MULTILINE):
+        rows = re.findall(r"'\{([^{}]*)\}", entries)
+        try:
+            if rows:
+                for row, fields in enumerate(rows):
+                    for index, field in enumerate(fields.split(",")):
+                        values[f"{name}[{row}][{index}]"] = float(field)
+            else:
+                for index, field in enumerate(entries.split(",")):
+                    values[f"{name}[{index}]"] = float(field)
+        except ValueError:
+            raise BenchError(f"parameters: array {name} holds a field that is not a number") from None
+    if not values:
+        raise BenchError("parameters: no value found")
+    return values
+
+
+def printed_values(output, key="parameter"):
+    # Lines "parameter NAME = VALUE" that the model prints from inside its blocks
+    values = {}
+    for line in output.splitlines():
+        fields = line.split(None, 1)
+        if not fields or fields[0] != key:
+            continue
+        match = re.fullmatch(r"(\w+(?:\[\d+\])*)\s*=\s*(\S+)", fields[1].strip() if len(fields) > 1 else "")
+        if match is None:
+            raise BenchError(f"model: garbled {key} line '{line}'")
+        name, value = match.groups()
+        if name in values:
+            raise BenchError(f"model: {name} was printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            values[name] = value
+            continue
+        if not math.isfinite(number):
+            raise BenchError(f"model: {name} was printed as {value}")
+        values[name] = number
+    return values
+
+
+def compare_parameters(written, printed):
+    # Every written value must come back from the model, and nothing else
+    problems = []
+    for name, value in written.items():
+        if name not in printed:
+            problems.append(f"{name} was written but the model never printed it")
+        elif isinstance(value, str) or isinstance(printed[name], str):
+            if str(value) != str(printed[name]):
+                problems.append(f"{name} was written as {value} but the model used {printed[name]}")
+        elif not math.isclose(value, printed[name], rel_tol=1e-6, abs_tol=1e-300):
+            problems.append(f"{name} was written as {value:.6g} but the model used {printed[name]:.6g}")
+    for name in printed:
+        if name not in written:
+            problems.append(f"{name} was printed by the model but is not in the parameters")
+    if problems:
+        shown = "; ".join(problems[:5]) + (f"; and {len(problems) - 5} more" if len(problems) > 5 else "")
+        raise BenchError(f"model parameters differ: {shown}")
+    return len(written)
+
+
+def check_parameters(path, output):
+    count = compare_parameters(package_values(Path(path).read_text()), printed_values(output))
+    for name, value in printed_values(output, "design").items():
+        print(f"model: design value {name} = {value:g}" if isinstance(value, float) else f"model: design value {name} = {value}")
+    print(f"model: the model printed all {count} values of {Path(path).name} as written", flush=True)
+    return count
 
 
 def run_model(env, parameters):
@@ -1311,6 +1559,7 @@ def main(agreement=False):
     # block measurements
     thresholds = timed("window", measure_thresholds, env, netlists)
     table = timed("line", measure_line, env, netlists, thresholds)
+    window = timed("lock window", measure_window, env, netlists, table)
     pump = timed("pump", measure_pump, env, netlists, table["vctrl"])
     capacitance = timed("capacitance", measure_capacitance, env, netlists)
     detector = timed("detector", measure_detector, env, netlists)
@@ -1332,7 +1581,8 @@ def main(agreement=False):
 
     # The agreement bench needs only the parameters, so it skips the rate decks and the scenarios.
     parameters = env["dir"] / "model_parameters.sv"
-    write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step)
+    write_parameters(env, parameters, table, pump, capacitance, thresholds, detector, leakage, outside, packet, step,
+                     window)
     if agreement:
         print(f"model: block measurements took {time.time() - started:.0f} s; "
               + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in STEP_TIMES), flush=True)
@@ -1341,6 +1591,7 @@ def main(agreement=False):
 
     # model
     output = timed("model", run_model, env, parameters)
+    check_parameters(parameters, output)
     scenarios, summary = parse_model(output)
     for record in scenarios:
         details = " ".join(f"{key}={value}" for key, value in record.items() if key not in ("name",))

@@ -1,6 +1,8 @@
 # Model bench measurement tests
 
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -629,3 +631,232 @@ def test_step_thresholds_read_the_fine_steps_of_each_sign():
     durations[0.151] = 10.0
     with pytest.raises(bench.BenchError):
         bench.step_thresholds(durations)
+
+
+# Model build
+
+def test_icarus_passes_real_values_as_parameters_and_variables(tmp_path):
+    # Icarus 13 leaves a real port driven by a package parameter at 0, so the model
+    # passes block values as parameters or variables only.
+    print("real values through a port, a parameter and a variable in Icarus")
+    build = tmp_path / "real_port.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "real_port_tb",
+                    str(CASES / "real_port.sv")], check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(build)], check=True, capture_output=True, text=True).stdout
+    lines = sorted(re.findall(r"value port=(\S+) parameter=(\S+)", output))
+    assert len(lines) == 2, output
+    (package_port, by_parameter), (by_variable, unset) = sorted(lines, key=lambda line: line[1], reverse=True)
+    print(f"port driven by the package parameter reads {package_port}")
+    assert float(by_parameter) == pytest.approx(0.348597, abs=1e-6)
+    assert float(by_variable) == pytest.approx(0.348597, abs=1e-6)
+    assert float(unset) == 0.0
+
+
+# Printed parameters
+
+PACKAGE = """package model_parameters;
+    // a comment with localparam real IGNORED = 1.0;
+    localparam string CORNER = "tt";
+    localparam real VDD = 1.8;
+    localparam int POINTS = 2;
+    real vctrl_point [0:POINTS-1] = '{0.5, 1.2};
+    real delay_rise [0:1][0:POINTS-1] = '{'{2.5, 1.5}, '{3.5, 0.0}};
+    localparam real MIN_PULSE = 0.348597;
+    localparam bit  STEP_SIGN = 1'b1;
+endpackage
+"""
+
+PRINTED = """model: corner tt
+parameter CORNER = tt
+parameter VDD = 1.8
+parameter POINTS = 2
+parameter vctrl_point[0] = 0.5
+parameter vctrl_point[1] = 1.2
+parameter delay_rise[0][0] = 2.5
+parameter delay_rise[0][1] = 1.5
+parameter delay_rise[1][0] = 3.5
+parameter delay_rise[1][1] = 0
+parameter MIN_PULSE = 0.348597
+parameter STEP_SIGN = 1
+design STEER_WIDTH = 0.5
+"""
+
+
+def test_package_values_known_answer():
+    values = bench.package_values(PACKAGE)
+    assert values["CORNER"] == "tt"
+    assert values["delay_rise[1][0]"] == 3.5
+    assert values["vctrl_point[1]"] == 1.2
+    assert values["STEP_SIGN"] == 1.0
+    assert "IGNORED" not in values
+    assert len(values) == 11
+
+
+def test_equal_printed_values_pass():
+    print("every written value printed once and equal")
+    count = bench.compare_parameters(bench.package_values(PACKAGE), bench.printed_values(PRINTED))
+    assert count == 11
+    assert bench.printed_values(PRINTED, "design") == {"STEER_WIDTH": 0.5}
+
+
+@pytest.mark.parametrize("line, value", [("parameter MIN_PULSE = 0.348597", "parameter MIN_PULSE = 0"),
+                                         ("parameter delay_rise[0][1] = 1.5", "parameter delay_rise[0][1] = 3"),
+                                         ("parameter CORNER = tt", "parameter CORNER = ss_hot")])
+def test_one_differing_value_fails_and_is_named(line, value):
+    name = line.split()[1]
+    with pytest.raises(bench.BenchError, match=re.escape(name)):
+        bench.compare_parameters(bench.package_values(PACKAGE), bench.printed_values(PRINTED.replace(line, value)))
+
+
+def test_a_value_off_by_one_part_in_a_thousand_fails():
+    printed = PRINTED.replace("parameter VDD = 1.8", "parameter VDD = 1.8018")
+    with pytest.raises(bench.BenchError, match="VDD"):
+        bench.compare_parameters(bench.package_values(PACKAGE), bench.printed_values(printed))
+
+
+def test_a_value_the_model_never_printed_fails():
+    printed = PRINTED.replace("parameter MIN_PULSE = 0.348597\n", "")
+    with pytest.raises(bench.BenchError, match="MIN_PULSE was written but the model never printed it"):
+        bench.compare_parameters(bench.package_values(PACKAGE), bench.printed_values(printed))
+
+
+def test_a_value_missing_from_the_package_fails():
+    package = PACKAGE.replace("    localparam real MIN_PULSE = 0.348597;\n", "")
+    with pytest.raises(bench.BenchError, match="MIN_PULSE was printed by the model but is not in the parameters"):
+        bench.compare_parameters(bench.package_values(package), bench.printed_values(PRINTED))
+
+
+@pytest.mark.parametrize("line", ["parameter MIN_PULSE 0.348597", "parameter = 0.3", "parameter",
+                                  "parameter MIN_PULSE = nan", "parameter MIN_PULSE = 0.3 0.4"])
+def test_a_garbled_printed_line_fails(line):
+    with pytest.raises(bench.BenchError):
+        bench.printed_values(PRINTED.replace("parameter MIN_PULSE = 0.348597", line))
+
+
+def test_a_value_printed_twice_fails():
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.printed_values(PRINTED + "parameter VDD = 1.8\n")
+
+
+def test_a_garbled_package_fails():
+    with pytest.raises(bench.BenchError, match="MIN_PULSE"):
+        bench.package_values(PACKAGE.replace("0.348597", "0.34x"))
+    with pytest.raises(bench.BenchError, match="delay_rise"):
+        bench.package_values(PACKAGE.replace("3.5, 0.0", "3.5, ?"))
+
+
+def test_the_model_prints_every_value_of_the_logic_parameters(tmp_path):
+    # The whole model, built on the kept parameters, must print each of them as written.
+    print("model build on tests/cases/logic_parameters.sv, printed values against the file")
+    parameters = CASES / "logic_parameters.sv"
+    root = CASES.parent.parent
+    rtl = sorted(str(path) for path in (root / "rtl").glob("*.sv") if not path.name.endswith("_cosim.sv"))
+    sources = [str(parameters)] + [str(root / "model" / name) for name in
+                                   ["loop_blocks.sv", "loop_model.sv", "model_tb.sv"]] + rtl
+    build = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "model_tb", *sources],
+                   check=True, capture_output=True, text=True)
+    output = _printed_only(build)
+    assert bench.check_parameters(parameters, output) == len(bench.package_values(parameters.read_text()))
+
+
+def _printed_only(build):
+    # run the model until the first scenario line, which comes long after the values
+    process = subprocess.Popen(["vvp", "-n", str(build), "+logic"], stdout=subprocess.PIPE, text=True)
+    lines = []
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("scenario"):
+                break
+    finally:
+        process.kill()
+        process.wait()
+    return "".join(lines)
+
+
+# Lock window
+
+def window_waves(schedule_ps, late_edge, early_edge, late_delay, early_delay, period=1.5625, flip=None):
+    # Reference and tap 8 for a lateness schedule, with flags that follow ideal
+    # samplers; flip names a lateness in ps whose late reading is inverted.
+    t = np.arange(0, 1.0 + (len(schedule_ps) + 3) * period, 0.002)
+    references, taps = [1.0], []
+    for offset in schedule_ps:
+        taps.append(references[-1] + period)
+        references.append(references[-1] + period - offset * 1e-3)
+    late_events, early_events = [], []
+    for tap, reference, offset in zip(taps, references[1:], schedule_ps):
+        lateness = tap - reference
+        late = lateness > late_edge
+        if flip is not None and offset == flip:
+            late = not late
+        # the square edges cross mid-level 5 ps after they begin
+        late_events.append((reference + 0.005 + late_edge + late_delay, late))
+        early_events.append((tap + 0.005 + early_edge + early_delay, -lateness > early_edge))
+
+    def level(events):
+        v = np.zeros_like(t)
+        for moment, flagged in events:
+            v[t >= moment] = 1.8 if flagged else 0.0
+        return v
+    return t, {"tap0": square(t, [(r, r + period / 2) for r in references]),
+               "tap8": square(t, [(x, x + period / 2) for x in taps]),
+               "late_w": level(late_events), "early_w": level(early_events)}
+
+
+def test_window_offsets_sweep_both_sides_and_repeat_the_far_end():
+    schedule = bench.window_offsets([30, 38, 46], settle=2, repeats=2)
+    assert schedule == [0, 0, 30, 38, 46, 0, 46, 0, 46, 0, -30, -38, -46, 0, -46, 0, -46, 0, 0, 0]
+
+
+def test_window_reference_shortens_the_period_by_the_lateness():
+    source, stop = bench.window_reference(1.8, 1.5, [0, 100, -50], first=1.0)
+    rises = [float(x[:-1]) for x in re.findall(r"(\S+n) 0 \S+n 1.8", source)]
+    assert np.allclose(np.diff(rises), [1.5, 1.4], atol=1e-9)
+    assert stop == pytest.approx(1.0 + 1.5 + 1.4 + 1.55)
+
+
+def test_window_timing_known_answer():
+    print("lock window from ideal samplers: late 97 ps, early 83 ps, flags 70 and 55 ps after")
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055)
+    samples = bench.window_samples(t, columns, 0.9, 1.5625)
+    timing = bench.window_timing(samples)
+    assert timing["late"] == pytest.approx(0.097, abs=0.0065)
+    assert timing["early"] == pytest.approx(0.083, abs=0.0065)
+    assert timing["late_delay"] == pytest.approx(0.070 + 0.097 - timing["late"], abs=0.002)
+    assert timing["early_delay"] == pytest.approx(0.055 + 0.083 - timing["early"], abs=0.002)
+
+
+def test_window_timing_keeps_the_edges_apart():
+    t, columns = window_waves(bench.window_offsets(), 0.060, 0.140, 0.050, 0.090)
+    timing = bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
+    assert timing["late"] < 0.08 < 0.12 < timing["early"]
+    assert timing["late_delay"] < 0.07 < timing["early_delay"]
+
+
+def test_window_edge_that_is_not_one_crossing_fails():
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055, flip=158)
+    samples = bench.window_samples(t, columns, 0.9, 1.5625)
+    with pytest.raises(bench.BenchError, match="not one crossing"):
+        bench.window_timing(samples)
+
+
+def test_window_edge_outside_the_sweep_fails():
+    t, columns = window_waves(bench.window_offsets(), 0.250, 0.083, 0.070, 0.055)
+    with pytest.raises(bench.BenchError, match="late edge lies outside the sweep"):
+        bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
+
+
+def test_window_without_flag_rises_past_the_edge_fails():
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055)
+    columns["early_w"] = np.where(t > 60.0, 1.8, 0.0)
+    with pytest.raises(bench.BenchError, match="early"):
+        bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
+
+
+def test_window_samples_of_a_line_that_passes_no_edge_fail():
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055)
+    columns["tap8"] = np.zeros_like(t)
+    with pytest.raises(bench.BenchError):
+        bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
