@@ -9,6 +9,7 @@ import numpy as np
 
 import lock_search
 import measure
+import model_bench
 from measure import MeasureError
 
 ROOT = lock_search.ROOT
@@ -29,18 +30,22 @@ STEP = -80e-12
 FIRST_RISE = 1e-9
 
 # transistor timing
-# The loop starts from the model's table a little early, because a line in
-# lock gives the detector's first comparison one wrong-way pulse of a whole
-# period. The first edge still leaves the line late, because a lone edge is
-# slower than one in a running line, so the detector pumps down for one
-# period (30 mV at tt, 43 mV at ff_cold). At ff_cold the line was then some
-# 120 ps late for five periods, and sel_enable six periods after the start
-# let the correction circuit switch over, so sel_enable waits 14 periods.
-START_EARLY = 60e-12
+# The loop starts at the lock point of the line alone, found around the
+# model's estimate, because a start 60 ps early from the model's table left
+# the ss_hot loop 62 ps from lock at the step. At ff_cold an early start left
+# the line some 120 ps late for five periods, and sel_enable six periods after
+# the start let the correction circuit switch over, so sel_enable waits 14
+# periods.
 START_AT = 2e-9
 ENABLE_RISE = 14
 STEP_RISE = 18
 AFTER_RISES = 25
+
+# The step must come within this error of lock, an eighth of the step.
+LOCK_BOUND = 10e-12
+
+# line-alone points around the model's lock estimate, in V
+SEARCH_SPANS = [(-0.08, 0.0, 0.08), (-0.01, 0.01)]
 
 # secant of the model's gain
 GAIN_SPAN_V = 0.05
@@ -151,6 +156,41 @@ def formula_share(parameters, band, vctrl):
     return current * gain / parameters["CAPACITANCE"], gain
 
 
+# Lock point of the line alone
+
+def line_lock(folder, band, estimate, vdd, spans=SEARCH_SPANS):
+    # Time the line alone at points around the estimate, then around the
+    # crossing found, and interpolate the zero error.
+    centre = estimate
+    voltages, errors = [], []
+    for round_number, offsets in enumerate(spans):
+        points = [(band, centre + offset) for offset in offsets]
+        found, _, _ = lock_search.evaluate_line(folder, f"agreement_lock{round_number + 1}", points, PERIOD, vdd)
+        voltages += [value for _, value in points]
+        errors += list(found)
+        for (_, value), error in zip(points, found):
+            shown = f"{error * 1e12:.1f} ps" if np.isfinite(error) else "no edge"
+            measure.progress(f"agreement: line alone at {value:.4f} V in band {band}: {shown}")
+        crossing = lock_search.crossing(voltages, errors, 0.0)
+        if crossing is None:
+            raise MeasureError(f"the line alone has no lock point in band {band} near {estimate:.4f} V")
+        centre = crossing
+    return centre
+
+
+def check_lock(aligned, bound=LOCK_BOUND):
+    if not abs(aligned) <= bound:
+        raise MeasureError(f"the transistors are {aligned * 1e12:.1f} ps from lock before the step, "
+                           f"more than {bound * 1e12:.0f} ps")
+
+
+def check_printed(parameters_path, output):
+    try:
+        return model_bench.check_parameters(parameters_path, output)
+    except model_bench.BenchError as error:
+        raise MeasureError(str(error)) from None
+
+
 # Stimulus
 
 def reference_pwl(vdd, period, step, step_rise, stop, first=FIRST_RISE, edge=EDGE):
@@ -219,6 +259,18 @@ def step_response(ref_rises, fb_rises, period, step):
             "errors": errors[following], "times": fb_rises[following]}
 
 
+def settled_error(ref_rises, fb_rises, step_time, period, least=3):
+    # Mean error of the rises that end a period before the step, where the model
+    # has settled and its vctrl is not yet set to the aligned error
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    fb_rises = fb_rises[(fb_rises > ref_rises[0] - period / 2) & (fb_rises < step_time - period * 1.5)]
+    if len(fb_rises) < least:
+        raise MeasureError(f"{len(fb_rises)} fb rises before the step, {least} needed for the settled error")
+    _, errors = pair_edges(ref_rises, fb_rises)
+    return float(np.mean(errors))
+
+
 def step_error_pct(transistor, model, step):
     # Largest difference over the samples both runs hold, as a share of the step.
     count = min(len(transistor), len(model))
@@ -281,6 +333,7 @@ def parse_model(text):
                     raise MeasureError(f"model: '{line}' holds a field that is not a number") from None
             result["summary"][key] = record
         elif not (line.startswith("assertion failed") or line.startswith("VCD")
+                  or key in ("parameter", "design")
                   or "$finish" in line or line.startswith("model:")):
             raise MeasureError(f"model: unexpected line '{line}'")
     for key in ("agreement_lock", "agreement_align", "agreement_end"):
@@ -410,13 +463,14 @@ def main():
     parameters = read_parameters(parameters_path)
     started = clock.monotonic()
 
-    # start a little early in the band the model picks
+    # start at the line's own lock point in the band the model picks
     band, reason = model_band(parameters, PERIOD)
     measure.progress(f"agreement: model picks band {band} ({reason})")
     estimate = vctrl_for_rise(parameters, band, PERIOD)
-    begin = vctrl_for_rise(parameters, band, PERIOD - START_EARLY)
-    if estimate is None or begin is None:
+    if estimate is None:
         raise MeasureError(f"the model's band {band} does not reach the period inside the clamps")
+    begin = line_lock(folder, band, estimate, vdd)
+    measure.progress(f"agreement: the line alone locks at {begin:.4f} V, the model's table at {estimate:.4f} V")
 
     # transistor step
     wave, run_seconds = run_transistors(folder, band, begin, vdd)
@@ -431,6 +485,7 @@ def main():
                      f"{transistor['step_time'] * 1e9:.2f} ns, {len(transistor['errors'])} samples after it")
     if len(transistor["errors"]) < LEAST_SAMPLES:
         raise MeasureError(f"only {len(transistor['errors'])} samples after the step, {LEAST_SAMPLES} needed")
+    check_lock(transistor["aligned"])
 
     # model step from the same error
     model_lock = estimate
@@ -442,10 +497,12 @@ def main():
     settings_path = folder / "agreement_settings.sv"
     write_settings(settings_path, band, PERIOD, STEP, early, align)
     output, model_seconds = run_model(folder, parameters_path, settings_path)
+    check_printed(parameters_path, output)
     model_run = parse_model(output)
     if model_run["summary"]["agreement_lock"].get("locked") != 1:
         raise MeasureError("the model is not locked before the step")
     model = step_response(model_run["reference"], model_run["ph0"], PERIOD, STEP)
+    model_static = settled_error(model_run["reference"], model_run["ph0"], model["step_time"], PERIOD)
     measure.progress(f"agreement: model {model['aligned'] * 1e12:.1f} ps before the step, "
                      f"{len(model['errors'])} samples after it")
 
@@ -484,7 +541,9 @@ def main():
         ("period_step_ps", STEP * 1e12),
         ("band", band),
         ("start_vctrl_v", begin),
+        ("lock_bound_ps", LOCK_BOUND * 1e12),
         ("model_lock_vctrl_v", model_lock),
+        ("model_static_error_ps", model_static * 1e12),
         ("start_error_ps", begin_error * 1e12),
         ("start_ns", checks["start_ns"]),
         ("step_ns", transistor["step_time"] * 1e9),

@@ -255,3 +255,68 @@ def test_start_error_reads_the_first_edge_after_start():
     assert agreement.start_error(wave, 0.0, 1.8) == pytest.approx(-150 * PS, abs=2 * PS)
     with pytest.raises(MeasureError, match="no fb rise after start"):
         agreement.start_error(wave, 30.0, 1.8)
+
+
+# Printed parameters and the start from lock
+
+def test_printed_parameter_lines_are_model_lines():
+    text = ("parameter MIN_PULSE = 0.348597\ndesign STEER_WIDTH = 0.5\n"
+            + (CASES / "agreement_model_run.txt").read_text())
+    run = agreement.parse_model(text)
+    assert run["summary"]["agreement_lock"]["locked"] == 1
+
+
+def test_printed_parameters_that_differ_fail_as_a_measure_error(tmp_path):
+    path = tmp_path / "model_parameters.sv"
+    path.write_text("package model_parameters;\n    localparam real MIN_PULSE = 0.348597;\nendpackage\n")
+    assert agreement.check_printed(path, "parameter MIN_PULSE = 0.348597\n") == 1
+    with pytest.raises(MeasureError, match="MIN_PULSE"):
+        agreement.check_printed(path, "parameter MIN_PULSE = 0\n")
+    with pytest.raises(MeasureError, match="MIN_PULSE"):
+        agreement.check_printed(path, "")
+
+
+def test_lock_bound_holds_both_signs():
+    agreement.check_lock(9 * PS)
+    agreement.check_lock(-9 * PS)
+    for aligned in (11 * PS, -11 * PS, float("nan")):
+        with pytest.raises(MeasureError, match="from lock before the step"):
+            agreement.check_lock(aligned)
+
+
+def line_alone(lock, gain=1e-9):
+    # error of the line alone falling 1 ns/V through the lock point
+    def evaluate(folder, name, points, period, vdd):
+        return [(lock - value) * gain for _, value in points], 1.0, None
+    return evaluate
+
+
+def test_line_lock_known_answer(monkeypatch):
+    print("line alone with its lock 40 mV above the model's estimate")
+    monkeypatch.setattr(agreement.lock_search, "evaluate_line", line_alone(0.89))
+    assert agreement.line_lock(None, 2, 0.85, 1.8) == pytest.approx(0.89, abs=1e-9)
+    monkeypatch.setattr(agreement.lock_search, "evaluate_line", line_alone(0.81))
+    assert agreement.line_lock(None, 2, 0.85, 1.8) == pytest.approx(0.81, abs=1e-9)
+
+
+def test_line_lock_outside_the_points_fails(monkeypatch):
+    monkeypatch.setattr(agreement.lock_search, "evaluate_line", line_alone(1.0))
+    with pytest.raises(MeasureError, match="no lock point"):
+        agreement.line_lock(None, 2, 0.85, 1.8)
+
+
+def test_line_lock_with_no_edge_at_the_crossing_fails(monkeypatch):
+    def evaluate(folder, name, points, period, vdd):
+        return [np.inf for _ in points], 1.0, None
+    monkeypatch.setattr(agreement.lock_search, "evaluate_line", evaluate)
+    with pytest.raises(MeasureError):
+        agreement.line_lock(None, 2, 0.85, 1.8)
+
+
+def test_settled_error_reads_the_rises_before_the_alignment():
+    rises = np.arange(12) * T
+    feedback = rises + np.where(np.arange(12) < 9, 3 * PS, -40 * PS)
+    assert agreement.settled_error(rises, feedback, rises[10], T) == pytest.approx(3 * PS, abs=1e-15)
+    assert agreement.settled_error(rises, rises - 5 * PS, rises[10], T) == pytest.approx(-5 * PS, abs=1e-15)
+    with pytest.raises(MeasureError, match="settled error"):
+        agreement.settled_error(rises, feedback, rises[3], T)
