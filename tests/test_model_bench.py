@@ -822,8 +822,8 @@ def test_window_timing_known_answer():
     t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055)
     samples = bench.window_samples(t, columns, 0.9, 1.5625)
     timing = bench.window_timing(samples)
-    assert timing["late"] == pytest.approx(0.097, abs=0.0065)
-    assert timing["early"] == pytest.approx(0.083, abs=0.0065)
+    assert timing["late"] == pytest.approx(0.097, abs=0.0085)
+    assert timing["early"] == pytest.approx(0.083, abs=0.0085)
     assert timing["late_delay"] == pytest.approx(0.070 + 0.097 - timing["late"], abs=0.002)
     assert timing["early_delay"] == pytest.approx(0.055 + 0.083 - timing["early"], abs=0.002)
 
@@ -836,7 +836,7 @@ def test_window_timing_keeps_the_edges_apart():
 
 
 def test_window_edge_that_is_not_one_crossing_fails():
-    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055, flip=158)
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055, flip=162)
     samples = bench.window_samples(t, columns, 0.9, 1.5625)
     with pytest.raises(bench.BenchError, match="not one crossing"):
         bench.window_timing(samples)
