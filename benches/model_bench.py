@@ -43,7 +43,8 @@ STEP_SPACING = 800.0
 STEP_RAMP = 250.0
 STEP_FINE_V = 0.001
 WINDOW_RATE_MHZ = 640
-WINDOW_OFFSETS_PS = list(range(50, 243, 16))
+WINDOW_OFFSETS_PS = list(range(2, 243, 16))
+WINDOW_GAP_PS = 24
 WINDOW_SETTLE = 2
 WINDOW_REPEATS = 2
 WINDOW_CLEAR_PS = 40
@@ -1223,7 +1224,7 @@ def window_samples(t, columns, level, period):
     return samples
 
 
-def window_edge(samples, flag, sign):
+def window_edge(samples, flag, sign, widest=WINDOW_GAP_PS * 1e-3):
     # The edge lies midway between the largest clean and smallest flagged lateness on
     # its side, and every sample past it must be flagged.
     side = [(sign * sample["offset"], sample[flag]) for sample in samples if sign * sample["offset"] > 0]
@@ -1236,6 +1237,9 @@ def window_edge(samples, flag, sign):
     if max(clean) >= min(flagged):
         raise BenchError(f"lock window: {flag} is clean at {max(clean) * 1e3:.0f} ps but flagged at "
                          f"{min(flagged) * 1e3:.0f} ps, so the {name} edge is not one crossing")
+    if min(flagged) - max(clean) > widest:
+        raise BenchError(f"lock window: the {name} edge lies between samples {max(clean) * 1e3:.0f} and "
+                         f"{min(flagged) * 1e3:.0f} ps, more than {widest * 1e3:.0f} ps apart")
     return (max(clean) + min(flagged)) / 2
 
 

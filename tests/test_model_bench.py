@@ -836,7 +836,7 @@ def test_window_timing_keeps_the_edges_apart():
 
 
 def test_window_edge_that_is_not_one_crossing_fails():
-    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055, flip=162)
+    t, columns = window_waves(bench.window_offsets(), 0.097, 0.083, 0.070, 0.055, flip=146)
     samples = bench.window_samples(t, columns, 0.9, 1.5625)
     with pytest.raises(bench.BenchError, match="not one crossing"):
         bench.window_timing(samples)
@@ -853,6 +853,14 @@ def test_window_without_flag_rises_past_the_edge_fails():
     columns["early_w"] = np.where(t > 60.0, 1.8, 0.0)
     with pytest.raises(bench.BenchError, match="early"):
         bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
+
+
+def test_window_edge_between_samples_far_apart_fails():
+    samples = [{"offset": -0.050, "early_w": False}, {"offset": -0.110, "early_w": True},
+               {"offset": 0.090, "late_w": False}, {"offset": 0.106, "late_w": True}]
+    assert bench.window_edge(samples, "late_w", +1) == pytest.approx(0.098)
+    with pytest.raises(bench.BenchError, match="early edge lies between samples 50 and 110 ps"):
+        bench.window_edge(samples, "early_w", -1)
 
 
 def test_window_samples_of_a_line_that_passes_no_edge_fail():
