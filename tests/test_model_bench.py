@@ -868,3 +868,25 @@ def test_window_samples_of_a_line_that_passes_no_edge_fail():
     columns["tap8"] = np.zeros_like(t)
     with pytest.raises(bench.BenchError):
         bench.window_timing(bench.window_samples(t, columns, 0.9, 1.5625))
+
+
+@pytest.mark.parametrize("band, vctrl", [(3, 0.6), (2, 0.6)])
+def test_a_start_with_the_line_longer_than_a_period_locks_at_one_period(tmp_path, band, vctrl):
+    # The gated line and the detector armed on the reference must not settle at two periods.
+    root = CASES.parent.parent
+    rtl = sorted(str(path) for path in (root / "rtl").glob("*.sv") if not path.name.endswith("_cosim.sv"))
+    sources = [str(CASES / "logic_parameters.sv"), str(root / "model" / "loop_blocks.sv"),
+               str(root / "model" / "loop_model.sv"), str(CASES / "long_line_start_tb.sv"), *rtl]
+    build = tmp_path / "long_line.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), "-s", "long_line_start_tb", *sources],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(build), f"+band={band}", f"+vctrl={vctrl}"], check=True,
+                            capture_output=True, text=True, timeout=120).stdout
+    start = re.search(r"^start band=\d line_ns=(\S+) period_ns=(\S+)", output, re.MULTILINE)
+    end = re.search(r"^end band=\d line_ns=(\S+) locked=(\d) cal_fail=(\d)", output, re.MULTILINE)
+    assert start and end, output
+    print(f"band {band} from {float(start.group(1)):.3f} ns: line {float(end.group(1)):.3f} ns, "
+          f"locked {end.group(2)}, cal_fail {end.group(3)}")
+    assert float(start.group(1)) > 1.3 * float(start.group(2))
+    assert end.group(3) == "1" or (end.group(2) == "1"
+                                   and float(end.group(1)) == pytest.approx(float(start.group(2)), abs=0.05))

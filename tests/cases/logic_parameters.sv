@@ -4,6 +4,8 @@
 // logic bench's fixed nominal parameters. A delay of 0 means no pulse passes. A steering
 // capacitance or step threshold of 0 would mean the circuit has no such block. To refresh,
 // copy a new model_parameters.sv from a model bench run at tt and keep these lines.
+// The lock window values (WINDOW_EARLY to LATE_DELAY) come from the later run
+// signoff sim signoff/llatik.toml model --corner tt --out build/sim/model_tt.
 
 package model_parameters;
 
@@ -30,9 +32,9 @@ package model_parameters;
     localparam real STEP_DOWN = 0.0705;
     localparam real STEP_LAG = 35.437;
     localparam bit  STEP_SIGN = 1'b0;
-    localparam real WINDOW_EARLY = 0.09;
-    localparam real WINDOW_LATE = 0.09;
-    localparam real EARLY_DELAY = 0.08;
-    localparam real LATE_DELAY = 0.08;
+    localparam real WINDOW_EARLY = 0.0974352;
+    localparam real WINDOW_LATE = 0.111017;
+    localparam real EARLY_DELAY = 0.225202;
+    localparam real LATE_DELAY = 0.206968;
 
 endpackage
