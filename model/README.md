@@ -6,14 +6,26 @@ corner. It is a model, and its figures are model figures.
 
 ## Blocks
 
+The reference enters the line only while `start`, retimed by a flop on the falling reference edge, is
+high, as in the top level. The detector and the correction circuit take their reference from `tap0`,
+after that gate, while the activity detector and the divider take it before the gate. The line empties
+while `start` is low, so the first edge that the detector compares is the line's copy of the edge that
+armed it.
+
+A strapped start at 500 MHz with `vctrl` at 0.6 V, where the line is 1.8 periods long in band 3 and 1.45
+in band 2, locks at one period (`tests/cases/long_line_start_tb.sv`, run as a unit test on the logic
+bench parameters). The earlier detector model, which armed on the first feedback edge, with the line
+fed without a gate and the pulse restored, slowed the line toward two periods from the same start and
+stayed unlocked at `v_low` for 10 µs (tt parameters of `build/sim/model_tt`, run by hand).
+
 | Model | Behaviour |
 |---|---|
-| `delay_line_model` | Eight stages. Each passes an edge after an eighth of the measured line delay at the `vctrl` and band that the edge finds, separately for rising and falling edges. Where the table holds no delay, the edge dies. While `halt` is high no stage passes an edge, and an edge already inside a stage stays there. |
-| `phase_detector_model` | Up and down flip-flops, cleared together after the measured minimum pulse. Held in reset while `start` is low or `hold` is high. The first feedback edge after `start` arms it and sets down. |
+| `delay_line_model` | Eight stages fed by the reference gated with `start`. Each passes an edge after an eighth of the measured line delay at the `vctrl` and band that the edge finds, separately for rising and falling edges. Where the table holds no delay, the edge dies. While `halt` is high no stage passes an edge, and an edge already inside a stage stays there. |
+| `phase_detector_model` | Up and down flip-flops on the gated reference and `ph0`, cleared together after the measured minimum pulse. Held in reset while the retimed `start` is low or `hold` is high. The first reference edge after `start` arms it and sets neither output, and both flip-flops leave reset 0.3 ns later. |
 | `pump_filter_model` | `vctrl` integrates the measured up, down and preset currents into the measured capacitance on `vctrl`. `v_low` blocks down, `v_high` blocks up, `hold` and `freeze` block both. Each steering pulse shares a packet capacitor, filled to `vdd` or emptied to 0 V, with `vctrl`. Steering passes while `hold` is high and stops at the clamps and on `freeze`. A leakage current and a charge strike can be added. |
 | `window_comparator_model` | `v_low`, `s_low`, `s_high` and `v_high` at the measured thresholds. |
 | `step_detector_model` | `vctrl` against a copy lagged by the measured time constant, with the measured threshold for each sign, masked while `preset` is high. |
-| `correction_model` | Thirty-two samplers on the taps, clocked by earlier taps as in the circuit, the lock window samplers (90 ps), the stopped-line check, the missing-reference check, `hold`, the selector and the steering. |
+| `correction_model` | Thirty-two samplers on the taps, clocked by earlier taps as in the circuit, the lock window samplers at the measured early and late edges, the stopped-line check, the missing-reference check, `hold`, the selector and the steering. |
 | `activity_model` | `present` falls 5 ns after the last reference edge. |
 | `divider_model` | Divide-by-eight that parks at zero while `rst_n` is low. |
 
@@ -45,9 +57,47 @@ the logarithm of the step in the coarse run. A step with `preset` high must not 
 without steering inputs, or a netlist without `step_detect`, gives the model no steering or no step
 detector, and the bench says so.
 
-The correction circuit's window (90 ps), sampler delay (80 ps), second look at tap 8 (0.2 ns after the
-window), steering pulse (0.5 ns) and steering count (64 periods), and the activity detector's 5 ns, are
-the circuit's design values, not measurements.
+The lock window is measured on the line and `blocks/correction.spice` at 640 MHz, with the line held at
+the table's `vctrl` for the period in the band nearest mid-window and `sel_enable` low. The reference
+period changes every period, so tap 8 meets the next reference edge from 2 to 242 ps late in 16 ps steps,
+and then as early. The lateness itself is timed from `tap0` and `tap8`, because the line ran some 60 ps
+faster in this deck than the table says (tt). The late edge lies midway between the largest lateness that leaves `late_w` low and
+the smallest that sets it, and the early edge likewise from `early_w`. Each flag's delay is timed from
+the reference edge (late) or the tap-8 edge (early) plus its window edge, on two periods 40 ps or more
+past the edge, each after a clean period. The bench fails if an edge lies outside the sweep, if a flag is
+not one crossing, if the samples either side of an edge lie more than 24 ps apart, or if the two delays
+differ by more than 20 ps. The thirty-two gap samplers take the
+late flag's delay, because they are the same flop.
+
+These values are the circuit's design values, not measurements: the second look at tap 8 (0.2 ns after
+the late window), the steering pulse (0.5 ns), the steering count (64 periods), the activity detector's
+5 ns and the detector's release 0.3 ns after its arming edge.
+
+## Parameter check
+
+Every block takes its measured values as module parameters or as variables, never through a `real` input
+port driven by a package parameter, because Icarus 13 leaves such a port at 0. `tests/cases/real_port.sv`
+shows this and runs as a unit test. Until this revision the detector's minimum pulse reached the model
+through such a port, so every earlier model run had no minimum pulse.
+
+With the pulse restored (349 ps at tt), runs by hand of the model on `tests/cases/logic_parameters.sv`
+moved these figures:
+
+| Figure (model, logic bench parameters) | Pulse at 0 | Pulse restored |
+|---|---|---|
+| `fail_high` at 1260 MHz | `cal_fail` in band 2 after 1.16 µs | `cal_fail` in band 3 after 1.90 µs |
+| Static error at 500 MHz, band 2 (`benches/agreement_tb.sv`) | 0.00 ps | -1.18 ps |
+| Share of a period step removed each period | 0.085 | 0.087 |
+
+The detector now pumps down while `v_high` blocks up, and pump mismatch over the reset pulse gives the
+static error. Arming on the reference and the gated line moved none of these figures.
+
+Shortly after time zero each block prints the values it uses, one `parameter NAME = VALUE` line each
+(arrays element by element, as in `delay_rise[2][4]`), and its design values as `design NAME = VALUE`.
+`loop_model` prints the values that the scenarios read from the package (`CORNER`, `LEAKAGE_HOT`,
+`FAIL_LOW_MHZ`, `FAIL_HIGH_MHZ`). The model bench and the agreement bench compare every printed value with
+`model_parameters.sv` to one part in a million. They fail, naming the value, when one differs, is missing
+on either side, is printed twice or cannot be read.
 
 ## Correction circuit
 
@@ -64,9 +114,9 @@ The selector moves to the reference on any of four requests, each only while `se
 Waiting for equal levels means that a move never cuts a pulse. A dead reference first shows as a gap at
 tap 1, before the missing-reference check can decide, and `early` tells it apart because the reference
 has not come a window after tap 8. The late request lets a tap-8 edge held back by a strike be replaced
-by the reference's own edge, so `ph0` rises a window and a sampler delay (170 ps) after the reference.
-At 640 MHz that leaves a pulse of 39% of the period, which the model counts as an assertion failure (see
-below).
+by the reference's own edge, so `ph0` rises the late window edge and the late flag's delay after the
+reference, 318 ps at tt (111 and 207 ps). At 640 MHz that leaves a high pulse of 30% of the period and
+at 500 MHz one of 34%, which the model counts as assertion failures (see below).
 
 The selector returns to the line after two clean periods, while tap 8 and the reference are both low.
 Once `sel_enable` has fallen it returns whenever the two agree, because a stopped line may never be low.
@@ -107,12 +157,6 @@ model's strike and loss figures are those of the changed circuit.
 | `ref_miss` release | When `sel_enable` falls | Two clean periods, or two periods after `sel_enable` fell, with both inputs low | `missing_edge`: the detector slips a period, `vctrl` runs to `v_high` and the loop searches again |
 | Steering count | None | 64 periods after each move | none seen; the count keeps a stuck steering off the clamps |
 
-The model's detector also differs from `blocks/pfd.spice` at start. The circuit arms on the first reference
-edge after `start`, which sets neither output, and releases the feedback flop about 0.3 ns later. The model
-still arms on the first feedback edge, which sets `down`. A model that armed as the circuit does locked at
-twice the period in the logic bench's `fail_high` case (1260 MHz at tt), which is not yet understood, so
-the change was not kept.
-
 ## Running
 
 The bench `model` in `signoff/llatik.toml` runs `benches/model_bench.py`, which measures the blocks at the
@@ -133,17 +177,57 @@ and the correction deck ramps the line over 14 periods from 12% slow to 12% fast
 The bench `agreement` runs the same script with the argument `agreement`. It measures the blocks, writes
 the parameters and goes on to `benches/agreement.py`, leaving out the rate decks and the scenarios. Its
 transistor run holds the logic's outputs with sources, as the logic holds them in lock, and lasts 87 ns.
+It starts at the lock point of the line alone, timed with the top level's tap loads as in
+`benches/lock_search.py`, at three points 80 mV apart around the model's estimate and then 10 mV either
+side of the first crossing. The step comes at the 18th reference rise, and the bench fails if the
+transistors are then more than 10 ps (an eighth of the step) from lock. The model settles for 1500
+periods and is then set to the transistors' error at the step.
 
 | Corner (signoff sim, schematic) | Model bench | Agreement | `step_error_pct` |
 |---|---|---|---|
-| tt | 7.9 min | 12.0 min | 3.9 % |
-| ff_cold | 10.0 min | 17.7 min | none, the 80 ps step leaves the lock window and the selector switches |
-| ss_hot | stops in 24 s | not run | the timer sinks of `blocks/correction.spice` (0.42 by 20 µm) fall in a kit bin with a negative `Pclm` at ss |
+| tt | 24.3 min | stopped at its 35 min limit in the transistor run | none |
+| ss_hot | 18.0 min | failed its lock bound after 28 min | none, the transistors were 14.4 ps from lock at the step (bound 10 ps) |
+
+At ss_hot the line alone locked at 0.7581 V against 0.7819 V from the model's table. The first feedback
+edge after `start` came 89 ps late, and the loop then sat 17 to 22 ps late and closed on lock by about
+1 ps a period, so 18 periods left it 14.4 ps from lock. With the earlier start, 60 ps early from the
+table, the step came 62 ps from lock. The line-alone search puts the start some 20 ps from the whole
+loop's lock at ss_hot, where the loop's share is about 0.05 a period.
+
+The lock window, measured by the model bench at 640 MHz:
+
+| Corner | Early edge | Late edge | `early_w` delay | `late_w` delay | Late path |
+|---|---|---|---|---|---|
+| tt | 97.4 ps | 111.0 ps | 225.2 ps | 207.0 ps | 318 ps |
+| ss_hot | 127.4 ps | 145.3 ps | 292.1 ps | 271.9 ps | 417 ps |
+
+The model rows of this revision, from `signoff sim signoff/llatik.toml model --corner C`:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| `cold_lock_us` | 2.41 | 2.17 |
+| `bandwidth_min_mhz` | 5.748 | 2.535 |
+| `bandwidth_max_mhz` | 6.861 | 3.575 |
+| `bandwidth_mhz` | 5.769 | 2.979 |
+| `bandwidth_step_mhz` | 6.653 | 2.984 |
+| `fmax_mhz` | 800 | 640 |
+| `steer_charge_fc` | 95.37 | 82.06 |
+| `step_threshold_up_mv` | 120.5 | 143.5 |
+| `step_threshold_down_mv` | 70.5 | 82.5 |
+| `step_lag_ns` | 35.44 | 45.58 |
+| `assertion_failures` | 4 | 4 |
+| `scenarios` | 55 | 55 |
+
+At both corners `strike_stage6_640`, `strike_late`, `strike_late_640` and `stopped_line_low` missed their
+expectation, each with one `ph0` high pulse cut short by the late request (0.463 and 0.682 ns at tt,
+0.364 and 0.583 ns at ss_hot, at 640 and 500 MHz). `fail_high` raised `cal_fail` in band 3 after 1.91 µs
+at tt (1252 MHz) and 2.56 µs at ss_hot (935 MHz).
 
 | Run (signoff sim, schematic, tt) | Line table | Whole bench |
 |---|---|---|
 | One operating point per point, 8 levels | 1029 s | 25.8 min |
 | One transient, 7 levels | 273 s | 7.9 min |
+| The same with the lock window deck (426 s), on a machine with a load of about 6 | 645 s | 24.3 min |
 
 These plusargs (`PLUSARGS=...`) override the measured values for sizing runs. Their results are not bench
 figures.
@@ -184,12 +268,14 @@ that of band 0 at `v_high`, both read from the measured line table. The bench pr
 that must fail. With the line as it is, 350 and 700 MHz lie inside that range at every corner, so
 `edge_350` and `edge_700` lock.
 
-`strike_late_640` misses: the reference's edge reaches `ph0` 170 ps late, and the pulse is 39% of the
-period. The late request must act within a tenth of the period (156 ps at 640 MHz) to pass. With the
-late sample taken 50 ps after the window in place of 80 ps (140 ps after the reference), a sizing run on
-the tt parameters passed it and left no assertion failure at tt. The circuit's late request waits for
-equal levels, which the model without its change showed as an 18% runt, so the correction circuit
-needs a late path of at most about 140 ps.
+With the measured lock window, `strike_late`, `strike_late_640`, `strike_stage6_640` and
+`stopped_line_low` miss at tt, each with one `ph0` high pulse that the late request cuts short (0.463 ns
+at 640 MHz, 0.682 ns at 500 MHz). In earlier runs with the design values (90 ps window, 80 ps
+flag) only `strike_late_640` missed, with a 39% pulse. The late request must act within a tenth of the period
+(156 ps at 640 MHz) to pass. With the late sample taken 50 ps after a 90 ps window (140 ps after the
+reference), a sizing run on earlier tt parameters passed it and left no assertion failure at tt. The
+circuit's late request waits for equal levels, which the model without its change showed as an 18%
+runt, so the correction circuit needs a late path of at most about 140 ps, against the 318 ps it has.
 
 The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
 -70.5 mV at tt, +143.5 and -82.5 mV at ss_hot and +106.5 and -53.5 mV at ff_cold. The 10 mV steps
