@@ -200,6 +200,7 @@ The lock window, measured by the model bench at 640 MHz:
 |---|---|---|---|---|---|
 | tt | 97.4 ps | 111.0 ps | 225.2 ps | 207.0 ps | 318 ps |
 | ss_hot | 127.4 ps | 145.3 ps | 292.1 ps | 271.9 ps | 417 ps |
+| ff_cold | 78.4 ps | 76.0 ps | 164.4 ps | 161.1 ps | 237 ps |
 
 The model rows of this revision, from `signoff sim signoff/llatik.toml model --corner C`:
 
