@@ -204,20 +204,20 @@ The lock window, measured by the model bench at 640 MHz:
 
 The model rows of this revision, from `signoff sim signoff/llatik.toml model --corner C`:
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| `cold_lock_us` | 2.41 | 2.17 |
-| `bandwidth_min_mhz` | 5.748 | 2.535 |
-| `bandwidth_max_mhz` | 6.861 | 3.575 |
-| `bandwidth_mhz` | 5.769 | 2.979 |
-| `bandwidth_step_mhz` | 6.653 | 2.984 |
-| `fmax_mhz` | 800 | 640 |
-| `steer_charge_fc` | 95.37 | 82.06 |
-| `step_threshold_up_mv` | 120.5 | 143.5 |
-| `step_threshold_down_mv` | 70.5 | 82.5 |
-| `step_lag_ns` | 35.44 | 45.58 |
-| `assertion_failures` | 4 | 4 |
-| `scenarios` | 55 | 55 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cold_lock_us` | 2.41 | 2.17 | 3.27 |
+| `bandwidth_min_mhz` | 5.748 | 2.535 | none, `step_400` missed |
+| `bandwidth_max_mhz` | 6.861 | 3.575 | none, `step_400` missed |
+| `bandwidth_mhz` | 5.769 | 2.979 | 12.14 |
+| `bandwidth_step_mhz` | 6.653 | 2.984 | 12.53 |
+| `fmax_mhz` | 800 | 640 | 800 |
+| `steer_charge_fc` | 95.37 | 82.06 | 98.27 |
+| `step_threshold_up_mv` | 120.5 | 143.5 | 106.5 |
+| `step_threshold_down_mv` | 70.5 | 82.5 | 53.5 |
+| `step_lag_ns` | 35.44 | 45.58 | 29.93 |
+| `assertion_failures` | 4 | 4 | 7 |
+| `scenarios` | 55 | 55 | 55 |
 
 At both corners `strike_stage6_640`, `strike_late`, `strike_late_640` and `stopped_line_low` missed their
 expectation, each with one `ph0` high pulse cut short by the late request (0.463 and 0.682 ns at tt,
