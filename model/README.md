@@ -223,6 +223,9 @@ At both corners `strike_stage6_640`, `strike_late`, `strike_late_640` and `stopp
 expectation, each with one `ph0` high pulse cut short by the late request (0.463 and 0.682 ns at tt,
 0.364 and 0.583 ns at ss_hot, at 640 and 500 MHz). `fail_high` raised `cal_fail` in band 3 after 1.91 µs
 at tt (1252 MHz) and 2.56 µs at ss_hot (935 MHz).
+At ff_cold (27.3 min) `step_400`, `sweep_606`, `strike_late`, `strike_late_640`, `stopped_line_low` and
+the four `filter_strike_640_down_*` strikes missed, and `fail_high` raised `cal_fail` in band 3 after
+1.40 µs (1707 MHz).
 
 | Run (signoff sim, schematic, tt) | Line table | Whole bench |
 |---|---|---|
