@@ -941,7 +941,9 @@ module model_tb;
                 scale_band(scaled[1:0], scale);
             forever begin
                 #(10.0);
-                if (loop.control.lock_detected && !inside_clamps(loop.vctrl)) begin
+                // The pump's own clamp stops vctrl a few mV inside the threshold.
+                if (loop.control.lock_detected
+                    && (loop.vctrl > V_HIGH - CLAMP_NEAR || loop.vctrl < V_LOW + CLAMP_NEAR)) begin
                     at_clamp = 1'b1;
                     clamp_vctrl = loop.vctrl;
                 end

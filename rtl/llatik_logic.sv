@@ -35,6 +35,8 @@ module llatik_logic (
     logic       early_synced, late_synced, hold_synced, hold_seen, hold_pending, masked;
     logic       v_low_synced, v_high_synced, s_low_synced, s_high_synced;
     logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
+    logic       v_low_seen, v_high_seen, v_low_pending, v_high_pending;
+    logic [1:0] v_low_steps, v_high_steps;
     logic       miss_seen, miss_pending;
     logic       frozen, ref_lost, track, running, samples_ready;
     logic       lock_detected;
@@ -94,6 +96,14 @@ module llatik_logic (
     sync_bit v_high_sync (.clk(clk_div), .reset_n, .d(v_high), .q(v_high_synced));
     sync_bit s_low_sync  (.clk(clk_div), .reset_n, .d(s_low),  .q(s_low_synced));
     sync_bit s_high_sync (.clk(clk_div), .reset_n, .d(s_high), .q(s_high_synced));
+
+    // catch a clamp that rises and falls between two samples
+    pulse_count #(.WIDTH(2)) v_low_rises (
+        .clk(clk_div), .reset_n, .d(v_low), .steps(v_low_steps), .seen(v_low_seen), .pending(v_low_pending)
+    );
+    pulse_count #(.WIDTH(2)) v_high_rises (
+        .clk(clk_div), .reset_n, .d(v_high), .steps(v_high_steps), .seen(v_high_seen), .pending(v_high_pending)
+    );
 
     flag_filter v_low_filter  (.clk(clk_div), .reset_n, .d(v_low_synced),  .q(v_low_filtered));
     flag_filter v_high_filter (.clk(clk_div), .reset_n, .d(v_high_synced), .q(v_high_filtered));
@@ -158,6 +168,8 @@ module llatik_logic (
         .masked,
         .v_low(v_low_synced),
         .v_high(v_high_synced),
+        .v_low_touched(v_low_synced || v_low_seen),
+        .v_high_touched(v_high_synced || v_high_seen),
         .v_low_filtered,
         .v_high_filtered,
         .s_low_filtered,

@@ -18,6 +18,8 @@ module sequencer (
     input  logic       masked,
     input  logic       v_low,
     input  logic       v_high,
+    input  logic       v_low_touched,
+    input  logic       v_high_touched,
     input  logic       v_low_filtered,
     input  logic       v_high_filtered,
     input  logic       s_low_filtered,
@@ -42,6 +44,9 @@ module sequencer (
     // so 32 unmasked samples at a clamp mean the band has run out.
     localparam logic [5:0] CLAMP_PERSIST = 6'd32;
 
+    // samples with no clamp touched before a lock in the search counts
+    localparam logic [3:0] CLAMP_QUIET = 4'd8;
+
     typedef enum logic [3:0] {
         INIT,
         IDLE,
@@ -64,6 +69,8 @@ module sequencer (
     logic       left_high, left_high_next;
     logic       preset_next, start_next, cal_fail_next;
     logic [5:0] clamp_count, clamp_count_next;
+    logic [3:0] since_low, since_high;
+    logic       low_recent, high_recent;
     logic       early_at_low, late_at_high, band_timeout;
     logic       lock_clear, too_fast, too_slow, lock_high;
     logic       high_waited, high_waited_next, high_wait_start, band_over;
@@ -84,12 +91,29 @@ module sequencer (
     // down from the preset toward a lock just inside the clamp can read locked
     // with v_high still up. The band timer restarts once at the first lock seen
     // at v_high, and only a lock still there when it runs out is too slow.
-    assign lock_clear      = locked && !v_low_filtered && !v_high_filtered;
-    assign lock_high       = locked && v_high_filtered;
+    assign lock_clear      = locked && !low_recent && !high_recent;
+    assign lock_high       = locked && high_recent;
     assign high_wait_start = lock_high && !high_waited;
     assign band_over       = band_timeout && !high_wait_start;
-    assign too_fast        = early_at_low || (locked && v_low_filtered);
+    assign too_fast        = early_at_low || (locked && low_recent);
     assign too_slow        = late_at_high || (high_waited && band_timeout && !lock_clear);
+
+    // A lock that holds vctrl on a clamp blocks the pump there, and the
+    // comparator then rises for a period or so between samples while its
+    // filtered flag stays low. So the search takes a lock only once neither
+    // clamp has been touched, rises between samples included, for CLAMP_QUIET
+    // samples.
+    assign low_recent  = since_low != CLAMP_QUIET;
+    assign high_recent = since_high != CLAMP_QUIET;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            since_low  <= 4'd0;
+            since_high <= 4'd0;
+        end else begin
+            since_low  <= v_low_touched ? 4'd0 : (low_recent ? since_low + 4'd1 : since_low);
+            since_high <= v_high_touched ? 4'd0 : (high_recent ? since_high + 4'd1 : since_high);
+        end
 
     // show a lock only once it is taken
     assign running = state == RUN;
