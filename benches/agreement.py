@@ -216,6 +216,19 @@ def reference_pwl(vdd, period, step, step_rise, stop, first=FIRST_RISE, edge=EDG
 
 # Response
 
+def first_rise(time, values, level):
+    rises = measure.edges(time, values, level)
+    if len(rises) == 0:
+        raise MeasureError("start never rose")
+    return rises[0]
+
+
+def after(rises, moment):
+    # The line gate may pass a stray edge while the operating point settles, so
+    # only edges after start count.
+    return rises[rises > moment]
+
+
 def pair_edges(ref_rises, fb_rises):
     # Pair each fb rise with the nearest ref rise; every ref rise may answer
     # to one fb rise at most, so an extra or runt pulse fails.
@@ -477,8 +490,9 @@ def main():
     # transistor step
     wave, run_seconds = run_transistors(folder, band, begin, vdd)
     level = vdd / 2
-    ref_rises = measure.edges(wave["time"], wave["ref"], level)
-    fb_rises = measure.edges(wave["time"], wave["fb"], level)
+    started_at = first_rise(wave["time"], wave["start"], level)
+    ref_rises = after(measure.edges(wave["time"], wave["ref"], level), started_at)
+    fb_rises = after(measure.edges(wave["time"], wave["fb"], level), started_at)
     transistor = step_response(ref_rises, fb_rises, PERIOD, STEP)
     checks = transistor_checks(wave, transistor, vdd)
     begin_error = start_error(wave, checks["start_ns"], vdd)

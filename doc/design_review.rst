@@ -83,10 +83,12 @@ First review
    * - DR9
      - The strike measure counted only missing pulses, so an added runt or a phase step was misjudged.
      - serious
-     - ``missed`` counts the difference between reference edges and good pulses plus the pulses that are
-       not good, in a window for each strike. Duty leaves out cycles that hold a missed pulse.
-     - ``tests/test_measure.py``: an extra pulse, a removed pulse and a runt each count, a clock shifted by
-       0.3 of a period counts 0, and garbled input fails.
+     - ``missed`` first counted the difference between reference edges and good pulses plus the pulses
+       that are not good, which CR12 and CP4 found wrong. It now counts the reference slots that do not
+       hold exactly one good pulse. Duty leaves out cycles that hold a missed pulse.
+     - ``tests/test_measure.py``: an extra pulse, a removed pulse, a runt and a split pulse each count
+       once, a lost pulse with an extra one elsewhere counts twice, a phase step of 0.3 of a period
+       counts 0, and garbled input fails.
    * - DR10
      - A strike can cut a pulse short without removing its edge, which an edge-only detector never flags.
      - serious
@@ -360,3 +362,185 @@ The fixes above changed the plan, and the changed parts were read once more by c
        steering inputs on the pump.
      - ``make -C rtl test`` (``hold`` stuck drops ``locked``); ``benches/design/bias_strike.sp`` strikes
        ``nslow``.
+
+Review of logic, model and corners
+----------------------------------
+
+The revision with the band search, the model and the corner runs was read block by block, with runs of the
+landed benches at single corners, short block decks and a profile of the loop deck. The cases below are the
+ones that held, each with the state of the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - 1 pC on the activity detector's output or timing node holds ``present`` low for 1 to 1.7 ns. The
+       logic counts every fall, so it freezes the pump, drops ``locked`` and presets into a new search,
+       which leaves ``ph0`` out of lock for microseconds.
+     - serious
+     - Two independent activity detectors, and a loss of the reference only when both report it.
+     - The logic takes ``present_a`` and ``present_b`` and acts only when both are low (``make -C rtl test``, where one input low for 2 ns or 100 ns changes nothing and both low freeze at once, and the model's ``activity_fall_a`` and ``activity_fall_b_640`` scenarios and the logic bench's ``activity_fall_a``, which hold).
+       The top level still has one detector and feeds both inputs from it, and ``strike_detector`` is not
+       built, so the circuit's side is open.
+   * - CR2
+     - A strike on ``pbias`` or ``nslow`` moves every stage at once. ``pbias`` is driven by a class-A
+       follower that sinks only about 100 µA, so an upward hit takes over 5 ns to clear, and the per-stage
+       filters on ``nslow`` stretch a downward hit for tens of ns.
+     - serious
+     - Both bias nodes held at a low impedance in both directions, so 1 pC moves tap 8 by less than a tenth
+       of a period, with any added pole above five times the loop bandwidth.
+     - Not built. ``strike_bias`` missed 2 at tt on an earlier revision and is not in CI.
+   * - CR3
+     - A stage strike that moves a tap edge by 5 to 12.5 % of the period passes between the samplers, which
+       sit an eighth of a period from each edge, and reaches ``ph0`` as a 44 % pulse with no switchover.
+     - serious
+     - ``ph0``'s fall timed from its own rise by half a period from the line, so a moved edge shifts a
+       whole pulse, and samplers on the stages' mid nodes for every larger move, with thresholds from the
+       measured spread of edges.
+     - Not built.
+   * - CR4
+     - The late request waits behind every other request in the same set stack, about 170 ps, so a tap-8
+       edge held back at 640 MHz leaves a 39 % ``ph0`` pulse, and a stage-6 strike at ss_hot reaches the
+       reference only 22 ps ahead of the gap.
+     - serious
+     - A full-width set branch of its own for a tap 8 still low at the reference edge, gated by the
+       reference's high half.
+     - Not built. The model's ``strike_late_640`` still fails its assertion (``signoff/pending``).
+   * - CR5
+     - A filter strike at ss_hot is caught 1.19 ns after its gap, leaves a 39 % runt and, in another
+       window, a 62 % duty cycle that is not recovered in 16 periods.
+     - serious
+     - The step detector trips within a stage at every corner and gives the step's sign, and the steered
+       recovery returns inside the lock detector's time-out at the slowest bandwidth.
+     - Not built. ``strike_filter`` is not in CI.
+   * - CR6
+     - Four whole detectors held as dummy loads on ``ph1`` to ``ph7`` are a sixth of the loop's devices,
+       draw power and still load those phases 3 ps differently from ``ph0``.
+     - serious
+     - A copy of the detector's input gates alone on each phase, trimmed to the running detector's load.
+     - Not built.
+   * - CR7
+     - The detector's minimum pulse reaches the model through a ``real`` port driven by a package
+       parameter, which Icarus 13 leaves at 0, so the model never pumps down while ``v_high`` blocks up and
+       misses the pump mismatch over the reset pulse.
+     - serious
+     - Block values enter as parameters or variables, the model prints every value it used, and the bench
+       stops where one differs from the measured value.
+     - The ``model`` bench compares every value that the model prints with the one it measured, and fails where one differs or is missing (``tests/test_model_bench.py``, with ``tests/cases/real_port.sv`` showing the Icarus fault). The correction circuit's lock window and flag delays are measured at the corner, which puts the late path at 318, 417 and 237 ps at tt, ss_hot and ff_cold (``model``, signoff sim). With the pulse, ``fail_high`` ends in band 3. The agreement run now starts at the line-alone lock point and must be within 10 ps of lock at the step, which it is not yet (``agreement_start`` in ``signoff/pending``).
+   * - CR8
+     - The search accepts a lock with a clamp flag up. At ss_hot and 640 MHz a band 0 up to 90 ps slow at
+       ``v_high`` reads as locked, with up to 90 ps of static error.
+     - serious
+     - During the search a lock counts only with both clamp flags low. Once running, only a clamp that
+       outlasts the steered recovery with ``hold`` low leads to a new search (CP3).
+     - ``make -C rtl test``, the logic bench's clamp cases and the model's ``clamp_fast`` and ``clamp_slow`` scenarios, which hold at tt and ss_hot (``model``, signoff sim). A lock held a few mV inside a clamp is caught by counting the flags' rises between samples (``doc/failures.rst``). In the run state the logic bench's ``clamp_persist_run`` still misses (``signoff/pending``).
+   * - CR9
+     - A line longer than a period when the detector arms can lock at twice the period, because the first
+       feedback edge is the copy of the reference edge before the arming one.
+     - serious
+     - The line is emptied before ``start`` rises and its input gate and the detector's arming are retimed
+       by one flop on the reference, so the first feedback edge is the copy of the arming edge.
+     - The line gate (``blocks/line_gate.spice``) and the model's gated line. The model's ``long_line_band2`` and ``long_line_band3`` scenarios lock at one period at tt and ss_hot (``model``, signoff sim). On transistors a strapped start in band 2 at tt with the line 0.79 ns past a period locked at one period in 108 ns with 3.3 ps of static error, but the same start without the gate locked too, so no transistor run shows the fault yet. The gated start exposed a fault of the detector's arming after ``hold`` (``detector_hold_arming`` in ``signoff/pending``).
+   * - CR10
+     - The search never reads ``s_high``, so a band that locks just below ``s_low`` is left for the next one
+       even when that one locks above ``s_high``.
+     - serious
+     - The search compares both candidates and keeps the one nearer mid-window.
+     - ``make -C rtl test`` and the logic bench's ``adjacent_bands`` case (band 0 below ``s_low``, band 1 above ``s_high``, back to band 0).
+   * - CR11
+     - The model's assertions miss what they exist for (``present`` read on the edge that sets it, no count
+       of ``ph0`` pulses while the selector passes the reference, no upper bound on a pulse), and 49 of 55
+       scenarios print a verdict that no figure reads.
+     - serious
+     - Count ``ph0`` pulses against reference edges while the selector passes the reference, bound pulses
+       at 60 % as well as 40 %, and print the scenarios that missed as a figure with a project row at 0.
+     - The ``model`` bench at every corner, with a slot count of ``ph0`` pulses while the selector passes the reference, bounds at 40 % and 60 %, ``present`` read on its fall, and ``scenario_misses`` with the project row ``scenario_misses`` at 0. The row is missed (``signoff/pending``), mostly by the correction circuit's late path (CR4).
+   * - CR12
+     - The strike measure adds the shortfall of good pulses to the count of bad ones, so one runt reads 2
+       against a row that allows 1.
+     - serious
+     - ``missed`` counts the reference slots that do not hold exactly one good pulse (CP4).
+     - ``tests/test_measure.py`` (a runt, a lost pulse, an added glitch, a split pulse, a lost pulse with an extra good or runt pulse elsewhere, phase steps of 0.3 of a period, garbled input) and ``tests/test_strike_post.py``.
+   * - CR13
+     - Decks without an XSPICE device run at ngspice's default ``trtol`` of 7, which moved loop edges by
+       18 ps and one phase interval by 5 ps.
+     - serious
+     - Every transient deck sets ``trtol=1``.
+     - Not built for every deck yet (the loop and strike decks hold XSPICE devices and run at 1).
+   * - CR14
+     - The run cost cannot hold every row. CI took 71 minutes without four strike benches, each strike run
+       spends half its length reaching lock, each ngspice start spends 35 to 55 s in the operating point,
+       and every node is saved.
+     - serious
+     - Fewer idle devices, saved vectors only, one start-up a corner shared by its strike plans, CI
+       strikes on one node a block, line-alone searches, shorter loop runs, and a core-minute budget for
+       every bench summing to 480.
+     - Not built. The README's time table comes from one CI run.
+   * - CR15
+     - Four strike benches out of CI quote results of an earlier revision, and four more have neither a
+       bench nor a pending row.
+     - serious
+     - Every strike bench in the configuration, and every row or bench not built in ``signoff/pending``
+       with the revision behind each figure.
+     - ``signoff/pending`` names every bench and row not built, the four tabled strike benches among them, and the revision behind each figure it quotes. The strike benches are still out of CI (CR14).
+   * - CR16
+     - The README's commands fail on a plain Debian machine, where ``pip install`` is refused, and ngspice
+       is checked for presence only.
+     - minor
+     - The install tries the Debian package, then ``pip`` for another interpreter, checks each import, and
+       checks for ngspice 45 with ``vlnggen``. ``HOME`` is set before the install.
+     - ``tools/install.sh`` was run here with each tool hidden in turn, with Debian's interpreter and a stand-in ``apt-get``, and in a fresh virtual environment with an empty ``HOME``; ``.ci/run`` sets ``HOME`` first.
+
+Review of the second changed plan
+---------------------------------
+
+The fixes above were read once more by calculation against the landed circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CP1
+     - Samplers 3 % of a period from an edge would false-alarm in lock, because mismatch, the mid-node
+       clocks' own spread, setup drift and jitter spread the edges by about 60 ps at 640 MHz.
+     - serious
+     - ``ph0``'s fall timed from its own rise, and thresholds from the measured spread, with ``loop``
+       printing the switchovers in lock.
+     - Not built.
+   * - CP2
+     - The time rules cannot carry every locked row: about 790 core-minutes, or 100 minutes on 8 cores.
+     - serious
+     - A core-minute budget for every bench summing to 480, strikes at the times the rows need, one
+       start-up a corner, loop runs ending 200 ns after settling.
+     - Not built.
+   * - CP3
+     - Refusing every lock with a clamp flag up would turn a filter strike near a clamp into a restart and
+       a 10 µs search, because 1 pC at ff_cold moves ``vctrl`` 0.225 V against 0.267 V from centre to
+       clamp.
+     - serious
+     - The clamp rule applies to a lock accepted during the search. Once running, only a clamp that
+       persists past the recovery's time-out with ``hold`` low restarts.
+     - ``make -C rtl test`` and the logic bench's ``clamp_touch_run`` and ``clamp_touch_strike`` (no new search, lock kept). ``clamp_persist_run`` misses (CR8).
+   * - CP4
+     - The first corrected count still miscounts a lost pulse with an extra one elsewhere, a lost pulse
+       with an extra runt, and a pulse split into two runts.
+     - serious
+     - Slot counting, as in CR12.
+     - As CR12.
+   * - CP5
+     - No 3 ns qualification of ``present`` has a place to live, because the logic's clock stops with the
+       reference and an analog filter is one more node that a strike can hit.
+     - serious
+     - Two independent activity detectors, and a loss only when both report it.
+     - The logic's side as CR1. The second detector is not built.

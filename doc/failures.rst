@@ -455,7 +455,12 @@ Last pulse cut by a lost reference
 Late strike at 640 MHz (open)
    A tap-8 strike at 640 MHz leaves a ``ph0`` pulse of 39 % at every corner, because ``ph0`` rises 170 ps
    after the reference. A run of the model with a 140 ps late path gave no assertion at tt, so the
-   correction circuit's late path must be shortened to about 140 ps.
+   correction circuit's late path must be shortened to about 140 ps. The 170 ps were design values. The
+   model bench now measures the lock window and the flag delays of ``blocks/correction.spice``, and the
+   late path came out at 318 ps at tt, 417 ps at ss_hot and 237 ps at ff_cold (``model``, signoff sim,
+   schematic). With those values ``strike_late``, ``strike_late_640``, ``strike_stage6_640`` and
+   ``stopped_line_low`` each leave one cut ``ph0`` pulse at tt. With the 60 % bound on pulses, runs of the
+   model on the logic bench's parameters put the limit at about 125 ps.
 
 Falling filter strikes at ff_cold (open)
    The step detector has no sign output, so after a falling filter strike the selector cannot tell which
@@ -479,3 +484,108 @@ Agreement start kick at ff_cold
    In the ``agreement`` run at ff_cold the first lone edge left the line late, so the detector pumped
    down for a period (43 mV), and enabling the correction circuit after 6 periods switched over. The
    circuit is now enabled after 14 periods.
+
+Search at the clamps
+--------------------
+
+Lock read at ``v_high`` on the way down
+   In the logic bench's ``adjacent_bands`` case, band 1 read locked at 1.262 V, above ``v_high``, while it
+   still came down from the preset, and a rule that rejected every lock with a clamp flag up would have
+   left a band that settles inside the clamps. The band timer now restarts once at the first lock seen at
+   ``v_high``, and only a lock still there at the time-out makes the band too slow.
+
+Rejected lock on the pins
+   Going back from a locked band to a faster candidate left a 0.5 ns ``ph0`` pulse at 690 MHz, because
+   the lock detector's ``locked`` reached the pins during the search (logic bench, tt parameters).
+   ``locked``, ``sel_enable`` and the loss-of-lock flag now show only once the search has taken a lock.
+
+Lock held just inside a clamp
+   With the detector's minimum pulse and the measured lock window in the model, a band whose lock lies
+   45 ps past ``v_high`` stops ``vctrl`` a few mV under the threshold, because the pump's own clamp
+   blocks the up current there. The comparator rises for a period or so between ``clk_div`` samples and
+   its filter holds the flag low, so the search took the lock (model scenarios ``clamp_fast`` and
+   ``clamp_slow``, and six logic-bench cases, on the logic bench's parameters). A first fix that judged
+   the lock by the synchronised flags over 8 samples still took it, because most rises fall between
+   samples. The flags' rises are now counted between samples, as ``hold``'s are, and a lock counts only
+   after 8 samples with no clamp touched. Both scenarios then held, and the logic bench's failures went
+   from 7 to 2 of 26.
+
+Clamp in run that chatters (open)
+   In the logic bench's ``clamp_persist_run`` case the line stays slow in lock, ``vctrl`` sits on
+   ``v_high`` and the filtered flag drops between touches, which clears the run state's clamp count, so
+   no new search starts. Counting the touches and clearing the count only after 8 quiet samples mended
+   the case but counted a clamp through its release and failed the unit test of masked samples, so it
+   was not kept (one attempt).
+
+Line gate
+---------
+
+Gate flops wired data first
+   The first long-line loop runs never opened the gate on time, because the kit flops were connected
+   data first. The kit cell takes its clock first. The gate's own deck (``benches/design/line_gate.py``)
+   now checks every phase of ``start`` before a loop run.
+
+``sel_enable`` later behind the gate
+   In ``strike_early`` at tt the first strike found ``sel_enable`` low and lost a pulse. The line is empty
+   until ``start``, so the correction circuit reads a stopped line as late, and that reading passes the
+   logic's synchroniser into the first sample, which puts lock near 104 ns instead of 88 ns. The first
+   strike now comes at 112 ns. The strike bench also reads its start error from the comparisons after
+   ``start``, because the gated line gives no feedback edge before it.
+
+Long-line start without the gate
+   A strapped start in band 2 at tt from ``vctrl`` = 0.66 V, with the line 0.79 ns longer than the period,
+   locked at one period with and without the gate (``loop`` with ``LOOP_START``, signoff sim, schematic).
+   The detector did not take the earlier edge there, so this run does not show the fault on transistors.
+   The model showed it (the detector with its minimum pulse restored sat unlocked at ``v_low`` from a line
+   1.5 periods long) and holds the fix.
+
+Model and its benches
+---------------------
+
+No minimum pulse in the model
+   Icarus 13 leaves a ``real`` input port driven by a package parameter at 0, so the detector's 349 ps
+   minimum pulse never reached the model (``tests/cases/real_port.sv`` reproduces it). Block values now
+   enter as parameters or variables, the model prints every value it uses, and the bench fails where one
+   differs from what it measured. With the pulse, ``fail_high`` ends in band 3 after 1.9 µs instead of
+   band 2 after 1.16 µs, and the static error at 500 MHz moved from 0 to -1.2 ps (model, tt parameters).
+
+Lock-window deck missed its edges
+   The first lock-window deck started its early sweep past the edge, because the line ran about 60 ps
+   faster than the table's mean delay, and a flop glitch near the edge read as a rise. Lateness is now
+   timed from ``tap0`` and ``tap8``, the sweep starts at 2 ps, an edge between samples more than 24 ps
+   apart fails the bench, and only rises that stay high count.
+
+Agreement step away from lock
+   The agreement step came 62 ps from lock at ss_hot, from a start 60 ps early taken from the model's
+   table. Starting at the lock point of the line alone brought it to 14.4 ps, still over the 10 ps that
+   the bench now requires, because the line alone locks about 20 ps from the whole loop and the loop
+   closes slowly there (``agreement``, signoff sim, ss_hot, schematic).
+
+Assertions that missed their cases
+   The model's selector check read ``present`` on the edge that sets it, and no assertion counted a
+   ``ph0`` pulse lost while the selector passed the reference or bounded a pulse from above. With a slot
+   count and a 60 % bound, ``strike_late`` and ``stopped_line_low`` leave a 60.4 % low pulse at 500 MHz,
+   ``stopped_line_high`` keeps ``ph0`` high for 3 ns because the selector waits for equal levels, and
+   ``reference_loss_locked_high`` keeps it high for 42 ns because a reference that stops high reads as a
+   gap with ``early`` low (model, tt parameters). These are faults of the correction circuit.
+
+Measurements
+------------
+
+Missed pulses miscounted
+   ``missed`` added the shortfall of good pulses to the number of bad ones, so one cut pulse counted 2, a
+   lost pulse with an extra good one elsewhere 0, and a pulse split into two runts 2. Each reference edge
+   now owns a slot of half a period either side of its expected ``ph0`` edge, placed by the lock offset
+   before the strike, and a slot counts unless it holds exactly one good pulse.
+
+Line gain from a failed measure
+   The line deck printed a gain whenever its threshold points passed, even when a step point beside them
+   had lost its edge, so a gain could come from a delay of 0. Each gain now needs both of its points, and
+   the lock point checks every stage. The bench's ``may_fail`` also named two measures that the deck no
+   longer has.
+
+Install refused on Debian
+   ``pip install`` is refused by Debian's own interpreter, and ngspice was checked for presence only. The
+   install now takes Debian's packages for Debian's interpreter and ``pip`` for any other, checks every
+   import again, and requires ngspice 45 or later with ``vlnggen``.
+

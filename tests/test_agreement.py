@@ -320,3 +320,19 @@ def test_settled_error_reads_the_rises_before_the_alignment():
     assert agreement.settled_error(rises, rises - 5 * PS, rises[10], T) == pytest.approx(-5 * PS, abs=1e-15)
     with pytest.raises(MeasureError, match="settled error"):
         agreement.settled_error(rises, feedback, rises[3], T)
+
+
+# edges before start
+def test_after_drops_edges_before_start():
+    rises = np.array([0.1e-9, 5.0e-9, 7.0e-9])
+    assert list(agreement.after(rises, 2.0e-9)) == [5.0e-9, 7.0e-9]
+    assert list(agreement.after(rises, 8.0e-9)) == []
+
+
+def test_first_rise_of_start_and_missing_start():
+    time = np.linspace(0.0, 10e-9, 101)
+    start = np.where(time >= 4e-9, 1.8, 0.0)
+    assert agreement.first_rise(time, start, 0.9) == pytest.approx(4e-9, abs=0.11e-9)
+    with pytest.raises(MeasureError):
+        agreement.first_rise(time, np.zeros_like(time), 0.9)
+

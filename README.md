@@ -21,7 +21,7 @@ the shortened pulse reaches the last tap. `ref_miss` blocks the selector only wh
 within half a period of tap 8, and a stopped line is read as late by timers on tap 8.
 
 ```
- ref_in ─► receiver ─┬─► lead stage ─ tap0 ─► replica tap buffer ─► dummy selector ──► PFD ref
+ ref_in ─► receiver ─┬─► line gate ─► lead stage ─ tap0 ─► replica tap buffer ─► dummy selector ─► PFD ref
                      │                 │                                              │ up/dn
                      │                 └─► delay line (8 stages, band[1:0]) ◄─ vctrl ◄─ pump ◄┘
                      │                        │ tap1..tap8   ▲ pbias, nslow   ▲ hold, freeze, preset, clamps
@@ -34,6 +34,14 @@ within half a period of tap 8, and a stopped line is read as late by timers on t
                      ├─► reference activity detector ─► present
                      └─► divide-by-8 (TSPC) ─► clk_div ─► logic (SystemVerilog, d_cosim in benches)
 ```
+
+The received reference enters the line through a gate that passes it only while `start`, retimed by two
+flops on the falling reference edge, is high. While `start` is low the line empties, and because the
+detector's reference and the selector's reference are both taken from `tap0`, after the gate, the
+detector arms on the line's first edge and its first feedback edge is that edge's own copy. A line
+longer than a period at the start therefore cannot pair edges two periods apart. The detector and its
+dummy copies take the retimed `start` too, and the divider and the activity detector stay on the ungated
+reference, so the logic keeps its clock.
 
 After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. During the
 search a lock counts only while both clamp flags are low. A band is left when the line is still early at
