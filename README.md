@@ -21,7 +21,7 @@ the shortened pulse reaches the last tap. `ref_miss` blocks the selector only wh
 within half a period of tap 8, and a stopped line is read as late by timers on tap 8.
 
 ```
- ref_in ─► receiver ─┬─► line gate ─► lead stage ─ tap0 ─► replica tap buffer ─► dummy selector ─► PFD ref
+ ref_in ─► receiver ─┬─► gate ─ lead ─ tap0 ─► replica tap buffer ─► dummy selector ─► PFD ref
                      │                 │                                              │ up/dn
                      │                 └─► delay line (8 stages, band[1:0]) ◄─ vctrl ◄─ pump ◄┘
                      │                        │ tap1..tap8   ▲ pbias, nslow   ▲ hold, freeze, preset, clamps
