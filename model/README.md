@@ -363,8 +363,17 @@ parameters and runs at no corner. It runs the model with `+logic`, which selects
 | `strap_start` | With the straps set, `preset` never rises and the loop locks in the strapped band |
 | `missing_edge` | One missing reference edge in lock raises `ref_miss`, and the loop locks again in its band with no preset |
 | `extra_edge` | An extra tap-8 pulse in lock starts no new search |
+| `adjacent_bands` | At 690 MHz band 0 locks below `s_low` and band 1, slowed 17.4 %, above `s_high`, and the search returns to band 0 |
+| `clamp_low_band0`, `clamp_low_band3` | A band whose lock lies at `v_low` is left for the next band, or band 3 ends in `cal_fail` |
+| `clamp_high_band0`, `clamp_high_candidate` | A band whose lock lies at `v_high` ends in `cal_fail`, or the search returns to the candidate |
+| `fast_end_700` | Band 0 slowed until it is 50 ps slow at `v_high` at 700 MHz ends in `cal_fail` or a lock off the clamps |
+| `clamp_touch_run`, `clamp_touch_strike` | A clamp touched in lock and left within the steered recovery starts no new search |
+| `clamp_persist_run` | A clamp that persists in lock starts a new search and a lock off the clamps |
 
-A case fails when it misses its expectation or trips an assertion, and a failed case stays in the count.
+A case fails when it misses its expectation or trips an assertion, and a failed case stays in the count. A lock that the search sees at a clamp may sit a few mV inside the threshold, where the pump's own clamp
+stops `vctrl`, so the clamp cases take a lock within 10 mV of a threshold as a lock at the clamp. On this
+revision's parameters `reference_loss_locked_high` (two assertions) and `clamp_persist_run` (no new
+search, because the filtered flag drops between touches) fail.
 The pulses that the extra tap-8 pulse itself puts on `ph0`, and the one reference slot that holds them,
 are counted apart in `extra_edge`, because no correction after tap 8 can remove them. The bench prints
 `failures` and `cases`.
