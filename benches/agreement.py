@@ -224,8 +224,6 @@ def first_rise(time, values, level):
 
 
 def after(rises, moment):
-    # The line gate may pass a stray edge while the operating point settles, so
-    # only edges after start count.
     return rises[rises > moment]
 
 
@@ -490,9 +488,13 @@ def main():
     # transistor step
     wave, run_seconds = run_transistors(folder, band, begin, vdd)
     level = vdd / 2
-    started_at = first_rise(wave["time"], wave["start"], level)
-    ref_rises = after(measure.edges(wave["time"], wave["ref"], level), started_at)
-    fb_rises = after(measure.edges(wave["time"], wave["fb"], level), started_at)
+    # The line gate opens two periods after start, so an edge before that is
+    # one that the operating point let through, and so is its copy on fb.
+    opened_at = first_rise(wave["time"], wave["start"], level) + 1.5 * PERIOD
+    ref_rises = after(measure.edges(wave["time"], wave["ref"], level), opened_at)
+    if len(ref_rises) == 0:
+        raise MeasureError("no ref rise after the line gate opened")
+    fb_rises = after(measure.edges(wave["time"], wave["fb"], level), ref_rises[0])
     transistor = step_response(ref_rises, fb_rises, PERIOD, STEP)
     checks = transistor_checks(wave, transistor, vdd)
     begin_error = start_error(wave, checks["start_ns"], vdd)
