@@ -61,12 +61,16 @@ inputs.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision. The `line`, `loop`,
-`strike_early`, `spacing` and `offset` figures are from the schematic, simulated in ngspice with the SKY130
-models, and the `model` figures are from the real-number model fed by block simulations of the schematic
-at the same corner. `agreement` compares the model with the whole transistor loop. The corners are tt,
-ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are not met yet are listed, with
-their reasons, in `signoff/pending`.
+The figures below come from two sources, named in the last column. "CI 4193861" is the last whole run of
+`.ci/run` on a clean clone, at revision 4193861. "sim" is a `signoff sim` run of one bench at one corner
+at this revision, with the line gate, the search at the clamps and the corrected model, and "CI" is the
+run of `.ci/run` on a clean clone of this revision, whose benches had reached the `line` and
+`strike_early` figures when this table was written. The `line`, `loop`, `strike_early`, `spacing` and
+`offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the `model`
+figures are from the real-number model fed by block simulations of the schematic at the same corner.
+`agreement` compares the model with the whole transistor loop. The corners are tt, ss_hot (ss, 1.71 V,
+125 °C) and ff_cold (ff, 1.89 V, −55 °C). Rows that are not met yet are listed, with their reasons, in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -75,37 +79,47 @@ their reasons, in `signoff/pending`.
 | Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line`, CI |
 | Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 48.0 % | 47.0 % | 46.2 % | `line`, CI |
 | Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V | 0.63 V | 0.69 V | `line`, CI |
-| Slope of the open-loop search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 2.39 ns/V (1.2 T) | 2.80 ns/V (1.4 T) | 3.41 ns/V (1.7 T) | `loop` search, CI |
-| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI |
-| Settling time, from t = 0 (start rises near 40 ns) | ≤ 1000 ns | 214 ns | 306 ns | 94 ns | `loop`, CI |
-| Static phase error | ≤ 50 ps | 2.7 ps | 2.1 ps | 1.3 ps | `loop`, CI |
-| Worst phase interval error in lock | ≤ 5 ps at tt | 4.1 ps | 3.3 ps | 2.2 ps | `loop`, CI |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.64 mW | 4.66 mW | 6.75 mW | `loop`, CI |
-| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (a window unrecovered) | 0 | `strike_early`, CI |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 47.9 to 52.8 % | 46.2 to 52.8 % in seven windows | 47.9 to 51.8 % | `strike_early`, CI |
-| Selector switchovers in the strike run | | 16 | 16 | 16 | `strike_early`, CI |
-| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 22.5 ps in 29 samples (one over 20, one timed out) | | | `spacing`, CI |
-| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI |
-| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.47 µs | 2.11 µs | 3.27 µs | `model`, CI |
-| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.8 to 6.9 MHz | 2.6 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, CI |
-| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.2 MHz | `model`, CI |
-| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 640 MHz | 800 MHz | `model` (block runs), CI |
-| Model assertion failures | 0 | 1 | 1 | 5 | `model`, CI |
-| Model scenarios run | ≥ 6 | 55 | 55 | 55 | `model`, CI |
-| Model against transistors, 80 ps period step | ≤ 20 % | 8.6 % | 4.4 % | 5.3 % | `agreement`, CI |
-| Logic bench failures, of 16 cases | 0 | 0 | | | `logic`, CI |
-| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, CI |
+| Slope of the open-loop search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 2.39 ns/V (1.2 T) | 2.80 ns/V (1.4 T) | 3.41 ns/V (1.7 T) | `loop` search, CI 4193861 |
+| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI 4193861 |
+| Settling time, from t = 0 | ≤ 1000 ns | 214 ns (sim) | 306 ns | 94 ns | `loop`, sim at tt, CI 4193861 |
+| Static phase error | ≤ 50 ps | 3.2 ps (sim) | 2.1 ps | 1.3 ps | `loop`, sim at tt, CI 4193861 |
+| Worst phase interval error in lock | ≤ 5 ps at tt | 4.1 ps (sim) | 3.3 ps | 2.2 ps | `loop`, sim at tt, CI 4193861 |
+| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.69 mW (sim) | 4.66 mW | 6.75 mW | `loop`, sim at tt, CI 4193861 |
+| Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
+| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
+| Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 14.5 ps in 19 samples, four stopped on a measure | | | `spacing`, sim |
+| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI 4193861 |
+| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, sim |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | no figure (`step_400` ends in `cal_fail`) | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
+| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.1 MHz | `model`, sim |
+| Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 640 MHz | 800 MHz | `model` (block runs), sim |
+| Correction circuit's late path (lock window and flag delay) | | 318 ps | 417 ps | 237 ps | `model` (block runs), sim |
+| Model assertion failures | 0 | 12 | 12 | 14 | `model`, sim |
+| Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, sim |
+| Model scenarios that missed their expectation | 0 | 6 | 5 | 9 | `model`, sim |
+| Model against transistors, 80 ps period step | ≤ 20 % | no figure | no figure (13.4 ps from lock at the step) | no figure | `agreement`, sim |
+| Logic bench failures | 0 | 2 of 26 | | | `logic`, sim |
+| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |
+
+The `agreement` run at tt gave no figure because it read an edge that the line gate let through at the
+operating point as a reference interval. That fault of the bench is mended in this revision, and only
+the CI run of this revision checks it. At ff_cold the 80 ps step left the loop's tracking range (`early`
+or `late` rose, and the model switched over), and at ss_hot the transistors were 13.4 ps from lock at the
+step, against the 10 ps that the bench requires.
 
 The `loop` bench first searches the band and the lock point on the open loop at the corner, applying the
 sequencer's own rule, then starts the whole transistor loop with the band strapped and `vctrl` set a
 quarter period early. A strapped start raises `start` on the first `clk_div` edge out of reset, near
 40 ns, and the detector arms on the first reference edge after it. ngspice pauses at checkpoints, and the
-run goes on until the phase error has stayed under 50 ps for 300 ns, up to 1.3 µs.
+run goes on until the phase error has stayed under 50 ps for 200 ns, up to 1.3 µs.
 
 `strike_early` finds the lock point on the line alone (receiver, line, replica bias, tap buffers and their
 loads) and starts the whole loop 6 to 28 ps from lock. It strikes the node between the inverters of
 stage 6 and of stage 1 with 1 pC at four times across the period each, in both polarities, one strike a
-window of six periods, in a 196 ns run from the first strike at 96 ns. The same script holds the plans of
+window of six periods, from the first strike at 112 ns, once `sel_enable` has risen behind the empty
+line that the gate leaves before `start`. The same script holds the plans of
 `strike_late`, `strike_bias`, `strike_pump` and `strike_filter`, which were run at tt by `signoff sim`. Each
 misses a row there, and running all four at three corners would take CI well past 60 minutes, so they are
 not in `signoff/llatik.toml`. Their results are in `signoff/pending`.
