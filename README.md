@@ -212,8 +212,12 @@ one at a time at ss_cold and ff_hot for this revision, and the target has not be
 
 ## Simulation time
 
-Each run takes one core. The times below are wall-clock times from the CI run named above, read from the
-run folders, with the eight cores shared by eight runs.
+Each run takes one core. The times below are wall-clock times from the CI run at revision 4193861, read
+from the run folders, with the eight cores shared by eight runs. In the CI run of this revision the loop
+runs were still going after 50 minutes and the model and agreement benches had not started, so this
+revision's run is longer. Its times are not in this table yet. On a loaded machine the model bench now
+takes 18 to 27 minutes a corner (the lock-window deck adds 5 to 7) and the agreement bench about 27 at
+tt, by `signoff sim`.
 
 | Bench | tt | ss_hot | ff_cold | Simulated |
 |---|---|---|---|---|
