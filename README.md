@@ -65,7 +65,7 @@ The figures below come from two sources, named in the last column. "CI 4193861" 
 `.ci/run` on a clean clone, at revision 4193861. "sim" is a `signoff sim` run of one bench at one corner
 at this revision, with the line gate, the search at the clamps and the corrected model, and "CI" is the
 run of `.ci/run` on a clean clone of this revision, whose benches had reached the `line` and
-`strike_early` figures when this table was written. The `line`, `loop`, `strike_early`, `spacing` and
+`strike_early` and `loop` figures when this table was written. The `line`, `loop`, `strike_early`, `spacing` and
 `offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the `model`
 figures are from the real-number model fed by block simulations of the schematic at the same corner.
 `agreement` compares the model with the whole transistor loop. The corners are tt, ss_hot (ss, 1.71 V,
@@ -81,10 +81,10 @@ figures are from the real-number model fed by block simulations of the schematic
 | Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V | 0.63 V | 0.69 V | `line`, CI |
 | Slope of the open-loop search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 2.39 ns/V (1.2 T) | 2.80 ns/V (1.4 T) | 3.41 ns/V (1.7 T) | `loop` search, CI 4193861 |
 | Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI 4193861 |
-| Settling time, from t = 0 | ≤ 1000 ns | 214 ns (sim) | 306 ns | 94 ns | `loop`, sim at tt, CI 4193861 |
-| Static phase error | ≤ 50 ps | 3.2 ps (sim) | 2.1 ps | 1.3 ps | `loop`, sim at tt, CI 4193861 |
-| Worst phase interval error in lock | ≤ 5 ps at tt | 4.1 ps (sim) | 3.3 ps | 2.2 ps | `loop`, sim at tt, CI 4193861 |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.69 mW (sim) | 4.66 mW | 6.75 mW | `loop`, sim at tt, CI 4193861 |
+| Settling time, from t = 0 | ≤ 1000 ns | 214 ns | 310 ns | 94 ns | `loop`, CI |
+| Static phase error | ≤ 50 ps | 2.5 ps | 4.6 ps | 2.2 ps | `loop`, CI |
+| Worst phase interval error in lock | ≤ 5 ps at tt | 3.5 ps | 2.8 ps | 2.0 ps | `loop`, CI |
+| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.69 mW | 4.71 mW | 6.81 mW | `loop`, CI |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
 | Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
