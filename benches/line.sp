@@ -80,6 +80,8 @@ xcorr tap0 ref_buf tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tb8 0 0 ph0
 + hold early late ref_miss switched steer_up steer_dn vdd 0 correction
 cload_ph0 ph0 0 15f
 
+* Stay at the default trtol of 7 until the run cost allows 1: at trtol 1 this
+* deck took 42 minutes at tt and would run past its 45-minute limit at ff_cold.
 .options method=trap
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 .save v(pbias) v(nbias) i(vline) i(vnbias)

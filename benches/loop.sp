@@ -40,7 +40,7 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 .ic v(xdut.vctrl)={vctrl_start}
 * Keep the default tolerances, because reltol=5e-3 let the operating point
 * settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
-.options method=trap
+.options method=trap trtol=1
 * The bench runs this deck in an interactive session and stops it once the loop
 * has held lock for 300 ns, so the .tran end is only the longest run.
 .tran 10p 1300n 0 40p

@@ -52,7 +52,7 @@ vstep vctrl vbase pulse(0 0 8n 10p 10p 1u 2u)
 vb0 b0 0 0
 vb1 b1 0 0
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

@@ -57,7 +57,7 @@ istrike_down_nslow nslow 0 exp(0 0 20n 10p 20n 200p)
 istrike_up_local 0 xline.x4.pbias_local exp(0 0 20n 10p 20n 200p)
 istrike_down_local xline.x4.pbias_local 0 exp(0 0 20n 10p 20n 200p)
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1
