@@ -462,6 +462,20 @@ Late strike at 640 MHz (open)
    ``stopped_line_low`` each leave one cut ``ph0`` pulse at tt. With the 60 % bound on pulses, runs of the
    model on the logic bench's parameters put the limit at about 125 ps.
 
+Reference stopped high (open)
+   When the reference stops high in lock, as in ``reference_loss_locked_high``, its missing fall reads as
+   a gap at tap 1 with ``early`` low. The correction circuit's missing-reference check arms only without a
+   gap and looks for a reference that stays low, so ``ref_miss`` stays low, the selector moves to the dead
+   reference at the next tap-8 rise, and ``locked`` stays high until ``present`` falls 5 ns after the last
+   edge. ``ph0`` is then high past 60 % of the period while the loop claims the clock, and ``present``
+   falls with the selector on the reference (two assertions, logic bench). A reference that stops low
+   raises ``ref_miss`` and drops ``locked`` as ``ph0`` falls, which is why that case passes. The fix is a
+   look at the reference on the rise of tap 6, three quarters of a period after the edge that tap 6
+   carries, that raises ``ref_miss`` when the reference is still high, armed by ``sel_enable`` and the
+   selector's own state but not by the gap. A scratch copy of the model with that look cleared both
+   assertions and changed no other logic case (logic bench parameters). It is a change of
+   ``blocks/correction.spice`` and is not built, so the model keeps the circuit as it is.
+
 Falling filter strikes at ff_cold (open)
    The step detector has no sign output, so after a falling filter strike the selector cannot tell which
    way to steer, and four scenarios at ff_cold fail. With a step sign in the model only the late strike
@@ -510,12 +524,17 @@ Lock held just inside a clamp
    after 8 samples with no clamp touched. Both scenarios then held, and the logic bench's failures went
    from 7 to 2 of 26.
 
-Clamp in run that chatters (open)
+Clamp in run that chatters
    In the logic bench's ``clamp_persist_run`` case the line stays slow in lock, ``vctrl`` sits on
-   ``v_high`` and the filtered flag drops between touches, which clears the run state's clamp count, so
-   no new search starts. Counting the touches and clearing the count only after 8 quiet samples mended
-   the case but counted a clamp through its release and failed the unit test of masked samples, so it
-   was not kept (one attempt).
+   ``v_high``, and the comparator rises for a period or so between ``clk_div`` samples, so the filtered
+   flag stays low and the run state's clamp count never grew. Counting the touches and clearing the count
+   only after 8 quiet samples mended the case but counted a clamp through its release and failed the unit
+   test of masked samples, so it was not kept. The run state now reads the synchronised flags and their
+   rises between samples, and each touch also counts the quiet samples since the one before. Only 8 quiet
+   unmasked samples in a row clear the count, a search starts only on a touch, and the samples after the
+   last touch never count. The case then searched 816 ns after ``v_high`` reached the logic and locked in
+   band 1, the released-clamp and masked-sample cases still pass, and a unit test now chatters the flag
+   every second, eighth and ninth sample (logic bench and ``make -C rtl test``, two attempts).
 
 Line gate
 ---------

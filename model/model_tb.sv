@@ -1029,7 +1029,7 @@ module model_tb;
             end
             forever begin
                 #(1.0);
-                if (loop.control.v_high_filtered && !touched) begin
+                if (loop.control.v_high_synced && !touched) begin
                     touched = 1'b1;
                     touched_at = $realtime;
                 end
@@ -1051,7 +1051,7 @@ module model_tb;
             ok = locked && touched && searches == 0 && relocked && loop.band == band && !loop.cal_fail;
         ok = ok && loop.assertion_failures == failures;
         loop.delay_scale = 1.0;
-        report($sformatf("%s peak_scale=%0.3f ramp_ns=%0.0f top_ns=%0.0f v_high_filtered=%0d lock_dropped=%0d presets=%0d search_after_ns=%0.1f band=%0d->%0d vctrl=%0.4f->%0.4f relocked=%0d assertions=%0d expectation=%s",
+        report($sformatf("%s peak_scale=%0.3f ramp_ns=%0.0f top_ns=%0.0f v_high_synced=%0d lock_dropped=%0d presets=%0d search_after_ns=%0.1f band=%0d->%0d vctrl=%0.4f->%0.4f relocked=%0d assertions=%0d expectation=%s",
                          name, peak, ramp_ns, top_ns, touched, dropped, searches,
                          searched_at < 0.0 ? -1.0 : searched_at - touched_at, band, loop.band, vctrl, loop.vctrl,
                          relocked, loop.assertion_failures - failures, verdict(ok)));

@@ -34,7 +34,7 @@ module llatik_logic (
     logic       reset_n, detector_clear_n;
     logic       early_synced, late_synced, hold_synced, hold_seen, hold_pending, masked;
     logic       v_low_synced, v_high_synced, s_low_synced, s_high_synced;
-    logic       v_low_filtered, v_high_filtered, s_low_filtered, s_high_filtered;
+    logic       s_low_filtered, s_high_filtered;
     logic       v_low_seen, v_high_seen, v_low_pending, v_high_pending;
     logic [1:0] v_low_steps, v_high_steps;
     logic       miss_seen, miss_pending;
@@ -91,7 +91,7 @@ module llatik_logic (
         .pending(miss_pending)
     );
 
-    // bring the window comparator's flags into clk_div and filter them
+    // bring the window comparator's flags into clk_div
     sync_bit v_low_sync  (.clk(clk_div), .reset_n, .d(v_low),  .q(v_low_synced));
     sync_bit v_high_sync (.clk(clk_div), .reset_n, .d(v_high), .q(v_high_synced));
     sync_bit s_low_sync  (.clk(clk_div), .reset_n, .d(s_low),  .q(s_low_synced));
@@ -105,8 +105,7 @@ module llatik_logic (
         .clk(clk_div), .reset_n, .d(v_high), .steps(v_high_steps), .seen(v_high_seen), .pending(v_high_pending)
     );
 
-    flag_filter v_low_filter  (.clk(clk_div), .reset_n, .d(v_low_synced),  .q(v_low_filtered));
-    flag_filter v_high_filter (.clk(clk_div), .reset_n, .d(v_high_synced), .q(v_high_filtered));
+    // filter the search thresholds
     flag_filter s_low_filter  (.clk(clk_div), .reset_n, .d(s_low_synced),  .q(s_low_filtered));
     flag_filter s_high_filter (.clk(clk_div), .reset_n, .d(s_high_synced), .q(s_high_filtered));
 
@@ -170,8 +169,6 @@ module llatik_logic (
         .v_high(v_high_synced),
         .v_low_touched(v_low_synced || v_low_seen),
         .v_high_touched(v_high_synced || v_high_seen),
-        .v_low_filtered,
-        .v_high_filtered,
         .s_low_filtered,
         .s_high_filtered,
         .band,

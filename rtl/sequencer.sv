@@ -20,8 +20,6 @@ module sequencer (
     input  logic       v_high,
     input  logic       v_low_touched,
     input  logic       v_high_touched,
-    input  logic       v_low_filtered,
-    input  logic       v_high_filtered,
     input  logic       s_low_filtered,
     input  logic       s_high_filtered,
     output logic [1:0] band,
@@ -39,12 +37,14 @@ module sequencer (
     localparam logic [6:0] GRACE_LAST  = 7'd15;
 
     // A steered move holds the pump for at most 8 samples, and a hold that
-    // lasts 16 drops lock. With the flag filter's and synchroniser's lag of
-    // about 7, any recovery is over within 31 samples even if none were masked,
-    // so 32 unmasked samples at a clamp mean the band has run out.
+    // lasts 16 drops lock. With the synchroniser's lag of 2 or 3, any recovery
+    // is off the clamp within 31 samples even if none were masked, so 32
+    // unmasked samples at a clamp mean the band has run out.
     localparam logic [5:0] CLAMP_PERSIST = 6'd32;
 
-    // samples with no clamp touched before a lock in the search counts
+    // Samples with no clamp touched before a lock in the search counts. In the
+    // run, fewer quiet samples than this between two touches count as samples
+    // at the clamp.
     localparam logic [3:0] CLAMP_QUIET = 4'd8;
 
     typedef enum logic [3:0] {
@@ -69,6 +69,10 @@ module sequencer (
     logic       left_high, left_high_next;
     logic       preset_next, start_next, cal_fail_next;
     logic [5:0] clamp_count, clamp_count_next;
+    logic [3:0] run_quiet, run_quiet_next;
+    logic [6:0] clamp_sum;
+    logic [5:0] clamp_bridged;
+    logic       clamp_touched;
     logic [3:0] since_low, since_high;
     logic       low_recent, high_recent;
     logic       early_at_low, late_at_high, band_timeout;
@@ -115,6 +119,16 @@ module sequencer (
             since_high <= v_high_touched ? 4'd0 : (high_recent ? since_high + 4'd1 : since_high);
         end
 
+    // A clamp that the line holds in the run chatters, rising for a period or
+    // so between samples, which a filtered flag never shows. Every touch also
+    // counts the quiet samples since the last one, and only CLAMP_QUIET quiet
+    // samples in a row clear the count. The quiet samples after the last touch
+    // never count, and a search starts only on a touch, so a clamp that is
+    // released stops adding at once.
+    assign clamp_touched = v_low_touched || v_high_touched;
+    assign clamp_sum     = {1'b0, clamp_count} + {3'd0, run_quiet} + 7'd1;
+    assign clamp_bridged = clamp_sum >= {1'b0, CLAMP_PERSIST} ? CLAMP_PERSIST : clamp_sum[5:0];
+
     // show a lock only once it is taken
     assign running = state == RUN;
 
@@ -134,6 +148,7 @@ module sequencer (
         late_count_next    = late_count;
         left_high_next     = left_high;
         clamp_count_next   = 6'd0;
+        run_quiet_next     = 4'd0;
         high_waited_next   = high_waited;
 
         // count unmasked samples at a clamp, line early at v_low or late at v_high
@@ -303,13 +318,19 @@ module sequencer (
                     if (locked)
                         run_locked_next = 1'b1;
                     clamp_count_next = clamp_count;
+                    run_quiet_next   = run_quiet;
                     if (!masked) begin
-                        if (!(v_low_filtered || v_high_filtered))
+                        if (clamp_touched) begin
+                            clamp_count_next = clamp_bridged;
+                            run_quiet_next   = 4'd0;
+                        end else if (run_quiet == CLAMP_QUIET - 4'd1) begin
                             clamp_count_next = 6'd0;
-                        else if (clamp_count != CLAMP_PERSIST)
-                            clamp_count_next = clamp_count + 6'd1;
+                            run_quiet_next   = 4'd0;
+                        end else if (clamp_count != 6'd0) begin
+                            run_quiet_next = run_quiet + 4'd1;
+                        end
                     end
-                    if (run_locked && !overridden && clamp_count == CLAMP_PERSIST) begin
+                    if (run_locked && !overridden && clamp_count == CLAMP_PERSIST && run_quiet == 4'd0) begin
                         start_next = 1'b0;
                         state_next = IDLE;
                     end
@@ -342,6 +363,7 @@ module sequencer (
             late_count    <= 3'd0;
             left_high     <= 1'b0;
             clamp_count   <= 6'd0;
+            run_quiet     <= 4'd0;
             high_waited   <= 1'b0;
         end else begin
             state         <= state_next;
@@ -359,6 +381,7 @@ module sequencer (
             late_count    <= late_count_next;
             left_high     <= left_high_next;
             clamp_count   <= clamp_count_next;
+            run_quiet     <= run_quiet_next;
             high_waited   <= high_waited_next;
         end
 

@@ -196,6 +196,22 @@ module logic_test;
         end
     endtask
 
+    // Touch v_high between samples every spacing samples, as a clamp that the
+    // line holds chatters, until a preset or the limit.
+    task automatic chatter(input int spacing, input int limit, output int count);
+        int presets_before;
+        presets_before = preset_rises;
+        count  = 0;
+        while (preset_rises == presets_before && count < limit) begin
+            if (count % spacing == 0) begin
+                #2 v_high = 1'b1;
+                #2 v_high = 1'b0;
+            end
+            cycles(1);
+            count++;
+        end
+    endtask
+
     // Drop one activity detector, or both, for a time while the clock runs.
     // Nothing may move for one alone.
     task automatic drop_detector(input string name, input logic drop_a, input logic drop_b, input real gap);
@@ -633,6 +649,30 @@ module logic_test;
         check("search from band 0", band == 2'd0);
         wait_cal_fail(400, count);
         check("band 0 at v_high again gives cal_fail, not a lock at the clamp", cal_fail && band_trace == "0");
+
+        $display("-- clamp in run that chatters between samples");
+        reset_with(0.5, 0.5, 0.5, 0.5, 4'b1111, 0.5);
+        wait_locked(200, count);
+        cycles(20);
+        rises = preset_rises;
+        model_on = 1'b0;
+        early    = 1'b0;
+        late     = 1'b1;
+        chatter(9, 300, count);
+        check("touches 8 quiet samples apart never search", preset_rises == rises && !v_high);
+        chatter(2, 100, count);
+        $display("       preset %0d samples after the first touch", count);
+        check("touches every other sample search after 32 samples", preset_rises == rises + 1 && count >= 33 && count <= 38);
+        chatter(1, 20, count);
+        model_on = 1'b1;
+        cycles(4);
+        rises = preset_rises;
+        wait_locked(400, count);
+        cycles(20);
+        chatter(8, 100, count);
+        $display("       preset %0d samples after the first touch", count);
+        check("touches 7 quiet samples apart search after 32 samples", preset_rises == rises + 1 && count >= 33 && count <= 42);
+        model_on = 1'b1;
 
         // one activity detector alone
         $display("-- one activity detector low");

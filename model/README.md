@@ -293,9 +293,26 @@ reference) the low pulse at 640 MHz was still 0.941 ns (60.2%), and at 35 ps (12
 held with no assertion failure, so the late path must be at most about 125 ps. In `stopped_line_high` the
 selector waits for equal levels and moves only once the reference has risen, so `ph0` stays high for 3 ns
 and the reference edge it passes gives no rise. `reference_loss_locked_high` holds its expectation but
-trips two assertions. A reference that stops high reads as a gap with `early` low, so the selector moves
-to the dead reference at the next tap-8 rise and is still on it when `present` falls, and `ph0` stays high
-for 42 ns.
+trips two assertions, `ph0` high past 60% of the period and `present` falling while the selector passes
+the reference. A reference that stops high reads as a gap at tap 1 with `early` low, and the
+missing-reference check in the correction circuit looks only for a reference that stays low, so
+`ref_miss` stays low, the selector moves to the dead reference at the next tap-8 rise, and `locked`
+stays high until `present` falls 5 ns after the last edge. `ph0` then stays high for 42 ns, until the
+reference returns. A reference that stops low raises `ref_miss`, which drops `locked` as `ph0` falls, so
+no bound applies to the long low level that follows. Both assertions judge the stopped-high case rightly,
+because the loop still claims the clock there, and the bound is left as it is. A scratch copy of the
+model with one more look at the reference, raising `ref_miss` when the reference is still high at the
+rise of tap 6, cleared both assertions and changed no other logic case. That look belongs in the
+correction circuit and is not built there, so the model does not have it.
+
+`stopped_line_high` is not the same case, because the reference runs and every one of its periods is
+defined, so the bound applies. The selector needs equal levels to move, and a tap 8 stopped high and a
+reference that is low meet only at the next reference rise, which then gives `ph0` no rise. A move as
+soon as the stopped line is read, 0.52 ns after the reference fell on the logic bench's parameters
+(window, second look and flag delay), would leave a high pulse of 76% and a low pulse of 24% at 500 MHz.
+The move must come within a tenth of a period of the reference's fall to meet the bound, and the second
+look, placed to pass a tap 8 of up to 60% duty, cannot give that. This case needs a correction circuit
+that reads a tap 8 still high sooner after the reference falls and moves at once.
 
 The step detector's thresholds follow temperature. In 1 mV steps the model bench measured +120.5 and
 -70.5 mV at tt, +143.5 and -82.5 mV at ss_hot and +106.5 and -53.5 mV at ff_cold. The 10 mV steps
@@ -372,8 +389,9 @@ parameters and runs at no corner. It runs the model with `+logic`, which selects
 
 A case fails when it misses its expectation or trips an assertion, and a failed case stays in the count. A lock that the search sees at a clamp may sit a few mV inside the threshold, where the pump's own clamp
 stops `vctrl`, so the clamp cases take a lock within 10 mV of a threshold as a lock at the clamp. On this
-revision's parameters `reference_loss_locked_high` (two assertions) and `clamp_persist_run` (no new
-search, because the filtered flag drops between touches) fail.
+revision's parameters `reference_loss_locked_high` fails with two assertions (see the scenarios above),
+and `clamp_persist_run` starts its new search 816 ns after `v_high` first reaches the logic and locks in
+band 1 (`python3 tests/logic_bench.py`, logic model).
 The pulses that the extra tap-8 pulse itself puts on `ph0`, and the one reference slot that holds them,
 are counted apart in `extra_edge`, because no correction after tap 8 can remove them. The bench prints
 `failures` and `cases`.
