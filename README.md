@@ -102,7 +102,7 @@ figures are from the real-number model fed by block simulations of the schematic
 | Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, sim |
 | Model scenarios that missed their expectation | 0 | 6 | 5 | 9 | `model`, sim |
 | Model against transistors, 80 ps period step | ≤ 20 % | no figure | no figure (13.4 ps from lock at the step) | no figure | `agreement`, sim |
-| Logic bench failures | 0 | 2 of 26 | | | `logic`, sim |
+| Logic bench failures | 0 | 1 of 26 | | | `logic`, sim |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |
 
 The `agreement` run at tt gave no figure because it read an edge that the line gate let through at the
