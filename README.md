@@ -54,10 +54,11 @@ and `sel_enable` rise only once the search has taken a lock.
 
 Once the loop runs, a clamp flag alone changes nothing, so a filter strike or a drift that touches a
 clamp is recovered in place. Only a clamp that lasts 32 unmasked `clk_div` samples, longer than any
-steered recovery, leads to a new search. A clamp that the line holds chatters, rising between samples, so
-the run counts the synchronised flags and their rises between samples, a gap of fewer than 8 quiet
-samples between two touches counts as time at the clamp, and 8 quiet samples in a row clear the count. The logic takes two activity inputs, `present_a` and
-`present_b`, and only both low is a loss of the reference. A loss freezes the pump at once and starts a
+steered recovery, leads to a new search. A clamp that the line holds chatters, rising between samples.
+The run therefore counts the synchronised flags and their rises between samples, takes a gap of fewer
+than 8 quiet samples between two touches as time at the clamp, and clears the count after 8 quiet
+samples in a row. The logic takes two activity inputs, `present_a` and `present_b`, and only both low is
+a loss of the reference. A loss freezes the pump at once and starts a
 new search when the reference returns. The top level has one activity detector yet, which feeds both
 inputs.
 
