@@ -446,7 +446,7 @@ ones that held, each with the state of the design as it now stands.
      - serious
      - The line is emptied before ``start`` rises and its input gate and the detector's arming are retimed
        by one flop on the reference, so the first feedback edge is the copy of the arming edge.
-     - The line gate (``blocks/line_gate.spice``) and the model's gated line. The model's ``long_line_band2`` and ``long_line_band3`` scenarios lock at one period at tt and ss_hot (``model``, signoff sim). On transistors a strapped start in band 2 at tt with the line 0.79 ns past a period locked at one period in 108 ns with 3.3 ps of static error, but the same start without the gate locked too, so no transistor run shows the fault yet. The gated start exposed a fault of the detector's arming after ``hold`` (``detector_hold_arming`` in ``signoff/pending``).
+     - The line gate (``blocks/line_gate.spice``) and the model's gated line. The model's ``long_line_band2`` and ``long_line_band3`` scenarios lock at one period at tt and ss_hot (``model``, signoff sim). On transistors a strapped start in band 2 at tt with the line 0.79 ns past a period locked at one period in 108 ns with 3.3 ps of static error, but the same start without the gate locked too, so no transistor run shows the fault yet. A start in band 3 at ff_cold from the lower clamp, with the line about 3 ns long, locked at one period in 82 ns (``loop`` with ``LOOP_START``, signoff sim at revision 96dec6f). The gated start exposed a fault of the detector's arming after ``hold`` (``detector_hold_arming`` in ``signoff/pending``).
    * - CR10
      - The search never reads ``s_high``, so a band that locks just below ``s_low`` is left for the next one
        even when that one locks above ``s_high``.

@@ -557,6 +557,11 @@ Long-line start without the gate
    The detector did not take the earlier edge there, so this run does not show the fault on transistors.
    The model showed it (the detector with its minimum pulse restored sat unlocked at ``v_low`` from a line
    1.5 periods long) and holds the fix.
+   A strapped start in band 3 at ff_cold from the lower clamp (0.69 V), where the line is about 3 ns
+   long against the 2 ns period, locked at one period with the gate in 82 ns, with 1.5 ps of static
+   error and every phase interval within 2.1 ps of 250 ps (``loop`` with ``LOOP_START="3 0.69"``,
+   signoff sim at revision 96dec6f, schematic, 44 minutes). That run is too long for CI, so it is not a
+   bench of its own.
 
 Model and its benches
 ---------------------

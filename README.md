@@ -89,6 +89,7 @@ figures are from the real-number model fed by block simulations of the schematic
 | Worst phase interval error in lock | ≤ 5 ps at tt | 3.5 ps | 2.8 ps | 2.0 ps | `loop`, CI |
 | Power in lock at 500 MHz | ≤ 6 mW at tt | 5.69 mW | 4.71 mW | 6.81 mW | `loop`, CI |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
+| Band 3 at ff_cold started from the lower clamp (line about 3 ns, over a period) | locks at one period | | | 82 ns, 1.5 ps, intervals within 2.1 ps | `loop` with `LOOP_START="3 0.69"`, sim at 96dec6f |
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
 | Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
 | Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
