@@ -346,7 +346,8 @@ def tap_loads(netlists, sel_enable, behind_buffers=True):
     correction.update({f"tap{k}": f"tap{k}" for k in range(1, 9)})
     deck.append(instance(netlists, "xcorr", "correction", correction, spare=True))
     deck.append(instance(netlists, "xpfd", "pfd", {"ref": "pfd_ref", "fb": "ph0", "start": "0", "hold": "0",
-                                                   "up": "up", "dn": "dn", "vdd": "vdd", "vss": "0"}, spare=True))
+                                                   "sel_enable": "0", "up": "up", "dn": "dn", "vdd": "vdd",
+                                                   "vss": "0"}, spare=True))
     deck.append("cw_ph0 ph0 0 20f")
     if "steer_up" in netlists.ports("correction"):
         deck += ["cw_steer_up steer_up 0 10f", "cw_steer_dn steer_dn 0 10f"]
@@ -646,8 +647,8 @@ def window_thresholds(data, vdd):
 def measure_detector(env, netlists):
     vdd = env["vdd"]
     period = 2.0
-    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
-           "vdd": "vdd", "vss": "0"}
+    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "sel_enable": "0", "up": "up",
+           "dn": "dn", "vdd": "vdd", "vss": "0"}
     pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
             "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "steer_up": "0", "steer_dn": "0"}
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}
@@ -930,8 +931,8 @@ def fine_amplitudes(threshold):
 
 def fmax_divider_detector_deck(env, netlists):
     vdd = env["vdd"]
-    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "up": "up", "dn": "dn",
-           "vdd": "vdd", "vss": "0"}
+    pfd = {"ref": "ref_in", "fb": "fb_in", "start": "start", "hold": "0", "sel_enable": "0", "up": "up",
+           "dn": "dn", "vdd": "vdd", "vss": "0"}
     pump = {"up": "up", "dn": "dn", "hold": "0", "freeze": "0", "preset": "0", "v_low": "0", "v_high": "0",
             "nbias": "nbias", "vctrl": "vctrl", "vdd": "vdd", "vss": "0", "steer_up": "0", "steer_dn": "0"}
     bias = {"vctrl": "vctrl", "pbias": "pbias", "nslow": "nslow", "nbias": "nbias", "vdd": "vdd", "vss": "0"}

@@ -71,7 +71,7 @@ cw_ph0 fb 0 20f
 vstart start 0 pwl(0 0 {FIRST_REF + 0.5e-9:.6g} 0 {FIRST_REF + 0.6e-9:.6g} {vdd})
 
 * detector, pump, filter and the pump's bias
-xpfd ref fb start 0 up dn vdd 0 pfd
+xpfd ref fb start 0 0 up dn vdd 0 pfd
 xpump up dn 0 0 0 0 0 nbias 0 0 vctrl vdd 0 pump
 xfilter vctrl 0 filter
 xbias vctrl pbias nslow nbias vdd 0 replica_bias

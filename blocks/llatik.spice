@@ -89,7 +89,7 @@ xp_bl7b bl_out7 vss bl_m7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0
 xn_bl7 bl_out7 tb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detector, pump, filter and window comparator
-xpfd pfd_ref ph0 start_retimed hold up dn vdd vss pfd
+xpfd pfd_ref ph0 start_retimed hold sel_enable up dn vdd vss pfd
 xpump up dn hold freeze preset v_low v_high nbias steer_up steer_dn vctrl vdd vss pump
 xfilter vctrl vss filter
 xwindow vctrl v_low v_high s_low s_high vdd vss window_comparator
@@ -103,10 +103,10 @@ xstep vctrl preset step vdd vss step_detect
 * 0.49 mW at tt. A held input loads its phase a little less than the running
 * detector loads ph0, which puts ph1 to ph7 3.0 ps ahead at tt, against 6.2 ps
 * with start tied low instead (benches/design/pfd_copies.sp).
-xpfd_dummy12 ph1 ph2 start_retimed vdd up12 dn12 vdd vss pfd
-xpfd_dummy34 ph3 ph4 start_retimed vdd up34 dn34 vdd vss pfd
-xpfd_dummy56 ph5 ph6 start_retimed vdd up56 dn56 vdd vss pfd
-xpfd_dummy7 ph7 vss start_retimed vdd up7 dn7 vdd vss pfd
+xpfd_dummy12 ph1 ph2 start_retimed vdd vdd up12 dn12 vdd vss pfd
+xpfd_dummy34 ph3 ph4 start_retimed vdd vdd up34 dn34 vdd vss pfd
+xpfd_dummy56 ph5 ph6 start_retimed vdd vdd up56 dn56 vdd vss pfd
+xpfd_dummy7 ph7 vss start_retimed vdd vdd up7 dn7 vdd vss pfd
 
 * watch the received reference
 xdetect ref present vdd vss ref_detect

@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd ref fb start hold up dn vdd vss
+.subckt pfd ref fb start hold sel_enable up dn vdd vss
 
 * reference flop, set by a ref rise
 xp_ref_load ref_n1 rst_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -41,10 +41,10 @@ xn_fb_q_keep fb_q_b dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.1
 xp_fb_q dn fb_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn_fb_q dn fb_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* arm flop, set by the first ref rise after start
-xp_arm_load arm_n1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* arm flop, set by the first ref rise after start or after a hold in the search
+xp_arm_load arm_n1 arm_clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xp_arm_load_clk arm_set ref arm_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn_arm_clear arm_set start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_arm_clear arm_set arm_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_arm_set_inv arm_set_b arm_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_arm_set_inv arm_set_b arm_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak keeper, pull-down split as in the reference flop
@@ -62,9 +62,9 @@ xn_arm_q armed arm_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 
 * Keep this idle copy of the arm flop on fb so that both inputs carry the same load.
 * input load twin
-xp_twin_load twin_n1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp_twin_load twin_n1 arm_clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xp_twin_load_clk twin_set fb twin_n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn_twin_clear twin_set start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_twin_clear twin_set arm_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_twin_set_inv twin_set_b twin_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_twin_set_inv twin_set_b twin_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak keeper, pull-down split as in the reference flop
@@ -104,9 +104,27 @@ xn_rst_fb_both rst_fb both_late_b rst_fb_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l
 xn_rst_fb_enable rst_fb_n1 armed rst_fb_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn_rst_fb_hold rst_fb_n2 hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* control inverters
-xp_start_inv start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn_start_inv start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Clear the arming while start is low, and while hold is high outside the run
+* state (sel_enable low). A hold in the search can end on a reference edge, and
+* an armed detector would then pair a short line with its own reference edge.
+* In the run state a hold is a switchover with ph0 near the reference, and a
+* re-armed detector would pair a lagging ph0 with the next reference edge.
+* arming clear
+* start pfet as in the inverter it replaces
+xp_clear_start arm_clear start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* smallest pair, since it only sets the level during a hold of many periods
+xp_clear_hold arm_clear hold_arm_b clear_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_clear_enable clear_p1 sel_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* each stacked pair matches the 0.42 um nfet of the old start inverter
+xn_clear_start arm_clear start clear_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_clear_hold clear_n1 hold_arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_clear_enable clear_n1 sel_enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Give the clear its own hold inverter. On hold_b these legs slowed the reset
+* path's hold edge by 8 ps at tt. Minimum size, since only the level matters.
+xp_hold_arm_inv hold_arm_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_hold_arm_inv hold_arm_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold inverter
 xp_hold_inv hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_hold_inv hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -115,6 +115,10 @@ endmodule
 // The first reference edge after start arms it and sets neither flop. Both
 // flops leave reset ARM_DELAY later, so with the line emptied before start
 // the first feedback edge they take is the line's copy of the arming edge.
+// A hold outside the run state clears the arming too, because a hold in the
+// search can end on a reference edge, which would pair a short line with its
+// own reference edge. In the run state a hold keeps the arming, because ph0
+// is near the reference there and a new arming would pair it a period late.
 module phase_detector_model #(
     parameter real MIN_PULSE = 0.0,
     parameter real ARM_DELAY = 0.3
@@ -123,11 +127,15 @@ module phase_detector_model #(
     input  logic feedback,
     input  logic start,
     input  logic hold,
+    input  logic sel_enable,
     output logic up,
     output logic down
 );
     logic armed = 1'b0;
     logic arming = 1'b0;
+    logic clear_arming;
+
+    assign clear_arming = !start || (hold && !sel_enable);
 
     initial begin
         up = 1'b0;
@@ -139,10 +147,10 @@ module phase_detector_model #(
 
     // arm on a reference edge
     always @(posedge reference)
-        if (start && !armed && !arming) begin
+        if (!clear_arming && !armed && !arming) begin
             arming = 1'b1;
             #(ARM_DELAY);
-            armed = start;
+            armed = !clear_arming;
             arming = 1'b0;
         end
 
@@ -154,9 +162,9 @@ module phase_detector_model #(
         if (start && !hold && armed)
             up = 1'b1;
 
-    // hold in reset; only start clears the arming
-    always @(start, hold) begin
-        if (!start)
+    // hold in reset and clear the arming
+    always @(start, hold, clear_arming) begin
+        if (clear_arming)
             armed = 1'b0;
         if (!start || hold) begin
             up = 1'b0;

@@ -54,7 +54,7 @@ module loop_model (
     );
 
     phase_detector_model #(.MIN_PULSE(MIN_PULSE)) detector (
-        .reference(tap[0]), .feedback(ph0), .start(start_retimed), .hold, .up, .down
+        .reference(tap[0]), .feedback(ph0), .start(start_retimed), .hold, .sel_enable, .up, .down
     );
 
     pump_filter_model pump (

@@ -26,7 +26,10 @@ rfb fb_src fb 50
 vstart start 0 pwl(0 0 3.85n 0 3.95n {supply})
 vhold hold 0 pwl(0 0 13.45n 0 13.55n {supply} 18.45n {supply} 18.55n 0)
 
-xpfd ref fb start hold up dn vdd_dut vss pfd
+* run state first, so the hold is a switchover that keeps the arming
+vsel sel_enable 0 {supply}
+
+xpfd ref fb start hold sel_enable up dn vdd_dut vss pfd
 
 * pump as the load, with its bias
 iref vdd nbias 20u
@@ -34,7 +37,7 @@ xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 vctrl vctrl 0 0.9
 xpump up dn vss vss vss vss vss nbias vss vss vctrl vdd vss pump
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1
@@ -50,12 +53,14 @@ meas tran hold_dn_max max v(dn) from=14n to=18.5n
 meas tran late_up trig v(up) val=$&half rise=6 targ v(up) val=$&half fall=6
 meas tran late_dn trig v(dn) val=$&half rise=6 targ v(dn) val=$&half fall=6
 meas tran resume_up trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+meas tran hold_delay trig v(hold) val=$&half rise=1 targ v(xpfd.hold_b) val=$&half fall=1
 meas tran supply_current avg i(vdd_dut) from=8n to=12n
 let arm_delay_ps = (arm_at - arm_ref)*1e12
 let first_up_ns = first_up*1e9
 let late_up_ps = late_up*1e12
 let late_dn_ps = late_dn*1e12
 let resume_up_ps = resume_up*1e12
+let hold_delay_ps = hold_delay*1e12
 let power_uw = -supply_current*$&supply*1e6
 echo "start_up_max = $&start_up_max"
 echo "start_dn_max = $&start_dn_max"
@@ -66,6 +71,7 @@ echo "hold_dn_max = $&hold_dn_max"
 echo "late_up_ps = $&late_up_ps"
 echo "late_dn_ps = $&late_dn_ps"
 echo "resume_up_ps = $&resume_up_ps"
+echo "hold_delay_ps = $&hold_delay_ps"
 echo "power_uw = $&power_uw"
 
 echo "pfd: feedback 100 ps early"
@@ -193,6 +199,26 @@ set first_up_cold_ps = "$&first_up_cold_ps"
 set first_dn_cold_ps = "$&first_dn_cold_ps"
 echo "first_up_cold_ps = $first_up_cold_ps"
 echo "first_dn_cold_ps = $first_dn_cold_ps"
+
+echo "pfd: hold in the search, feedback from a 1.5 ns line"
+* With sel_enable low the hold clears the arming, and the ref edge at 19 ns arms
+* again. The first comparison must then be dn from the fb edge at 20.5 ns until
+* the ref edge at 21 ns, not up from 19 ns until that fb edge.
+alter vsel dc = 0
+alter @vtrain[pulse] = [ 0 $&supply 0.45n 100p 100p 900p 2n ]
+tran 2p 23n
+meas tran search_rearm when v(xpfd.armed)=$&half rise=1 td=18.5n
+meas tran search_up trig v(up) val=$&half rise=1 td=18.5n targ v(up) val=$&half fall=1 td=18.5n
+meas tran search_dn trig v(dn) val=$&half rise=1 td=18.5n targ v(dn) val=$&half fall=1 td=18.5n
+meas tran search_dn_at when v(dn)=$&half rise=1 td=18.5n
+let search_rearm_ns = search_rearm*1e9
+let search_up_ps = search_up*1e12
+let search_dn_ps = search_dn*1e12
+let search_dn_at_ns = search_dn_at*1e9
+echo "search_rearm_ns = $&search_rearm_ns"
+echo "search_up_ps = $&search_up_ps"
+echo "search_dn_ps = $&search_dn_ps"
+echo "search_dn_at_ns = $&search_dn_at_ns"
 
 * the widest pulse of the first comparison from lock, less the minimum pulse
 let start_kick_ps = $first_up_lock_ps - $min_pulse_ps

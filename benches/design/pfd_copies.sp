@@ -24,28 +24,28 @@ xtb_real_ref tap_a tb_real_ref vdd 0 tap_buffer
 xsel_real_ref tb_real_ref tb_real_ref 0 real_ref vdd 0 selector
 xtb_real_fb tap_a tb_real_fb vdd 0 tap_buffer
 xsel_real_fb tb_real_fb tb_real_fb 0 real_fb vdd 0 selector
-xreal real_ref real_fb vdd 0 up_real dn_real vdd_real 0 pfd
+xreal real_ref real_fb vdd 0 vdd up_real dn_real vdd_real 0 pfd
 
 * copy on a pair of phases, running
 xtb_pulsed_ref tap_a tb_pulsed_ref vdd 0 tap_buffer
 xsel_pulsed_ref tb_pulsed_ref tb_pulsed_ref 0 pulsed_ref vdd 0 selector
 xtb_pulsed_fb tap_b tb_pulsed_fb vdd 0 tap_buffer
 xsel_pulsed_fb tb_pulsed_fb tb_pulsed_fb 0 pulsed_fb vdd 0 selector
-xpulsed pulsed_ref pulsed_fb vdd 0 up_pulsed dn_pulsed vdd_pulsed 0 pfd
+xpulsed pulsed_ref pulsed_fb vdd 0 vdd up_pulsed dn_pulsed vdd_pulsed 0 pfd
 
 * copy with hold tied high
 xtb_held_ref tap_a tb_held_ref vdd 0 tap_buffer
 xsel_held_ref tb_held_ref tb_held_ref 0 held_ref vdd 0 selector
 xtb_held_fb tap_b tb_held_fb vdd 0 tap_buffer
 xsel_held_fb tb_held_fb tb_held_fb 0 held_fb vdd 0 selector
-xheld held_ref held_fb vdd vdd up_held dn_held vdd_held 0 pfd
+xheld held_ref held_fb vdd vdd vdd up_held dn_held vdd_held 0 pfd
 
 * copy with start tied low
 xtb_stopped_ref tap_a tb_stopped_ref vdd 0 tap_buffer
 xsel_stopped_ref tb_stopped_ref tb_stopped_ref 0 stopped_ref vdd 0 selector
 xtb_stopped_fb tap_b tb_stopped_fb vdd 0 tap_buffer
 xsel_stopped_fb tb_stopped_fb tb_stopped_fb 0 stopped_fb vdd 0 selector
-xstopped stopped_ref stopped_fb 0 0 up_stopped dn_stopped vdd_stopped 0 pfd
+xstopped stopped_ref stopped_fb 0 0 vdd up_stopped dn_stopped vdd_stopped 0 pfd
 
 * wire on every detector input, as on the phases
 cw_real_ref real_ref 0 20f
