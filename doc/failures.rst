@@ -22,6 +22,27 @@ Detector never armed, and no pulses at ff and -55 °C
    are wider, and the two reset-delay inverters were removed. Shown by ``benches/design/pfd.sp`` at ff,
    1.89 V and -55 °C.
 
+Detector armed through a hold in the search
+   The search before the model scenario ``step_400`` ended in ``cal_fail`` in band 0 at ``v_high`` at tt,
+   and ``sweep_549`` ended the same way at ff_cold (``model``, signoff sim at revision a9d2c73). In the
+   model at tt the missing-reference hold, latched when the reference of the previous scenario stopped in
+   lock, stayed high until 5.9 ns after ``start``, and the detector armed during it and stayed armed. Its
+   first edge after the hold was then a reference edge, which paired the 0.94 ns line of band 0 with its own
+   reference edge instead of the next one, and ``up`` drove the line to the fast clamp. The arm flop of the
+   circuit was cleared only by ``start`` too. With a 1.5 ns line at 500 MHz and a hold in the search, the
+   first pulse after the hold was an ``up`` of 1825 ps (``benches/design/pfd.sp``, tt, schematic). The arm
+   flop and its twin on ``fb`` are now also cleared while ``hold`` is high and ``sel_enable`` is low, so the
+   detector arms again on the first reference edge after such a hold, and the same deck gives a ``dn`` of
+   837 ps, about the 500 ps error plus the minimum pulse. In the run state a hold is a switchover with
+   ``ph0`` near the reference, and a new arming there would pair a lagging ``ph0`` with the next reference
+   edge, so the arming is kept. The clear has its own hold inverter, because on the reset path's ``hold_b``
+   its gates slowed the hold edge there from 57.6 to 65.7 ps (tt). The model's detector takes the same rule.
+   With both changed, ``step_400`` at tt locks in band 3 and ``sweep_549`` at ff_cold in band 2, and the
+   loop bandwidth over 400 to 640 MHz is 5.75 to 6.87 MHz at tt and 9.46 to 12.73 MHz at ff_cold (``model``,
+   signoff sim at revision 8f0ab63). ss_hot kept its 2.54 to 3.58 MHz and its five missed scenarios. The minimum pulse, the gain, the arming delay and the first comparisons
+   after ``start`` moved by less than 0.01 ps and 0.02 % at tt, ss_hot and ff_cold
+   (``benches/design/pfd.sp``, schematic, the old and new detector run side by side at trtol 1).
+
 Detector minimum pulse twice the budget (open)
    The detector's minimum pulse is 349 ps at tt, 448 ps at ss_hot and 295 ps at ff_cold
    (``benches/design/pfd.sp``), against the 150 ps that the static phase error budget assumes. Two

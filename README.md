@@ -39,9 +39,12 @@ The received reference enters the line through a gate that passes it only while 
 flops on the falling reference edge, is high. While `start` is low the line empties, and because the
 detector's reference and the selector's reference are both taken from `tap0`, after the gate, the
 detector arms on the line's first edge and its first feedback edge is that edge's own copy. A line
-longer than a period at the start therefore cannot pair edges two periods apart. The detector and its
-dummy copies take the retimed `start` too, and the divider and the activity detector stay on the ungated
-reference, so the logic keeps its clock.
+longer than a period at the start therefore cannot pair edges two periods apart. A `hold` while
+`sel_enable` is low clears the arming as a low `start` does, and the detector arms again on the first
+reference edge after the hold. Its first feedback edge is then that edge's copy as long as the line is
+shorter than a period, because a hold does not empty the line. In the run state a hold is a switchover
+and leaves the detector armed. The detector and its dummy copies take the retimed `start` too, and the
+divider and the activity detector stay on the ungated reference, so the logic keeps its clock.
 
 After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. During the
 search a lock counts only while both clamp flags are low. A band is left when the line is still early at
@@ -92,13 +95,13 @@ figures are from the real-number model fed by block simulations of the schematic
 | Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 14.5 ps in 19 samples, four stopped on a measure | | | `spacing`, sim |
 | Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI 4193861 |
 | Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, sim |
-| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | no figure (`step_400` ends in `cal_fail`) | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.9 MHz | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
 | Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.1 MHz | `model`, sim |
 | Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 640 MHz | 800 MHz | `model` (block runs), sim |
 | Correction circuit's late path (lock window and flag delay) | | 318 ps | 417 ps | 237 ps | `model` (block runs), sim |
 | Model assertion failures | 0 | 12 | 12 | 14 | `model`, sim |
 | Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, sim |
-| Model scenarios that missed their expectation | 0 | 6 | 5 | 9 | `model`, sim |
+| Model scenarios that missed their expectation | 0 | 5 | 5 | 8 | `model`, sim |
 | Model against transistors, 80 ps period step | ≤ 20 % | no figure | no figure (13.4 ps from lock at the step) | no figure | `agreement`, sim |
 | Logic bench failures | 0 | 2 of 26 | | | `logic`, sim |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |

@@ -21,7 +21,7 @@ stayed unlocked at `v_low` for 10 µs (tt parameters of `build/sim/model_tt`, ru
 | Model | Behaviour |
 |---|---|
 | `delay_line_model` | Eight stages fed by the reference gated with `start`. Each passes an edge after an eighth of the measured line delay at the `vctrl` and band that the edge finds, separately for rising and falling edges. Where the table holds no delay, the edge dies. While `halt` is high no stage passes an edge, and an edge already inside a stage stays there. |
-| `phase_detector_model` | Up and down flip-flops on the gated reference and `ph0`, cleared together after the measured minimum pulse. Held in reset while the retimed `start` is low or `hold` is high. The first reference edge after `start` arms it and sets neither output, and both flip-flops leave reset 0.3 ns later. |
+| `phase_detector_model` | Up and down flip-flops on the gated reference and `ph0`, cleared together after the measured minimum pulse. Held in reset while the retimed `start` is low or `hold` is high. The first reference edge after `start` arms it and sets neither output, and both flip-flops leave reset 0.3 ns later. A `hold` while `sel_enable` is low clears the arming as a low `start` does, so the detector arms again on the first reference edge after that hold. |
 | `pump_filter_model` | `vctrl` integrates the measured up, down and preset currents into the measured capacitance on `vctrl`. `v_low` blocks down, `v_high` blocks up, `hold` and `freeze` block both. Each steering pulse shares a packet capacitor, filled to `vdd` or emptied to 0 V, with `vctrl`. Steering passes while `hold` is high and stops at the clamps and on `freeze`. A leakage current and a charge strike can be added. |
 | `window_comparator_model` | `v_low`, `s_low`, `s_high` and `v_high` at the measured thresholds. |
 | `step_detector_model` | `vctrl` against a copy lagged by the measured time constant, with the measured threshold for each sign, masked while `preset` is high. |
