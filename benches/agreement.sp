@@ -44,6 +44,10 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 .options method=trap trtol=1
 .tran 10p {stop_at} 0 40p
 
+* save the written vectors alone
+.save v(xdut.pfd_ref) v(ph0) v(xdut.vctrl) v(xdut.xcorr.use_ref) v(xdut.sel_enable) v(hold)
+.save v(switched) v(start_in) v(ref_miss) v(early) v(late)
+
 .control
 set num_threads=1
 run

@@ -536,9 +536,9 @@ def settled_samples(samples, first):
     return refined if bracket(refined, 0.0) is not None else samples
 
 
-def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
+def line_samples(folder, period, vdd, nodes=(), width=0.01, rounds=4):
     # Choose the band as search() does, then narrow the bracket around lock
-    # to width, so the whole loop starts within a few ps of it. Also give the
+    # to width. Give every sample of the band, the thresholds first, and the
     # phase of the reference and of each node next to lock.
     levels, order, points = threshold_points(vdd)
     results, seconds, wave = evaluate_line(folder, "line_search", points, period, vdd, nodes)
@@ -560,8 +560,13 @@ def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
         seconds += spent
         samples += [(value, result) for (_, value), result in zip(points, found)]
         phases = line_phases(wave, found, period, vdd, nodes)
+    return band, samples, seconds, phases
 
-    samples = settled_samples(samples, len(levels))
+
+def line_search(folder, period, vdd, nodes=(), width=0.01, rounds=4):
+    # Search on the line alone, so the whole loop starts within a few ps of lock.
+    band, samples, seconds, phases = line_samples(folder, period, vdd, nodes, width, rounds)
+    samples = settled_samples(samples, len(THRESHOLDS))
     voltages = [value for value, _ in samples]
     values = [error for _, error in samples]
     return band, voltages, values, seconds, phases

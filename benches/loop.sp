@@ -41,6 +41,9 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 * Keep the default tolerances, because reltol=5e-3 let the operating point
 * settle with nslow near 0 V and the slow bias nodes then took microseconds to recover.
 .options method=trap trtol=1
+* save the written vectors alone
+.save v(xdut.pfd_ref) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+.save v(xdut.vctrl) i(vdd) v(start_in) v(preset_in)
 * The bench runs this deck in an interactive session and stops it once the loop
 * has held lock for 300 ns, so the .tran end is only the longest run.
 .tran 10p 1300n 0 40p

@@ -15,12 +15,17 @@ from measure import MeasureError
 PERIOD = 2e-9
 START_ERROR = PERIOD / 4
 
-# first look at the run, from the searched error curve; start rises near 42 ns
+# start rises near 42 ns
 START_NS = 60
 PUMP_LOW = 96e-6
 FILTER = 5e-12
-SHORTEST_NS = 200
 LONGEST_NS = 1300
+
+# Look first no later than this, because the run may end MARGIN after
+# settling and a look costs only a pause. A first look at the settling
+# predicted from the searched curve made the tt run 518 ns long, where the
+# loop settled at 214 ns.
+LATEST_LOOK_NS = 200
 
 WAVES = ["ref", "fb", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "vctrl", "ivdd", "start", "preset"]
 WRITE = [
@@ -75,11 +80,12 @@ def settle_periods(levels, errors, vctrl, limit=4000):
     raise MeasureError(f"the searched error curve does not settle in {limit} periods")
 
 
-def run_length(periods):
-    # Time of the first look at the run, in ns. The session then goes on to
-    # the settling time plus 300 ns.
-    length = START_NS + periods * PERIOD * 1e9
-    return float(np.clip(math.ceil(length / 20) * 20, SHORTEST_NS, LONGEST_NS))
+def first_look(periods):
+    # Time of the first look at the run, in ns, at the predicted settling
+    # time or LATEST_LOOK_NS if that is earlier. The session then looks
+    # each STEP until it settles, and stops MARGIN + SPARE after settling.
+    predicted = START_NS + periods * PERIOD * 1e9
+    return float(np.clip(math.ceil(predicted / 20) * 20, START_NS, LATEST_LOOK_NS))
 
 
 def forced_start(text, vdd):
@@ -100,7 +106,7 @@ def forced_start(text, vdd):
 
 
 def run_loop(folder, vdd, band, vctrl, first_ns):
-    # Run the whole loop until it has held lock for 300 ns, and return the
+    # Run the whole loop until it has held lock for MARGIN, and return the
     # end of the run, its wall and CPU times and the first rise of start.
     template = (lock_search.ROOT / "benches" / "loop.sp").read_text()
     deck = lock_search.fill_deck(template, vctrl, band)
@@ -122,8 +128,8 @@ def run_loop(folder, vdd, band, vctrl, first_ns):
 def main_forced(folder, vdd, text):
     band, vctrl = forced_start(text, vdd)
     measure.progress(f"loop_bench: LOOP_START gives band {band} from {vctrl:.3f} V, "
-                     f"no search, first look at {SHORTEST_NS} ns")
-    end, loop_seconds, loop_cpu, start, loop_lock = run_loop(folder, vdd, band, vctrl, SHORTEST_NS)
+                     f"no search, first look at {LATEST_LOOK_NS} ns")
+    end, loop_seconds, loop_cpu, start, loop_lock = run_loop(folder, vdd, band, vctrl, LATEST_LOOK_NS)
     measure.report([
         ("forced_band", band),
         ("start_vctrl_v", vctrl),
@@ -143,14 +149,19 @@ def main():
         main_forced(folder, vdd, forced)
         return
 
-    # Search the band and the starting vctrl at the four thresholds alone.
-    # Refining costs a further ngspice start (about 100 s of netlist expansion)
-    # each round, and the start needs only a rough quarter period.
-    band, levels, errors, search_seconds = lock_search.search(folder, PERIOD, vdd, [])
-    lock = lock_search.crossing(levels, errors, 0.0)
+    # Search the band on the line alone, as the strike benches do, and
+    # narrow it around lock. The start takes every sample of the band, and
+    # needs only a rough quarter period.
+    band, samples, search_seconds, _ = lock_search.line_samples(folder, PERIOD, vdd)
+    near = lock_search.settled_samples(samples, len(lock_search.THRESHOLDS))
+    near_levels = [value for value, _ in near]
+    near_errors = [error for _, error in near]
+    lock = lock_search.crossing(near_levels, near_errors, 0.0)
     if lock is None:
-        raise MeasureError(f"band {band} has no lock point between the clamps")
-    gain = lock_search.slope(levels, errors, lock)
+        raise MeasureError(f"band {band} has no lock point between the samples")
+    gain = lock_search.slope(near_levels, near_errors, lock)
+    levels = [value for value, _ in samples]
+    errors = [error for _, error in samples]
 
     # Look beyond the clamps where the window holds no quarter-period early
     # error, before settling for a late start. The slow end keeps every band
@@ -163,7 +174,7 @@ def main():
         high = lock_search.V_HIGH * vdd
         extra = [(band, max(low - 0.45, 0.15)), (band, low - 0.2), (band, high + 0.06),
                  (band, vdd - 0.5), (band, vdd - 0.35), (band, vdd - 0.2)]
-        results, spent, _ = lock_search.evaluate(folder, "extend", extra, PERIOD, vdd)
+        results, spent, _ = lock_search.evaluate_line(folder, "line_extend", extra, PERIOD, vdd)
         shown = ", ".join(f"{value:.2f} V: {error * 1e12:.0f} ps" for (_, value), error in zip(extra, results))
         measure.progress(f"loop_bench: beyond the clamps {shown}")
         levels = [*levels, *(value for _, value in extra)]
@@ -175,7 +186,7 @@ def main():
             vctrl, target = largest_error(levels, errors)
             measure.progress(f"loop_bench: no quarter-period error in band {band}, "
                              f"starting from {target * 1e12:.0f} ps")
-    first_ns = run_length(settle_periods(levels, errors, vctrl))
+    first_ns = first_look(settle_periods(levels, errors, vctrl))
     measure.progress(
         f"loop_bench: band {band}, lock near {lock:.3f} V at {gain * 1e9:.2f} ns/V, "
         f"start at {vctrl:.3f} V for {target * 1e12:.0f} ps, first look at {first_ns:.0f} ns")

@@ -167,7 +167,12 @@ def deck(template, vctrl, band, period, strikes, stop_ns):
     if len(written) != 1:
         raise MeasureError("the strike deck has no single 'wrdata strike.wr' line")
     diagnosis = " ".join(f"v({node})" for node in DIAGNOSIS)
-    return text.replace(written[0], f"{written[0]}\nwrdata strike_nodes.wr {diagnosis}")
+    text = text.replace(written[0], f"{written[0]}\nwrdata strike_nodes.wr {diagnosis}")
+
+    # save them too, since the deck saves its written vectors alone
+    if text.count("\n.control\n") != 1:
+        raise MeasureError("the strike deck has no single .control line")
+    return text.replace("\n.control\n", f"\n.save {diagnosis}\n.control\n")
 
 
 def line_nodes(plan):

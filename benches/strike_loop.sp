@@ -48,6 +48,10 @@ xlogic clk_div rst_n v_low v_high s_low s_high present early late hold ref_miss 
 .options method=trap trtol=1
 .tran 10p 250n 0 40p
 
+* save the written vectors alone
+.save v(xdut.pfd_ref) v(ph0) v(xdut.vctrl) v(xdut.xcorr.use_ref) v(xdut.sel_enable) v(hold)
+.save v(preset_in) v(freeze_in) v(ref_miss) v(xdut.tb8) v(xdut.start)
+
 .control
 set num_threads=1
 run

@@ -98,15 +98,16 @@ xwindow vctrl v_low v_high s_low s_high vdd vss window_comparator
 xstep vctrl preset step vdd vss step_detect
 
 * copy the detector inputs onto ph1 to ph7
-* Tie hold high on every copy, so its input devices stay on the phases but it
-* never pulses. Copies running on phases an eighth of a period apart drew
-* 0.49 mW at tt. A held input loads its phase a little less than the running
-* detector loads ph0, which puts ph1 to ph7 3.0 ps ahead at tt, against 6.2 ps
-* with start tied low instead (benches/design/pfd_copies.sp).
-xpfd_dummy12 ph1 ph2 start_retimed vdd up12 dn12 vdd vss pfd
-xpfd_dummy34 ph3 ph4 start_retimed vdd up34 dn34 vdd vss pfd
-xpfd_dummy56 ph5 ph6 start_retimed vdd up56 dn56 vdd vss pfd
-xpfd_dummy7 ph7 vss start_retimed vdd up7 dn7 vdd vss pfd
+* Each copy holds the clock gates of one detector input alone, which put ph1
+* to ph7 within 0.6 ps of ph0 at tt (benches/design/pfd_copies.sp), where the
+* four held detectors left them 3.0 ps ahead.
+xpfd_load1 ph1 vdd vss pfd_load
+xpfd_load2 ph2 vdd vss pfd_load
+xpfd_load3 ph3 vdd vss pfd_load
+xpfd_load4 ph4 vdd vss pfd_load
+xpfd_load5 ph5 vdd vss pfd_load
+xpfd_load6 ph6 vdd vss pfd_load
+xpfd_load7 ph7 vdd vss pfd_load
 
 * watch the received reference
 xdetect ref present vdd vss ref_detect

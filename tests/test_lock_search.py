@@ -113,10 +113,13 @@ def test_settling_fails_on_a_curve_of_the_wrong_sign():
         loop_bench.settle_periods([0.5, 1.3], [-1.2e-9, 1.2e-9], 0.7)
 
 
-def test_run_length_grows_with_the_settling_time():
-    short = loop_bench.run_length(20)
-    long = loop_bench.run_length(200)
-    assert loop_bench.SHORTEST_NS <= short < long <= loop_bench.LONGEST_NS
+def test_first_look_follows_the_prediction_up_to_its_cap():
+    short = loop_bench.first_look(20)
+    longer = loop_bench.first_look(60)
+    assert loop_bench.START_NS <= short < longer < loop_bench.LATEST_LOOK_NS
+    assert short == pytest.approx(100)
+    assert loop_bench.first_look(0) == pytest.approx(loop_bench.START_NS)
+    assert loop_bench.first_look(229) == pytest.approx(loop_bench.LATEST_LOOK_NS)
 
 
 # edge following on a synthetic line

@@ -1,5 +1,6 @@
 # Loop bench run control tests
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -97,6 +98,40 @@ def test_no_edges_looks_again():
         50 * NS + loop_session.STEP)
 
 
+def looks_until_stop(first, ref, fb, longest=1300 * NS):
+    # Follow the session's looks on edges known only up to each look.
+    now = first
+    looks = [now]
+    while True:
+        known = fb <= now
+        stop = loop_session.next_stop(now, ref[known], fb[known], longest)
+        if stop is None:
+            return now, looks
+        now = stop
+        looks.append(now)
+
+
+def test_every_run_ends_at_settle_plus_margin_and_spare():
+    # settling from 23 to 921 ns, early and late starts
+    for first_error, share in [(500 * PS, 0.8), (-500 * PS, 0.95), (500 * PS, 0.984), (-500 * PS, 0.995)]:
+        ref, fb = edges_settling(700, first_error, share)
+        settle = fb[np.flatnonzero(np.abs(fb - ref) >= 50 * PS)[-1] + 1]
+        first = loop_bench.first_look(400) * NS
+        end, looks = looks_until_stop(first, ref, fb)
+        print(f"settled at {settle / NS:.1f} ns, looked at "
+              + ", ".join(f"{moment / NS:.0f}" for moment in looks) + " ns")
+        assert first <= loop_bench.LATEST_LOOK_NS * NS
+        assert end == pytest.approx(settle + loop_session.MARGIN + loop_session.SPARE, abs=1e-3 * NS)
+
+
+def test_first_look_past_settle_plus_margin_overruns():
+    # the rule holds only while the first look comes before the stop
+    ref, fb = edges_settling(700, 500 * PS, 0.8)
+    end, _ = looks_until_stop(500 * NS, ref, fb)
+    assert end == pytest.approx(500 * NS)
+    assert end > fb[11] + loop_session.MARGIN + loop_session.SPARE
+
+
 # a paused and resumed run on a small deck
 
 def pulse_source(edges, width=T / 2, rise=50 * PS):
@@ -147,3 +182,22 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(MeasureError):
         session.run_until_settled(VDD, 40 * NS, 390 * NS)
         session.close()
+
+
+# saved vectors
+
+def test_loop_deck_saves_every_vector_the_bench_reads():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    saved = set()
+    for line in text.splitlines():
+        if line.startswith(".save "):
+            saved.update(line.split()[1:])
+    read = {f"v({name})" for name in loop_session.PROBES}
+    for command in loop_bench.WRITE:
+        if command.startswith("let "):
+            read.update(re.findall(r"[vi]\([^)]*\)", command))
+    read.update(f"v({name})" for name in loop_bench.WAVES if name.startswith("ph"))
+    print(f"loop deck saves {len(saved)} vectors, the bench reads {len(read)}")
+    assert read <= saved
+    assert "i(vdd)" in saved and "v(ph7)" in saved
+    assert len(saved) == len(read)

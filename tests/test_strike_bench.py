@@ -108,6 +108,7 @@ def test_deck_takes_period_strikes_and_length(monkeypatch):
     lines = deck.splitlines()
     written = lines.index(next(line for line in lines if line.startswith("wrdata strike.wr ")))
     assert lines[written + 1].startswith("wrdata strike_nodes.wr v(xdut.tap8) v(xdut.step) v(hold)")
+    assert ".save v(xdut.tap8) v(xdut.step) v(hold)" in deck
 
 
 def test_deck_without_its_waveform_line_fails(monkeypatch):

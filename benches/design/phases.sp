@@ -10,6 +10,7 @@
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
 .include blocks/pfd.spice
+.include blocks/pfd_load.spice
 .include blocks/pump.spice
 .include blocks/filter.spice
 .include blocks/window_comparator.spice

@@ -7,6 +7,7 @@
 .include $LINE_CORNER
 .include blocks/ref_rx.spice
 .include blocks/pfd.spice
+.include blocks/pfd_load.spice
 .include blocks/pump.spice
 .include blocks/filter.spice
 .include blocks/window_comparator.spice
