@@ -83,8 +83,9 @@ xp_lead lead_mid line_in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as
 xn_lead lead_mid line_in 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_line_in line_in 0 7f
 
-* start inputs of the detector and its three dummy copies
-{chr(10).join(f"xp_start{k} start_b{k} start_retimed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26" + chr(10) + f"xn_start{k} start_b{k} start_retimed 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42" for k in range(4))}
+* start input of the detector, the only one since the copies on the phases hold its clock gates alone
+xp_start start_b start_retimed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_start start_b start_retimed 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_start_retimed start_retimed 0 5f
 
 .options method=trap trtol=1

@@ -5,15 +5,14 @@
 .include blocks/tap_buffer.spice
 .include blocks/selector.spice
 .include blocks/pfd.spice
+.include blocks/pfd_load.spice
 .param period=2n
 .csparam half={vdd/2}
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vdd_real vdd_real 0 {vdd}
-vdd_pulsed vdd_pulsed 0 {vdd}
-vdd_held vdd_held 0 {vdd}
-vdd_stopped vdd_stopped 0 {vdd}
+vdd_copy vdd_copy 0 {vdd}
 
 * two taps an eighth of a period apart, with line-like edges
 vtap_a tap_a 0 pulse(0 {vdd} 1n 150p 150p {period/2-150p} {period})
@@ -26,70 +25,53 @@ xtb_real_fb tap_a tb_real_fb vdd 0 tap_buffer
 xsel_real_fb tb_real_fb tb_real_fb 0 real_fb vdd 0 selector
 xreal real_ref real_fb vdd 0 up_real dn_real vdd_real 0 pfd
 
-* copy on a pair of phases, running
-xtb_pulsed_ref tap_a tb_pulsed_ref vdd 0 tap_buffer
-xsel_pulsed_ref tb_pulsed_ref tb_pulsed_ref 0 pulsed_ref vdd 0 selector
-xtb_pulsed_fb tap_b tb_pulsed_fb vdd 0 tap_buffer
-xsel_pulsed_fb tb_pulsed_fb tb_pulsed_fb 0 pulsed_fb vdd 0 selector
-xpulsed pulsed_ref pulsed_fb vdd 0 up_pulsed dn_pulsed vdd_pulsed 0 pfd
+* input copy on the next phase, as on ph1 to ph7
+xtb_copy tap_b tb_copy vdd 0 tap_buffer
+xsel_copy tb_copy tb_copy 0 copy vdd 0 selector
+xcopy copy vdd_copy 0 pfd_load
 
-* copy with hold tied high
-xtb_held_ref tap_a tb_held_ref vdd 0 tap_buffer
-xsel_held_ref tb_held_ref tb_held_ref 0 held_ref vdd 0 selector
-xtb_held_fb tap_b tb_held_fb vdd 0 tap_buffer
-xsel_held_fb tb_held_fb tb_held_fb 0 held_fb vdd 0 selector
-xheld held_ref held_fb vdd vdd up_held dn_held vdd_held 0 pfd
-
-* copy with start tied low
-xtb_stopped_ref tap_a tb_stopped_ref vdd 0 tap_buffer
-xsel_stopped_ref tb_stopped_ref tb_stopped_ref 0 stopped_ref vdd 0 selector
-xtb_stopped_fb tap_b tb_stopped_fb vdd 0 tap_buffer
-xsel_stopped_fb tb_stopped_fb tb_stopped_fb 0 stopped_fb vdd 0 selector
-xstopped stopped_ref stopped_fb 0 0 up_stopped dn_stopped vdd_stopped 0 pfd
+* the same phase with no detector load, for scale
+xtb_bare tap_b tb_bare vdd 0 tap_buffer
+xsel_bare tb_bare tb_bare 0 bare vdd 0 selector
 
 * wire on every detector input, as on the phases
 cw_real_ref real_ref 0 20f
 cw_real_fb real_fb 0 20f
-cw_pulsed_ref pulsed_ref 0 20f
-cw_pulsed_fb pulsed_fb 0 20f
-cw_held_ref held_ref 0 20f
-cw_held_fb held_fb 0 20f
-cw_stopped_ref stopped_ref 0 20f
-cw_stopped_fb stopped_fb 0 20f
+cw_copy copy 0 20f
+cw_bare bare 0 20f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1
-echo "pfd_copies: 500 MHz, copies on taps an eighth of a period apart"
+echo "pfd_copies: 500 MHz, input copy a phase after the running detector"
 tran 2p 21n
 
-* supply power of each detector over five periods
-foreach copy real pulsed held stopped
-  meas tran current_$copy avg i(vdd_$copy) from=10.5n to=20.5n
-  let power_uw_$copy = -current_$copy*$&supply*1e6
+* supply power of the detector and of the copy over five periods
+foreach part real copy
+  meas tran current_$part avg i(vdd_$part) from=10.5n to=20.5n
+  let power_uw_$part = -current_$part*$&supply*1e6
 end
 
-* input delay from the tap, rising edges, five periods averaged
-foreach node real_ref real_fb pulsed_ref pulsed_fb held_ref held_fb stopped_ref stopped_fb
-  let total_$node = 0
+* input delay from the tap, five periods averaged
+foreach node real_ref real_fb copy bare
+  let rise_$node = 0
+  let fall_$node = 0
   foreach edge 6 7 8 9 10
-    meas tran delay_$node trig v(tap_a) val=$&half rise=$edge targ v($node) val=$&half rise=$edge
-    let total_$node = total_$node + delay_$node
+    meas tran up_$node trig v(tap_a) val=$&half rise=$edge targ v($node) val=$&half rise=$edge
+    meas tran down_$node trig v(tap_a) val=$&half fall=$edge targ v($node) val=$&half fall=$edge
+    let rise_$node = rise_$node + up_$node
+    let fall_$node = fall_$node + down_$node
   end
 end
 
-* skew of each copy input against the real feedback input
+* skew of each input against the real feedback input
 let eighth = 250e-12
-let skew_real_ref_ps = (total_real_ref - total_real_fb)/5*1e12
-let skew_pulsed_ref_ps = (total_pulsed_ref - total_real_fb)/5*1e12
-let skew_pulsed_fb_ps = ((total_pulsed_fb - total_real_fb)/5 - eighth)*1e12
-let skew_held_ref_ps = (total_held_ref - total_real_fb)/5*1e12
-let skew_held_fb_ps = ((total_held_fb - total_real_fb)/5 - eighth)*1e12
-let skew_stopped_ref_ps = (total_stopped_ref - total_real_fb)/5*1e12
-let skew_stopped_fb_ps = ((total_stopped_fb - total_real_fb)/5 - eighth)*1e12
-print power_uw_real power_uw_pulsed power_uw_held power_uw_stopped
-print skew_real_ref_ps skew_pulsed_ref_ps skew_pulsed_fb_ps
-print skew_held_ref_ps skew_held_fb_ps skew_stopped_ref_ps skew_stopped_fb_ps
+let skew_ref_rise_ps = (rise_real_ref - rise_real_fb)/5*1e12
+let skew_copy_rise_ps = ((rise_copy - rise_real_fb)/5 - eighth)*1e12
+let skew_copy_fall_ps = ((fall_copy - fall_real_fb)/5 - eighth)*1e12
+let skew_bare_rise_ps = ((rise_bare - rise_real_fb)/5 - eighth)*1e12
+print power_uw_real power_uw_copy
+print skew_ref_rise_ps skew_copy_rise_ps skew_copy_fall_ps skew_bare_rise_ps
 .endc
 .end

@@ -39,9 +39,9 @@ The received reference enters the line through a gate that passes it only while 
 flops on the falling reference edge, is high. While `start` is low the line empties, and because the
 detector's reference and the selector's reference are both taken from `tap0`, after the gate, the
 detector arms on the line's first edge and its first feedback edge is that edge's own copy. A line
-longer than a period at the start therefore cannot pair edges two periods apart. The detector and its
-dummy copies take the retimed `start` too, and the divider and the activity detector stay on the ungated
-reference, so the logic keeps its clock.
+longer than a period at the start therefore cannot pair edges two periods apart. The detector takes the
+retimed `start` too, and the divider and the activity detector stay on the ungated reference, so the logic
+keeps its clock.
 
 After reset the logic presets `vctrl` to the fast end and searches the four bands from band 0. During the
 search a lock counts only while both clamp flags are low. A band is left when the line is still early at
@@ -109,11 +109,12 @@ the CI run of this revision checks it. At ff_cold the 80 ps step left the loop's
 or `late` rose, and the model switched over), and at ss_hot the transistors were 13.4 ps from lock at the
 step, against the 10 ps that the bench requires.
 
-The `loop` bench first searches the band and the lock point on the open loop at the corner, applying the
-sequencer's own rule, then starts the whole transistor loop with the band strapped and `vctrl` set a
-quarter period early. A strapped start raises `start` on the first `clk_div` edge out of reset, near
-40 ns, and the detector arms on the first reference edge after it. ngspice pauses at checkpoints, and the
-run goes on until the phase error has stayed under 50 ps for 200 ns, up to 1.3 µs.
+The `loop` bench first searches the band and the lock point on the line alone at the corner, as
+`strike_early` does, applying the sequencer's own rule. It then starts the whole transistor loop with the
+band strapped and `vctrl` set a quarter period early. A strapped start raises `start` on the first
+`clk_div` edge out of reset, near 40 ns, and the detector arms on the first reference edge after it.
+ngspice pauses first at 200 ns, or earlier where the searched curve predicts an earlier settling, then
+every 40 ns until the phase error is under 50 ps, and the run ends 204 ns after it settled, up to 1.3 µs.
 
 `strike_early` finds the lock point on the line alone (receiver, line, replica bias, tap buffers and their
 loads) and starts the whole loop 6 to 28 ps from lock. It strikes the node between the inverters of
@@ -133,8 +134,9 @@ then shortens the reference period by 80 ps in lock on the whole transistor loop
 compares the phase error period by period. Its transistor run holds the logic's outputs with sources, as
 the logic holds them in lock, so the model's lock detector stands in for the logic's there.
 
-The recovery circuits, the held detector copies on the phases, the resized tap paths and the new activity
-detector are in this revision. The loop's power at tt went from 6.02 mW with the recovery circuits and
+The recovery circuits, the resized tap paths and the new activity detector are in this revision. Each of
+`ph1` to `ph7` carries a copy of one detector input's clock gates, in place of the four held detectors of
+the revision that the table above comes from. The loop's power at tt went from 6.02 mW with the recovery circuits and
 pulsing detector copies to the figure above.
 
 ### Crossings
