@@ -32,7 +32,20 @@ def settling(wave, vdd):
     tail = fb_rises >= end - TAIL
     if not np.any(tail):
         raise MeasureError("no fb edge in the last 100 ns")
-    return settle, abs(np.mean(errors[tail])), errors[0]
+    return settle, abs(np.mean(errors[tail])), first_error(ref_rises, fb_rises, errors)
+
+
+def first_error(ref_rises, fb_rises, errors):
+    # Skip fb edges that no fb edge follows within two periods. The gate can
+    # pass one reference edge at the operating point, long before start, and
+    # its lone copy on fb read 1496 ps at tt.
+    if len(ref_rises) < 2:
+        raise MeasureError("fewer than two ref edges")
+    period = float(np.median(np.diff(ref_rises)))
+    train = np.flatnonzero(np.diff(fb_rises) < 2 * period)
+    if len(train) == 0:
+        raise MeasureError("no two fb edges within two periods")
+    return errors[train[0]]
 
 
 def in_lock(wave, vdd):

@@ -249,11 +249,12 @@ def test_duty_cycles_leave_out_missed_pulses():
 
 # loop script
 
-def loop_run(folder, stop, errors_ps, skews_ps=None, spacing=T / 8):
+def loop_run(folder, stop, errors_ps, skews_ps=None, spacing=T / 8, gap=()):
+    # fb leaves out the periods that gap lists
     skews_ps = skews_ps or [0.0] * 8
     ref = clock(stop)
     fb = [(rise + error * PS, fall + error * PS)
-          for (rise, fall), error in zip(ref, errors_ps(len(ref)))]
+          for k, ((rise, fall), error) in enumerate(zip(ref, errors_ps(len(ref)))) if k not in gap]
     signals = {"ref": ramps(ref), "fb": ramps(fb)}
     for k in range(8):
         offset = (k * spacing) % T + skews_ps[k] * PS
@@ -285,6 +286,16 @@ def test_loop_early_feedback_reads_negative_initial_error(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["initial_phase_error_ps"] == pytest.approx(-500, abs=1)
     assert figures["phase_error_ps"] == pytest.approx(37, abs=1)
+
+
+def test_loop_initial_error_skips_a_lone_edge_before_start(tmp_path):
+    def errors_ps(count):
+        # a lone edge, twenty periods with no fb edge, then the settling train
+        return [1496] + [0] * 20 + settling_errors(count - 21)
+    loop_run(tmp_path, 340 * NS, errors_ps, gap=range(1, 21))
+    result, figures = post("loop_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["initial_phase_error_ps"] == pytest.approx(500, abs=1)
 
 
 def test_loop_too_short_after_settling_fails(tmp_path):
