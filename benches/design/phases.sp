@@ -9,6 +9,7 @@
 .include blocks/tap_buffer.spice
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
+.include blocks/step_detect.spice
 .include blocks/pfd.spice
 .include blocks/pfd_load.spice
 .include blocks/pump.spice
