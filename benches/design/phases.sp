@@ -9,7 +9,9 @@
 .include blocks/tap_buffer.spice
 .include blocks/tspc_dff.spice
 .include blocks/selector.spice
+.include blocks/step_detect.spice
 .include blocks/pfd.spice
+.include blocks/pfd_load.spice
 .include blocks/pump.spice
 .include blocks/filter.spice
 .include blocks/window_comparator.spice
