@@ -8,6 +8,7 @@ import time as clock
 import numpy as np
 
 import lock_search
+import loop_session
 import measure
 import model_bench
 from measure import MeasureError
@@ -20,30 +21,35 @@ EDGE = 100e-12
 # a step of the reference phase moves the line input too, so the detector
 # sees it for one comparison only and the loop's answer is a times the step.
 # A period step leaves an error of the whole step for the loop to remove.
-# Shorten the period, so the line reads late. A line early by more than the
-# lock window raises ref_miss in the correction circuit, which holds the
-# pump and clears the lock. A line 168 ps late at ss_hot made the tap-1
-# sampler, clocked by tap 8, read a gap and switch over for good, so the
-# step stays well inside both. At ff_cold this step still put the first
-# error at 85 ps, and late_w switched over.
-STEP = -80e-12
+# Shorten the period, so the line reads late. A line outside the correction
+# circuit's lock window raises early or late, and the model then switches
+# over, so the step plus the lock bound must fit in the window measured at
+# the corner. The late window is 76 ps at ff_cold, where an 80 ps step put
+# the first error at 78 ps and both the transistors' late flag and the
+# model's switchover tripped, so the step is 60 ps at every corner.
+STEP = -60e-12
 FIRST_RISE = 1e-9
 
 # transistor timing
 # The loop starts at the lock point of the line alone, found around the
-# model's estimate, because a start 60 ps early from the model's table left
-# the ss_hot loop 62 ps from lock at the step. At ff_cold an early start left
-# the line some 120 ps late for five periods, and sel_enable six periods after
-# the start let the correction circuit switch over, so sel_enable waits 14
-# periods.
+# model's estimate. That point lies about 20 ps from the whole loop's lock at
+# ss_hot, where the loop closes slowly, so the step waits until the error has
+# stayed inside HELD_BAND for HELD_PERIODS periods, from STEP_RISE on
+# and at the latest at LAST_STEP_RISE. At ff_cold the lone first edge left
+# the line some 120 ps late for five periods, and sel_enable six periods
+# after the start let the correction circuit switch over, so sel_enable
+# waits 14 periods.
 # Raise start half a period after a reference rise. At 2 ns it reached the
 # line gate's first flop on the reference fall that samples it.
 START_AT = 1.5e-9
 ENABLE_RISE = 14
 STEP_RISE = 18
+LAST_STEP_RISE = 70
+HELD_BAND = 6e-12
+HELD_PERIODS = 4
 AFTER_RISES = 25
 
-# The step must come within this error of lock, an eighth of the step.
+# The step must come within this error of lock.
 LOCK_BOUND = 10e-12
 
 # line-alone points around the model's lock estimate, in V
@@ -186,6 +192,29 @@ def check_lock(aligned, bound=LOCK_BOUND):
                            f"more than {bound * 1e12:.0f} ps")
 
 
+def check_window(parameters, step=STEP, bound=LOCK_BOUND):
+    # A shorter period reads late and a longer one early; the first error
+    # can reach the step plus the lock bound.
+    name = "WINDOW_LATE" if step < 0 else "WINDOW_EARLY"
+    if name not in parameters:
+        raise MeasureError(f"the model parameters hold no {name}")
+    window = parameters[name] * 1e-9
+    if not (math.isfinite(window) and window > 0):
+        raise MeasureError(f"{name} is {parameters[name]}, not a window")
+    if abs(step) + bound > window:
+        raise MeasureError(f"a {abs(step) * 1e12:.0f} ps step {bound * 1e12:.0f} ps from lock leaves the "
+                           f"{window * 1e12:.1f} ps lock window ({name})")
+    return window
+
+
+def held_lock(errors, band=HELD_BAND, periods=HELD_PERIODS):
+    # True once the last periods errors all lie inside the band.
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < periods:
+        return False
+    return bool(np.all(np.abs(errors[-periods:]) <= band))
+
+
 def check_printed(parameters_path, output):
     try:
         return model_bench.check_parameters(parameters_path, output)
@@ -195,23 +224,11 @@ def check_printed(parameters_path, output):
 
 # Stimulus
 
-def reference_pwl(vdd, period, step, step_rise, stop, first=FIRST_RISE, edge=EDGE):
-    # Pulse-shaped edges; every period after rise step_rise changes by the step.
-    points = ["0 0"]
-    rise = first
-    index = 0
-    while rise < stop:
-        length = period + (step if index >= step_rise else 0.0)
-        fall = rise + length / 2
-        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd:.4g}",
-                   f"{fall:.6e} {vdd:.4g}", f"{fall + edge:.6e} 0"]
-        rise += length
-        index += 1
-    lines = ["vref ref_source 0 pwl("]
-    for k in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[k:k + 8]))
-    lines[-1] += ")"
-    return "\n".join(lines)
+def stepped_pulse(vdd, period, step, rise, edge=EDGE):
+    # Pulse parameters for the reference source from its rise at the given
+    # time on, every period shortened by the step.
+    length = period + step
+    return f"[ 0 {vdd:.4g} {rise:.6e} {edge:.6e} {edge:.6e} {length / 2 - edge:.6e} {length:.6e} ]"
 
 
 # Response
@@ -400,6 +417,19 @@ def run_model(folder, parameters_path, settings_path):
 
 # Transistor run
 
+WRITE = [
+    "let ref = v(xdut.pfd_ref)",
+    "let fb = v(ph0)",
+    "let vctrl = v(xdut.vctrl)",
+    "let sel = v(xdut.xcorr.use_ref)",
+    "let sel_enable = v(xdut.sel_enable)",
+    "let start = v(start_in)",
+    "let miss = v(ref_miss)",
+    "wrdata agreement.wr ref fb vctrl sel sel_enable hold switched start miss early late",
+    "rusage all",
+]
+
+
 def flag_edges(time, values, level, begin, rising=True):
     found = measure.edges(time, values, level, rising)
     return int(np.count_nonzero(found >= begin))
@@ -410,18 +440,62 @@ def rise_time(index, period=PERIOD, first=FIRST_RISE):
     return first + index * period
 
 
+def errors_since(ref_rises, fb_rises, moment):
+    # Phase errors of the fb rises after the moment, oldest first.
+    ref_rises = after(np.asarray(ref_rises, dtype=float), moment - PERIOD / 2)
+    fb_rises = after(np.asarray(fb_rises, dtype=float), moment)
+    if len(fb_rises) == 0 or len(ref_rises) < 2:
+        return np.array([])
+    return pair_edges(ref_rises, fb_rises)[1]
+
+
 def run_transistors(folder, band, vctrl, vdd):
+    # Pause a quarter period before each candidate rise, and step the period
+    # from that rise once the loop has held lock. The run then goes on for
+    # AFTER_RISES periods.
     template = (ROOT / "benches" / "agreement.sp").read_text()
-    stop = rise_time(STEP_RISE) + (AFTER_RISES + 1) * (PERIOD + STEP)
-    stimulus = reference_pwl(vdd, PERIOD, STEP, STEP_RISE, stop)
+    longest = rise_time(LAST_STEP_RISE) + (AFTER_RISES + 2) * (PERIOD + STEP)
+    enabled = rise_time(ENABLE_RISE) + PERIOD / 2
     timing = {".param start_at": f".param start_at={START_AT:.6g}",
-              ".param enable_at": f".param enable_at={rise_time(ENABLE_RISE) + PERIOD / 2:.6g}",
-              ".param stop_at": f".param stop_at={stop:.6g}"}
-    deck = lock_search.fill_deck(template, vctrl, band, {"vref ref_source": stimulus, **timing})
-    measure.progress(f"agreement: transistors from {vctrl:.4f} V in band {band}, {stop * 1e9:.0f} ns")
-    _, seconds = lock_search.run_ngspice(deck, folder, "agreement")
+              ".param enable_at": f".param enable_at={enabled:.6g}",
+              ".param stop_at": f".param stop_at={longest:.6g}"}
+    deck = lock_search.fill_deck(template, vctrl, band, timing)
+    measure.progress(f"agreement: transistors from {vctrl:.4f} V in band {band}, stepping once the error "
+                     f"has held {HELD_BAND * 1e12:.0f} ps for {HELD_PERIODS} periods, "
+                     f"from rise {STEP_RISE} to rise {LAST_STEP_RISE}")
+    session = loop_session.Session(deck, folder, "agreement")
+    session.vdd = vdd
+    session.send("set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames")
+
+    # wait for lock
+    step_rise, errors = None, np.array([])
+    for rise in range(STEP_RISE, LAST_STEP_RISE + 1):
+        pause = rise_time(rise) - PERIOD / 4
+        session.send("delete all", f"stop when time > {pause:.6g}", "run" if rise == STEP_RISE else "resume")
+        now, ref_rises, fb_rises = session.probe()
+        if not pause <= now < rise_time(rise):
+            session.close()
+            raise MeasureError(f"the run paused at {now * 1e9:.3f} ns, not between {pause * 1e9:.3f} ns "
+                               f"and the rise at {rise_time(rise) * 1e9:.3f} ns")
+        errors = errors_since(ref_rises, fb_rises, enabled)
+        if held_lock(errors):
+            step_rise = rise
+            break
+    if step_rise is None:
+        session.close()
+        shown = ", ".join(f"{error * 1e12:.1f}" for error in errors[-HELD_PERIODS:])
+        raise MeasureError(f"the transistors did not hold {HELD_BAND * 1e12:.0f} ps for {HELD_PERIODS} periods "
+                           f"by rise {LAST_STEP_RISE}; the last errors were {shown} ps")
+    measure.progress(f"agreement: held lock at rise {step_rise} ({now * 1e9:.1f} ns), last errors "
+                     + ", ".join(f"{error * 1e12:.1f}" for error in errors[-HELD_PERIODS:]) + " ps")
+
+    # step the period and record the response
+    session.send(f"alter @vref[pulse] = {stepped_pulse(vdd, PERIOD, STEP, rise_time(step_rise))}")
+    stop = rise_time(step_rise) + (AFTER_RISES + 1) * (PERIOD + STEP)
+    session.send("delete all", f"stop when time > {stop:.6g}", "resume")
+    seconds, _ = session.close(*WRITE)
     names = ["ref", "fb", "vctrl", "sel_enable", "hold", "switched", "start", "early", "late"]
-    return measure.read_wr(folder / "agreement.wr", names), seconds
+    return measure.read_wr(folder / "agreement.wr", names), seconds, step_rise
 
 
 def transistor_checks(wave, response, vdd):
@@ -475,6 +549,9 @@ def main():
     parameters_path = folder / "model_parameters.sv"
     parameters = read_parameters(parameters_path)
     started = clock.monotonic()
+    lock_window = check_window(parameters)
+    measure.progress(f"agreement: a {abs(STEP) * 1e12:.0f} ps step within {LOCK_BOUND * 1e12:.0f} ps of lock "
+                     f"fits the {lock_window * 1e12:.1f} ps lock window")
 
     # start at the line's own lock point in the band the model picks
     band, reason = model_band(parameters, PERIOD)
@@ -486,7 +563,7 @@ def main():
     measure.progress(f"agreement: the line alone locks at {begin:.4f} V, the model's table at {estimate:.4f} V")
 
     # transistor step
-    wave, run_seconds = run_transistors(folder, band, begin, vdd)
+    wave, run_seconds, step_rise = run_transistors(folder, band, begin, vdd)
     level = vdd / 2
     # The line gate opens two periods after start, so an edge before that is
     # one that the operating point let through, and so is its copy on fb.
@@ -560,6 +637,10 @@ def main():
         ("band", band),
         ("start_vctrl_v", begin),
         ("lock_bound_ps", LOCK_BOUND * 1e12),
+        ("held_band_ps", HELD_BAND * 1e12),
+        ("held_periods", HELD_PERIODS),
+        ("step_rise", step_rise),
+        ("window_ps", lock_window * 1e12),
         ("model_lock_vctrl_v", model_lock),
         ("model_static_error_ps", model_static * 1e12),
         ("start_error_ps", begin_error * 1e12),

@@ -1,6 +1,6 @@
 Llatik reference period step at 500 MHz
 * benches/agreement.py fills in the includes, the strapped band, the
-* starting vctrl, the times and the stepped reference.
+* starting vctrl and the times, and steps the reference period in lock.
 .include blocks/delay_line.spice
 .include blocks/divider.spice
 .include blocks/correction.spice
@@ -16,7 +16,7 @@ Llatik reference period step at 500 MHz
 
 vdd vdd 0 {vdd}
 
-* reference through the pad, 100 ps edges, period stepped once
+* reference through the pad, 100 ps edges, period stepped once by alter
 vref ref_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
@@ -42,21 +42,8 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 * settle with nslow near 0 V. Set trtol=1, the value ngspice takes in every
 * deck that holds the logic, so the edges match the loop bench.
 .options method=trap trtol=1
+* The bench runs this deck in an interactive session, steps the period once
+* the loop has held lock, and stops the run after the response, so the .tran
+* end is only the longest run.
 .tran 10p {stop_at} 0 40p
-
-.control
-set num_threads=1
-run
-let ref = v(xdut.pfd_ref)
-let fb = v(ph0)
-let vctrl = v(xdut.vctrl)
-let sel = v(xdut.xcorr.use_ref)
-let sel_enable = v(xdut.sel_enable)
-let start = v(start_in)
-let miss = v(ref_miss)
-set wr_singlescale
-set wr_vecnames
-wrdata agreement.wr ref fb vctrl sel sel_enable hold switched start miss early late
-rusage all
-.endc
 .end

@@ -1,6 +1,5 @@
 # Agreement bench tests
 
-import re
 import sys
 from pathlib import Path
 
@@ -35,16 +34,14 @@ def first_order(share, aligned, step, lead=5, after=40, period=T, start=10e-9):
 
 # stimulus
 
-def test_reference_steps_once_after_the_given_rise():
-    print("reference pwl with a 150 ps step after rise 3")
-    text = agreement.reference_pwl(1.8, T, STEP, 3, 20e-9)
-    assert text.startswith("vref ref_source 0 pwl(")
-    numbers = [float(field) for field in re.findall(r"[-+]?\d[\d.e+-]*", text.split("pwl(", 1)[1])]
-    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
-    rises = times[1:][(values[1:] > 0.9) & (values[:-1] < 0.9)] - 100 * PS
-    assert np.allclose(np.diff(rises)[:3], T)
-    assert np.allclose(np.diff(rises)[3:], T + STEP)
-    assert np.all(np.diff(times) > 0)
+def test_stepped_pulse_known_answer():
+    print("pulse from 37 ns with a 1.94 ns period")
+    text = agreement.stepped_pulse(1.8, T, -60 * PS, 37e-9)
+    assert text.startswith("[ ") and text.endswith(" ]")
+    values = [float(field) for field in text[1:-1].split()]
+    assert values == pytest.approx([0, 1.8, 37e-9, 100 * PS, 100 * PS, 870 * PS, 1.94e-9], rel=1e-9)
+    longer = [float(field) for field in agreement.stepped_pulse(1.8, T, 60 * PS, 37e-9)[1:-1].split()]
+    assert longer[6] == pytest.approx(2.06e-9) and longer[5] == pytest.approx(930 * PS)
 
 
 # response
@@ -336,3 +333,57 @@ def test_first_rise_of_start_and_missing_start():
     with pytest.raises(MeasureError):
         agreement.first_rise(time, np.zeros_like(time), 0.9)
 
+
+
+# lock window and held lock
+
+def test_window_known_answer():
+    print("60 ps plus 10 ps fits a 76 ps late window, 80 ps does not")
+    parameters = {"WINDOW_LATE": 0.076, "WINDOW_EARLY": 0.0784}
+    assert agreement.check_window(parameters, -60 * PS, 10 * PS) == pytest.approx(76 * PS)
+    with pytest.raises(MeasureError, match="76.0 ps lock window"):
+        agreement.check_window(parameters, -80 * PS, 10 * PS)
+
+
+def test_window_follows_the_sign_of_the_step():
+    parameters = {"WINDOW_LATE": 0.060, "WINDOW_EARLY": 0.100}
+    assert agreement.check_window(parameters, 80 * PS, 10 * PS) == pytest.approx(100 * PS)
+    with pytest.raises(MeasureError, match="WINDOW_LATE"):
+        agreement.check_window(parameters, -80 * PS, 10 * PS)
+
+
+def test_window_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="no WINDOW_LATE"):
+        agreement.check_window({"WINDOW_EARLY": 0.1}, -60 * PS, 10 * PS)
+    for value in (0.0, -0.08, float("nan")):
+        with pytest.raises(MeasureError, match="not a window"):
+            agreement.check_window({"WINDOW_LATE": value}, -60 * PS, 10 * PS)
+
+
+def test_held_lock_counts_the_last_periods():
+    print("four periods inside 6 ps, after a 20 ps error")
+    errors = np.array([20, 9, 5, -4, 3, 5.5]) * PS
+    assert agreement.held_lock(errors, 6 * PS, 4)
+    assert not agreement.held_lock(errors, 6 * PS, 5)
+    assert not agreement.held_lock(-errors[:-1] * 2, 6 * PS, 4)
+    assert agreement.held_lock(-errors, 6 * PS, 4)
+    assert not agreement.held_lock(np.append(errors, -6.5 * PS), 6 * PS, 4)
+
+
+def test_held_lock_with_too_few_or_bad_errors():
+    assert not agreement.held_lock([], 6 * PS, 4)
+    assert not agreement.held_lock(np.array([1, 1, 1]) * PS, 6 * PS, 4)
+    assert not agreement.held_lock(np.array([1, 1, float("nan"), 1]) * PS, 6 * PS, 4)
+
+
+def test_errors_since_known_answer():
+    print("fb 3 ps late after enable at 20 ns, 150 ps early before")
+    ref = 1e-9 + T * np.arange(20)
+    fb = ref + np.where(ref > 20e-9, 3 * PS, -150 * PS)
+    errors = agreement.errors_since(ref, fb, 20e-9)
+    assert len(errors) == np.count_nonzero(fb > 20e-9)
+    assert np.allclose(errors, 3 * PS, atol=1e-15)
+    assert np.allclose(agreement.errors_since(ref, ref - (fb - ref), 20e-9), -3 * PS, atol=1e-15)
+    assert len(agreement.errors_since(ref, fb, 50e-9)) == 0
+    with pytest.raises(MeasureError, match="two fb rises"):
+        agreement.errors_since(ref, np.sort(np.append(fb, fb[-3] + 20 * PS)), 20e-9)
