@@ -432,7 +432,7 @@ ones that held, each with the state of the design as it now stands.
      - serious
      - Block values enter as parameters or variables, the model prints every value it used, and the bench
        stops where one differs from the measured value.
-     - The ``model`` bench compares every value that the model prints with the one it measured, and fails where one differs or is missing (``tests/test_model_bench.py``, with ``tests/cases/real_port.sv`` showing the Icarus fault). The correction circuit's lock window and flag delays are measured at the corner, which puts the late path at 318, 417 and 237 ps at tt, ss_hot and ff_cold (``model``, signoff sim). With the pulse, ``fail_high`` ends in band 3. The agreement run now starts at the line-alone lock point and must be within 10 ps of lock at the step, which it is not yet (``agreement_start`` in ``signoff/pending``).
+     - The ``model`` bench compares every value that the model prints with the one it measured, and fails where one differs or is missing (``tests/test_model_bench.py``, with ``tests/cases/real_port.sv`` showing the Icarus fault). The correction circuit's lock window and flag delays are measured at the corner, which puts the late path at 318, 417 and 237 ps at tt, ss_hot and ff_cold (``model``, signoff sim). With the pulse, ``fail_high`` ends in band 3. The agreement run now starts at the line-alone lock point, steps once the error has stayed within 6 ps for four periods, and must be within 10 ps of lock at the step, which it was at tt, ss_hot and ff_cold (4.9, 4.1 and -2.9 ps, ``agreement``, signoff sim, revision d1c174a).
    * - CR8
      - The search accepts a lock with a clamp flag up. At ss_hot and 640 MHz a band 0 up to 90 ps slow at
        ``v_high`` reads as locked, with up to 90 ps of static error.

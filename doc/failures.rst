@@ -428,8 +428,9 @@ Phase tracking in lock (open)
    In the ``agreement`` bench a line 120 ps early raised ``ref_miss`` and cleared ``locked`` for 77 ns
    (tt, a 150 ps longer period), and a line 168 ps late read as a gap at the tap-1 sampler, which switched
    to the reference and held the pump to the end of the run (ss_hot, a 150 ps shorter period). The bench
-   now steps the period 80 ps shorter. In lock the correction circuit therefore tracks only about -90 to
-   +80 ps of phase error before it acts.
+   then stepped the period 80 ps shorter, and now steps it 60 ps shorter (Agreement step outside the lock
+   window, below). In lock the correction circuit therefore tracks only about -90 to +80 ps of phase error
+   before it acts.
 
 Findings of the model
 ---------------------
@@ -557,9 +558,26 @@ Lock-window deck missed its edges
 
 Agreement step away from lock
    The agreement step came 62 ps from lock at ss_hot, from a start 60 ps early taken from the model's
-   table. Starting at the lock point of the line alone brought it to 14.4 ps, still over the 10 ps that
-   the bench now requires, because the line alone locks about 20 ps from the whole loop and the loop
-   closes slowly there (``agreement``, signoff sim, ss_hot, schematic).
+   table. Starting at the lock point of the line alone brought it to 13.4 ps, still over the 10 ps that
+   the bench requires, because the line alone locks about 20 ps from the whole loop and the loop closes
+   slowly there (``agreement``, signoff sim, ss_hot, revision a9d2c73, schematic). The run now pauses a
+   quarter period before each reference rise from rise 18 on, and once the last four errors lie within
+   6 ps it alters the reference source's pulse so that the period is stepped from that rise. A run that
+   has not held lock by rise 70 fails. The loop held lock at rise 25, 41 and 19 at tt, ss_hot and
+   ff_cold, and the step came 4.9, 4.1 and -2.9 ps from lock, with step errors of 16.0, 10.5 and 6.9 %
+   (``agreement``, signoff sim, revision d1c174a, schematic and model). At ss_hot the run simulates 133 ns
+   of the loop against 87 ns before.
+
+Agreement step outside the lock window
+   At ff_cold an 80 ps shorter period put the first error at 78.3 ps on the transistors and 77.5 ps on
+   the model, past the correction circuit's late window of 76.0 ps (78.4 ps early) that the model bench
+   measures there. On the transistors ``late`` rose once for 82 ps with no hold and no switchover, but the
+   model raised ``hold`` and passed the reference for two periods, so the bench gave no figure
+   (``agreement``, signoff sim, ff_cold, revision a9d2c73, schematic and model). The step is now 60 ps at
+   every corner, and the bench fails before the transistor run unless the step plus the 10 ps lock bound
+   fits in the corner's measured window. With the 60 ps step the first error at ff_cold was 58.7 ps and no
+   flag rose on either side. The model still switches over on one late reading that the transistors ride
+   through.
 
 Assertions that missed their cases
    The model's selector check read ``present`` on the edge that sets it, and no assertion counted a
