@@ -220,8 +220,8 @@ from the run folders, with the eight cores shared by eight runs. In the CI run o
 runs were still going after 50 minutes and the model and agreement benches had not started, so this
 revision's run is longer. Its times are not in this table yet. On a loaded machine the model bench now
 takes 18 to 27 minutes a corner (the lock-window deck adds 5 to 7). The agreement bench, which now waits
-for lock before its step, took 24, 26 and 32 minutes at tt, ss_hot and ff_cold by `signoff sim`, with
-101, 133 and 89 ns of the whole loop (13, 14 and 16 minutes of it).
+for lock before its step, took 24, 25 and 32 minutes at tt, ss_hot and ff_cold by `signoff sim`, with
+101, 133 and 89 ns of the whole loop (13, 13 and 16 minutes of it).
 
 | Bench | tt | ss_hot | ff_cold | Simulated |
 |---|---|---|---|---|
