@@ -424,7 +424,7 @@ ones that held, each with the state of the design as it now stands.
        draw power and still load those phases 3 ps differently from ``ph0``.
      - serious
      - A copy of the detector's input gates alone on each phase, trimmed to the running detector's load.
-     - Not built.
+     - ``blocks/pfd_load.spice`` on ``ph1`` to ``ph7``, whose edges lie 0.6 and 1.3 ps behind the running detector's input (``benches/design/pfd_copies.sp``, tt), so no trim was needed. The worst phase interval error in lock is 1.19 ps at tt and 2.09 ps at ff_cold (``loop``, signoff sim at revision 3dd2af7).
    * - CR7
      - The detector's minimum pulse reaches the model through a ``real`` port driven by a package
        parameter, which Icarus 13 leaves at 0, so the model never pumps down while ``v_high`` blocks up and
@@ -439,14 +439,14 @@ ones that held, each with the state of the design as it now stands.
      - serious
      - During the search a lock counts only with both clamp flags low. Once running, only a clamp that
        outlasts the steered recovery with ``hold`` low leads to a new search (CP3).
-     - ``make -C rtl test``, the logic bench's clamp cases and the model's ``clamp_fast`` and ``clamp_slow`` scenarios, which hold at tt and ss_hot (``model``, signoff sim). A lock held a few mV inside a clamp is caught by counting the flags' rises between samples (``doc/failures.rst``). In the run state the logic bench's ``clamp_persist_run`` still misses (``signoff/pending``).
+     - ``make -C rtl test``, the logic bench's clamp cases and the model's ``clamp_fast`` and ``clamp_slow`` scenarios, which hold at tt and ss_hot (``model``, signoff sim). A lock held a few mV inside a clamp is caught by counting the flags' rises between samples (``doc/failures.rst``). In the run state a clamp that chatters between samples counts as persisting, and only eight quiet samples in a row clear the count, so the logic bench's ``clamp_persist_run`` searches again (``logic``, signoff sim at revision 19f8dc6, and a unit test of the chattering case).
    * - CR9
      - A line longer than a period when the detector arms can lock at twice the period, because the first
        feedback edge is the copy of the reference edge before the arming one.
      - serious
      - The line is emptied before ``start`` rises and its input gate and the detector's arming are retimed
        by one flop on the reference, so the first feedback edge is the copy of the arming edge.
-     - The line gate (``blocks/line_gate.spice``) and the model's gated line. The model's ``long_line_band2`` and ``long_line_band3`` scenarios lock at one period at tt and ss_hot (``model``, signoff sim). On transistors a strapped start in band 2 at tt with the line 0.79 ns past a period locked at one period in 108 ns with 3.3 ps of static error, but the same start without the gate locked too, so no transistor run shows the fault yet. A start in band 3 at ff_cold from the lower clamp, with the line about 3 ns long, locked at one period in 82 ns (``loop`` with ``LOOP_START``, signoff sim at revision 96dec6f). The gated start exposed a fault of the detector's arming after ``hold`` (``detector_hold_arming`` in ``signoff/pending``).
+     - The line gate (``blocks/line_gate.spice``) and the model's gated line. The model's ``long_line_band2`` and ``long_line_band3`` scenarios lock at one period at tt and ss_hot (``model``, signoff sim). On transistors a strapped start in band 2 at tt with the line 0.79 ns past a period locked at one period in 108 ns with 3.3 ps of static error, but the same start without the gate locked too, so no transistor run shows the fault yet. A start in band 3 at ff_cold from the lower clamp, with the line about 3 ns long, locked at one period in 82 ns (``loop`` with ``LOOP_START``, signoff sim at revision 96dec6f). The gated start exposed a fault of the detector's arming after a ``hold`` in the search. The detector now clears its arming on ``hold`` while ``sel_enable`` is low, which brings ``step_400`` at tt and ``sweep_549`` at ff_cold to lock (``benches/design/pfd.sp`` at three corners and ``model``, signoff sim at revision 8f0ab63).
    * - CR10
      - The search never reads ``s_high``, so a band that locks just below ``s_low`` is left for the next one
        even when that one locks above ``s_high``.
@@ -481,7 +481,7 @@ ones that held, each with the state of the design as it now stands.
      - Fewer idle devices, saved vectors only, one start-up a corner shared by its strike plans, CI
        strikes on one node a block, line-alone searches, shorter loop runs, and a core-minute budget for
        every bench summing to 480.
-     - Not built. The README's time table comes from one CI run.
+     - In part. The phases carry detector input copies (CR6), the loop deck saves only its written vectors, the loop's search runs on the line alone and its first look comes at the predicted settling, which took the loop at tt from 97 to 45 minutes (``loop``, signoff sim at revision 3dd2af7). The strike benches still run one start-up a plan, and the strike plans other than ``strike_early`` are not in CI. The README's time table comes from one CI run.
    * - CR15
      - Four strike benches out of CI quote results of an earlier revision, and four more have neither a
        bench nor a pending row.
@@ -531,7 +531,7 @@ The fixes above were read once more by calculation against the landed circuits.
      - serious
      - The clamp rule applies to a lock accepted during the search. Once running, only a clamp that
        persists past the recovery's time-out with ``hold`` low restarts.
-     - ``make -C rtl test`` and the logic bench's ``clamp_touch_run`` and ``clamp_touch_strike`` (no new search, lock kept). ``clamp_persist_run`` misses (CR8).
+     - ``make -C rtl test`` and the logic bench's ``clamp_touch_run`` and ``clamp_touch_strike`` (no new search, lock kept), and ``clamp_persist_run`` (a clamp held in the run searches again, as in CR8).
    * - CP4
      - The first corrected count still miscounts a lost pulse with an extra one elsewhere, a lost pulse
        with an extra runt, and a pulse split into two runts.
