@@ -495,8 +495,18 @@ Reference stopped high (open)
    look at the reference on the rise of tap 6, three quarters of a period after the edge that tap 6
    carries, that raises ``ref_miss`` when the reference is still high, armed by ``sel_enable`` and the
    selector's own state but not by the gap. A scratch copy of the model with that look cleared both
-   assertions and changed no other logic case (logic bench parameters). It is a change of
-   ``blocks/correction.spice`` and is not built, so the model keeps the circuit as it is.
+   assertions and changed no other logic case (logic bench parameters).
+
+   A first circuit for it was drawn and run in the model and the correction circuit's deck: a flop on the
+   rise of tap 6 that raises ``ref_miss`` while the reference is high, tap 8 low and tap 3 high. The logic
+   bench then passed every case, and at 640 MHz it raised ``ref_miss`` 211 ps (tt) and 288 ps (ss_hot)
+   after tap 6 with no false alarm in lock (``benches/design/correction.sp``, schematic). The deck's ff_cold
+   run stopped on a time step too small, and the cases with the line moved by 0.3 of a period were not
+   run. By calculation the look fires on a line about a third of a period early, because tap 6 then
+   rises before the reference falls, and that is the range that the steered recovery of a filter strike
+   must pass through with the selector free. So the circuit was not taken into the product, and the
+   model keeps the circuit as it is. The check needs a discriminator that a fast line cannot meet, and
+   it moves on with the correction circuit's work.
 
 Falling filter strikes at ff_cold (open)
    The step detector has no sign output, so after a falling filter strike the selector cannot tell which
