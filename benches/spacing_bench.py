@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import time as clock
 
 import numpy as np
@@ -18,18 +19,29 @@ BUFFERS = [f"buf{k}" for k in range(9)]
 
 # Starting vctrl and gain of each band at tt, near its 500 MHz lock or the
 # clamp it would lock beyond, from the loop's own search (band 1 locks at
-# 0.735 V with 2.86 ns/V). Mismatch moved the line by 283 ps in one sample,
-# past band 1's lower clamp, so the run steps to the band that the sequencer
-# would take and repeats nearer the sample's own lock.
-BANDS = {"tt": {0: (0.62, 1.5e-9), 1: (0.735, 2.86e-9), 2: (0.9, 2.0e-9)}}
+# 0.735 V with 2.86 ns/V). Band 1 starts at 0.71 V, because 19 samples of
+# this bench gave a mean lock error of -80 ps at 0.735 V. Mismatch moved the
+# line by 283 ps in one sample, past band 1's lower clamp, so the run steps
+# to the band that the sequencer would take and repeats nearer the sample's
+# own lock.
+BANDS = {"tt": {0: (0.62, 1.5e-9), 1: (0.71, 2.86e-9), 2: (0.9, 2.0e-9)}}
 FIRST_BAND = {"tt": 1}
 CLAMPS = (11 / 30, 19 / 30)
 
+# The line gate passes the reference only once start has gone through its two
+# flops on the falling reference edge. The operating point leaves those flops
+# either way, and when source stepping fails, ngspice's transient operating
+# point ignores an .ic on them, so the first reference edge can be held out.
+# The reference therefore starts high and falls first, and only the rise
+# after the second fall is sure to enter the line.
+FIRST_FALL = 0.1e-9
+GATE_FLOPS = 2
+SURE_EDGE = FIRST_FALL + (GATE_FLOPS - 1) * PERIOD + PERIOD / 2
+
 # The first edge through the line came 67 ps later than the next ones in one
-# sample at tt, while the bias left its operating point, so the second edge
-# is read. The third agreed with it within 0.6 ps.
-FIRST_EDGE = 0.2e-9
-READ_FROM = FIRST_EDGE + PERIOD
+# sample at tt, while the bias left its operating point, so the second sure
+# edge is read. The third agreed with it within 0.6 ps.
+READ_FROM = SURE_EDGE + PERIOD
 STOP = READ_FROM + 3.3e-9
 
 # Beyond this lock error the run is repeated nearer lock, up to four runs in
@@ -38,104 +50,97 @@ STOP = READ_FROM + 3.3e-9
 NEAR = 100e-12
 ATTEMPTS = 4
 
+# Blocks of the top level that load no tap and no phase. The step detector's
+# output is held low, as the detector leaves it while vctrl is held.
+LEFT_OUT = ("xpump", "xfilter", "xwindow", "xstep", "xdetect", "xdiv")
+HELD_LOW = ("step",)
+OUTPUTS_LEFT_OUT = ("clk_div", "v_low", "v_high", "s_low", "s_high", "present")
+LEVEL = "llatik_taps"
 
-def deck(netlist_includes, bands, first_band, vdd):
-    half = vdd / 2
-    low, high = (share * vdd for share in CLAMPS)
-    vctrl, gain = bands[first_band]
-    run = "\n".join([
-        f"tran 5p {STOP:.6g} 0 20p",
-        f"meas tran t_ref when v(xdut.pfd_ref)={half} rise=2",
-        f"meas tran t_ph0 when v(ph0)={half} rise=2",
-        f"let lock_error = t_ph0 - t_ref - {PERIOD:.6g}",
-        'set error_now = "$&lock_error"',
-        'echo "run $attempt in band $band at $vctrl_now V, lock error $error_now"',
-    ])
 
-    # move to the next band when the step leaves the clamps
-    steps = []
-    for step, beyond in ((+1, f"vctrl_next < {low:.4f}"), (-1, f"vctrl_next > {high:.4f}")):
-        for band, (start, band_gain) in sorted(bands.items()):
-            if band - step not in bands:
-                continue
-            steps += [f"  if {beyond} and $band eq {band - step}",
-                      f"    let vctrl_next = {start}",
-                      f"    let slope_next = {-band_gain:.6g}",
-                      f"    let band_next = {band}",
-                      "  end"]
-    switches = []
-    for band in sorted(bands):
-        switches += [f"  if $band eq {band}",
-                     f"    alter vband0 dc = {vdd * (band & 1)}",
-                     f"    alter vband1 dc = {vdd * (band >> 1)}",
-                     "  end"]
+def tap_level(top):
+    # Copy the top level without the blocks in LEFT_OUT, so every tap, tap
+    # buffer and phase keeps the loads the top level gives it.
+    logical = []
+    for line in top.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1].append(line)
+        else:
+            logical.append([line])
+    kept, dropped = [], []
+    for lines in logical:
+        name = lines[0].split()[0].lower() if lines[0].strip() else ""
+        if name in LEFT_OUT:
+            dropped.append(name)
+            continue
+        kept.extend(lines)
+    missing = sorted(set(LEFT_OUT) - set(dropped))
+    if missing or len(dropped) != len(LEFT_OUT):
+        raise MeasureError(f"the top level has no single instance of {', '.join(missing) or 'each left-out block'}")
+    text = "\n".join(kept)
+    text, opened = re.subn(r"(?m)^\.subckt llatik ", f".subckt {LEVEL} ", text)
+    held = "\n".join(f"vheld_{net} {net} vss 0" for net in HELD_LOW)
+    text, closed = re.subn(r"(?m)^\.ends llatik\s*$", f"* left-out outputs held\n{held}\n.ends {LEVEL}", text)
+    if opened != 1 or closed != 1:
+        raise MeasureError("the top level is not one .subckt llatik")
+    return text + "\n"
+
+
+def level_includes(folder):
+    # corner, cells, kit, the levels below the top, and the tap level
+    path = folder / f"{LEVEL}.spice"
+    path.write_text(tap_level((lock_search.ROOT / "blocks" / "llatik.spice").read_text()))
+    header, netlist = lock_search.signoff_inputs()
+    lines = [f".include {header}", f".include {netlist}", f".include {lock_search.kit_cells()}"]
+    lines += [f".include {lock_search.ROOT / 'blocks' / (level + '.spice')}" for level in ("delay_line", "correction")]
+    lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def deck(includes, level, band, vctrl, vdd, measures="", saved=()):
+    nodes = ["xdut.pfd_ref", *(f"xdut.{tap}" for tap in TAPS), "xdut.ref_buf",
+             *(f"xdut.tb{k}" for k in range(1, 9)), *PHASES]
+    vectors = " ".join([*(f"v({node})" for node in nodes), *saved])
     return f"""Llatik tap spacing
-{netlist_includes}
+{includes}
 
 vdd vdd 0 {vdd}
 
-* reference through the pad
-vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE - 50e-12:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})
+* reference through the pad, high at the operating point
+vref ref_source 0 pulse({vdd} 0 {FIRST_FALL - 50e-12:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 
-* logic held: pump frozen, divider in reset, line gate open, selector on the line
+* logic held: pump frozen, divider in reset, start high, selector on the line
 vrst rst_n 0 0
-vband0 band0_in 0 {vdd * (first_band & 1)}
-vband1 band1_in 0 {vdd * (first_band >> 1)}
+vband0 band0_in 0 {vdd * (band & 1)}
+vband1 band1_in 0 {vdd * (band >> 1)}
 vpreset preset_in 0 0
 vstart start_in 0 {vdd}
 vfreeze freeze_in 0 {vdd}
 vsel sel_enable_in 0 0
-{lock_search.GATE_OPEN.format(vdd=vdd)}
 
 xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 + band0_in band1_in preset_in start_in freeze_in sel_enable_in
-+ v_low v_high s_low s_high present early late hold ref_miss switched vdd 0 llatik
++ v_low v_high s_low s_high present early late hold ref_miss switched vdd 0 {level}
 
-* control voltage held for each run
+* Give the outputs of the left-out blocks a DC path. 1 MOhm draws under 2 uA
+* where the whole top level drives them.
+{chr(10).join(f"rpark_{net} {net} 0 1meg" for net in OUTPUTS_LEFT_OUT)}
+
+* control voltage held
 vforce xdut.vctrl 0 {vctrl:.6f}
 
 * Find each operating point by source stepping. Gmin stepping took 24 s and
 * source stepping 6 s for the same analog solution within 0.1 mV, differing
 * only in the stored bits of the hit registers.
-.options method=trap noopiter gminsteps=0
+.options method=trap noopiter gminsteps=0 trtol=1
+.save {vectors}
 
 .control
 set num_threads=1
-set attempt = 1
-set band = {first_band}
-set vctrl_now = {vctrl:.6f}
-{run}
-
-* Step by the band's nominal gain, then along the secant of the last two runs
-* in the same band. Results go into variables, because vectors die with their plot.
-set slope = {-gain:.6g}
-repeat {ATTEMPTS - 1}
-  if abs($error_now) <= {NEAR:.6g}
-    break
-  end
-  let vctrl_next = ($vctrl_now) - ($error_now)/($slope)
-  let slope_next = $slope
-  let band_next = $band
-{chr(10).join(steps)}
-  set vctrl_last = $vctrl_now
-  set error_last = $error_now
-  set band_last = $band
-  set vctrl_now = "$&vctrl_next"
-  set slope = "$&slope_next"
-  set band = "$&band_next"
-  let attempt = $attempt + 1
-  set attempt = "$&attempt"
-{chr(10).join(switches)}
-  alter vforce dc = $vctrl_now
-{run}
-  if $band eq $band_last
-    let slope = (($error_now) - ($error_last))/(($vctrl_now) - ($vctrl_last))
-    set slope = "$&slope"
-  end
-end
-
+tran 5p {STOP:.6g} 0 20p
+{measures}
 let pfd_ref = v(xdut.pfd_ref)
 {chr(10).join(f"let {tap} = v(xdut.{tap})" for tap in TAPS)}
 let buf0 = v(xdut.ref_buf)
@@ -144,11 +149,31 @@ set wr_singlescale
 set wr_vecnames
 wrdata spacing.wr pfd_ref {" ".join(TAPS)} {" ".join(BUFFERS)} {" ".join(PHASES)}
 rusage all
-echo "final_band = $band"
-echo "final_vctrl = $vctrl_now"
 .endc
 .end
 """
+
+
+def next_point(history, bands, vdd):
+    # Step by the band's nominal gain, then along the secant of the last two
+    # runs in the same band. Move to the next band when the step leaves the
+    # clamps. history holds (band, vctrl, lock error) of each run.
+    band, vctrl, error = history[-1]
+    slope = -bands[band][1]
+    if len(history) > 1 and history[-2][0] == band:
+        _, vctrl_last, error_last = history[-2]
+        if vctrl == vctrl_last:
+            raise MeasureError(f"two runs at the same vctrl {vctrl:.4f} V")
+        slope = (error - error_last) / (vctrl - vctrl_last)
+    if not slope < 0:
+        raise MeasureError(f"the delay does not fall with vctrl near {vctrl:.3f} V in band {band}")
+    target = vctrl - error / slope
+    low, high = (share * vdd for share in CLAMPS)
+    if target < low and band + 1 in bands:
+        return band + 1, bands[band + 1][0]
+    if target > high and band - 1 in bands:
+        return band - 1, bands[band - 1][0]
+    return band, target
 
 
 def next_rise(rises, after, name):
@@ -257,26 +282,36 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BANDS:
         raise MeasureError(f"no starting band and vctrl for corner {corner!r}; the row is at tt")
+    bands = BANDS[corner]
     started = clock.monotonic()
+    includes = level_includes(folder)
 
     # run near the nominal lock, then nearer the sample's own
-    text = deck(lock_search.includes(), BANDS[corner], FIRST_BAND[corner], vdd)
-    log, seconds = lock_search.run_ngspice(text, folder, "spacing")
-    for line in log.splitlines():
-        if line.startswith("run "):
-            measure.progress(f"spacing_bench: {line}")
-    band = int(final_value(log, "final_band"))
-    vctrl = final_value(log, "final_vctrl")
-    error, intervals, parts = read_run(folder / "spacing.wr", vdd)
-    if abs(error) > NEAR:
+    band = FIRST_BAND[corner]
+    vctrl = bands[band][0]
+    history, wall = [], 0.0
+    for attempt in range(1, ATTEMPTS + 1):
+        _, seconds = lock_search.run_ngspice(deck(includes, LEVEL, band, vctrl, vdd), folder, "spacing")
+        wall += seconds
+        error, intervals, parts = read_run(folder / "spacing.wr", vdd)
+        measure.progress(f"spacing_bench: run {attempt} in band {band} at {vctrl:.4f} V, "
+                         f"lock error {error * 1e12:.1f} ps, {seconds:.0f} s")
+        history.append((band, vctrl, error))
+        if abs(error) <= NEAR:
+            break
+        if attempt < ATTEMPTS:
+            band, vctrl = next_point(history, bands, vdd)
+    else:
         raise MeasureError(f"the lock error is still {error * 1e12:.1f} ps after {ATTEMPTS} runs")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     tap_error, worst = worst_error(intervals, PERIOD)
     shown = ", ".join(f"{value * 1e12:.1f}" for value in intervals)
     measure.progress(f"spacing_bench: intervals at lock {shown} ps, worst {worst}, "
                      f"{clock.monotonic() - started:.0f} s")
     figures = [("tap_error_ps", tap_error * 1e12), ("worst_interval", worst), ("lock_error_ps", error * 1e12),
-               ("lock_band", band), ("lock_vctrl_v", vctrl), ("run_wall_s", seconds)]
+               ("lock_band", band), ("lock_vctrl_v", vctrl), ("runs", len(history)),
+               ("run_wall_s", wall), ("run_cpu_s", cpu.ru_utime + cpu.ru_stime)]
     figures += sorted(parts.items())
     figures += [(f"interval_{k}_ps", value * 1e12) for k, value in enumerate(intervals, start=1)]
     measure.report(figures)

@@ -22,12 +22,13 @@ STOP = 6.5 * T
 BUFFER_PS = 120
 
 
-def square(first, stop=STOP):
-    # Rising crossings at first + n T, high for half a period, 40 ps ramps.
+def square(first, stop=STOP, since=-T):
+    # Rising crossings at first + n T from since on, high for half a period,
+    # 40 ps ramps.
     times, values = [0.0], [0.0]
     rise = first
     while rise - T < stop:
-        if rise > -T:
+        if rise > since:
             for edge, before, after in ((rise, 0.0, VDD), (rise + T / 2, VDD, 0.0)):
                 times += [edge - RAMP / 2, edge + RAMP / 2]
                 values += [before, after]
@@ -37,25 +38,29 @@ def square(first, stop=STOP):
     return times[keep], values[keep]
 
 
-def line_waves(stages_ps, outputs_ps, reference_ps, start=1.2e-9, buffers_ps=None):
+def line_waves(stages_ps, outputs_ps, reference_ps, start=1.2e-9, buffers_ps=None, opened=-T, stop=STOP):
     # tap0 rises at start + n T, each tap a stage later, each phase its
     # buffer and selector later, ph0 taken from tap 8. buf0 is the replica's
-    # tap buffer on tap0.
+    # tap buffer on tap0. Edges that reach tap0 before opened are held out.
     buffers_ps = buffers_ps if buffers_ps is not None else [BUFFER_PS] * 9
-    taps = start + np.concatenate([[0.0], np.cumsum(stages_ps)]) * PS
-    waves = {f"tap{k}": square(taps[k]) for k in range(9)}
+    delays = np.concatenate([[0.0], np.cumsum(stages_ps)]) * PS
+
+    def after(delay):
+        return square(start + delay, stop, opened + delay)
+
+    waves = {f"tap{k}": after(delays[k]) for k in range(9)}
     for k in range(9):
-        waves[f"buf{k}"] = square(taps[k] + buffers_ps[k] * PS)
+        waves[f"buf{k}"] = after(delays[k] + buffers_ps[k] * PS)
     for k in range(1, 8):
-        waves[f"ph{k}"] = square(taps[k] + outputs_ps[k - 1] * PS)
-    waves["ph0"] = square(taps[8] + outputs_ps[7] * PS - T)
-    waves["pfd_ref"] = square(start + reference_ps * PS)
+        waves[f"ph{k}"] = after(delays[k] + outputs_ps[k - 1] * PS)
+    waves["ph0"] = after(delays[8] + outputs_ps[7] * PS)
+    waves["pfd_ref"] = after(reference_ps * PS)
     return waves
 
 
-def write_wr(path, waves):
-    grid = np.unique(np.concatenate([[0.0, STOP]] + [times for times, _ in waves.values()]))
-    grid = grid[(grid >= 0) & (grid <= STOP)]
+def write_wr(path, waves, stop=STOP):
+    grid = np.unique(np.concatenate([[0.0, stop]] + [times for times, _ in waves.values()]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
     columns = [grid] + [np.interp(grid, times, values) for times, values in waves.values()]
     with open(path, "w") as file:
         file.write(" " + " ".join(["time", *waves]) + "\n")
@@ -123,6 +128,153 @@ def test_uneven_stages(tmp_path):
     assert intervals == pytest.approx(stages, abs=0.05)
     assert measured.parts["stage_error_ps"] == pytest.approx(25, abs=0.05)
     assert measured.parts["path_spread_ps"] == pytest.approx(0, abs=0.05)
+
+
+# line gate and the read window
+
+def gate_passes(sampled, retimed, count=8):
+    # The reference falls first. On each fall the gate's second flop takes
+    # the first one's output and the first takes start, held high, from the
+    # state the operating point left. Return the rises that enter the line.
+    passed = []
+    for k in range(count):
+        retimed, sampled = sampled, True
+        if retimed:
+            passed.append(spacing_bench.FIRST_FALL + PERIOD_HALF + k * T)
+    return passed
+
+
+PERIOD_HALF = T / 2
+
+
+@pytest.mark.parametrize("sampled, retimed", [(False, False), (True, False), (False, True), (True, True)])
+def test_read_edge_follows_a_sure_edge(sampled, retimed):
+    print(f"gate flops left at {int(sampled)}{int(retimed)} by the operating point")
+    assert spacing_bench.GATE_FLOPS == 2
+    passed = np.array(gate_passes(sampled, retimed))
+    entering = passed[passed >= spacing_bench.READ_FROM - 1e-12]
+    assert len(entering) and entering[0] == pytest.approx(spacing_bench.READ_FROM)
+    assert np.min(np.abs(passed - (entering[0] - T))) < 1e-15
+    assert spacing_bench.STOP > spacing_bench.READ_FROM + T + 1e-9
+
+
+@pytest.mark.parametrize("held_out", [0, 1])
+def test_late_gate_reads_the_same(tmp_path, held_out):
+    print(f"first {held_out} reference edges held out by the gate, the deck's stop")
+    tap0 = spacing_bench.FIRST_FALL + PERIOD_HALF + 350 * PS
+    stages = [250, 250, 270, 250, 225, 255, 250, 250]
+    results = []
+    for opened in (-T, tap0 + (held_out - 0.5) * T):
+        waves = line_waves(stages, [300] * 8, 300, start=tap0, opened=opened, stop=spacing_bench.STOP)
+        path = write_wr(tmp_path / f"open{len(results)}.wr", waves, spacing_bench.STOP)
+        error, intervals, _ = spacing_bench.read_run(path, VDD)
+        results.append((error, np.asarray(intervals)))
+    assert results[1][0] / PS == pytest.approx(results[0][0] / PS, abs=0.05)
+    assert results[1][1] / PS == pytest.approx(stages, abs=0.05)
+
+
+# search for the lock point
+
+BANDS = spacing_bench.BANDS["tt"]
+
+
+def test_first_step_uses_the_band_gain():
+    print("band 1 at 0.735 V, 164.7 ps early: down by 57.6 mV")
+    band, vctrl = spacing_bench.next_point([(1, 0.735, -164.691 * PS)], BANDS, VDD)
+    assert band == 1
+    assert vctrl == pytest.approx(0.677416, abs=1e-5)
+
+
+def test_later_steps_follow_the_secant():
+    print("band 1 with 2 ns/V, locking at 0.68 V: 40 ps early at 0.70 V, 40 ps late at 0.66 V")
+    history = [(1, 0.70, -40 * PS), (1, 0.66, 40 * PS)]
+    band, vctrl = spacing_bench.next_point(history, BANDS, VDD)
+    assert band == 1
+    assert vctrl == pytest.approx(0.68, abs=1e-6)
+
+
+@pytest.mark.parametrize("error_ps, expected", [(-400, (2, 0.9)), (1200, (0, 0.62)), (300, (1, 0.735 + 300 / 2860))])
+def test_step_past_a_clamp_moves_band(error_ps, expected):
+    print(f"band 1, {error_ps} ps off")
+    band, vctrl = spacing_bench.next_point([(1, 0.735, error_ps * PS)], BANDS, VDD)
+    assert (band, vctrl) == (expected[0], pytest.approx(expected[1]))
+
+
+def test_band_switch_restarts_the_gain():
+    print("first run in band 2 after band 1: nominal gain of band 2")
+    history = [(1, 0.735, -300 * PS), (2, 0.9, 100 * PS)]
+    band, vctrl = spacing_bench.next_point(history, BANDS, VDD)
+    assert band == 2
+    assert vctrl == pytest.approx(0.9 + 100 * PS / 2.0e-9)
+
+
+@pytest.mark.parametrize("history", [[(1, 0.70, -60 * PS), (1, 0.67, -80 * PS)],
+                                     [(1, 0.70, -60 * PS), (1, 0.70, -50 * PS)]])
+def test_delay_that_does_not_fall_fails(history):
+    print(f"runs {history}")
+    with pytest.raises(MeasureError):
+        spacing_bench.next_point(history, BANDS, VDD)
+
+
+# tap level
+
+TOP = (ROOT / "blocks" / "llatik.spice").read_text()
+TAP_NETS = ([f"tap{k}" for k in range(9)] + ["ref_buf"] + [f"tb{k}" for k in range(1, 9)]
+            + [f"ph{k}" for k in range(8)] + ["pfd_ref", "start_retimed", "line_in", "pbias", "nslow", "b0", "b1"])
+
+
+def connections(text):
+    # net -> set of (element, pin index, value or cell)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    found = {}
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields[0].startswith("."):
+            continue
+        for pin, net in enumerate(fields[1:-1]):
+            found.setdefault(net, set()).add((fields[0], pin, fields[-1]))
+    return found
+
+
+def test_tap_level_keeps_every_tap_load():
+    print("every tap, tap buffer and phase net sees the same elements as in the top level")
+    top, level = connections(TOP), connections(spacing_bench.tap_level(TOP))
+    for net in TAP_NETS:
+        assert level[net] == top[net], net
+
+
+def test_tap_level_leaves_out_the_loop():
+    print("pump, filter, comparator, step detector, activity detector and divider left out, step held")
+    text = spacing_bench.tap_level(TOP)
+    names = {line.split()[0] for line in text.splitlines() if line.strip()}
+    assert not names & set(spacing_bench.LEFT_OUT)
+    assert "xline" in names and "xcorr" in names and "xgate" in names
+    assert "vheld_step step vss 0" in text
+    assert text.startswith("* Llatik top level") and ".subckt llatik_taps ref_in" in text
+    assert text.rstrip().endswith(".ends llatik_taps")
+
+
+def test_top_level_without_a_block_fails():
+    print("a top level with no divider")
+    text = "\n".join(line for line in TOP.splitlines() if not line.startswith("xdiv "))
+    with pytest.raises(MeasureError, match="xdiv"):
+        spacing_bench.tap_level(text)
+
+
+def test_deck_holds_start_and_freeze():
+    print("open-loop deck: start and freeze high, band strapped, trtol 1")
+    text = spacing_bench.deck("* includes", "llatik_taps", 2, 0.81, VDD)
+    assert "vstart start_in 0 1.8" in text and "vfreeze freeze_in 0 1.8" in text
+    assert "vband0 band0_in 0 0.0" in text and "vband1 band1_in 0 1.8" in text
+    assert "vforce xdut.vctrl 0 0.810000" in text
+    assert "trtol=1" in text and ".ic" not in text
+    assert "vref ref_source 0 pulse(1.8 0 5e-11 " in text
+    assert f"tran 5p {spacing_bench.STOP:.6g}" in text
 
 
 # split of the paths

@@ -134,17 +134,19 @@ def run(folder, name, header, cells, plan, vdd, band=None):
     includes += [f".include {ROOT / 'blocks' / (level + '.spice')}" for level in ("delay_line", "divider")]
     includes += [f".include {run.correction}"]
     includes += [f".include {folder / (name + '_probes.spice')}", f".include {folder / (name + '_top.spice')}"]
-    bands, first = (spacing_bench.BANDS["tt"], spacing_bench.FIRST_BAND["tt"]) if band is None else ({band[0]: band[1:]}, band[0])
-    text = spacing_bench.deck("\n".join(includes), bands, first, vdd)
+    if band is None:
+        first = spacing_bench.FIRST_BAND["tt"]
+        band = (first, spacing_bench.BANDS["tt"][first][0])
 
     # meter the paths and the whole supply over one period
     start, stop = spacing_bench.READ_FROM, spacing_bench.READ_FROM + spacing_bench.PERIOD
-    text = text.replace("rusage all", "\n".join([
+    measures = "\n".join([
         f"meas tran i_path avg i(v.xdut.vpath) from={start:.6g} to={stop:.6g}",
         f"meas tran i_total avg i(vdd) from={start:.6g} to={stop:.6g}",
         'echo "path_current = $&i_path"',
-        'echo "total_current = $&i_total"',
-        "rusage all"]))
+        'echo "total_current = $&i_total"'])
+    text = spacing_bench.deck("\n".join(includes), "llatik", band[0], band[1], vdd, measures,
+                              saved=("v.xdut.vpath#branch", "vdd#branch"))
     log, seconds = lock_search.run_ngspice(text, folder, name)
     (folder / "spacing.wr").rename(folder / f"{name}.wr")
 
@@ -184,7 +186,6 @@ run.correction = ROOT / "blocks" / "correction.spice"
 
 def compare(sample, folder, header, revision, vdd, band):
     # Run the blocks at the revision and as they are now at the same vctrl.
-    spacing_bench.NEAR = 1.0
     results = {}
     for label, source in (("before", revision), ("after", None)):
         cells = current_cells(sample, folder, source, f"cells_{label}")
@@ -225,7 +226,7 @@ def main():
     sample, folder = Path(arguments.sample).resolve(), Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = arguments.vdd
-    band = None if arguments.band is None else (arguments.band, arguments.vctrl, 1e-9)
+    band = None if arguments.band is None else (arguments.band, arguments.vctrl)
 
     # nominal header, mismatch off
     source = Path(arguments.header) if arguments.header else sample / "header.spice"
