@@ -408,6 +408,16 @@ Lock past band 1's clamp
    One mismatch sample of the ``spacing`` bench was 287 ps fast and could not reach 2 ns in band 1 (tt).
    The bench now steps band as the sequencer would. This was a testbench fault.
 
+Spacing measures out of interval behind the line gate
+   With the line gate, four of 23 samples of ``spacing`` at tt stopped on a ``meas`` out of interval for
+   the second rise of ``pfd_ref`` or ``ph0`` (``signoff sim`` at revision 302f0d3). In each of them source
+   stepping had failed, and the transient operating point that ngspice falls back on ignores ``.ic``, so
+   the gate's flops came up low and held the first one or two reference edges out of the line. The
+   measures counted rises from t = 0 and ran past the end of the run. The deck now starts the reference
+   high, so the gate is open after two falls whatever the operating point, and the bench reads the
+   second edge after that from the waveform. A unit test runs the read window against every state of the
+   two flops and fails with the old window. This was a testbench fault.
+
 Tap spacing over 20 ps (open)
    Eighteen of 30 samples of ``spacing`` at tt are over 20 ps, the worst at 40.2 ps. The tap-to-phase
    paths (tap buffer and dummy selector) spread 25 ps in the median sample, against 7 ps from the stages,

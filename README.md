@@ -89,7 +89,7 @@ figures are from the real-number model fed by block simulations of the schematic
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
 | Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
 | Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
-| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 14.5 ps in 19 samples, four stopped on a measure | | | `spacing`, sim |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 18.4 ps in 28 samples, none over 20 ps | | | `spacing`, sim |
 | Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI 4193861 |
 | Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, sim |
 | Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | no figure (`step_400` ends in `cal_fail`) | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
@@ -124,9 +124,17 @@ line that the gate leaves before `start`. The same script holds the plans of
 misses a row there, and running all four at three corners would take CI well past 60 minutes, so they are
 not in `signoff/llatik.toml`. Their results are in `signoff/pending`.
 
-`spacing` runs the top level open loop at 500 MHz with `vctrl` found for a 2 ns line, once for each of 30
-mismatch seeds, and `offset` runs the detector, pump and filter for 10 seeds and fits the feedback offset
-at which `vctrl` stops drifting. Both use the kit's mismatch models at tt.
+`spacing` runs the line open loop at 500 MHz with `vctrl` found for a 2 ns line, once for each of 30
+mismatch seeds. Its deck holds a copy of the top level without the pump, filter, window comparator, step
+detector, activity detector and divider, so the line with its gate and replica bias, the tap buffers,
+the selectors, the correction circuit and every other tap and phase load are those of the top level.
+`start` and `freeze` are held high, and the bench reads the second reference edge after the gate's two
+flops have opened it, whatever state the operating point left them in. With mismatch seed 16 at tt, band 1
+and `vctrl` at 0.71 V, that deck and the same deck on the whole top level gave phase intervals within
+0.3 ps of each other and lock errors of -148.5 and -145.8 ps, in 100 and 157 s (schematic, trtol 1,
+this revision's deck run outside `signoff` on sample 16's header and cells, with the `.spiceinit` that
+`signoff sim` writes). `offset` runs the detector, pump and filter for 10 seeds and fits the feedback
+offset at which `vctrl` stops drifting. Both use the kit's mismatch models at tt.
 
 The `agreement` bench (`python3 benches/model_bench.py agreement`) measures the blocks as `model` does,
 then shortens the reference period by 80 ps in lock on the whole transistor loop and on the model, and
@@ -226,7 +234,7 @@ tt, by `signoff sim`.
 | `line` | 17 min | 16 min | 29 min | |
 | `model` | 8 min | 8 min | 11 min | block runs, then the model |
 | `agreement` | 15 min | 12 min | 20 min | block runs, then 87 ns of the whole loop |
-| `spacing` | about 2 min a sample, 30 samples | | | one open-loop run of the top level a sample |
+| `spacing` | about 3 min a sample by `signoff sim` at this revision, 30 samples | | | one to four open-loop runs of 8.4 ns a sample, line and tap loads only |
 | `offset` | under 1 min a sample, 10 samples | | | |
 | `logic`, `reset` | under 10 s | | | |
 
