@@ -131,10 +131,11 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 * control voltage held
 vforce xdut.vctrl 0 {vctrl:.6f}
 
-* Find each operating point by source stepping. Gmin stepping took 24 s and
-* source stepping 6 s for the same analog solution within 0.1 mV, differing
-* only in the stored bits of the hit registers.
-.options method=trap noopiter gminsteps=0 trtol=1
+* Find each operating point by gmin stepping. Source stepping alone was 18 s
+* faster, but where it failed ngspice fell back to a transient operating point
+* that outran the 20-minute run limit (sample 3 in CI), while gmin stepping
+* found that sample's point in about a minute.
+.options method=trap noopiter trtol=1
 .save {vectors}
 
 .control
