@@ -439,6 +439,11 @@ Spacing measures out of interval behind the line gate
    second edge after that from the waveform. A unit test runs the read window against every state of the
    two flops and fails with the old window. This was a testbench fault.
 
+   In the first CI run with the fix, sample 3's source stepping failed again, and its transient operating
+   point ran past the 20-minute limit of a run. The deck now finds its operating point by gmin stepping,
+   which took about a minute for that sample, and the 30 samples then gave at most 15.4 ps (``spacing``,
+   signoff sim at revision 40bed86, schematic).
+
 Tap spacing over 20 ps (open)
    Eighteen of 30 samples of ``spacing`` at tt are over 20 ps, the worst at 40.2 ps. The tap-to-phase
    paths (tap buffer and dummy selector) spread 25 ps in the median sample, against 7 ps from the stages,

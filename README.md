@@ -96,7 +96,7 @@ figures are from the real-number model fed by block simulations of the schematic
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
 | Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
 | Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
-| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 18.4 ps in 29 samples, none over 20 ps, sample 30 not finished | | | `spacing`, sim |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 15.4 ps, all 30 samples under 20 ps | | | `spacing`, sim at 40bed86 |
 | Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI 4193861 |
 | Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, sim |
 | Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.9 MHz | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
