@@ -444,21 +444,24 @@ Spacing measures out of interval behind the line gate
    which took about a minute for that sample, and the 30 samples then gave at most 15.4 ps (``spacing``,
    signoff sim at revision 40bed86, schematic).
 
-Tap spacing over 20 ps (open)
+Tap spacing over 20 ps
    Eighteen of 30 samples of ``spacing`` at tt are over 20 ps, the worst at 40.2 ps. The tap-to-phase
    paths (tap buffer and dummy selector) spread 25 ps in the median sample, against 7 ps from the stages,
    so the tap buffers and selectors need larger devices. That run drew the pump and replica mirrors as
    single devices, because they carried ``m`` without the kit's ``mult``, which is now set. This was the
    first attempt.
 
-Tap spacing, second and third attempts (open)
+Tap spacing, second and third attempts
    The tap buffer's 0.5/0.15 input NMOS alone gave 7.3 ps rms of a 7.96 ps path sigma
    (``benches/design/tap_path.py``, tt), because its threshold spread of 44 mV turns into delay on the
    tap's 164 ps rise. It is now 0.84/0.3 and the selector's input 1.5/0.25, with rise and fall rebalanced
    after the first resize lengthened the phases' high time by 58 ps at ss_hot. The worst of 30 samples
    fell from 40.2 to 23.1 ps with one sample over 20 ps (``spacing``, tt, schematic), at 125 µW more at
    tt, and band 0 gives 1.247 ns at the upper threshold at ss_hot (``tap_path.py``, against the 1.25 ns
-   budget). The remaining sample's error is not explained by the paths' own devices.
+   budget). The remaining sample's error is not explained by the paths' own devices. The 30 samples
+   now stay under 20 ps (15.4 ps worst) on the line, tap buffers, selectors and tap loads alone, with
+   the detector input copies on the phases and gmin stepping for the operating point (``spacing``,
+   signoff sim at revision 40bed86), so the row is met on the schematic.
 
 Phase tracking in lock (open)
    In the ``agreement`` bench a line 120 ps early raised ``ref_miss`` and cleared ``locked`` for 77 ns
