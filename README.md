@@ -67,11 +67,10 @@ inputs.
 
 ## Results
 
-The figures below come from two sources, named in the last column. "CI 4193861" is the last whole run of
-`.ci/run` on a clean clone, at revision 4193861. "sim" is a `signoff sim` run of one bench at one corner
-at this revision, with the line gate, the search at the clamps and the corrected model, and "CI" is the
-run of `.ci/run` on a clean clone of this revision, whose benches had reached the `line` and
-`strike_early` and `loop` figures when this table was written. The `line`, `loop`, `strike_early`, `spacing` and
+The figures below come from the sources named in the last column. "CI" is the run of `.ci/run` on a
+clean clone of revision 40bed86, which differs from this one only in documents. "CI 4193861" is an
+earlier whole run, and "sim" is a `signoff sim` run of one bench at one corner at the named revision.
+The `line`, `loop`, `strike_early`, `spacing` and
 `offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the `model`
 figures are from the real-number model fed by block simulations of the schematic at the same corner.
 `agreement` compares the model with the whole transistor loop. The corners are tt, ss_hot (ss, 1.71 V,
@@ -85,28 +84,28 @@ figures are from the real-number model fed by block simulations of the schematic
 | Least band overlap | ≥ 10 % | 60 % | 40 % | 74 % | `line`, CI |
 | Narrowest tap-8 pulse, every band, from 0.23 V below the lower clamp | ≥ 40 % | 48.0 % | 47.0 % | 46.2 % | `line`, CI |
 | Lower threshold above the stop voltage | ≥ 0.3 V | 0.66 V | 0.63 V | 0.69 V | `line`, CI |
-| Slope of the open-loop search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 2.39 ns/V (1.2 T) | 2.80 ns/V (1.4 T) | 3.41 ns/V (1.7 T) | `loop` search, CI 4193861 |
-| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI 4193861 |
-| Settling time, from t = 0 | ≤ 1000 ns | 214 ns | 310 ns | 94 ns | `loop`, CI |
-| Static phase error | ≤ 50 ps | 2.5 ps | 4.6 ps | 2.2 ps | `loop`, CI |
-| Worst phase interval error in lock | ≤ 5 ps at tt | 3.5 ps | 2.8 ps | 2.0 ps | `loop`, CI |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.69 mW | 4.71 mW | 6.81 mW | `loop`, CI |
+| Slope of the line-alone search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.91 ns/V (2.0 T) | 2.93 ns/V (1.5 T) | 6.29 ns/V (3.1 T) | `loop` search, CI |
+| Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI |
+| Settling time, from t = 0 | ≤ 1000 ns | 192 ns | 280 ns | 88 ns | `loop`, CI |
+| Static phase error | ≤ 50 ps | 2.4 ps | 4.5 ps | 0.9 ps | `loop`, CI |
+| Worst phase interval error in lock | ≤ 5 ps at tt | 1.2 ps | 4.8 ps | 2.1 ps | `loop`, CI |
+| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.70 mW | 4.72 mW | 6.83 mW | `loop`, CI |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
 | Band 3 at ff_cold started from the lower clamp (line about 3 ns, over a period) | locks at one period | | | 82 ns, 1.5 ps, intervals within 2.1 ps | `loop` with `LOOP_START="3 0.69"`, sim at 96dec6f |
-| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | | `strike_early`, CI |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.5 to 48.2 % | down to 43.4 % in the windows that closed | | `strike_early`, CI |
+| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | no figure (window 7 87 ps from lock at its end) | `strike_early`, CI |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.6 to 48.2 % | down to 43.4 % in the windows that closed | down to 45.6 % | `strike_early`, CI |
 | Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
-| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 15.4 ps, all 30 samples under 20 ps | | | `spacing`, sim at 40bed86 |
-| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 28.6 ps | | | `offset`, CI 4193861 |
-| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, sim |
-| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.9 MHz | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, sim |
-| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.1 MHz | `model`, sim |
+| Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 15.4 ps, all 30 samples under 20 ps | | | `spacing`, CI |
+| Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 22.1 ps | | | `offset`, CI |
+| Cold start to lock, worst of 400, 500 and 640 MHz | ≤ 10 µs | 2.43 µs | 2.19 µs | 3.29 µs | `model`, CI |
+| Loop bandwidth over 400 to 640 MHz | 1 to 35 MHz | 5.7 to 6.9 MHz | 2.5 to 3.6 MHz | 9.5 to 12.7 MHz | `model`, CI |
+| Loop bandwidth at 500 MHz | 4.5 to 7.5 MHz at tt | 5.8 MHz | 3.0 MHz | 12.1 MHz | `model`, CI |
 | Highest rate at which divider, detector and correction work | ≥ 640 MHz | 800 MHz | 640 MHz | 800 MHz | `model` (block runs), sim |
 | Correction circuit's late path (lock window and flag delay) | | 318 ps | 417 ps | 237 ps | `model` (block runs), sim |
-| Model assertion failures | 0 | 12 | 12 | 14 | `model`, sim |
-| Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, sim |
-| Model scenarios that missed their expectation | 0 | 5 | 5 | 8 | `model`, sim |
-| Model against transistors, 60 ps period step | ≤ 20 % | 16.0 % (4.9 ps from lock at the step) | 10.5 % (4.1 ps) | 6.9 % (−2.9 ps) | `agreement`, sim |
+| Model assertion failures | 0 | 12 | 12 | 14 | `model`, CI |
+| Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, CI |
+| Model scenarios that missed their expectation | 0 | 5 | 5 | 8 | `model`, CI |
+| Model against transistors, 60 ps period step | ≤ 20 % | 16.4 % | 10.0 % | 7.1 % | `agreement`, CI |
 | Logic bench failures | 0 | 1 of 26 | | | `logic`, sim |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |
 
@@ -223,7 +222,7 @@ call it first.
 | Command | What it does | Results | Time on 8 cores |
 |---|---|---|---|
 | `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 64 min at tt in the CI run above |
-| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 71 min in the CI run above |
+| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 78 min in the CI run above |
 
 `make design` runs the block design decks in `benches/design/` outside CI, at tt or at the corner that
 `CORNER=` names (any corner of the limits file), and keeps their logs in `build/design/CORNER/`. Each deck
@@ -232,30 +231,26 @@ one at a time at ss_cold and ff_hot for this revision, and the target has not be
 
 ## Simulation time
 
-Each run takes one core. The times below are wall-clock times from the CI run at revision 4193861, read
-from the run folders, with the eight cores shared by eight runs. In the CI run of this revision the loop
-runs were still going after 50 minutes and the model and agreement benches had not started, so this
-revision's run is longer. Its times are not in this table yet. On a loaded machine the model bench now
-takes 18 to 27 minutes a corner (the lock-window deck adds 5 to 7). The agreement bench, which now waits
-for lock before its step, took 24, 25 and 32 minutes at tt, ss_hot and ff_cold by `signoff sim`, with
-101, 133 and 89 ns of the whole loop (13, 13 and 16 minutes of it).
+Each run takes one core. The times below are wall-clock times of the CI run at revision 40bed86, read
+from the run folders, with the eight cores shared by the runs. The architecture's budget is in
+core-minutes over the three corners.
 
-| Bench | tt | ss_hot | ff_cold | Simulated |
-|---|---|---|---|---|
-| `loop` | 64 min (search 10.7 min) | 55 min (search 8.8 min) | 69 min (search 12.0 min) | until 300 ns after settling: 518, 610 and 398 ns |
-| `strike_early` | 23 min (search 2.7 min) | 17 min (search 1.9 min) | 34 min (search 4.8 min) | 196 ns |
-| `line` | 17 min | 16 min | 29 min | |
-| `model` | 8 min | 8 min | 11 min | block runs, then the model |
-| `agreement` | 15 min | 12 min | 20 min | block runs, then 87 ns of the whole loop |
-| `spacing` | about 3 min a sample by `signoff sim` at this revision, 30 samples | | | one to four open-loop runs of 8.4 ns a sample, line and tap loads only |
-| `offset` | under 1 min a sample, 10 samples | | | |
-| `logic`, `reset` | under 10 s | | | |
+| Bench | tt | ss_hot | ff_cold | Budget | Simulated |
+|---|---|---|---|---|---|
+| `loop` | 46 min (search 7.6 min) | 43 min (search 5.1 min) | 48 min (search 8.8 min) | 105 | 204 ns past settling: 396, 484 and 292 ns |
+| `strike_early` | 26 min (search 5.6 min) | 21 min (search 4.3 min) | 34 min | 120 with the other strike plans | 196 ns |
+| `line` | 22 min | 21 min | 34 min | 45 | |
+| `model` | 17 min | 15 min | 22 min | 55 with `agreement` | block runs, then the model |
+| `agreement` | 25 min | 23 min | 31 min | | block runs, then about 100 ns of the whole loop |
+| `spacing` | 37 min over 30 samples, 0.3 to 3.5 min a sample | | | 35 with `offset` | one to four runs of 8.4 ns a sample, line and tap loads only |
+| `offset` | 13 min over 10 samples | | | | |
+| `logic`, `reset` | under 1 min | | | 15 | |
 
-The whole `signoff run` took 70 minutes and `.ci/run` about 71, against the 60 minutes that the plan allows
-on 8 cores, with the ff_cold loop as its longest path. Every loop run is over the 30 minutes a corner beyond
-which the specification asks for its two-run scheme, which is not built (`signoff/pending`). The four other
-strike benches, at 170 to 228 ns a run, would add about 300 core-minutes, so they are not in the
-configuration yet.
+The whole `.ci/run` took 78 minutes against the 60 that the plan allows on 8 cores. The loop runs
+fell from 97 to 46 minutes at tt with the line-alone search, the first look at the predicted settling
+and the detector input copies, but each corner still takes over the 30 minutes beyond which the
+specification asks for its two-run scheme, and the loop bench uses 137 core-minutes against 105. The
+other strike benches are not in the configuration yet (`signoff/pending`).
 
 ## Files
 
