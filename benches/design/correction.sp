@@ -8,7 +8,7 @@
 .include blocks/correction.spice
 
 * rshunt, and the 1k in series with sel_enable, avoid time-step stalls under trap
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 trtol=1
 .csparam supply={vdd}
 .csparam half={vdd/2}
 .param period=2n skew=0 stage={(period + skew) / 8} enable={vdd}

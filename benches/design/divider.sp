@@ -36,7 +36,7 @@ xdiv clk out rst_n vdd_dut vss divider
 cbridge out 0 5f
 cw_out out 0 5f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

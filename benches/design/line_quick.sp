@@ -45,7 +45,7 @@ vctrl vctrl 0 0.9
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

@@ -68,7 +68,7 @@ cw_sel_enable sel_enable 0 10f
 cw_locked locked 0 10f
 cw_cal_fail cal_fail 0 10f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

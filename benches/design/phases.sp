@@ -57,7 +57,7 @@ xdut ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_div rst_n
 * force the control voltage
 vforce xdut.vctrl 0 0.9
 
-.options method=trap klu noinit
+.options method=trap trtol=1 klu noinit
 .tran 5p 13n 0 10p
 
 .control

@@ -54,7 +54,7 @@ bhold_pin hold_pin 0 v=min(v(hold) + v(steer_hold), {supply})
 bclamp_low clamp_low 0 v=min(v(v_low) + v(clamp), {supply})
 bclamp_high clamp_high 0 v=min(v(v_high) + v(clamp), {supply})
 
-.options method=trap
+.options method=trap trtol=1
 * Use the sparse solver because KLU returned a 40 mA vctrl current from the
 * 0.9 V operating points while every device on vctrl carried picoamps.
 .options sparse

@@ -71,7 +71,7 @@ istrike5 xdut.vctrl 0 exp(0 {amplitude} 130n 10p 130n 200p)
 .ic v(xdut.vctrl)={vctrl_start}
 * start with the line gate open, as in lock
 .ic v(xdut.xgate.xsample.a_634_159#)={vdd} v(xdut.xgate.xretime.a_634_159#)={vdd}
-.options method=trap
+.options method=trap trtol=1
 .tran 10p 200n 0 40p
 
 .control

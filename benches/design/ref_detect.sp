@@ -31,7 +31,7 @@ cload_ref ref 0 40f
 xdetect ref present vdd_dut 0 ref_detect
 cload_present present 0 5f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

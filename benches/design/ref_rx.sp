@@ -39,7 +39,7 @@ cline out 0 10f
 ccorrection out 0 10f
 cw_out out 0 30f
 
-.options method=trap
+.options method=trap trtol=1
 .tran 5p {6*period}
 
 .control

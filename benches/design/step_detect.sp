@@ -31,7 +31,7 @@ cw_preset preset 0 5f
 xdut vctrl preset step vdd_det 0 step_detect
 cload step 0 5f
 
-.options method=trap
+.options method=trap trtol=1
 .control
 set num_threads=1
 echo "step_detect: operating point at 0.9 V"

@@ -35,7 +35,7 @@ vsense sense tap_copy 0
 xcopy tap_copy out_copy vdd vss tap_buffer
 ccopy out_copy 0 28f
 
-.options method=trap
+.options method=trap trtol=1
 .tran 5p {4*period}
 
 .control

@@ -28,7 +28,7 @@ cload_high v_high 0 5f
 cload_search_low s_low 0 5f
 cload_search_high s_high 0 5f
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

@@ -302,8 +302,9 @@ reference returns. A reference that stops low raises `ref_miss`, which drops `lo
 no bound applies to the long low level that follows. Both assertions judge the stopped-high case rightly,
 because the loop still claims the clock there, and the bound is left as it is. A scratch copy of the
 model with one more look at the reference, raising `ref_miss` when the reference is still high at the
-rise of tap 6, cleared both assertions and changed no other logic case. That look belongs in the
-correction circuit and is not built there, so the model does not have it.
+rise of tap 6, cleared both assertions and changed no other logic case. A circuit for that look was
+drawn and run but not taken in, because it also fires on a line a third of a period early (see the
+failure notes), so the model does not have it.
 
 `stopped_line_high` is not the same case, because the reference runs and every one of its periods is
 defined, so the bound applies. The selector needs equal levels to move, and a tap 8 stopped high and a
