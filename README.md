@@ -161,7 +161,8 @@ pulsing detector copies to the figure above.
 Each block's shortest bench was run once at the crossings ss_cold (ss, 1.71 V, −55 °C, low resistance and
 capacitance) and ff_hot (ff, 1.71 V, 125 °C, high resistance and capacitance), the line through
 `signoff sim` and the others through their design decks (`make design CORNER=...`, one deck at a time).
-All figures are from the schematic.
+All figures are from the schematic, at an earlier revision, and the design decks then ran at ngspice's
+default trtol of 7. They now set trtol 1 and have not been rerun.
 
 | Block | Deck | Figure | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
