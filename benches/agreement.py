@@ -674,5 +674,5 @@ def main():
     measure.report(figures)
 
 
-def run():
-    measure.run("agreement", main)
+def run(started=None):
+    measure.run("agreement", main, started)

@@ -1,7 +1,9 @@
 # Waveform measures for the loop and strike benches
 
 import os
+import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -242,9 +244,22 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def run(script, main):
+def run_times(started):
+    # wall minutes since started, and CPU minutes of this process and its waited children
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return (clock.monotonic() - started) / 60, cpu / 60
+
+
+def run(script, main, started=None):
+    # print the bench's wall and CPU time after its figures
+    if started is None:
+        started = clock.monotonic()
     try:
         main()
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         sys.exit(1)
+    wall, cpu = run_times(started)
+    report([("bench_wall_min", wall), ("bench_cpu_min", cpu)])

@@ -1650,6 +1650,7 @@ def main(agreement=False):
 
 
 if __name__ == "__main__":
+    started = time.monotonic()
     try:
         main(agreement=sys.argv[1:] == ["agreement"])
     except BenchError as error:
@@ -1659,4 +1660,8 @@ if __name__ == "__main__":
     # the agreement bench goes on to the step on the transistors
     if sys.argv[1:] == ["agreement"]:
         import agreement
-        agreement.run()
+        agreement.run(started)
+    else:
+        import measure
+        wall, cpu = measure.run_times(started)
+        measure.report([("bench_wall_min", wall), ("bench_cpu_min", cpu)])

@@ -364,3 +364,26 @@ def test_missing_supply_fails(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_VDD is not set" in result.stderr
+
+
+def test_run_prints_wall_and_cpu_minutes(capsys):
+    def busy():
+        total = 0
+        for value in range(2_000_000):
+            total += value
+        print("figure = 1")
+
+    measure.run("busy", busy)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["bench_wall_min"]) > 0
+    assert 0 < float(lines["bench_cpu_min"]) < 1
+    assert lines["figure"] == "1"
+
+
+def test_run_failure_exits_without_times(capsys):
+    def failing():
+        raise measure.MeasureError("no waveform")
+
+    with pytest.raises(SystemExit):
+        measure.run("failing", failing)
+    assert "bench_wall_min" not in capsys.readouterr().out
