@@ -252,6 +252,11 @@ def run_times(started):
     return (clock.monotonic() - started) / 60, cpu / 60
 
 
+def report_times(started):
+    wall, cpu = run_times(started)
+    report([("bench_wall_min", wall), ("bench_cpu_min", cpu)])
+
+
 def run(script, main, started=None):
     # print the bench's wall and CPU time after its figures
     if started is None:
@@ -261,5 +266,4 @@ def run(script, main, started=None):
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         sys.exit(1)
-    wall, cpu = run_times(started)
-    report([("bench_wall_min", wall), ("bench_cpu_min", cpu)])
+    report_times(started)

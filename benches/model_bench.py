@@ -1663,5 +1663,4 @@ if __name__ == "__main__":
         agreement.run(started)
     else:
         import measure
-        wall, cpu = measure.run_times(started)
-        measure.report([("bench_wall_min", wall), ("bench_cpu_min", cpu)])
+        measure.report_times(started)
