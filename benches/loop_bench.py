@@ -126,6 +126,7 @@ def run_loop(folder, vdd, band, vctrl, first_ns):
 
 
 def main_forced(folder, vdd, text):
+    logic = loop_post.logic_figures(folder)
     band, vctrl = forced_start(text, vdd)
     measure.progress(f"loop_bench: LOOP_START gives band {band} from {vctrl:.3f} V, "
                      f"no search, first look at {LATEST_LOOK_NS} ns")
@@ -139,7 +140,7 @@ def main_forced(folder, vdd, text):
         ("loop_wall_s", loop_seconds),
         ("loop_cpu_s_per_ns", loop_cpu / (end * 1e9)),
     ])
-    loop_post.main()
+    loop_post.main(logic)
 
 
 def main():
@@ -148,6 +149,9 @@ def main():
     if forced is not None:
         main_forced(folder, vdd, forced)
         return
+
+    # take the logic's power first, so a broken synthesis stops the bench early
+    logic = loop_post.logic_figures(folder)
 
     # Search the band on the line alone, as the strike benches do, and
     # narrow it around lock. The start takes every sample of the band, and
@@ -208,7 +212,7 @@ def main():
         ("loop_wall_s", loop_seconds),
         ("loop_cpu_s_per_ns", loop_cpu / (end * 1e9)),
     ])
-    loop_post.main()
+    loop_post.main(logic)
 
 
 if __name__ == "__main__":

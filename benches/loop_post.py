@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 # Loop bench figures
 
+import os
+
 import numpy as np
 
+import logic_power
 import measure
 from measure import MeasureError
 
@@ -49,8 +52,8 @@ def first_error(ref_rises, fb_rises, errors):
 
 
 def in_lock(wave, vdd):
-    # Return the supply power, the eight phase intervals and their worst
-    # error against an eighth of the period, over the last 100 ns.
+    # Return the analog supply power, the eight phase intervals and their
+    # worst error against an eighth of the period, over the last 100 ns.
     level = vdd / 2
     time = wave["time"]
     end = time[-1]
@@ -88,14 +91,27 @@ def in_lock(wave, vdd):
     return power, intervals, interval_error
 
 
-def lock_report(power, intervals, interval_error):
-    figures = [("power_mw", power * 1e3)]
+def lock_report(analog_power, logic_power_mw, intervals, interval_error):
+    # The logic runs as d_cosim, which draws nothing from the supply, so its
+    # power from the synthesised cells is added to the transistors'.
+    figures = [
+        ("power_mw", analog_power * 1e3 + logic_power_mw),
+        ("analog_power_mw", analog_power * 1e3),
+    ]
     figures += [(f"interval_{k}_ps", interval * 1e12) for k, interval in enumerate(intervals, start=1)]
     figures.append(("interval_error_ps", interval_error * 1e12))
     return figures
 
 
-def main():
+def logic_figures(folder):
+    # Logic power at the run's corner, from its synthesised kit cells.
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    return logic_power.logic_power(folder / "logic_power", corner)
+
+
+def main(logic=None):
     folder, vdd = measure.environment()
 
     # read waveforms
@@ -106,11 +122,15 @@ def main():
 
     settle, phase_error, initial = settling(wave, vdd)
     power, intervals, interval_error = in_lock(wave, vdd)
+    if logic is None:
+        logic = logic_figures(folder)
+    logic_mw = dict(logic)["logic_power_mw"]
     measure.report([
         ("settle_ns", settle * 1e9),
         ("phase_error_ps", phase_error * 1e12),
         ("initial_phase_error_ps", initial * 1e12),
-        *lock_report(power, intervals, interval_error),
+        *lock_report(power, logic_mw, intervals, interval_error),
+        *logic,
     ])
 
 

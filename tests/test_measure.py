@@ -31,7 +31,7 @@ def rises_of(pulses):
 
 
 def post(script, folder, vdd=VDD):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     figures = {}
@@ -274,7 +274,9 @@ def test_loop_figures(tmp_path):
     assert figures["settle_ns"] == pytest.approx(22.037, abs=0.001)
     assert figures["phase_error_ps"] == pytest.approx(37, abs=1)
     assert figures["initial_phase_error_ps"] == pytest.approx(500, abs=1)
-    assert figures["power_mw"] == pytest.approx(3.6, abs=0.01)
+    assert figures["analog_power_mw"] == pytest.approx(3.6, abs=0.01)
+    assert 0 < figures["logic_power_mw"] < 1
+    assert figures["power_mw"] == pytest.approx(3.6 + figures["logic_power_mw"], abs=0.01)
     expected = [250, 250, 270, 230, 250, 250, 250, 250]
     assert [figures[f"interval_{k}_ps"] for k in range(1, 9)] == pytest.approx(expected, abs=0.5)
     assert figures["interval_error_ps"] == pytest.approx(20, abs=0.5)
@@ -364,6 +366,16 @@ def test_missing_supply_fails(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_VDD is not set" in result.stderr
+
+
+def test_missing_corner_fails(tmp_path):
+    loop_run(tmp_path, 340 * NS, settling_errors)
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_CORNER is not set" in result.stderr
 
 
 def test_run_prints_wall_and_cpu_minutes(capsys):
