@@ -11,21 +11,26 @@ module flag_filter #(
     input  logic clk,
     input  logic reset_n,
     input  logic d,
-    output logic q
+    output logic q,
+    output logic needs_clock
 );
 
-    logic [SAMPLES-1:0] history;
+    logic [SAMPLES-1:0] history, history_next;
+    logic               q_next;
+
+    assign history_next = {history[SAMPLES-2:0], d};
+    assign q_next       = &history ? 1'b1 : (~|history ? 1'b0 : q);
+
+    // ask for the next clock edge only when the state changes
+    assign needs_clock = history_next != history || q_next != q;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             history <= '0;
             q       <= 1'b0;
         end else begin
-            history <= {history[SAMPLES-2:0], d};
-            if (&history)
-                q <= 1'b1;
-            else if (~|history)
-                q <= 1'b0;
+            history <= history_next;
+            q       <= q_next;
         end
 
 endmodule

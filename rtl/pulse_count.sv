@@ -10,11 +10,13 @@ module pulse_count #(
     parameter int WIDTH = 2
 ) (
     input  logic clk,
+    input  logic clk_gated,
     input  logic reset_n,
     input  logic d,
     output logic [WIDTH-1:0] steps,
     output logic seen,
-    output logic pending
+    output logic pending,
+    output logic needs_clock
 );
 
     logic [WIDTH-1:0] count, first, second, last;
@@ -40,14 +42,22 @@ module pulse_count #(
         else
             count <= gray_next(count);
 
-    // synchronise and keep the last value seen
+    // synchronise
     always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            first <= '0;
+        else
+            first <= count;
+
+    // Clock the second stage and the last value seen only while the count
+    // moves, because first alone takes the asynchronous count.
+    assign needs_clock = first != second || second != last;
+
+    always_ff @(posedge clk_gated or negedge reset_n)
         if (!reset_n) begin
-            first  <= '0;
             second <= '0;
             last   <= '0;
         end else begin
-            first  <= count;
             second <= first;
             last   <= second;
         end

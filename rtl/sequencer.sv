@@ -27,7 +27,8 @@ module sequencer (
     output logic       start,
     output logic       track,
     output logic       running,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       needs_clock
 );
 
     localparam logic [6:0] PRESET_LAST = 7'd7;
@@ -73,7 +74,7 @@ module sequencer (
     logic [6:0] clamp_sum;
     logic [5:0] clamp_bridged;
     logic       clamp_touched;
-    logic [3:0] since_low, since_high;
+    logic [3:0] since_low, since_high, since_low_next, since_high_next;
     logic       low_recent, high_recent;
     logic       early_at_low, late_at_high, band_timeout;
     logic       lock_clear, too_fast, too_slow, lock_high;
@@ -110,14 +111,8 @@ module sequencer (
     assign low_recent  = since_low != CLAMP_QUIET;
     assign high_recent = since_high != CLAMP_QUIET;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            since_low  <= 4'd0;
-            since_high <= 4'd0;
-        end else begin
-            since_low  <= v_low_touched ? 4'd0 : (low_recent ? since_low + 4'd1 : since_low);
-            since_high <= v_high_touched ? 4'd0 : (high_recent ? since_high + 4'd1 : since_high);
-        end
+    assign since_low_next  = v_low_touched ? 4'd0 : (low_recent ? since_low + 4'd1 : since_low);
+    assign since_high_next = v_high_touched ? 4'd0 : (high_recent ? since_high + 4'd1 : since_high);
 
     // A clamp that the line holds in the run chatters, rising for a period or
     // so between samples, which a filtered flag never shows. Every touch also
@@ -346,6 +341,19 @@ module sequencer (
         end
     end
 
+    // Ask for the next clock edge only when the state changes. The request
+    // takes locked and frozen, which can change between edges, and a change
+    // that misses the gate's latch is taken one edge later, as by a flop
+    // that misses its setup time.
+    assign needs_clock = {state_next, after_settle_next, timer_next, band_next, candidate_next, has_candidate_next,
+                          overridden_next, run_locked_next, preset_next, start_next, cal_fail_next, early_count_next,
+                          late_count_next, left_high_next, clamp_count_next, run_quiet_next, high_waited_next,
+                          since_low_next, since_high_next}
+                         != {state, after_settle, timer, band_reg, candidate, has_candidate,
+                             overridden, run_locked, preset, start, cal_fail, early_count,
+                             late_count, left_high, clamp_count, run_quiet, high_waited,
+                             since_low, since_high};
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state         <= INIT;
@@ -365,6 +373,8 @@ module sequencer (
             clamp_count   <= 6'd0;
             run_quiet     <= 4'd0;
             high_waited   <= 1'b0;
+            since_low     <= 4'd0;
+            since_high    <= 4'd0;
         end else begin
             state         <= state_next;
             after_settle  <= after_settle_next;
@@ -383,6 +393,8 @@ module sequencer (
             clamp_count   <= clamp_count_next;
             run_quiet     <= run_quiet_next;
             high_waited   <= high_waited_next;
+            since_low     <= since_low_next;
+            since_high    <= since_high_next;
         end
 
 endmodule

@@ -4,19 +4,29 @@
 
 module sync_bit (
     input  logic clk,
+    input  logic clk_gated,
     input  logic reset_n,
     input  logic d,
-    output logic q
+    output logic q,
+    output logic needs_clock
 );
 
-    logic [1:0] stages;
+    logic first;
 
+    // take the asynchronous input on every edge
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
-            stages <= 2'b00;
+            first <= 1'b0;
         else
-            stages <= {stages[0], d};
+            first <= d;
 
-    assign q = stages[1];
+    // pass it on only when it has changed
+    assign needs_clock = first != q;
+
+    always_ff @(posedge clk_gated or negedge reset_n)
+        if (!reset_n)
+            q <= 1'b0;
+        else
+            q <= first;
 
 endmodule
