@@ -87,13 +87,13 @@ figures are from the real-number model fed by block simulations of the schematic
 | Slope of the line-alone search at the 500 MHz lock point | 0.25 T to 2.2 T per V (budget) | 3.91 ns/V (2.0 T) | 2.93 ns/V (1.5 T) | 6.29 ns/V (3.1 T) | `loop` search, CI |
 | Band the search picks at 500 MHz | | 2 | 1 | 3 | `loop`, CI |
 | Settling time, from t = 0 | ≤ 1000 ns | 192 ns | 280 ns | 88 ns | `loop`, CI |
-| Static phase error | ≤ 50 ps | 2.4 ps | 4.5 ps | 0.9 ps | `loop`, CI |
+| Static phase error, `ph0` against `pfd_ref` | ≤ 50 ps | 2.4 ps | 4.5 ps | 0.9 ps | `loop`, CI |
 | Worst phase interval error in lock | ≤ 5 ps at tt | 1.2 ps | 4.8 ps | 2.1 ps | `loop`, CI |
 | Power in lock at 500 MHz | ≤ 6 mW at tt | 5.70 mW | 4.72 mW | 6.83 mW | `loop`, CI |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
 | Band 3 at ff_cold started from the lower clamp (line about 3 ns, over a period) | locks at one period | | | 82 ns, 1.5 ps, intervals within 2.1 ps | `loop` with `LOOP_START="3 0.69"`, sim at 96dec6f |
-| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 | no figure (window 6 unrecovered) | no figure (window 7 87 ps from lock at its end) | `strike_early`, CI |
-| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.6 to 48.2 % | down to 43.4 % in the windows that closed | down to 45.6 % | `strike_early`, CI |
+| Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 for these eight strikes; fails for another (below) | no figure (window 6 unrecovered) | no figure (window 7 87 ps from lock at its end) | `strike_early`, CI |
+| Duty cycle of `ph0` through the switchovers | 45 to 55 % | 46.6 to 48.2 % for these eight strikes; fails for another (below) | fails, down to 43.4 % in the windows that closed | down to 45.6 % | `strike_early`, CI |
 | Selector switchovers in the strike run | | 16 | 16 | | `strike_early`, CI |
 | Worst tap spacing error, 30 mismatch samples | ≤ 20 ps | 15.4 ps, all 30 samples under 20 ps | | | `spacing`, CI |
 | Detector and pump offset, 10 mismatch samples | ≤ 50 ps | 22.1 ps | | | `offset`, CI |
@@ -108,6 +108,20 @@ figures are from the real-number model fed by block simulations of the schematic
 | Model against transistors, 60 ps period step | ≤ 20 % | 16.4 % | 10.0 % | 7.1 % | `agreement`, CI |
 | Logic bench failures | 0 | 1 of 26 | | | `logic`, sim |
 | Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |
+
+The static phase error is taken between the detector's own inputs, `ph0` and the replica reference
+`pfd_ref`. `ph0` lags `ref_in` by the delays of the receiver, the line gate, a tap buffer and the
+selector, and no row limits that lag.
+
+The early-stage rows hold at tt only for the eight strikes of `strike_early`, and fail at tt for a 1 pC
+pull-up on stage 1's inner node timed with that node's own rising edge, a strike that `strike_early`
+does not make because it never drives a switching node toward the level it is heading for. The strike
+speeds the edge, so tap 1 falls early, and where the tap samplers see the move only briefly the selector
+goes to the reference and comes back within the same period, before the moved edge has passed tap 8.
+That cuts the next `ph0` pulse short or holds `ph0` high too long, and the duty of that cycle leaves 45
+to 55 %. The return comes that early because the selector's `use_ref` latch clears once no flag is up,
+`clean` is high and both selector inputs are low, and `clean` stays high through a gap, so the wait for
+two good periods never starts after a gap switchover. The three rows stay in `signoff/pending`.
 
 The `agreement` step is 60 ps, so the first error stays inside the correction circuit's late window at
 ff_cold (76.0 ps), which an 80 ps step left. The largest difference at tt comes late in the response,
@@ -188,7 +202,7 @@ ss_cold ones from the circuit after.
 | `ph0` | output | 0° clock, corrected, for the coarse counter |
 | `ph1` to `ph7` | output | taps 1 to 7, 45° apart |
 | `rst_n` | input | asynchronous reset, released synchronously |
-| `strap_band[1:0]`, `strap_override` | input | sampled while `rst_n` is low; the override starts the loop in the strapped band on the first `clk_div` edge out of reset, with no preset, no search and lock after two samples |
+| `strap_band[1:0]`, `strap_override` | input | test mode, sampled while `rst_n` is low; tie both low in use. The override starts the loop in the strapped band on the first `clk_div` edge out of reset, with no preset, no search and lock after two samples, and is meant for a start with `vctrl` already near the strapped band's lock point, as the benches make. A strapped start from power-up fails: at ss_hot with band 1 strapped, `vctrl` from 0 V and 500 MHz, the selector went to the reference again and again with no strike and stayed there with `hold` and `late` high, and lock dropped once before the loop settled |
 | `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_write` | input | register port, sampled on `clk_div` |
 | `reg_rdata[7:0]`, `locked`, `cal_fail` | output | register read data, lock status and failed calibration |
 
