@@ -496,6 +496,11 @@ ones that held, each with the state of the design as it now stands.
      - The install tries the Debian package, then ``pip`` for another interpreter, checks each import, and
        checks for ngspice 45 with ``vlnggen``. ``HOME`` is set before the install.
      - ``tools/install.sh`` was run here with each tool hidden in turn, with Debian's interpreter and a stand-in ``apt-get``, and in a fresh virtual environment with an empty ``HOME``; ``.ci/run`` sets ``HOME`` first.
+   * - CR17
+     - The loop's power leaves out the logic, whose 198 flops take every ``clk_div`` edge and add 0.60 mW.
+     - minor
+     - One clock gate, open only when some flop's next value differs.
+     - ``loop`` ``power_mw``, with the logic from its synthesised cells.
 
 Review of the second changed plan
 ---------------------------------

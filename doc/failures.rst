@@ -415,6 +415,17 @@ Strapped band preset again and again
    because ``vctrl`` sits above ``v_high`` after a preset and the sequencer read that as a lost lock at a
    clamp. A restart at a clamp now needs a lock held in that run.
 
+Logic power left out of the loop's power
+   The loop bench runs the logic as ``d_cosim``, which draws nothing from the supply, so its power figure
+   held the analog blocks alone. Synthesised onto the kit's cells, the logic had 198 flops in 736 cells,
+   every one clocked by ``clk_div``, and drew 0.603 mW in lock at tt, which took the loop from 5.70 to
+   6.31 mW against the 6 mW row (``loop`` with the logic's power added, signoff sim at tt, revision
+   c3a580b, schematic and synthesised cells). The logic now has one clock gate, the kit's integrated cell,
+   open only when some flop's next value differs from its present one, so every flop loads what it did
+   before. Only the 25 first stages of the synchronisers and pulse counters take every edge. The logic
+   draws 0.093 mW and the loop 5.80 mW, with every other figure of the run unchanged (same bench, revision
+   ba99924).
+
 Band search failing from 400 to 469 MHz
    After the preset, band 0's shortest delay is under half the period below 470 MHz, so the window
    samplers read late while ``v_high`` was still set, and the sequencer took four such samples as a band

@@ -89,7 +89,8 @@ figures are from the real-number model fed by block simulations of the schematic
 | Settling time, from t = 0 | ≤ 1000 ns | 192 ns | 280 ns | 88 ns | `loop`, CI |
 | Static phase error, `ph0` against `pfd_ref` | ≤ 50 ps | 2.4 ps | 4.5 ps | 0.9 ps | `loop`, CI |
 | Worst phase interval error in lock | ≤ 5 ps at tt | 1.2 ps | 4.8 ps | 2.1 ps | `loop`, CI |
-| Power in lock at 500 MHz | ≤ 6 mW at tt | 5.70 mW | 4.72 mW | 6.83 mW | `loop`, CI |
+| Power of the whole IP in lock at 500 MHz, the logic included | ≤ 6 mW at tt | 5.80 mW | | | `loop`, sim at ba99924 |
+| of which the logic, from its synthesised cells | | 0.093 mW | 0.080 mW | 0.109 mW | `loop` (`benches/logic_power.py`), sim at ba99924 |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
 | Band 3 at ff_cold started from the lower clamp (line about 3 ns, over a period) | locks at one period | | | 82 ns, 1.5 ps, intervals within 2.1 ps | `loop` with `LOOP_START="3 0.69"`, sim at 96dec6f |
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 for these eight strikes; fails for another (below) | no figure (window 6 unrecovered) | no figure (window 7 87 ps from lock at its end) | `strike_early`, CI |
@@ -165,10 +166,15 @@ period is stepped at the first rise after the error has stayed within 6 ps for f
 that has not done so by rise 70 fails. The step plus the 10 ps lock bound must fit in the lock window
 that the corner measures.
 
-The recovery circuits, the resized tap paths and the new activity detector are in this revision. Each of
-`ph1` to `ph7` carries a copy of one detector input's clock gates, in place of the four held detectors of
-the revision that the table above comes from. The loop's power at tt went from 6.02 mW with the recovery circuits and
-pulsing detector copies to the figure above.
+The logic runs in the transistor benches as `d_cosim`, which draws nothing from the supply, so the `loop`
+bench takes the logic's power from its synthesised cells (`benches/logic_power.py`) and adds it to the
+transistors' supply power. The script maps the logic onto `sky130_fd_sc_hd` with Yosys and the tt
+Liberty, runs the netlist in lock on the kit's cell models in Icarus (band 2 strapped, every flag quiet,
+512 `clk_div` cycles), and reads the power with OpenSTA from the recorded activity and the Liberty nearest
+the corner (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, since none reaches −55 or 125 °C). The logic is
+not placed yet, so one root buffer drives the clock pins and every net carries 2 fF of wire a load pin.
+The logic has one clock gate, open only when some flop's next value differs from its present one, so in
+lock only the 25 first stages of its synchronisers and pulse counters take every `clk_div` edge.
 
 ### Crossings
 
@@ -227,8 +233,8 @@ and fast corners and holds each figure to the specification. Only a run whose la
 in `signoff/pending`.
 
 The other tools are ngspice 45 or later with XSPICE, `d_cosim` and its Verilator generator `vlnggen`,
-Verilator, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, and the SKY130 PDK under
-`$PDK_ROOT`. `tools/install.sh` makes the three Python packages importable by the `python3` that the
+Verilator, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), Python 3 with NumPy, pytest and
+matplotlib, and the SKY130 PDK under `$PDK_ROOT`. `tools/install.sh` makes the three Python packages importable by the `python3` that the
 scripts run, from Debian's packages for Debian's own interpreter and with `pip` for any other, and checks
 each import again. It stops with a message if a tool is missing or too old, or if `signoff` or the PDK
 is absent. It installs no simulator, because Debian's ngspice is older than 45. Both commands below
@@ -272,7 +278,7 @@ other strike benches are not in the configuration yet (`signoff/pending`).
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit for each block, and the top level `llatik.spice` |
-| `rtl/` | the logic: sequencer, lock detector, reference monitor, registers |
+| `rtl/` | the logic: sequencer, lock detector, reference monitor, registers, clock gate; `rtl/synth/` maps the gate onto the kit's cell |
 | `model/` | the real-number model of the loop, run in Icarus around the real logic |
 | `benches/` | sign-off decks, their measurement scripts, and design decks |
 | `tests/` | unit tests of the measurements and of the logic, and the logic bench around the model |
