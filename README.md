@@ -68,7 +68,7 @@ inputs.
 ## Results
 
 The figures below come from the sources named in the last column. "CI" is the run of `.ci/run` on a
-clean clone of revision 40bed86, which differs from this one only in documents. "CI 4193861" is an
+clean clone of revision 8577443, which differs from this one only in documents. "CI 4193861" is an
 earlier whole run, and "sim" is a `signoff sim` run of one bench at one corner at the named revision.
 The `line`, `loop`, `strike_early`, `spacing` and
 `offset` figures are from the schematic, simulated in ngspice with the SKY130 models, and the `model`
@@ -89,8 +89,8 @@ figures are from the real-number model fed by block simulations of the schematic
 | Settling time, from t = 0 | ≤ 1000 ns | 192 ns | 280 ns | 88 ns | `loop`, CI |
 | Static phase error, `ph0` against `pfd_ref` | ≤ 50 ps | 2.4 ps | 4.5 ps | 0.9 ps | `loop`, CI |
 | Worst phase interval error in lock | ≤ 5 ps at tt | 1.2 ps | 4.8 ps | 2.1 ps | `loop`, CI |
-| Power of the whole IP in lock at 500 MHz, the logic included | ≤ 6 mW at tt | 5.80 mW | | | `loop`, sim at ba99924 |
-| of which the logic, from its synthesised cells | | 0.093 mW | 0.080 mW | 0.109 mW | `loop` (`benches/logic_power.py`), sim at ba99924 |
+| Power of the whole IP in lock at 500 MHz, the logic included | ≤ 6 mW at tt | 5.80 mW | 4.80 mW | 6.94 mW | `loop`, CI |
+| of which the logic, from its synthesised cells | | 0.093 mW | 0.080 mW | 0.109 mW | `loop` (`benches/logic_power.py`), CI |
 | Band 2 at tt started with the line 0.79 ns longer than a period | locks at one period | 108 ns, 3.3 ps | | | `loop` with `LOOP_START="2 0.66"`, sim |
 | Band 3 at ff_cold started from the lower clamp (line about 3 ns, over a period) | locks at one period | | | 82 ns, 1.5 ps, intervals within 2.1 ps | `loop` with `LOOP_START="3 0.69"`, sim at 96dec6f |
 | Missed pulses, 1 pC in stages 6 and 1 at eight times | 0 | 0 for these eight strikes; fails for another (below) | no figure (window 6 unrecovered) | no figure (window 7 87 ps from lock at its end) | `strike_early`, CI |
@@ -107,8 +107,8 @@ figures are from the real-number model fed by block simulations of the schematic
 | Model scenarios run | ≥ 6 | 61 | 61 | 61 | `model`, CI |
 | Model scenarios that missed their expectation | 0 | 5 | 5 | 8 | `model`, CI |
 | Model against transistors, 60 ps period step | ≤ 20 % | 16.4 % | 10.0 % | 7.1 % | `agreement`, CI |
-| Logic bench failures | 0 | 1 of 26 | | | `logic`, sim |
-| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, sim |
+| Logic bench failures | 0 | 1 of 26 | | | `logic`, CI |
+| Unknown logic outputs after reset | 0 | 0 of 16 | | | `reset`, CI |
 
 The static phase error is taken between the detector's own inputs, `ph0` and the replica reference
 `pfd_ref`. `ph0` lags `ref_in` by the delays of the receiver, the line gate, a tap buffer and the
@@ -242,8 +242,8 @@ call it first.
 
 | Command | What it does | Results | Time on 8 cores |
 |---|---|---|---|
-| `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 64 min at tt in the CI run above |
-| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 78 min in the CI run above |
+| `make loop` | builds the logic and runs the closed loop at tt, or at the corner that `CORNER=` names | printed, and kept in `build/loop/CORNER/` | 21 min at tt in the CI run above |
+| `make check` | runs the unit tests, the logic test, then `signoff run signoff/llatik.toml` | printed, and kept in `build/signoff/llatik/` (`report.json`, `spec/table.md`) | 33 min in the CI run above |
 
 `make design` runs the block design decks in `benches/design/` outside CI, at tt or at the corner that
 `CORNER=` names (any corner of the limits file), and keeps their logs in `build/design/CORNER/`. Each deck
@@ -252,26 +252,27 @@ one at a time at ss_cold and ff_hot for this revision, and the target has not be
 
 ## Simulation time
 
-Each run takes one core. The times below are wall-clock times of the CI run at revision 40bed86, read
+Each run takes one core. The times below are wall-clock times of the CI run at revision 8577443, read
 from the run folders, with the eight cores shared by the runs. The architecture's budget is in
 core-minutes over the three corners.
 
 | Bench | tt | ss_hot | ff_cold | Budget | Simulated |
 |---|---|---|---|---|---|
-| `loop` | 46 min (search 7.6 min) | 43 min (search 5.1 min) | 48 min (search 8.8 min) | 105 | 204 ns past settling: 396, 484 and 292 ns |
-| `strike_early` | 26 min (search 5.6 min) | 21 min (search 4.3 min) | 34 min | 120 with the other strike plans | 196 ns |
-| `line` | 22 min | 21 min | 34 min | 45 | |
-| `model` | 17 min | 15 min | 22 min | 55 with `agreement` | block runs, then the model |
-| `agreement` | 25 min | 23 min | 31 min | | block runs, then about 100 ns of the whole loop |
-| `spacing` | 37 min over 30 samples, 0.3 to 3.5 min a sample | | | 35 with `offset` | one to four runs of 8.4 ns a sample, line and tap loads only |
-| `offset` | 13 min over 10 samples | | | | |
+| `loop` | 21 min (search 1.8 min) | 18 min (search 1.3 min) | 20 min (search 2.3 min) | 105 | 204 ns past settling: 396, 484 and 292 ns |
+| `strike_early` | 10 min (search 1.5 min) | 8 min (search 1.1 min) | 16 min | 120 with the other strike plans | 196 ns |
+| `line` | 7 min | 6 min | 12 min | 45 | |
+| `model` | 6 min | 5 min | 9 min | 55 with `agreement` | block runs, then the model |
+| `agreement` | 10 min | 9 min | 12 min | | block runs, then about 100 ns of the whole loop |
+| `spacing` | 18 min over 30 samples, 0.3 to 1.4 min a sample | | | 35 with `offset` | one to four runs of 8.4 ns a sample, line and tap loads only |
+| `offset` | 6 min over 10 samples | | | | |
 | `logic`, `reset` | under 1 min | | | 15 | |
 
-The whole `.ci/run` took 78 minutes against the 60 that the plan allows on 8 cores. The loop runs
-fell from 97 to 46 minutes at tt with the line-alone search, the first look at the predicted settling
-and the detector input copies, but each corner still takes over the 30 minutes beyond which the
-specification asks for its two-run scheme, and the loop bench uses 137 core-minutes against 105. The
-other strike benches are not in the configuration yet (`signoff/pending`).
+The whole `.ci/run` took 33 minutes (1969 s), against the 60 that the plan allows on 8 cores and the 30
+it aims at. The same benches took 78 minutes in the CI run at revision 40bed86, with 46 to 48 minutes a
+loop corner, so the times depend on the machine. On this run each loop corner stays under the 30
+minutes beyond which the specification asks for its two-run scheme, and the loop bench uses 59
+core-minutes against 105. The other strike benches are not in the configuration yet
+(`signoff/pending`).
 
 ## Files
 
