@@ -234,9 +234,9 @@ in `signoff/pending`.
 
 The other tools are ngspice 45 or later with XSPICE, `d_cosim` and its Verilator generator `vlnggen`,
 Verilator, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), Python 3 with NumPy, pytest and
-matplotlib, and the SKY130 PDK under `$PDK_ROOT`. `tools/install.sh` makes the three Python packages importable by the `python3` that the
-scripts run, from Debian's packages for Debian's own interpreter and with `pip` for any other, and checks
-each import again. It stops with a message if a tool is missing or too old, or if `signoff` or the PDK
+matplotlib, and the SKY130 PDK under `$PDK_ROOT`. `tools/install.sh` makes the three Python packages
+importable by the `python3` that the scripts run, from Debian's packages for Debian's own interpreter and
+with `pip` for any other, and checks each import again. It stops with a message if a tool is missing or too old, or if `signoff` or the PDK
 is absent. It installs no simulator, because Debian's ngspice is older than 45. Both commands below
 call it first.
 
